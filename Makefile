@@ -1,0 +1,88 @@
+# ------------------------------------------------------------------------------
+# Makefile          egleakmon build, tests and sign-off
+# ------------------------------------------------------------------------------
+
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CONFIG  := signoff/egleakmon.toml
+CELLS   := $(shell echo 'source tcl/cells.tcl; puts [eg::cell_names]' | tclsh)
+
+.PHONY: all cells views layout lef test check sizing clean
+.DELETE_ON_ERROR:
+.PRECIOUS: build/sizing/%/corner.spice
+
+all: views
+
+# ------------------------------------------------------------------------------
+# layout
+# ------------------------------------------------------------------------------
+
+cells:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	@test -n "$(CELLS)" || { echo "no cells in tcl/cells.tcl" >&2; exit 1; }
+	mkdir -p build/log
+	for cell in $(CELLS); do \
+	  $(MAGIC) tcl/build.tcl $$cell > build/log/draw_$$cell.log 2>&1 \
+	    || { cat build/log/draw_$$cell.log; exit 1; }; \
+	  tail -n 1 build/log/draw_$$cell.log; \
+	done
+
+views: cells
+	for cell in $(CELLS); do \
+	  $(MAGIC) tcl/build.tcl -views $$cell > build/log/views_$$cell.log 2>&1 \
+	    || { cat build/log/views_$$cell.log; exit 1; }; \
+	  sed -n '/^wrote /,$$p' build/log/views_$$cell.log; \
+	done
+
+# GDS and LEF only; fault builds use this so that no signoff runs inside one
+layout: cells
+	for cell in $(CELLS); do \
+	  $(MAGIC) tcl/build.tcl -layout $$cell > build/log/layout_$$cell.log 2>&1 \
+	    || { cat build/log/layout_$$cell.log; exit 1; }; \
+	done
+
+# copies the LEF just built over the committed one
+lef: views
+	cp $(foreach cell,$(CELLS),build/lef/$(cell).lef) lef/
+
+# ------------------------------------------------------------------------------
+# schematic sizing benches
+# ------------------------------------------------------------------------------
+
+# ngspice exits 0 when a measure fails, so each log is searched for errors
+# and its ratio lines are counted only where a number follows the '='.
+
+SIZING_CORNERS := tt ss
+sizing_vdd_tt  := 1.80
+sizing_temp_tt := 25
+sizing_vdd_ss  := 1.60
+sizing_temp_ss := 100
+
+sizing: $(foreach corner,$(SIZING_CORNERS),build/sizing/$(corner)/sizing.log build/sizing/$(corner)/fo1_schematic.log)
+
+build/sizing/%/corner.spice:
+	mkdir -p $(@D)
+	printf '%s\n' '.lib $$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice $*' \
+	  '.param vdd=$(sizing_vdd_$*)' '.temp $(sizing_temp_$*)' > $@
+
+build/sizing/%/sizing.log: benches/sizing_inv_1.sp build/sizing/%/corner.spice
+	cd $(@D) && ngspice -b ../../../benches/sizing_inv_1.sp > sizing.log 2>&1 || { cat sizing.log; exit 1; }
+	! grep -i -E 'error|failed' $@
+	test $$(grep -c -E '_tp_ratio = [0-9]' $@) -eq 30
+
+build/sizing/%/fo1_schematic.log: benches/fo1_schematic.sp cells/eg_lkmon_inv_1.cdl build/sizing/%/corner.spice
+	cd $(@D) && ngspice -b ../../../benches/fo1_schematic.sp > fo1_schematic.log 2>&1 || { cat fo1_schematic.log; exit 1; }
+	! grep -i -E 'error|failed' $@
+	test $$(grep -c -E '_tp_ratio = [0-9]' $@) -eq 3
+
+# ------------------------------------------------------------------------------
+# tests and sign-off
+# ------------------------------------------------------------------------------
+
+test:
+	tclsh tests/all.tcl
+
+check: test views
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

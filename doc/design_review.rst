@@ -1,0 +1,408 @@
+.. -----------------------------------------------------------------------------
+.. design_review.rst     plan review findings and their tests
+.. -----------------------------------------------------------------------------
+
+===============================================================================
+egleakmon design review
+===============================================================================
+
+egleakmon adds a topology-reconfigurable monitor inverter and its companion
+cells to sky130_fd_sc_hd, with a ring block that turns the leakage of a chosen
+stage into a period. The plan was reviewed before design work began, for
+ordinary operation, for limits, errors and mode changes, and for budgets. The
+review found thirteen faults in the plan. Every one was accepted, and the plan
+now carries its fix. A later review of the plan found three more cases in the
+block by reading alone.
+
+The figures of the failing cases come from hand calculations and schematic
+ngspice probes at tt and ss, with gmin at 1e-15 S and 1e-18 S, made for the
+review. They are not results of the project's benches, and the benches named
+in section 2.3 will replace them.
+
+
+-------------------------------------------------------------------------------
+1  Parts of the work
+-------------------------------------------------------------------------------
+
+The work is split into parts, each an issue of the project's tracker. The parts
+that this document refers to are given in Table 1. Until a part lands, what
+it will bring is listed in signoff/pending with its reason.
+
+.. list-table:: Table 1. Parts
+   :header-rows: 1
+   :widths: 12 88
+
+   * - part
+     - adds
+   * - issue 2
+     - Row template measured from the kit's inv_1 GDS, Magic Tcl layout
+       generator, eg_lkmon_inv_1 (CDL, Verilog body, GDS, LEF, extracted
+       netlist), per-cell eg::views, drawn checks (drc, abutment, lvs, pex,
+       lef, original), faults swap_c1_c0_lvs, open_stack_node, wide_footer and
+       stack_gate_vgnd_lvs, schematic FO1 bench at tt and ss, [[cell]] entry
+       of eg_lkmon_inv_1
+   * - issue 3
+     - Characteriser, Liberty, Verilog from Liberty, standard bench, faults
+       stack_gate_vgnd_logic and swap_c1_c0_function
+   * - issue 4
+     - Other central cells, sizing study on r_leak, enable bench
+   * - issue 5
+     - Ring block (register, decoder, counter), Icarus testbench, routed
+       check, CI order
+   * - later
+     - Leakage, thermal, ring, tap and trim benches, remaining cells
+
+
+-------------------------------------------------------------------------------
+2  Findings of the plan review
+-------------------------------------------------------------------------------
+
+2.1  Failing cases
+==================
+
+The thirteen findings are listed in Table 2 with the severity that the review
+gave each and the case that shows the fault.
+
+.. list-table:: Table 2. Findings and failing cases
+   :header-rows: 1
+   :widths: 4 24 8 64
+
+   * - no.
+     - finding
+     - severity
+     - failing case
+   * - 1
+     - Monitor cells fail the logic check in modes 00 and 11
+     - high
+     - eg_lkmon_inv_1 at tt, 25 C, with C1 C0 A = 0 0 1. Y crosses 0.9 V
+       after about 97 ms and then stays above 0.18 V for more than 3 s,
+       because the off hvt pull-up leaks about as much as the footer once Y
+       is low. eg_lkmon_inv_lvtpu_1 never falls at all.
+   * - 2
+     - hom in mode 00 stops the ring
+     - high
+     - hom also selected S11. Its lvt stack drives 292 to 675 pA into Y
+       against about 0.1 pA of pull-down (r_leak,n about 1e-4 at tt and 4e-4
+       at ss), so Y never falls and every homogeneous n reading is 0.
+   * - 3
+     - The ring sum misses the slow-input delay of S5
+     - high
+     - S5 switches at 0.837 V instead of 0.9 V while S4's output falls at
+       about 10 V/s. The missing 63 mV is about 9% of the period at tt,
+       above the 5% limit.
+   * - 4
+     - Open-chain t_leak from a DC start is short
+     - high
+     - In the running ring the pull-down stack nodes still hold about 0.9 V
+       when A rises. From a DC start they sit near 0 V and draw charge from
+       Y, so the ramp starts about 80 mV lower and t_leak is 8% to 13%
+       short. Only the first ring period agrees with the open chain.
+   * - 5
+     - The leakage ring row cannot see a sum of one edge per stage
+     - medium
+     - The standard edges are 5 ns of a 0.1 s leakage period, so halving
+       them moves the sum by about 3e-6 %.
+   * - 6
+     - The C1/C0 swap is invisible to a check built from the cell's own port
+       list
+     - high
+     - The swapped .subckt line moves the ports of the extracted netlist
+       too, so a logic run built from it still drives the header from C1.
+       A fault entry that fails nothing makes the faults check fail.
+   * - 7
+     - eg::views judged the whole library, and CI routed before every cell
+       existed
+     - medium
+     - ``signoff run --only drc,lvs,pex,lef`` judges all nine cells, so a
+       clean first cell reported eight missing layouts as failures. The
+       block needs the GDS of every eg\_ cell, yet the other cells were
+       built after routing, and make block read committed abstracts beside
+       fresh GDS.
+   * - 8
+     - At -40 C the thermal bench would measure gmin
+     - high
+     - At 1e-15 S the n side carries 4.5 fA of gmin (5 junctions x 0.9 V x
+       1e-15 S) against 0.093 fA of footer channel current, 98% of the
+       discharge. At 1e-18 S, r_leak,n at -40 C is about 1, so the edge may
+       never cross, and t_leak at -20 C is about 6 s.
+   * - 9
+     - r_leak counts junction current as signal, which misstates the
+       accuracy read from equation 19
+     - high
+     - In the p sense at 25 C the header carries 1.9 fA of the 5.95 fA that
+       charges the output (share 0.32), so sigma Vth read from r_leak,p
+       comes out about 3.1 times too small. At 125 C r_leak,p is about 14.
+       The flat 50 fA junction floor of the first probes came from
+       schematics without AS/AD.
+   * - 10
+     - The 10% balance window is narrower than the tt to ss spread
+     - medium
+     - From tt_025C_1v80 to ss_100C_1v60 the kit's own tpLH/tpHL moves by
+       -14% (inv_1) to -33% (nand3_1), and the window is 22% wide. A ratio
+       of 1.08 at tt becomes about 0.85 at ss.
+   * - 11
+     - A 16-bit counter cannot span seven orders of period
+     - medium
+     - At 5.2 ns the count wraps after 340 us with no flag. A 97 ms leakage
+       period gives 10 counts, plus or minus 1, in 1 s.
+   * - 12
+     - The counter was clocked from a stage that can be leakage-driven
+     - high
+     - With idx 12 the selected stage S14 was also the tap. Its output falls
+       at about 11 V/s, a 0.1 s transition against 1.5 ns for the kit
+       flops, so bit 0 can toggle several times a period.
+   * - 13
+     - RO_EN enabled the counter asynchronously to the ring
+     - medium
+     - RO_EN falls at any phase. A 0.3 ns window in a 5.2 ns period makes
+       about 6% of stops load count + 1 into only some bits.
+
+2.2  Fixes
+==========
+
+The fix of each finding is given in Table 3. No finding was left without one.
+
+.. list-table:: Table 3. Fixes
+   :header-rows: 1
+   :widths: 4 96
+
+   * - no.
+     - fix
+   * - 1
+     - Every eg_lkmon\_* cell has the legal input set "!C1 & C0" with its
+       reason written. Modes 00 and 11 are judged by the leakage, thermal and
+       ring benches.
+   * - 2
+     - hom selects S1 to S8 only, and S9 to S12 are selected by idx alone.
+       S11 in mode 00 reads no period, and the datasheet will state it.
+   * - 3
+     - S4 and S5 are measured as a pair in the open chain, from S4's input
+       at 50% to S5's output at 50%. A hand check compares the pair's excess
+       over t_leak with (VDD/2 - VM5) x C / I.
+   * - 4
+     - The input of the measured stage is held at the level that charges
+       its output for t_leak, then at the other level for the time of the
+       other stages, as in the ring. T_ring is taken from the third period,
+       and the first over the steady period is printed.
+   * - 5
+     - An all-01 ring row is added, in which the standard edges make up the
+       whole period.
+   * - 6
+     - The fault has two entries. The lvs half fails on port order. The
+       functional half fails spec:tp_ratio_eg_lkmon_inv_1 on the standard
+       bench, which places the cell by position, so the swapped cell sits in
+       mode 10.
+   * - 7
+     - eg::views extracts its one cell with ``signoff extract`` and prints
+       only that cell's drc items. CI draws and views every cell,
+       characterises the central cells, routes, then characterises the
+       rest. make block reads the views under build/.
+   * - 8
+     - Every leakage, thermal and ring bench sets gmin to 1e-18 S and takes
+       its DC point from a transient where it does not converge. The gmin
+       share is printed and held to 10%. A point that does not cross within
+       10 s is printed as a stall, and its row is listed with the cause.
+       The sizing aims at r_leak,n above 2 at -40 C.
+   * - 9
+     - r_leak and its growth rows stay, as the specification asks. DUT share,
+       r_dut and a sensitivity from C0 or C1 moved by 10 mV are added, with
+       stretch rows on r_dut and the sensitivity. Own-network diffusion is
+       kept small.
+   * - 10
+     - Each cell is sized on schematics at both corners before layout and
+       centred in the window. The enable NAND takes the monitor's series
+       count. A cell that misses is listed.
+   * - 11
+     - A reciprocal counter counts REF cycles over a divided number of ring
+       periods, in 24 bits, with a sticky overflow bit and a done bit.
+   * - 12
+     - The tap is taken from S14, a trim stage that is never leakage-driven,
+       and eg_lkmon_inv_2 moves to S12. Four kit inverters buffer the tap
+       before the prescaler.
+   * - 13
+     - RO_EN acts on S0 alone. The count is kept in the REF domain behind a
+       two-flop synchroniser.
+
+Note that cases 1 and 2 of section 3 change the fixes of findings 12 and 11.
+
+2.3  Tests and runs
+===================
+
+The test or run that must show each fix, and the part that adds it, are given
+in Table 4. A row of issue 2 names what this part adds, and no row states a
+result.
+
+.. list-table:: Table 4. Tests and runs
+   :header-rows: 1
+   :widths: 4 76 20
+
+   * - no.
+     - test or run
+     - part
+   * - 1
+     - [[cell]] entry of eg_lkmon_inv_1 in signoff/egleakmon.toml with its
+       legal set and the reason above it
+     - issue 2
+   * - 1
+     - Logic check on the monitor cells
+     - issue 3
+   * - 1
+     - tleak_n_s2 and tleak_p_s2 at tt and ss
+     - later, leakage bench
+   * - 2
+     - Decoder rule, and the Icarus test that hom never raises SEL9 to SEL12
+     - issue 5
+   * - 2
+     - period_error_hom_pct at tt and ss
+     - later, ring bench
+   * - 3
+     - period_error_pct below 5% at tt and ss with the pair term
+     - later, ring bench
+   * - 3
+     - Hand check of the pair's excess within a factor of 1.5
+     - later, ring bench
+   * - 4
+     - Both periods printed, period_error_pct with the history and the
+       DC-start value beside it
+     - later, leakage and ring benches
+   * - 5
+     - period_error_std_pct at tt and ss, which a one-edge sum misses by
+       about 50%
+     - later, ring bench
+   * - 6
+     - [[fault]] swap_c1_c0_lvs, which must fail the lvs port order item of
+       eg_lkmon_inv_1 in `signoff run`
+     - issue 2
+   * - 6
+     - [[fault]] swap_c1_c0_function on the positional standard bench
+     - issue 3
+   * - 7
+     - eg::views runs `signoff extract` on its one cell and prints only that
+       cell's drc items (tests/views.test checks the item filter, and
+       tests/cells.test that make cells on a clean tree draws exactly the
+       cells of the table)
+     - issue 2
+   * - 7
+     - CI step order and make block reading build/
+     - issue 5
+   * - 8
+     - gmin 1e-18 S and a printed gmin share in every leakage, thermal and
+       ring bench, and the thermal_gmin_share row at tt and ss
+     - later
+   * - 8
+     - Thermal bench at -40 C, which must print a stall and not crash
+     - later, thermal bench
+   * - 8
+     - r_leak,n at -40 C
+     - issue 4, sizing study
+   * - 9
+     - dut_share and rdut rows at tt and ss
+     - later, leakage bench
+   * - 9
+     - Hand check of the sensitivity against s from the held-output currents
+     - later, leakage bench
+   * - 9
+     - The generator leaves every stack node between two gates uncontacted at
+       the least poly spacing and contacts only Y, p1 and the rails. The
+       two-finger pull-up that the balance needs still doubles the p stack
+       diffusion, and the extracted dut_share and rdut figures will show
+       its cost.
+     - issue 2, figures later
+   * - 10
+     - Schematic FO1 bench of eg_lkmon_inv_1 at tt and ss (`make sizing`),
+       with its figures in the report eg_lkmon_inv_1 schematic sizing
+     - issue 2
+   * - 10
+     - tp_ratio rows at tt and ss, kit inv_1 and inv_2 printed beside
+     - issue 3 (eg_lkmon_inv_1), issue 4 (other central cells)
+   * - 10
+     - roen_delay_error at tt and ss
+     - issue 4, enable bench
+   * - 11
+     - Icarus testbench with ring stand-ins of 5.2 ns and 97 ms, and a count
+       past the 24-bit range that must set the overflow bit
+     - issue 5
+   * - 12
+     - Tap taken from S14 through four kit inverters
+     - issue 5
+   * - 12
+     - tap_clock_transition_ns at most 1.5 and tap_toggles_per_period
+       exactly 1, with S12 in mode 00
+     - later, tap bench
+   * - 13
+     - Icarus test sweeping the fall of RO_EN across one ring period
+     - issue 5
+   * - 13
+     - Gate-level run of the routed netlist
+     - later
+
+
+-------------------------------------------------------------------------------
+3  Block cases from a later review
+-------------------------------------------------------------------------------
+
+A later review of the plan (issue 7 of the tracker) found the three block
+cases of Table 5. They were found by reading alone, and nothing was simulated
+for them. None is built yet. Each rule is carried into the block's
+description, and each case is on the pending list until the block and its
+tests land.
+
+.. list-table:: Table 5. Block cases
+   :header-rows: 1
+   :widths: 4 36 34 26
+
+   * - no.
+     - case
+     - rule for the block
+     - test
+   * - 1
+     - With S12 in a leakage mode, the slow edge of S14 only reaches the
+       threshold of S0 before the ring answers and turns it back. The first
+       tap inverter switches cleanly only if its threshold lies above S0's
+       in mode 00 and below it in mode 11, and no inverter can do both.
+     - Six more fixed standard-mode stages between S12 and the tap point,
+       so the edge is fast where the tap leaves the ring. The stage count
+       stays odd.
+     - Tap bench with S12 in mode 11 as well as 00 (later)
+   * - 2
+     - In a leakage ring the tap carries a 2.6 ns pulse once a period. With
+       div = 0 it reaches the REF synchroniser undivided, and at 50 MHz REF
+       the synchroniser, sampling every 20 ns, misses it.
+     - The prescaler always has at least one toggle flop and divides by
+       2^(div+1).
+     - Icarus testbench driving the tap with a 2.6 ns pulse every 97 ms
+       (issue 5)
+   * - 3
+     - CAP loads the read-out register only once done is set, so a stopped
+       ring or a count still running cannot be read out.
+     - CAP always loads done, overflow and count, with done and overflow
+       synchronised. The count is valid only when done is 1.
+     - Stopped-ring case in the Icarus testbench (issue 5)
+
+Cases 1 and 2 change what the plan says, and the block will follow the rules
+above rather than the plan's text. With case 1 the ring has 21 stages instead
+of 15. The six added stages put twelve more edges into every period, so the
+period sum and the open-chain benches behind the ring rows must include them,
+and the standard-mode period grows. With case 2 every div setting spans twice
+the ring periods that the plan's text gives, so a reading takes twice as long
+and the 24-bit count overflows one div setting sooner.
+
+
+-------------------------------------------------------------------------------
+4  Not covered here
+-------------------------------------------------------------------------------
+
+This document does not cover the following:
+
+* Measured figures and pass or fail results. These belong to the datasheet,
+  the report eg_lkmon_inv_1 schematic sizing and signoff's own report.
+* The points that the review checked and found sound (stage select, ring
+  parity, start-up, mode changes while running, the nwell box, the footer
+  fault width, the leakage comparison at both gmin values, the
+  characterisation method and the block area).
+* What the plan leaves to the design: cell widths, the lvt stack sizes, the
+  gate-level structure of the prescaler and counter, and the datasheet
+  layout.
+* Faults that answer no finding (open_stack_node, wide_footer,
+  stack_gate_vgnd_lvs and stack_gate_vgnd_logic).
+* The pass-gate-pair cell and the 127-stage array of the next release.

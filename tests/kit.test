@@ -1,0 +1,172 @@
+# ------------------------------------------------------------------------------
+# kit.test          DUT sizes from the kit netlist and the CDL
+# ------------------------------------------------------------------------------
+
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root tcl]
+package require eg
+set cases [file join $root tests cases]
+
+# ------------------------------------------------------------------------------
+# helpers
+# ------------------------------------------------------------------------------
+
+# devices of a hand-written CDL: name drain gate source bulk model w l
+proc cdl_devices {path} {
+    set stream [open $path]
+    set text [read $stream]
+    close $stream
+    set devices {}
+    foreach line [split [string map {"\n+" " "} $text] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {![string match {[Xx]*} [lindex $words 0]]} { continue }
+        if {[llength $words] != 8} {
+            error "$path: a device line needs eight words: $line"
+        }
+        lassign $words name drain gate source bulk model width length
+        if {![regexp {^w=([0-9.]+)$} $width -> w] || ![regexp {^l=([0-9.]+)$} $length -> l]} {
+            error "$path: no w= and l= in: $line"
+        }
+        lappend devices [dict create name $name gate $gate model $model w $w l $l]
+    }
+    return $devices
+}
+
+proc gated_by {devices net} {
+    return [lmap device $devices {
+        expr {[dict get $device gate] eq $net ? $device : [continue]}
+    }]
+}
+
+proc sizes_of {devices} {
+    return [lsort -unique [lmap device $devices {
+        list [dict get $device model] [format %.3f [dict get $device w]] [format %.3f [dict get $device l]]
+    }]]
+}
+
+set cdl [file join $root cells eg_lkmon_inv_1.cdl]
+
+# ------------------------------------------------------------------------------
+# DUT and stack sizes against the CDL
+# ------------------------------------------------------------------------------
+
+test kit-1.1 {kit inv_1 gives the footer and header DUT sizes} -body {
+    set sizes [eg::kit::dut_sizes]
+    list [dict get $sizes footer] [dict get $sizes header]
+} -result {{0.65 0.15} {1.0 0.15}}
+
+test kit-1.2 {CDL header and footer equal the kit's DUT sizes} -body {
+    set sizes [eg::kit::dut_sizes]
+    set devices [cdl_devices $cdl]
+    lassign [dict get $sizes header] header_w header_l
+    lassign [dict get $sizes footer] footer_w footer_l
+    list [sizes_of [gated_by $devices C1]] [sizes_of [gated_by $devices C0]]
+} -result [list \
+    [list [list sky130_fd_pr__pfet_01v8_hvt 1.000 0.150]] \
+    [list [list sky130_fd_pr__nfet_01v8 0.650 0.150]]]
+
+test kit-1.3 {CDL header and footer agree with what the reader returns} -body {
+    set sizes [eg::kit::dut_sizes]
+    set devices [cdl_devices $cdl]
+    set header [lindex [sizes_of [gated_by $devices C1]] 0]
+    set footer [lindex [sizes_of [gated_by $devices C0]] 0]
+    list [expr {[lindex $header 1] == [lindex [dict get $sizes header] 0]}] \
+        [expr {[lindex $header 2] == [lindex [dict get $sizes header] 1]}] \
+        [expr {[lindex $footer 1] == [lindex [dict get $sizes footer] 0]}] \
+        [expr {[lindex $footer 2] == [lindex [dict get $sizes footer] 1]}]
+} -result {1 1 1 1}
+
+test kit-1.4 {CDL stack devices equal the cell table, with the finger count} -body {
+    lassign [eg::cell_arguments eg_lkmon_inv_1] - stack - pullup
+    set table [eg::stack_sizes $stack $pullup]
+    set devices [gated_by [cdl_devices $cdl] A]
+    set nfets [lmap device $devices {
+        expr {[string match *nfet* [dict get $device model]] ? $device : [continue]}
+    }]
+    set pfets [lmap device $devices {
+        expr {[string match *pfet* [dict get $device model]] ? $device : [continue]}
+    }]
+    list [llength $nfets] [llength $pfets] [sizes_of $nfets] [sizes_of $pfets]
+} -result [list 2 4 \
+    [list [list sky130_fd_pr__nfet_01v8 0.420 0.180]] \
+    [list [list sky130_fd_pr__pfet_01v8_hvt 1.000 0.150]]]
+
+test kit-1.5 {cell table stack sizes are the ones the CDL was written with} -body {
+    eg::stack_sizes 2 hvt
+} -result {nfet_w 0.42  nfet_l 0.18  pfet_w 1.00  pfet_l 0.15  pfet_fingers 2}
+
+# ------------------------------------------------------------------------------
+# SPICE numbers
+# ------------------------------------------------------------------------------
+
+test kit-2.1 {kit widths with the u suffix read in um} -body {
+    list [eg::kit::number 650000u] [eg::kit::number 1e+06u] [eg::kit::number 150000U]
+} -result {0.65 1.0 0.15}
+
+test kit-2.2 {meg is not read as milli} -body {
+    eg::kit::number 2meg
+} -result 2000000.0
+
+test kit-2.3 {garbled number fails} -body {
+    eg::kit::number 0.65x
+} -returnCodes error -result {cannot read "0.65x" as a SPICE number}
+
+# ------------------------------------------------------------------------------
+# bad netlists
+# ------------------------------------------------------------------------------
+
+test kit-3.1 {missing netlist fails} -body {
+    eg::kit::dut_sizes [file join $cases no_such.spice]
+} -returnCodes error -match glob -result {kit netlist *no_such.spice not found}
+
+test kit-3.2 {netlist without inv_1 fails} -body {
+    eg::kit::dut_sizes [file join $cases kit_other_cell.spice]
+} -returnCodes error -match glob -result {cell sky130_fd_sc_hd__inv_1 not found in *}
+
+test kit-3.3 {device without a width fails} -body {
+    eg::kit::dut_sizes [file join $cases kit_no_width.spice]
+} -returnCodes error -match glob -result {device X0 of sky130_fd_sc_hd__inv_1 in * has no w or l}
+
+test kit-3.4 {garbled width fails} -body {
+    eg::kit::dut_sizes [file join $cases kit_garbled_width.spice]
+} -returnCodes error -result {cannot read "six" as a SPICE number}
+
+test kit-3.5 {two nfets in inv_1 fail} -body {
+    eg::kit::dut_sizes [file join $cases kit_two_nfets.spice]
+} -returnCodes error -result {sky130_fd_sc_hd__inv_1 has more than one sky130_fd_pr__nfet_01v8}
+
+test kit-3.6 {inv_1 with no pfet fails, continuation line read} -body {
+    eg::kit::dut_sizes [file join $cases kit_no_pfet.spice]
+} -returnCodes error -result {sky130_fd_sc_hd__inv_1 has no device for the header DUT}
+
+test kit-3.7 {PDK_ROOT unset fails} -setup {
+    set saved $::env(PDK_ROOT)
+    unset ::env(PDK_ROOT)
+} -body {
+    eg::kit::dut_sizes
+} -cleanup {
+    set ::env(PDK_ROOT) $saved
+} -returnCodes error -match glob -result {PDK_ROOT is not set*}
+
+test kit-3.8 {PDK_ROOT without sky130A fails} -setup {
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) $cases
+} -body {
+    eg::kit::dut_sizes
+} -cleanup {
+    set ::env(PDK_ROOT) $saved
+} -returnCodes error -match glob -result {PDK_ROOT (*) holds no sky130A folder}
+
+test kit-3.9 {CDL reader refuses a device line it cannot read} -body {
+    set path [file join $root build test kit bad.cdl]
+    file mkdir [file dirname $path]
+    set stream [open $path w]
+    puts $stream "Xbad Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42"
+    close $stream
+    cdl_devices $path
+} -returnCodes error -match glob -result {*a device line needs eight words*}
+
+cleanupTests

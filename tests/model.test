@@ -1,0 +1,40 @@
+# ------------------------------------------------------------------------------
+# model.test        Verilog model body against the mode table
+# ------------------------------------------------------------------------------
+
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set work [file join $root build test model]
+file delete -force $work
+file mkdir $work
+
+proc simulate {args} {
+    global root work
+    set binary [file join $work inv_modes]
+    exec iverilog -g2012 {*}$args -o $binary \
+        [file join $root cells eg_lkmon_inv_1.v] [file join $root tests cases inv_modes_tb.v] 2>@1
+    return [exec vvp -n $binary]
+}
+
+test model-1.1 {Y is !A in modes 01, 00 and 11 and X in mode 10} -body {
+    set lines [regexp -all -inline -line {^mode \S+ A \S+ Y \S+$} [simulate]]
+    join $lines \n
+} -result [join {
+    {mode 00 A 0 Y 1}
+    {mode 00 A 1 Y 0}
+    {mode 01 A 0 Y 1}
+    {mode 01 A 1 Y 0}
+    {mode 10 A 0 Y x}
+    {mode 10 A 1 Y x}
+    {mode 11 A 0 Y 1}
+    {mode 11 A 1 Y 0}
+} \n]
+
+test model-1.2 {power pins compile in} -body {
+    set lines [regexp -all -inline -line {^mode \S+ A \S+ Y \S+$} [simulate -DUSE_POWER_PINS]]
+    llength $lines
+} -result 8
+
+cleanupTests
