@@ -266,36 +266,28 @@ proc eg::draw::plan {stack sizes} {
     lappend boxes [list ndiff $bottom_start $ndiff_bottom $n_step $nfet_top]
     lappend boxes [list ndiff $n_step $ndiff_bottom $bottom_end $footer_top]
 
-    # poly
+    # poly and gates
     set poly_low [expr {$ndiff_bottom - $poly_endcap}]
     set poly_high [expr {$pdiff_top + $poly_endcap}]
     lappend boxes [list poly $header_x $pad_bottom $header_right $poly_high]
+    lappend boxes [list scpmoshvt $header_x $pdiff_bottom $header_right $pdiff_top]
     lappend boxes [list poly [expr {$c1_contact - $pc_encl_short}] $pad_bottom $c1_pad_right $pad_top]
     foreach column [concat $chain $mirror] {
-        lappend boxes [list poly [expr {$column + $p_inset}] $pad_top \
-            [expr {$column + $p_inset + $pfet_l}] $poly_high]
+        set left [expr {$column + $p_inset}]
+        lappend boxes [list poly $left $pad_top [expr {$left + $pfet_l}] $poly_high]
+        lappend boxes [list scpmoshvt $left $pdiff_bottom [expr {$left + $pfet_l}] $pdiff_top]
     }
     foreach column $mirror {
-        lappend boxes [list poly [expr {$column + $n_inset}] $poly_low \
-            [expr {$column + $n_inset + $nfet_l}] $pad_bottom]
+        set left [expr {$column + $n_inset}]
+        lappend boxes [list poly $left $poly_low [expr {$left + $nfet_l}] $pad_bottom]
+        lappend boxes [list scnmos $left $ndiff_bottom [expr {$left + $nfet_l}] $nfet_top]
     }
     lappend boxes [list poly [expr {min($first, $a_contact - $pc_encl_short)}] $pad_bottom \
         [expr {$last + $wide_gate}] $pad_top]
     lappend boxes [list poly $footer_x $poly_low $footer_right $pad_top]
+    lappend boxes [list scnmos $footer_x $ndiff_bottom $footer_right $footer_top]
     lappend boxes [list poly [expr {min($footer_x, $c0_contact - $pc_encl_short)}] $pad_bottom \
         [max $footer_right [expr {$c0_contact + $licon + $pc_encl_short}]] $pad_top]
-
-    # gates
-    lappend boxes [list scpmoshvt $header_x $pdiff_bottom $header_right $pdiff_top]
-    foreach column [concat $chain $mirror] {
-        lappend boxes [list scpmoshvt [expr {$column + $p_inset}] $pdiff_bottom \
-            [expr {$column + $p_inset + $pfet_l}] $pdiff_top]
-    }
-    foreach column $mirror {
-        lappend boxes [list scnmos [expr {$column + $n_inset}] $ndiff_bottom \
-            [expr {$column + $n_inset + $nfet_l}] $nfet_top]
-    }
-    lappend boxes [list scnmos $footer_x $ndiff_bottom $footer_right $footer_top]
 
     # poly contacts
     set pins {}

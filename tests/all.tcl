@@ -9,6 +9,10 @@
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
+if {[lindex $argv 0] eq "-dir"} {
+    set here [file normalize [lindex $argv 1]]
+    set argv [lrange $argv 2 end]
+}
 cd $root
 
 # listed misses
