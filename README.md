@@ -14,8 +14,9 @@ Tcl generator, abut kit cells, and are judged by `signoff`.
 
 ## 1 Cells
 
-The cells drawn so far are listed below. The area is the one that `signoff
-run` reports for the extracted layout.
+The cells drawn so far are listed below. The area is the figure
+CELL.area_um2 that `signoff run` reports in `make check`, and the kit's
+inv_1 is given beside it for scale.
 
 | cell | function | k | size (um) | area (um2) | kit inv_1 area (um2) |
 |---|---|---|---|---|---|
