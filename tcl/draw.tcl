@@ -203,7 +203,7 @@ proc eg::draw::plan {stack sizes} {
     set c1_pad_right [max $header_right [expr {$c1_contact + $licon + $pc_encl_short}]]
     set p1_x [expr {$header_right + $licon_gate}]
 
-    # first chain, moved right until the A contact clears the C1 pad
+    # first chain, moved right until the A contact clears the C1 pad and p1
     set first [max [expr {$c1_pad_right + $poly_space}] \
         [expr {$header_right + $contact_span - $p_inset}]]
     while 1 {
@@ -218,8 +218,10 @@ proc eg::draw::plan {stack sizes} {
         } else {
             set centre [expr {$first + $wide_gate / 2}]
         }
-        set a_contact [expr {min($centre - $licon / 2, $y_x - $li_space - $licon)}]
-        set shortfall [expr {$c1_pad_right + $poly_space - ($a_contact - $pc_encl_short)}]
+        set y_left [expr {$y_x + min(0, $n_inset - $p_inset)}]
+        set a_contact [expr {min($centre - $licon / 2, $y_left - $li_space - $licon)}]
+        set shortfall [max [expr {$c1_pad_right + $poly_space - ($a_contact - $pc_encl_short)}] \
+            [expr {$p1_x + $licon + $li_space - $a_contact}]]
         if {$shortfall <= 0} { break }
         incr first $shortfall
     }
