@@ -64,7 +64,7 @@ proc eg::draw::arguments {cell arguments} {
     if {[llength $arguments] % 2} {
         error "eg::draw $cell: options come in pairs, got \"$arguments\""
     }
-    set options {}
+    set options {drive 1}
     foreach {option value} $arguments {
         switch -- $option {
             -stack - -pullup - -drive {
@@ -75,7 +75,7 @@ proc eg::draw::arguments {cell arguments} {
             }
         }
     }
-    foreach name {stack pullup drive} {
+    foreach name {stack pullup} {
         if {![dict exists $options $name]} {
             error "eg::draw $cell: -$name is missing"
         }

@@ -59,9 +59,21 @@ test draw-1.7 {stack that is no number is refused} -body {
     list [catch {eg::draw eg_lkmon_inv_1 -stack two -pullup hvt -drive 1} message] $message [written]
 } -result {1 {eg::draw eg_lkmon_inv_1: -stack must be 1, 2 or 3, got "two"} 0}
 
-test draw-1.8 {missing option is refused} -body {
-    list [catch {eg::draw eg_lkmon_inv_1 -stack 2 -pullup hvt} message] $message [written]
-} -result {1 {eg::draw eg_lkmon_inv_1: -drive is missing} 0}
+test draw-1.8 {missing -pullup is refused} -body {
+    list [catch {eg::draw eg_lkmon_inv_1 -stack 2 -drive 1} message] $message [written]
+} -result {1 {eg::draw eg_lkmon_inv_1: -pullup is missing} 0}
+
+test draw-1.12 {missing -stack is refused} -body {
+    list [catch {eg::draw eg_lkmon_inv_1 -pullup hvt} message] $message [written]
+} -result {1 {eg::draw eg_lkmon_inv_1: -stack is missing} 0}
+
+test draw-1.13 {drive defaults to 1 when -drive is left out} -body {
+    eg::draw::arguments eg_lkmon_inv_1 {-stack 2 -pullup hvt}
+} -result {drive 1 stack 2 pullup hvt}
+
+test draw-1.14 {drive 2 is refused when given after the default} -body {
+    list [catch {eg::draw eg_lkmon_inv_1 -stack 2 -pullup hvt -drive 2} message] $message [written]
+} -result {1 {eg::draw eg_lkmon_inv_1: drive 2 has no layout in this generator yet} 0}
 
 test draw-1.9 {unknown option is refused} -body {
     list [catch {eg::draw eg_lkmon_inv_1 -stack 2 -pullup hvt -drive 1 -width 3} message] $message [written]
@@ -138,5 +150,50 @@ test draw-3.6 {a pfet taller than the p row is refused} -body {
 test draw-3.7 {an nfet taller than the n row is refused} -body {
     plan_for 2 nfet_w 0.66
 } -returnCodes error -result {an nfet of 132 steps does not fit the template's n row}
+
+# ------------------------------------------------------------------------------
+# documented form in Magic
+# ------------------------------------------------------------------------------
+
+# The lines go to Magic on standard input, as a user types them at its
+# prompt. Each form draws into its own root, away from the refusal folder.
+proc magic_session {lines} {
+    set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set script "[join $lines \n]\nquit -noprompt\n"
+    return [exec magic -dnull -noconsole -rcfile $rcfile << $script 2>@1]
+}
+
+proc mag_text {path} {
+    set stream [open $path]
+    set text [read $stream]
+    close $stream
+    regsub -line {^timestamp [0-9]+$} $text {timestamp} text
+    return $text
+}
+
+set short [file join $scratch magic short]
+set full [file join $scratch magic full]
+
+test draw-4.1 {eg::draw CELL -stack 2 -pullup hvt in Magic saves the cell that -drive 1 saves} -body {
+    set output [magic_session [list \
+        [list lappend auto_path [file join $root tcl]] \
+        {package require eg} \
+        [list set eg::root $short] \
+        {eg::draw eg_lkmon_inv_1 -stack 2 -pullup hvt} \
+        [list set eg::root $full] \
+        {eg::draw eg_lkmon_inv_1 -stack 2 -pullup hvt -drive 1}]]
+    set saved [file join $short build mag eg_lkmon_inv_1.mag]
+    set reference [file join $full build mag eg_lkmon_inv_1.mag]
+    list [string match {*is missing*} $output] [file isfile $saved] [file isfile $reference] \
+        [expr {[mag_text $saved] eq [mag_text $reference]}]
+} -result {0 1 1 1}
+
+test draw-4.2 {the saved cell holds every port in subckt order and the mask hints} -body {
+    set text [mag_text [file join $short build mag eg_lkmon_inv_1.mag]]
+    set ports [lmap {match name index} [regexp -all -inline -line \
+        {^flabel \S+ .* (\S+)\nport ([0-9]+) } $text] {list $index $name}]
+    set hints [regexp -all -inline -line {^string MASKHINTS_\S+ .*$} $text]
+    list [lmap pair [lsort -integer -index 0 $ports] {lindex $pair 1}] $hints
+} -result {{A C1 C0 VGND VNB VPB VPWR Y} {{string MASKHINTS_NSDM 0 -38 644 203} {string MASKHINTS_PSDM 0 271 644 582} {string MASKHINTS_HVTP 0 250 644 544}}}
 
 cleanupTests
