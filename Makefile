@@ -78,7 +78,8 @@ build/sizing/%/fo1_schematic.log: benches/fo1_schematic.sp cells/eg_lkmon_inv_1.
 # tests and sign-off
 # ------------------------------------------------------------------------------
 
-test:
+# outline.test reads the GDS and LEF that make layout writes
+test: layout
 	tclsh tests/all.tcl
 
 check: test views

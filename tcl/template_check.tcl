@@ -195,3 +195,223 @@ proc eg::template::check_files {reference other} {
     }
     return [llength [dict get [parse_file $reference] measured]]
 }
+
+# ------------------------------------------------------------------------------
+# drawn cells against the template
+# ------------------------------------------------------------------------------
+
+proc eg::template::um {nm} {
+    set text [format %.3f [expr {$nm / 1000.0}]]
+    set text [string trimright [string trimright $text 0] .]
+    return [expr {$text eq "-0" ? 0 : $text}]
+}
+
+# Width of a LEF macro in nm, held to the template's site and height
+proc eg::template::lef_width {lef cell template} {
+    if {![file isfile $lef]} {
+        error "LEF $lef not found"
+    }
+    set stream [open $lef]
+    set lines [split [read $stream] \n]
+    close $stream
+
+    set inside 0
+    set found 0
+    set size {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set line [string trim $line]
+        if {!$inside} {
+            if {[regexp {^MACRO\s+(\S+)$} $line -> name] && $name eq $cell} {
+                set inside 1
+                set found 1
+            }
+            continue
+        }
+        if {[regexp {^END\s+(\S+)$} $line -> name] && $name eq $cell} {
+            set inside 0
+            continue
+        }
+        set number_pattern {-?[0-9]+(?:\.[0-9]+)?}
+        if {[regexp {^SIZE\M} $line]} {
+            if {![regexp "^SIZE\\s+($number_pattern)\\s+BY\\s+($number_pattern)\\s*;$" $line -> width height]} {
+                error "$lef line $number does not parse: $line"
+            }
+            if {[llength $size]} {
+                error "$lef line $number: macro $cell has a second SIZE"
+            }
+            set size [list $width $height]
+        } elseif {[regexp {^ORIGIN\M} $line]} {
+            if {![regexp "^ORIGIN\\s+($number_pattern)\\s+($number_pattern)\\s*;$" $line -> x y]} {
+                error "$lef line $number does not parse: $line"
+            }
+            if {$x != 0 || $y != 0} {
+                error "$lef: macro $cell has its origin at $x $y, not at 0 0"
+            }
+        }
+    }
+    if {!$found} {
+        error "$lef holds no macro $cell"
+    }
+    if {$inside} {
+        error "$lef: macro $cell has no END line"
+    }
+    if {![llength $size]} {
+        error "$lef: macro $cell has no SIZE"
+    }
+
+    variable grid_nm
+    set values [dict get [parse_file $template] values]
+    lassign $size width height
+    set width_steps [grid_steps "width of $cell in $lef" $width]
+    set height_steps [grid_steps "height of $cell in $lef" $height]
+    if {$height_steps != [grid_steps height [dict get $values height]]} {
+        error "$lef: macro $cell is $height high, the template's row is [dict get $values height]"
+    }
+    set site_steps [grid_steps site_width [dict get $values site_width]]
+    if {$width_steps % $site_steps} {
+        error "$lef: macro $cell is $width wide, not a whole number of [dict get $values site_width] sites"
+    }
+    return [expr {$width_steps * $grid_nm}]
+}
+
+# Boxes of each cell read from the GDS by cell_outline.py, as a dict of
+# cell, then layer name and GDS layer, then {kind values}
+proc eg::template::outline_boxes {gds cells} {
+    variable script_dir
+    if {![file isfile $gds]} {
+        error "GDS file $gds not found"
+    }
+    if {![llength $cells]} {
+        error "no cells given to read from $gds"
+    }
+    set command [list klayout -b -r [file join $script_dir cell_outline.py] \
+        -rd gds=$gds -rd cells=[join $cells " "]]
+    if {[catch {exec {*}$command 2>@1} output options]} {
+        if {[lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
+            regsub {\n?child process exited abnormally$} $output {} output
+            error "cell_outline.py failed on $gds: $output"
+        }
+        return -options $options $output
+    }
+    return [parse_outline $output $cells]
+}
+
+proc eg::template::parse_outline {text cells} {
+    set boxes [dict create]
+    set lines [split [string trimright $text \n] \n]
+    set last [lindex $lines end]
+    if {![regexp {^end ([0-9]+)$} $last -> count] || $count != [llength $cells]} {
+        error "cell_outline.py output ends without \"end [llength $cells]\": $last"
+    }
+    set edges {(-?[0-9]+) (-?[0-9]+) (-?[0-9]+) (-?[0-9]+)}
+    foreach line [lrange $lines 0 end-1] {
+        if {[regexp "^(\\S+) (\\S+) (\[0-9\]+/\[0-9\]+) box $edges\$" $line -> cell name layer left bottom right top]} {
+            set entry [list box [list $left $bottom $right $top]]
+        } elseif {[regexp "^(\\S+) (\\S+) (\[0-9\]+/\[0-9\]+) none\$" $line -> cell name layer]} {
+            set entry [list none {}]
+        } elseif {[regexp "^(\\S+) (\\S+) (\[0-9\]+/\[0-9\]+) shapes (\[0-9\]+) (\[0-9\]+) $edges\$" \
+                $line -> cell name layer count points left bottom right top]} {
+            set entry [list shapes [list $count $points $left $bottom $right $top]]
+        } else {
+            error "cell_outline.py output line does not parse: $line"
+        }
+        if {$cell ni $cells} {
+            error "cell_outline.py output names cell $cell, which was not asked for"
+        }
+        if {[dict exists $boxes $cell "$name $layer"]} {
+            error "cell_outline.py output gives $name $layer of $cell twice"
+        }
+        dict set boxes $cell "$name $layer" $entry
+    }
+    foreach cell $cells {
+        if {![dict exists $boxes $cell]} {
+            error "cell_outline.py output holds nothing for $cell"
+        }
+    }
+    return $boxes
+}
+
+# The template's box of each layer for a cell of the given width, in nm
+proc eg::template::outline_expected {template width} {
+    variable grid_nm
+    set values [dict get [parse_file $template] values]
+    set expected [dict create]
+    foreach {name prefix} {nwell nwell nsdm nsdm psdm psdm hvtp hvtp areaid.standardc standardc} {
+        set box {}
+        foreach edge {left bottom right_beyond top} {
+            lappend box [expr {[grid_steps ${prefix}_$edge [dict get $values ${prefix}_$edge]] * $grid_nm}]
+        }
+        lset box 2 [expr {[lindex $box 2] + $width}]
+        dict set expected $name $box
+    }
+    dict set expected prBoundary [list 0 0 $width \
+        [expr {[grid_steps height [dict get $values height]] * $grid_nm}]]
+    return $expected
+}
+
+proc eg::template::outline_differences {boxes cell expected} {
+    variable grid_nm
+    set differences {}
+    set boundaries 0
+    foreach {key entry} [dict get $boxes $cell] {
+        lassign $key name layer
+        lassign $entry kind values
+        if {![dict exists $expected $name]} {
+            error "no template box for $name $layer"
+        }
+        switch -- $kind {
+            none {
+                if {$name ne "prBoundary"} {
+                    lappend differences "$cell: $name $layer is missing"
+                }
+            }
+            shapes {
+                lassign $values count points
+                lappend differences "$cell: $name $layer is $count shapes, the first of $points points, not one box"
+                if {$name eq "prBoundary"} { incr boundaries }
+            }
+            box {
+                if {$name eq "prBoundary"} { incr boundaries }
+                foreach edge {left bottom right top} drawn $values want [dict get $expected $name] {
+                    if {$drawn % $grid_nm} {
+                        lappend differences "$cell: $name $layer $edge edge at [um $drawn] um is off the $grid_nm nm grid"
+                    } elseif {$drawn != $want} {
+                        lappend differences "$cell: $name $layer $edge edge at [um $drawn] um, the template's at [um $want] um"
+                    }
+                }
+            }
+        }
+    }
+    foreach name [dict keys $expected] {
+        set listed 0
+        foreach key [dict keys [dict get $boxes $cell]] {
+            if {[lindex $key 0] eq $name} { set listed 1 }
+        }
+        if {!$listed} {
+            error "cell_outline.py output gives no $name of $cell"
+        }
+    }
+    if {!$boundaries} {
+        lappend differences "$cell: prBoundary (235/4 or 236/0) is missing"
+    }
+    return $differences
+}
+
+# A built cell's GDS against its LEF width and the template; returns the
+# number of layers compared
+proc eg::template::check_outline {gds lef cell {template ""}} {
+    variable script_dir
+    if {$template eq ""} {
+        set template [file join $script_dir template.tcl]
+    }
+    set width [lef_width $lef $cell $template]
+    set boxes [outline_boxes $gds [list $cell]]
+    set differences [outline_differences $boxes $cell [outline_expected $template $width]]
+    if {[llength $differences]} {
+        return -code error -errorcode {EG TEMPLATE OUTLINE} \
+            "$gds differs from the template:\n    [join $differences "\n    "]"
+    }
+    return [dict size [dict get $boxes $cell]]
+}

@@ -1,0 +1,78 @@
+# ------------------------------------------------------------------------------
+# cell_outline.py       well, implant and boundary boxes of drawn cells
+# ------------------------------------------------------------------------------
+
+import os
+import sys
+
+import pya
+
+LAYERS = [
+    ("nwell",            64, 20),
+    ("nsdm",             93, 44),
+    ("psdm",             94, 20),
+    ("hvtp",             78, 44),
+    ("areaid.standardc", 81, 4),
+    ("prBoundary",       235, 4),
+    ("prBoundary",       236, 0),
+]
+
+
+class OutlineError(Exception):
+    pass
+
+
+def nm(layout, coordinate):
+    exact = coordinate * layout.dbu * 1000.0
+    value = int(round(exact))
+    if abs(exact - value) > 1e-6:
+        raise OutlineError("coordinate %.4f um is not a whole nm" % (exact / 1000.0))
+    return value
+
+
+# One line a layer: "box" with the merged box, "none", or "shapes" with the
+# count of merged polygons, the points of the first and the bounding box.
+def layer_line(layout, cell, name, layer, datatype):
+    index = layout.find_layer(layer, datatype)
+    region = pya.Region()
+    if index is not None:
+        region = pya.Region(cell.begin_shapes_rec(index))
+    words = [cell.name, name, "%d/%d" % (layer, datatype)]
+    if region.is_empty():
+        return " ".join(words + ["none"])
+    polygons = list(region.each_merged())
+    bbox = region.bbox()
+    edges = [str(nm(layout, value)) for value in (bbox.left, bbox.bottom, bbox.right, bbox.top)]
+    if len(polygons) == 1 and polygons[0].is_box():
+        return " ".join(words + ["box"] + edges)
+    return " ".join(words + ["shapes", str(len(polygons)), str(polygons[0].num_points())] + edges)
+
+
+def main():
+    gds = globals().get("gds")
+    names = (globals().get("cells") or "").split()
+    if not gds:
+        raise OutlineError("no GDS file given (-rd gds=PATH)")
+    if not names:
+        raise OutlineError("no cells given (-rd cells=NAMES)")
+    if not os.path.isfile(gds):
+        raise OutlineError("GDS file %s not found" % gds)
+
+    layout = pya.Layout()
+    layout.read(gds)
+    lines = []
+    for name in names:
+        cell = layout.cell(name)
+        if cell is None:
+            raise OutlineError("cell %s not found in %s" % (name, gds))
+        for layer in LAYERS:
+            lines.append(layer_line(layout, cell, *layer))
+    lines.append("end %d" % len(names))
+    print("\n".join(lines))
+
+
+try:
+    main()
+except OutlineError as error:
+    sys.stderr.write("cell_outline: %s\n" % error)
+    sys.exit(1)
