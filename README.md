@@ -44,12 +44,39 @@ On a fresh machine with the tools above:
     make          # draws every cell and writes its GDS, LEF and extracted netlist
     make check    # runs the unit tests, rebuilds the library and runs signoff
 
-`make test` runs the unit tests alone, `make sizing` the schematic sizing
-benches, and `make lef` copies the LEF just built over the committed one
-after a layout change. The CI job, .ci/run, installs the Python packages of
+`make test` draws the cells and writes their GDS and LEF without calling
+`signoff`, then runs the unit tests, one of which compares each built GDS
+with the row template. `make sizing` runs the schematic sizing benches, and
+`make lef` copies the LEF just built over the committed one after a layout
+change. The CI job, .ci/run, installs the Python packages of
 requirements.txt and runs `make check`.
 
-## 4 Layout
+## 4 Interactive use in Magic
+
+A cell can be drawn and viewed from a Magic session started with the kit's
+rcfile. The lines below are typed at the Magic prompt, with the path of the
+clone's tcl folder given to `lappend`.
+
+    magic -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+    lappend auto_path /path/to/egleakmon/tcl
+    package require eg
+    eg::draw eg_lkmon_inv_1 -stack 2 -pullup hvt
+    eg::views eg_lkmon_inv_1
+
+eg::draw paints the cell, saves it as build/mag/CELL.mag in the clone and
+leaves it loaded. Its options are -stack (1, 2 or 3), -pullup (hvt or lvt)
+and -drive (1 or 2), and -drive may be left out for drive 1. The cell must
+be in the cell table (tcl/cells.tcl), and a form that has no layout yet
+(the lvt pull-up, drive 2) is refused with its reason. eg::views writes
+build/gds/CELL.gds and build/lef/CELL.lef, then runs `signoff extract` for
+the extracted netlist and prints the cell's drc items.
+
+The cells carry the kit's nwell, nsdm, psdm, hvtp and areaid.standardc
+boxes of the row template. Magic writes the cell boundary on prBoundary
+235/4, where the kit's cells use 236/0, and both are taken as the
+boundary.
+
+## 5 Layout
 
 | folder | holds |
 |---|---|
