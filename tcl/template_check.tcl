@@ -215,6 +215,7 @@ proc eg::template::lef_width {lef cell template} {
     set lines [split [read $stream] \n]
     close $stream
 
+    set number_pattern {-?[0-9]+(?:\.[0-9]+)?}
     set inside 0
     set found 0
     set size {}
@@ -233,7 +234,6 @@ proc eg::template::lef_width {lef cell template} {
             set inside 0
             continue
         }
-        set number_pattern {-?[0-9]+(?:\.[0-9]+)?}
         if {[regexp {^SIZE\M} $line]} {
             if {![regexp "^SIZE\\s+($number_pattern)\\s+BY\\s+($number_pattern)\\s*;$" $line -> width height]} {
                 error "$lef line $number does not parse: $line"
