@@ -6,7 +6,12 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/s
 CONFIG  := signoff/egleakmon.toml
 CELLS   := $(shell echo 'source tcl/cells.tcl; puts [eg::cell_names]' | tclsh)
 
-.PHONY: all cells views layout lef test check sizing clean
+CORNER  := tt ss
+JOBS    := $(shell nproc)
+KIT_INV := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2
+
+.PHONY: all cells views layout lef sim verilog lib ratio test check sizing clean
+.PHONY: $(addprefix sim-,$(CORNER))
 .DELETE_ON_ERROR:
 .PRECIOUS: build/sizing/%/corner.spice
 
@@ -43,6 +48,30 @@ layout: cells
 # copies the LEF just built over the committed one
 lef: views
 	cp $(foreach cell,$(CELLS),build/lef/$(cell).lef) lef/
+
+# ------------------------------------------------------------------------------
+# characterisation
+# ------------------------------------------------------------------------------
+
+# one ngspice session a corner, in parallel
+sim: views
+	$(MAKE) -j$(JOBS) $(addprefix sim-,$(CORNER))
+
+sim-%:
+	tclsh char/run.tcl sim $*
+
+verilog:
+	tclsh char/run.tcl verilog
+
+# copies the Liberty and Verilog just built over the committed ones
+lib:
+	cp build/lib/egleakmon__*.lib lib/
+	cp $(foreach cell,$(CELLS),build/verilog/$(cell).v) verilog/
+
+# standard bench at tt against the tt Liberty
+ratio:
+	signoff extract $(CONFIG) $(KIT_INV)
+	tclsh char/run.tcl ratio
 
 # ------------------------------------------------------------------------------
 # schematic sizing benches
@@ -83,6 +112,8 @@ test: layout
 	tclsh tests/all.tcl
 
 check: test views
+	$(MAKE) -j$(JOBS) $(addprefix sim-,$(CORNER))
+	$(MAKE) verilog ratio
 	signoff run $(CONFIG)
 
 clean:

@@ -237,3 +237,13 @@ The following was not done:
 - The schematic ratio of the chosen size at tt (1.129) is above the 1.08 that
   an earlier schematic probe gave for the same nominal sizes. The cause was
   not found.
+- The runs were made without the kit's ngspice settings
+  (libs.tech/combined/spinit, which sets ngbehavior=hsa). With that file as
+  the run folder's .spiceinit, `make sizing` gave an FO1 ratio of 1.129 at
+  tt, unchanged, and 1.033 at ss in place of 0.991 (tpLH 292.6 ps, tpHL
+  283.3 ps). The other tables were not run again that way. The characteriser
+  and `signoff` both run with these settings.
+- The first edge of each chain is measured here, from a DC start. On the
+  extracted cell the standard bench measures the second edges, where the
+  stack nodes start as they do in a running ring, and reads 1.036 at tt
+  and 0.950 at ss. From the first edge it read 1.105 and 1.010.

@@ -12,9 +12,13 @@ file mkdir $work
 
 proc simulate {args} {
     global root work
+    set model [file join $root cells eg_lkmon_inv_1.v]
+    if {[lindex $args 0] eq "-model"} {
+        set model [lindex $args 1]
+        set args [lrange $args 2 end]
+    }
     set binary [file join $work inv_modes]
-    exec iverilog -g2012 {*}$args -o $binary \
-        [file join $root cells eg_lkmon_inv_1.v] [file join $root tests cases inv_modes_tb.v] 2>@1
+    exec iverilog -g2012 {*}$args -o $binary $model [file join $root tests cases inv_modes_tb.v] 2>@1
     return [exec vvp -n $binary]
 }
 
@@ -36,5 +40,20 @@ test model-1.2 {power pins compile in} -body {
     set lines [regexp -all -inline -line {^mode \S+ A \S+ Y \S+$} [simulate -DUSE_POWER_PINS]]
     llength $lines
 } -result 8
+
+test model-1.3 {the generated model with its specify delays keeps the mode table} -body {
+    set lines [regexp -all -inline -line {^mode \S+ A \S+ Y \S+$} \
+        [simulate -model [file join $root verilog eg_lkmon_inv_1.v] -gspecify]]
+    join $lines \n
+} -result [join {
+    {mode 00 A 0 Y 1}
+    {mode 00 A 1 Y 0}
+    {mode 01 A 0 Y 1}
+    {mode 01 A 1 Y 0}
+    {mode 10 A 0 Y x}
+    {mode 10 A 1 Y x}
+    {mode 11 A 0 Y 1}
+    {mode 11 A 1 Y 0}
+} \n]
 
 cleanupTests

@@ -1,0 +1,242 @@
+# ------------------------------------------------------------------------------
+# cells.tcl         cells, pins and arcs to characterise
+# ------------------------------------------------------------------------------
+
+namespace eval eg::char {
+
+    # --------------------------------------------------------------------------
+    # each arc: related pin, timing sense, when
+    # --------------------------------------------------------------------------
+    variable cells {
+        eg_lkmon_inv_1 {
+            drive     1
+            output    Y
+            function  !A
+            arcs      {{A negative_unate !C1&C0}}
+        }
+    }
+
+    variable power_pins {VGND VNB VPB VPWR}
+    variable grounds    {VGND VNB}
+
+    # kit Liberty attributes copied into the header and used by the measures
+    variable threshold_keys {
+        input_threshold_pct_fall
+        input_threshold_pct_rise
+        output_threshold_pct_fall
+        output_threshold_pct_rise
+        slew_derate_from_library
+        slew_lower_threshold_pct_fall
+        slew_lower_threshold_pct_rise
+        slew_upper_threshold_pct_fall
+        slew_upper_threshold_pct_rise
+    }
+}
+
+proc eg::char::cell_names {} {
+    variable cells
+    return [dict keys $cells]
+}
+
+proc eg::char::cell_entry {cell} {
+    variable cells
+    if {![dict exists $cells $cell]} {
+        error "unknown cell \"$cell\"; the characteriser knows [join [cell_names] {, }]"
+    }
+    return [dict get $cells $cell]
+}
+
+proc eg::char::read_file {path} {
+    if {![file isfile $path]} {
+        error "$path not found"
+    }
+    set stream [open $path]
+    set text [read $stream]
+    close $stream
+    return $text
+}
+
+proc eg::char::write_file {path text} {
+    file mkdir [file dirname $path]
+    set stream [open $path w]
+    puts -nonewline $stream $text
+    close $stream
+}
+
+# ------------------------------------------------------------------------------
+# extracted netlist
+# ------------------------------------------------------------------------------
+
+proc eg::char::netlist_path {cell} {
+    variable root
+    return [file join $root build extracted $cell.spice]
+}
+
+proc eg::char::subckt_ports {cell path} {
+    set text [read_file $path]
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $words 0]] eq ".subckt" && [lindex $words 1] eq $cell} {
+            return [lrange $words 2 end]
+        }
+    }
+    error "$path holds no .subckt line for $cell"
+}
+
+# ports, inputs and side states of one cell, read against its netlist
+proc eg::char::describe {cell {path ""}} {
+    variable power_pins
+    if {$path eq ""} { set path [netlist_path $cell] }
+    set entry [cell_entry $cell]
+    set ports [subckt_ports $cell $path]
+    set output [dict get $entry output]
+
+    foreach pin [list {*}$power_pins $output] {
+        if {$pin ni $ports} {
+            error "$cell: port $pin is missing from the .subckt line of $path"
+        }
+    }
+    set inputs {}
+    foreach port $ports {
+        if {$port ni $power_pins && $port ne $output} {
+            lappend inputs $port
+        }
+    }
+
+    set arcs {}
+    foreach arc [dict get $entry arcs] {
+        lassign $arc related sense when
+        if {$related ni $inputs} {
+            error "$cell: arc pin $related is not an input of $path"
+        }
+        if {$sense ni {negative_unate positive_unate}} {
+            error "$cell: timing sense \"$sense\" of pin $related is not unate"
+        }
+        set side [lsearch -all -inline -not -exact $inputs $related]
+        set states [side_states $side $when]
+        if {![llength $states]} {
+            error "$cell: no input state meets the when \"$when\" of pin $related"
+        }
+        lappend arcs [dict create related $related sense $sense when $when states $states]
+    }
+
+    dict set entry cell $cell
+    dict set entry netlist $path
+    dict set entry ports $ports
+    dict set entry inputs $inputs
+    dict set entry arcs $arcs
+    return $entry
+}
+
+# ------------------------------------------------------------------------------
+# Boolean expressions of Liberty (! & | ^ and parentheses)
+# ------------------------------------------------------------------------------
+
+proc eg::char::evaluate {expression values} {
+    if {[regexp {[^A-Za-z0-9_!&|^() ]} $expression bad]} {
+        error "cannot read \"$bad\" in the expression \"$expression\""
+    }
+    set tcl ""
+    foreach token [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[!&|^()]} $expression] {
+        switch -- $token {
+            &       { append tcl " && " }
+            |       { append tcl " || " }
+            ^       { append tcl " ^ " }
+            !       { append tcl "!" }
+            (       -
+            )       { append tcl $token }
+            default {
+                if {![dict exists $values $token]} {
+                    error "the expression \"$expression\" names $token, which has no value"
+                }
+                append tcl [dict get $values $token]
+            }
+        }
+    }
+    if {$tcl eq ""} {
+        error "empty expression"
+    }
+    return [expr "($tcl) ? 1 : 0"]
+}
+
+# every assignment of the side pins that the when allows
+proc eg::char::side_states {pins when} {
+    set states {}
+    set count [llength $pins]
+    for {set code 0} {$code < (1 << $count)} {incr code} {
+        set values {}
+        set bit [expr {$count - 1}]
+        foreach pin $pins {
+            dict set values $pin [expr {($code >> $bit) & 1}]
+            incr bit -1
+        }
+        if {$when eq "" || [evaluate $when $values]} {
+            lappend states $values
+        }
+    }
+    return $states
+}
+
+# every input state, first pin most significant
+proc eg::char::input_states {pins} {
+    return [side_states $pins ""]
+}
+
+proc eg::char::state_expression {values} {
+    set terms {}
+    dict for {pin value} $values {
+        lappend terms [expr {$value ? $pin : "!$pin"}]
+    }
+    return [join $terms &]
+}
+
+# ------------------------------------------------------------------------------
+# kit indices and thresholds
+# ------------------------------------------------------------------------------
+
+proc eg::char::liberty_numbers {text} {
+    set numbers {}
+    foreach word [split [string map {\" "" \\ ""} $text] ,] {
+        set word [string trim $word]
+        if {![string is double -strict $word]} {
+            error "cannot read \"$word\" as a Liberty number"
+        }
+        lappend numbers [expr {double($word)}]
+    }
+    return $numbers
+}
+
+# slews and loads of the kit inverter of the same drive, from its cell_rise table
+proc eg::char::kit_indices {drive path} {
+    set text [read_file $path]
+    set cell sky130_fd_sc_hd__inv_$drive
+    set start [string first "cell (\"$cell\")" $text]
+    if {$start < 0} {
+        error "$path holds no cell $cell"
+    }
+    set table [string first "cell_rise (" $text $start]
+    if {$table < 0 || ![regexp -start $table \
+            {index_1\s*\(\s*"([^"]*)"\s*\)\s*;\s*index_2\s*\(\s*"([^"]*)"\s*\)} $text -> first second]} {
+        error "$path: no cell_rise indices for $cell"
+    }
+    set slews [liberty_numbers $first]
+    set loads [liberty_numbers $second]
+    if {[llength $slews] != 7 || [llength $loads] != 7} {
+        error "$path: the cell_rise table of $cell is not 7 by 7"
+    }
+    return [dict create slews $slews loads $loads]
+}
+
+proc eg::char::kit_thresholds {path} {
+    variable threshold_keys
+    set text [read_file $path]
+    set head [string range $text 0 [string first "cell (" $text]]
+    set thresholds {}
+    foreach key $threshold_keys {
+        if {![regexp "\\m$key\\s*:\\s*(\[-+0-9.eE\]+)\\s*;" $head -> value]} {
+            error "$path: no $key in the library header"
+        }
+        dict set thresholds $key [expr {double($value)}]
+    }
+    return $thresholds
+}

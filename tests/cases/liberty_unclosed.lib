@@ -1,0 +1,4 @@
+library ("nokit") {
+    cell ("x") {
+        area : 1.0;
+}

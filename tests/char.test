@@ -1,0 +1,399 @@
+# ------------------------------------------------------------------------------
+# char.test         characteriser: measures, tables, Liberty and Verilog
+# ------------------------------------------------------------------------------
+
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root char]
+package require egchar
+
+set cases [file join $root tests cases]
+set work [file join $root build test char]
+file delete -force $work
+file mkdir $work
+
+# ------------------------------------------------------------------------------
+# helpers
+# ------------------------------------------------------------------------------
+
+proc case_text {name} {
+    global cases
+    return [eg::char::read_file [file join $cases $name]]
+}
+
+proc expect_labels {names} {
+    set labels {}
+    foreach name $names { lappend labels $name "" }
+    return $labels
+}
+
+set labels [expect_labels {inv/A/s0/cell_fall/0/0 inv/A/s0/cell_rise/0/0 run/complete}]
+
+# a 3 by 3 table rising by 1 a slew step and 10 a load step
+set grid [dict create index_1 {0.01 0.1 1.0} index_2 {0.001 0.01 0.1} \
+    rows {{0 10 20} {1 11 21} {2 12 22}}]
+
+# The two-input test cell has an arc from A with no when, so both states of
+# B are side states.
+dict set eg::char::cells eg_test_nand2 {drive 1 output Y function !(A&B) arcs {{A negative_unate ""}}}
+set nand [eg::char::describe eg_test_nand2 [file join $cases char_two_inputs.spice]]
+set kit [eg::char::kit_liberty tt]
+set thresholds [eg::char::kit_thresholds $kit]
+set indices [dict create 1 [eg::char::kit_indices 1 $kit]]
+
+# Measures for every label of the test cell's deck: side state B=0 (s0)
+# and B=1 (s1) get the delays given, and transitions a tenth of them.
+proc synthetic {first second} {
+    global nand indices thresholds
+    set deck [eg::char::deck tt [list $nand] $indices $thresholds]
+    set values {}
+    foreach {label name} [dict get $deck labels] {
+        set parts [split $label /]
+        set quantity [lindex $parts 3]
+        set state [lindex $parts 2]
+        set delay [expr {$state eq "s0" ? $first : $second}]
+        switch -glob -- $quantity {
+            cell_*          { set value $delay }
+            *_transition    { set value [expr {$delay / 10.0}] }
+            rise_end_voltage { set value 1.8 }
+            fall_end_voltage { set value 0.0 }
+            *_supply_charge { set value -1e-14 }
+            input_rise_charge { set value -2e-15 }
+            input_fall_charge { set value 2e-15 }
+            default         { set value 1e-12 }
+        }
+        dict set values $label $value
+    }
+    return $values
+}
+
+# ------------------------------------------------------------------------------
+# measure lines
+# ------------------------------------------------------------------------------
+
+test char-1.1 {a clean measure file is read} -body {
+    dict get [eg::char::read_measures [case_text measures_good.log] $labels] inv/A/s0/cell_rise/0/0
+} -result 2.3e-10
+
+test char-1.2 {a garbled value fails} -body {
+    eg::char::read_measures [case_text measures_garbled.log] $labels
+} -returnCodes error -match glob -result {garbled measure inv/A/s0/cell_rise/0/0 at line 3*}
+
+test char-1.3 {a missing point fails with its name} -body {
+    eg::char::read_measures [case_text measures_missing.log] $labels
+} -returnCodes error -result {measure inv/A/s0/cell_rise/0/0 is missing}
+
+test char-1.4 {an empty value, as ngspice echoes a failed measure, fails} -body {
+    eg::char::read_measures [case_text measures_empty_value.log] $labels
+} -returnCodes error -match glob -result {garbled measure inv/A/s0/cell_rise/0/0*}
+
+test char-1.5 {a failed measure is named by its label} -body {
+    eg::char::read_measures [case_text measures_failed.log] \
+        {inv/A/s0/cell_fall/0/0 m1 inv/A/s0/cell_rise/0/0 m2 run/complete ""}
+} -returnCodes error -match glob -result {measure inv/A/s0/cell_rise/0/0 failed*}
+
+test char-1.6 {a measure printed twice fails} -body {
+    eg::char::read_measures [case_text measures_twice.log] $labels
+} -returnCodes error -match glob -result {measure inv/A/s0/cell_rise/0/0 printed twice*}
+
+test char-1.7 {an empty log fails on its first label} -body {
+    eg::char::read_measures "" $labels
+} -returnCodes error -result {measure inv/A/s0/cell_fall/0/0 is missing}
+
+test char-1.8 {an ngspice error line fails} -body {
+    eg::char::read_measures "Error: no such vector m3\n[case_text measures_good.log]" $labels
+} -returnCodes error -match glob -result {ngspice error at line 1*}
+
+# ------------------------------------------------------------------------------
+# table limits
+# ------------------------------------------------------------------------------
+
+test char-2.1 {a corner point of the table is read} -body {
+    list [eg::char::table_value $grid 0.01 0.001] [eg::char::table_value $grid 1.0 0.1]
+} -result {0.0 22.0}
+
+test char-2.2 {a point between grid points is interpolated} -body {
+    format %.6f [eg::char::table_value $grid 0.055 0.0055]
+} -result 5.500000
+
+test char-2.3 {a slew just under the table fails} -body {
+    eg::char::table_value $grid 0.00999 0.01
+} -returnCodes error -match glob -result {input slew 0.00999 lies outside the table*}
+
+test char-2.4 {a slew just over the table fails} -body {
+    eg::char::table_value $grid 1.00001 0.01
+} -returnCodes error -match glob -result {input slew 1.00001 lies outside the table*}
+
+test char-2.5 {a load just under the table fails} -body {
+    eg::char::table_value $grid 0.1 0.00099
+} -returnCodes error -match glob -result {load 0.00099 lies outside the table*}
+
+test char-2.6 {a load just over the table fails} -body {
+    eg::char::table_value $grid 0.1 0.10001
+} -returnCodes error -match glob -result {load 0.10001 lies outside the table*}
+
+# ------------------------------------------------------------------------------
+# slowest side state
+# ------------------------------------------------------------------------------
+
+test char-3.1 {the greater delay is picked when it comes second} -body {
+    eg::char::slowest {1.0e-10 2.0e-10}
+} -result 1
+
+test char-3.2 {the greater delay is picked when it comes first} -body {
+    eg::char::slowest {2.0e-10 1.0e-10}
+} -result 0
+
+test char-3.3 {no delays fail} -body {
+    eg::char::slowest {}
+} -returnCodes error -result {no delays to pick the slowest from}
+
+test char-3.4 {an arc with no when has both states of the other pin} -body {
+    dict get [lindex [dict get $nand arcs] 0] states
+} -result {{B 0} {B 1}}
+
+test char-3.5 {the table takes the slower state, second state slower} -body {
+    set tables [eg::char::cell_tables $nand [synthetic 1e-10 3e-10] $indices tt $thresholds]
+    set arc [dict get [lindex [dict get $tables arcs] 0] tables]
+    list [lindex [dict get $arc cell_fall] 2 3] [lindex [dict get $arc fall_transition] 2 3]
+} -result {0.3 0.03}
+
+test char-3.6 {the table takes the slower state, first state slower} -body {
+    set tables [eg::char::cell_tables $nand [synthetic 3e-10 1e-10] $indices tt $thresholds]
+    set arc [dict get [lindex [dict get $tables arcs] 0] tables]
+    list [lindex [dict get $arc cell_rise] 4 1] [lindex [dict get $arc rise_transition] 4 1]
+} -result {0.3 0.03}
+
+test char-3.7 {an output short of its rail at the end of a window fails} -body {
+    set values [synthetic 1e-10 3e-10]
+    dict set values eg_test_nand2/A/s1/rise_end_voltage/5/6 1.7
+    eg::char::cell_tables $nand $values $indices tt $thresholds
+} -returnCodes error -match glob -result {eg_test_nand2 A s1 point 5 6: the output ends at 1.7 V*}
+
+# ------------------------------------------------------------------------------
+# cells, kit indices and expressions
+# ------------------------------------------------------------------------------
+
+test char-4.1 {a netlist without VNB fails} -body {
+    eg::char::describe eg_lkmon_inv_1 [file join $cases char_no_vnb.spice]
+} -returnCodes error -match glob -result {eg_lkmon_inv_1: port VNB is missing*}
+
+test char-4.2 {a cell unknown to the characteriser fails} -body {
+    eg::char::describe nokit_inv_1
+} -returnCodes error -match glob -result {unknown cell "nokit_inv_1"*}
+
+test char-4.3 {a missing netlist fails} -body {
+    eg::char::describe eg_lkmon_inv_1 [file join $work absent.spice]
+} -returnCodes error -match glob -result {*absent.spice not found}
+
+test char-4.4 {a kit Liberty without the inverter fails} -body {
+    eg::char::kit_indices 1 [file join $cases kit_liberty_no_inv.lib]
+} -returnCodes error -match glob -result {*holds no cell sky130_fd_sc_hd__inv_1}
+
+test char-4.5 {a kit table that is not 7 by 7 fails} -body {
+    eg::char::kit_indices 1 [file join $cases kit_liberty_6x7.lib]
+} -returnCodes error -match glob -result {*is not 7 by 7}
+
+test char-4.6 {a kit Liberty header without a threshold fails} -body {
+    eg::char::kit_thresholds [file join $cases kit_liberty_no_inv.lib]
+} -returnCodes error -match glob -result {*no input_threshold_pct_rise in the library header}
+
+test char-4.7 {the kit thresholds are 50, 20 and 80 percent} -body {
+    dict values $thresholds
+} -result {50.0 50.0 50.0 50.0 1.0 20.0 20.0 80.0 80.0}
+
+test char-4.8 {the kit slews run from 0.01 to 1.5 ns} -body {
+    set slews [dict get $indices 1 slews]
+    list [llength $slews] [lindex $slews 0] [lindex $slews end]
+} -result {7 0.01 1.5}
+
+test char-4.9 {the monitor's arc has one side state} -body {
+    dict get [lindex [dict get [eg::char::describe eg_lkmon_inv_1 \
+        [file join $root build extracted eg_lkmon_inv_1.spice]] arcs] 0] states
+} -result {{C1 0 C0 1}}
+
+test char-4.10 {an expression with a foreign operator fails} -body {
+    eg::char::evaluate {A*B} {A 1 B 1}
+} -returnCodes error -match glob -result {cannot read "\*"*}
+
+test char-4.11 {an expression naming an unknown pin fails} -body {
+    eg::char::evaluate {A&D} {A 1 B 1}
+} -returnCodes error -match glob -result {*names D, which has no value}
+
+test char-4.12 {an unknown corner fails} -body {
+    eg::char::corner ff
+} -returnCodes error -match glob -result {unknown corner "ff"*}
+
+# ------------------------------------------------------------------------------
+# deck
+# ------------------------------------------------------------------------------
+
+test char-5.1 {one transient for each of the 49 points, one thread, one op} -body {
+    set deck [eg::char::deck tt [list $nand] $indices $thresholds]
+    set text [dict get $deck text]
+    list [regexp -all -line {^tran } $text] [regexp -all -line {^set num_threads=1$} $text] \
+        [regexp -all -line {^op$} $text] [regexp -all -line {^option gmin=1e-15$} $text]
+} -result {49 1 1 1}
+
+test char-5.2 {each label of the deck is echoed exactly once} -body {
+    set deck [eg::char::deck tt [list $nand] $indices $thresholds]
+    set text [dict get $deck text]
+    set missing {}
+    foreach {label name} [dict get $deck labels] {
+        if {[regexp -all -line "^echo \"[string map {/ /} $label] = " $text] != 1} {
+            lappend missing $label
+        }
+    }
+    set missing
+} -result {}
+
+test char-5.3 {the deck holds the corner's models, temperature and supply} -body {
+    set text [dict get [eg::char::deck ss [list $nand] $indices $thresholds] text]
+    list [regexp -line {^\.lib \S+sky130\.lib\.spice ss$} $text] [regexp -line {^\.temp 100$} $text] \
+        [regexp -line {^\.param vdd=1\.60 } $text]
+} -result {1 1 1}
+
+test char-5.4 {a 20 to 80 percent slew of 0.6 ns is a full ramp of 1 ns} -body {
+    eg::char::ramp_ns 0.6 $thresholds rise
+} -result 1.0
+
+# ------------------------------------------------------------------------------
+# Liberty written and read back
+# ------------------------------------------------------------------------------
+
+test char-6.1 {the written Liberty reads back with its figures} -body {
+    set tables [eg::char::cell_tables $nand [synthetic 1e-10 3e-10] $indices tt $thresholds]
+    set text [join [list {*}[eg::char::liberty_header tt $thresholds tests/char.test] \
+        {*}[eg::char::liberty_cell $tables 4.6] "\}"] \n]
+    set library [eg::char::parse_liberty $text]
+    set cell [eg::char::group $library cell eg_test_nand2]
+    set arc [eg::char::arc_tables $library eg_test_nand2 A]
+    list [eg::char::attribute $cell area] \
+        [eg::char::attribute [eg::char::group $cell pin Y] function] \
+        [lindex [dict get [dict get $arc cell_fall] rows] 6 6] \
+        [eg::char::attribute [eg::char::group $cell pin B] capacitance] \
+        [llength [eg::char::groups $cell leakage_power]] \
+        [eg::char::attribute $library default_operating_conditions]
+} -result {4.6000000 (!(A&B)) 0.3 0.0011111 4 tt_025C_1v80}
+
+test char-6.2 {an unclosed group fails} -body {
+    eg::char::parse_liberty [case_text liberty_unclosed.lib]
+} -returnCodes error -result {Liberty text ends inside a group}
+
+test char-6.3 {text after the library group fails} -body {
+    eg::char::parse_liberty "library (x) \{ \}\ncell (y) \{ \}"
+} -returnCodes error -result {Liberty text does not hold one library group}
+
+test char-6.4 {a table with a short row fails} -body {
+    eg::char::table [lindex [eg::char::parse_liberty {library (x) { cell_rise (t) {
+        index_1 ("0.1, 0.2"); index_2 ("1, 2"); values ("1, 2", "3"); } }}] 3 0]
+} -returnCodes error -match glob -result {a row of table cell_rise has 1 values for 2 loads}
+
+test char-6.5 {each committed corner library reads back with the monitor cell} -body {
+    lmap key {tt ss} {
+        set library [eg::char::parse_liberty [eg::char::read_file \
+            [file join $root lib [eg::char::library_name $key].lib]]]
+        eg::char::attribute [eg::char::group $library cell eg_lkmon_inv_1] area
+    }
+} -result {8.7584000 8.7584000}
+
+# ------------------------------------------------------------------------------
+# chain point and Verilog
+# ------------------------------------------------------------------------------
+
+# cell_rise 2, cell_fall 1, transitions 0.05 and 0.04 everywhere
+proc flat {value} {
+    return [dict create index_1 {0.01 1.5} index_2 {0.0005 0.2} rows [list [list $value $value] [list $value $value]]]
+}
+
+test char-7.1 {the chain point gives each edge its own table} -body {
+    set point [eg::char::chain_point [dict create cell_rise [flat 2.0] cell_fall [flat 1.0] \
+        rise_transition [flat 0.05] fall_transition [flat 0.04]] 0.01]
+    lmap name {tplh tphl rise_slew fall_slew} {format %.6f [dict get $point $name]}
+} -result {2.000000 1.000000 0.050000 0.040000}
+
+test char-7.2 {the rising edge reads its slew from the falling transition} -body {
+    # cell_rise grows with slew, so a rise read at the rise transition would give 0.2
+    set rising [dict create index_1 {0.01 1.5} index_2 {0.0005 0.2} rows {{0.0 0.0} {1.49 1.49}}]
+    set point [eg::char::chain_point [dict create cell_rise $rising cell_fall [flat 1.0] \
+        rise_transition [flat 0.2] fall_transition [flat 0.6]] 0.01]
+    format %.3f [dict get $point tplh]
+} -result 0.590
+
+test char-7.3 {the Verilog model gains the Liberty delays of the chain} -body {
+    set library [eg::char::parse_liberty [eg::char::read_file \
+        [file join $root lib [eg::char::library_name tt].lib]]]
+    set body [eg::char::read_file [file join $root cells eg_lkmon_inv_1.v]]
+    set model [eg::char::verilog_model eg_lkmon_inv_1 $body $library tests/char.test]
+    regexp -line {^\s*if \(!C1 && C0\) \(A => Y\) = \([0-9.]+, [0-9.]+\);$} $model
+} -result 1
+
+test char-7.4 {a body without endmodule fails} -body {
+    set library [eg::char::parse_liberty [eg::char::read_file \
+        [file join $root lib [eg::char::library_name tt].lib]]]
+    eg::char::verilog_model eg_lkmon_inv_1 "// banner\nmodule eg_lkmon_inv_1 ();\n" $library tests/char.test
+} -returnCodes error -result {the body of eg_lkmon_inv_1 has no endmodule}
+
+test char-7.5 {the committed Verilog model is the one the committed tt Liberty gives} -body {
+    set library [eg::char::parse_liberty [eg::char::read_file \
+        [file join $root lib [eg::char::library_name tt].lib]]]
+    set body [eg::char::read_file [file join $root cells eg_lkmon_inv_1.v]]
+    expr {[eg::char::verilog_model eg_lkmon_inv_1 $body $library char/run.tcl]
+        eq [eg::char::read_file [file join $root verilog eg_lkmon_inv_1.v]]}
+} -result 1
+
+# ------------------------------------------------------------------------------
+# standard bench against the Liberty
+# ------------------------------------------------------------------------------
+
+set bench_names {eg_lkmon_inv_1_tplh_ps eg_lkmon_inv_1_tphl_ps eg_lkmon_inv_1_in_slew_fall_ps eg_lkmon_inv_1_in_slew_rise_ps}
+set tt_text [eg::char::read_file [file join $root lib [eg::char::library_name tt].lib]]
+
+proc ratio_error {figures text} {
+    if {[catch {eg::char::ratio_check $figures [eg::char::parse_liberty $text] eg_lkmon_inv_1} message]} {
+        return [expr {[string match "*tp ratio*differ by*" $message] ? "caught" : $message}]
+    }
+    return [format %.3f [dict get $message difference]]
+}
+
+test char-8.1 {the recorded bench figures agree with the committed tt Liberty} -body {
+    set figures [eg::char::bench_figures [case_text standard_tt.log] $bench_names]
+    ratio_error $figures $tt_text
+} -match regexp -result {^[-+]?0\.0\d\d$}
+
+test char-8.2 {a Liberty with cell_rise and cell_fall exchanged is caught} -body {
+    set figures [eg::char::bench_figures [case_text standard_tt.log] $bench_names]
+    ratio_error $figures [string map {"cell_rise (" "cell_fall (" "cell_fall (" "cell_rise ("} $tt_text]
+} -result caught
+
+test char-8.3 {bench slews read against the wrong edge are caught} -body {
+    set figures [eg::char::bench_figures [case_text standard_tt.log] $bench_names]
+    set fall [dict get $figures eg_lkmon_inv_1_in_slew_fall_ps]
+    dict set figures eg_lkmon_inv_1_in_slew_fall_ps [dict get $figures eg_lkmon_inv_1_in_slew_rise_ps]
+    dict set figures eg_lkmon_inv_1_in_slew_rise_ps $fall
+    ratio_error $figures $tt_text
+} -result caught
+
+test char-8.4 {a bench tpLH twice as long is caught} -body {
+    set figures [eg::char::bench_figures [case_text standard_tt.log] $bench_names]
+    dict set figures eg_lkmon_inv_1_tplh_ps [expr {2 * [dict get $figures eg_lkmon_inv_1_tplh_ps]}]
+    ratio_error $figures $tt_text
+} -result caught
+
+test char-8.5 {a bench figure that is missing fails} -body {
+    eg::char::bench_figures "eg_lkmon_inv_1_tplh_ps = 217.8\n" $bench_names
+} -returnCodes error -result {the bench printed 0 lines for eg_lkmon_inv_1_tphl_ps, not one}
+
+test char-8.6 {a bench figure that is not a number fails} -body {
+    eg::char::bench_figures "eg_lkmon_inv_1_tplh_ps = \n" {eg_lkmon_inv_1_tplh_ps}
+} -returnCodes error -result {the bench printed "" for eg_lkmon_inv_1_tplh_ps}
+
+test char-8.7 {a bench slew outside the tables fails} -body {
+    set figures [eg::char::bench_figures [case_text standard_tt.log] $bench_names]
+    dict set figures eg_lkmon_inv_1_in_slew_fall_ps 1600.0
+    eg::char::ratio_check $figures [eg::char::parse_liberty $tt_text] eg_lkmon_inv_1
+} -returnCodes error -match glob -result {input slew 1.6 lies outside the table*}
+
+cleanupTests
