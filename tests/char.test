@@ -74,28 +74,28 @@ proc synthetic {first second} {
 # ------------------------------------------------------------------------------
 
 test char-1.1 {a clean measure file is read} -body {
-    dict get [eg::char::read_measures [case_text measures_good.log] $labels] inv/A/s0/cell_rise/0/0
+    dict get [eg::char::read_measures [case_text measures_good.txt] $labels] inv/A/s0/cell_rise/0/0
 } -result 2.3e-10
 
 test char-1.2 {a garbled value fails} -body {
-    eg::char::read_measures [case_text measures_garbled.log] $labels
+    eg::char::read_measures [case_text measures_garbled.txt] $labels
 } -returnCodes error -match glob -result {garbled measure inv/A/s0/cell_rise/0/0 at line 3*}
 
 test char-1.3 {a missing point fails with its name} -body {
-    eg::char::read_measures [case_text measures_missing.log] $labels
+    eg::char::read_measures [case_text measures_missing.txt] $labels
 } -returnCodes error -result {measure inv/A/s0/cell_rise/0/0 is missing}
 
 test char-1.4 {an empty value, as ngspice echoes a failed measure, fails} -body {
-    eg::char::read_measures [case_text measures_empty_value.log] $labels
+    eg::char::read_measures [case_text measures_empty_value.txt] $labels
 } -returnCodes error -match glob -result {garbled measure inv/A/s0/cell_rise/0/0*}
 
 test char-1.5 {a failed measure is named by its label} -body {
-    eg::char::read_measures [case_text measures_failed.log] \
+    eg::char::read_measures [case_text measures_failed.txt] \
         {inv/A/s0/cell_fall/0/0 m1 inv/A/s0/cell_rise/0/0 m2 run/complete ""}
 } -returnCodes error -match glob -result {measure inv/A/s0/cell_rise/0/0 failed*}
 
 test char-1.6 {a measure printed twice fails} -body {
-    eg::char::read_measures [case_text measures_twice.log] $labels
+    eg::char::read_measures [case_text measures_twice.txt] $labels
 } -returnCodes error -match glob -result {measure inv/A/s0/cell_rise/0/0 printed twice*}
 
 test char-1.7 {an empty log fails on its first label} -body {
@@ -103,7 +103,7 @@ test char-1.7 {an empty log fails on its first label} -body {
 } -returnCodes error -result {measure inv/A/s0/cell_fall/0/0 is missing}
 
 test char-1.8 {an ngspice error line fails} -body {
-    eg::char::read_measures "Error: no such vector m3\n[case_text measures_good.log]" $labels
+    eg::char::read_measures "Error: no such vector m3\n[case_text measures_good.txt]" $labels
 } -returnCodes error -match glob -result {ngspice error at line 1*}
 
 # ------------------------------------------------------------------------------
@@ -359,17 +359,17 @@ proc ratio_error {figures text} {
 }
 
 test char-8.1 {the recorded bench figures agree with the committed tt Liberty} -body {
-    set figures [eg::char::bench_figures [case_text standard_tt.log] $bench_names]
+    set figures [eg::char::bench_figures [case_text standard_tt.txt] $bench_names]
     ratio_error $figures $tt_text
 } -match regexp -result {^[-+]?0\.0\d\d$}
 
 test char-8.2 {a Liberty with cell_rise and cell_fall exchanged is caught} -body {
-    set figures [eg::char::bench_figures [case_text standard_tt.log] $bench_names]
+    set figures [eg::char::bench_figures [case_text standard_tt.txt] $bench_names]
     ratio_error $figures [string map {"cell_rise (" "cell_fall (" "cell_fall (" "cell_rise ("} $tt_text]
 } -result caught
 
 test char-8.3 {bench slews read against the wrong edge are caught} -body {
-    set figures [eg::char::bench_figures [case_text standard_tt.log] $bench_names]
+    set figures [eg::char::bench_figures [case_text standard_tt.txt] $bench_names]
     set fall [dict get $figures eg_lkmon_inv_1_in_slew_fall_ps]
     dict set figures eg_lkmon_inv_1_in_slew_fall_ps [dict get $figures eg_lkmon_inv_1_in_slew_rise_ps]
     dict set figures eg_lkmon_inv_1_in_slew_rise_ps $fall
@@ -377,7 +377,7 @@ test char-8.3 {bench slews read against the wrong edge are caught} -body {
 } -result caught
 
 test char-8.4 {a bench tpLH twice as long is caught} -body {
-    set figures [eg::char::bench_figures [case_text standard_tt.log] $bench_names]
+    set figures [eg::char::bench_figures [case_text standard_tt.txt] $bench_names]
     dict set figures eg_lkmon_inv_1_tplh_ps [expr {2 * [dict get $figures eg_lkmon_inv_1_tplh_ps]}]
     ratio_error $figures $tt_text
 } -result caught
@@ -391,7 +391,7 @@ test char-8.6 {a bench figure that is not a number fails} -body {
 } -returnCodes error -result {the bench printed "" for eg_lkmon_inv_1_tplh_ps}
 
 test char-8.7 {a bench slew outside the tables fails} -body {
-    set figures [eg::char::bench_figures [case_text standard_tt.log] $bench_names]
+    set figures [eg::char::bench_figures [case_text standard_tt.txt] $bench_names]
     dict set figures eg_lkmon_inv_1_in_slew_fall_ps 1600.0
     eg::char::ratio_check $figures [eg::char::parse_liberty $tt_text] eg_lkmon_inv_1
 } -returnCodes error -match glob -result {input slew 1.6 lies outside the table*}
