@@ -209,9 +209,10 @@ test char-4.8 {the kit slews run from 0.01 to 1.5 ns} -body {
     list [llength $slews] [lindex $slews 0] [lindex $slews end]
 } -result {7 0.01 1.5}
 
+# the schematic's .subckt line stands in for the extracted one, which has the same ports
 test char-4.9 {the monitor's arc has one side state} -body {
     dict get [lindex [dict get [eg::char::describe eg_lkmon_inv_1 \
-        [file join $root build extracted eg_lkmon_inv_1.spice]] arcs] 0] states
+        [file join $root cells eg_lkmon_inv_1.cdl]] arcs] 0] states
 } -result {{C1 0 C0 1}}
 
 test char-4.10 {an expression with a foreign operator fails} -body {
