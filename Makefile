@@ -57,7 +57,7 @@ lef: views
 sim: views
 	$(MAKE) -j$(JOBS) $(addprefix sim-,$(CORNER))
 
-sim-%:
+$(addprefix sim-,$(CORNER)): sim-%:
 	tclsh char/run.tcl sim $*
 
 verilog:

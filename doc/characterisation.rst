@@ -109,6 +109,15 @@ cell leakage, tt (nW)              0.0027           0.0053       0.0042
 cell leakage, ss (nW)              0.0021           4.03         4.57
 ================================== ================ ============ ============
 
+signoff does not swing C1 and C0, so their capacitance was compared with a
+hand figure: the full oxide capacitance of the gate each one drives (header
+1.00 by 0.15 um, footer 0.65 by 0.15 um, toxe 4.23 and 4.148 nm) plus the
+wiring capacitors of the net in the extracted netlist. The hand figures are
+1.591 fF for C1 and 1.039 fF for C0. The Liberty gives 1.368 and 1.026 fF at
+tt and 1.355 and 0.994 fF at ss, 0.85 to 0.99 of the hand figure, which is
+an upper bound because the channel charge goes away over part of the swing.
+A unit test holds each within 25% below it.
+
 The leakage at ss is three orders below the kit's. The stacked n devices are
 L 0.18, which at the ss corner falls in a model bin with a negative
 subthreshold factor, so their off current is far below that of the kit's L

@@ -397,4 +397,37 @@ test char-8.7 {a bench slew outside the tables fails} -body {
     eg::char::ratio_check $figures [eg::char::parse_liberty $tt_text] eg_lkmon_inv_1
 } -returnCodes error -match glob -result {input slew 1.6 lies outside the table*}
 
+# ------------------------------------------------------------------------------
+# C1 and C0 capacitance against a hand calculation
+# ------------------------------------------------------------------------------
+
+# signoff does not swing C1 and C0, whose legal level is fixed. By hand, a
+# pin is its gate's full oxide capacitance (epsrox 3.9, toxe 4.148 nm for
+# nfet_01v8 and 4.23 nm for pfet_01v8_hvt) plus the wiring capacitors on its
+# net in the extracted netlist of this layout (0.367 fF on C1, 0.227 fF on
+# C0). The hand figure is an upper bound, because the channel charge goes
+# away over part of the swing, so a figure within 25% below it passes.
+proc oxide_ff {width length toxe_nm} {
+    return [expr {3.9 * 8.854e-12 / ($toxe_nm * 1e-9) * $width * $length * 1e3}]
+}
+
+foreach {key} {tt ss} {
+    test char-9.1-$key "C1 and C0 of the $key Liberty lie within 25% below the hand figure" -body {
+        set library [eg::char::parse_liberty [eg::char::read_file \
+            [file join $root lib [eg::char::library_name $key].lib]]]
+        set cell [eg::char::group $library cell eg_lkmon_inv_1]
+        set hand [dict create C1 [expr {[oxide_ff 1.00 0.15 4.23] + 0.367}] \
+            C0 [expr {[oxide_ff 0.65 0.15 4.148] + 0.227}]]
+        set outside {}
+        foreach pin {C1 C0} {
+            set liberty [expr {1000.0 * [eg::char::attribute [eg::char::group $cell pin $pin] capacitance]}]
+            set share [expr {$liberty / [dict get $hand $pin]}]
+            if {$share < 0.75 || $share > 1.0} {
+                lappend outside [format "%s %.3f fF against %.3f fF" $pin $liberty [dict get $hand $pin]]
+            }
+        }
+        set outside
+    } -result {}
+}
+
 cleanupTests
