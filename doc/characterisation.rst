@@ -157,8 +157,10 @@ pin A. The Liberty gives tpLH 204.6 ps and tpHL 209.0 ps, a ratio of 0.979,
 against the bench's 1.036 (+5.8%). tpHL agrees within 1%. The rising edge is
 slower in the chain because the stage before it ends its falling edge with a
 long tail, and the hvt pull-up conducts fully only near 0 V. In a one-off
-probe on the extracted cell (not kept), the input fell from 20% to 10 mV in
-824 ps in the chain against 44 ps for a ramp of the same 20% to 80% slew.
+probe on the extracted cell (not kept), a chain stage loaded by two copies
+ended its fall from 20% to 10 mV in 824 ps, where a straight ramp takes
+44 ps, and a stage driven by that edge rose 30% later than one driven by a
+ramp.
 The check allows 10%. With cell_rise and cell_fall exchanged the Liberty
 ratio is 0.788 (+31%), and with the two input slews exchanged it is 1.269
 (-18%), both of which the unit tests show to be caught.
@@ -176,11 +178,12 @@ Table 5. Characterisation sessions, CI on two cores
 ====== =========== ============ ==============
 corner transients  session (s)  measures
 ====== =========== ============ ==============
-tt     49          TT_SECONDS   694
-ss     49          SS_SECONDS   694
+tt     49          107.7        694
+ss     49          119.1        694
 ====== =========== ============ ==============
 
-signoff's arcs check, run in the same job, compares each table at a grid point
+The two sessions ran at once, and the whole CI job took 353 s on two
+cores. signoff's arcs check, run in the same job, compares each table at a grid point
 and at a sharp bend with its own ngspice run, within 5% or 2 ps, together with
 the A capacitance, three leakage states and the energy. It passed at both
 corners. It did not simulate the capacitance of C1 and C0, because no input
