@@ -157,10 +157,11 @@ pin A. The Liberty gives tpLH 204.6 ps and tpHL 209.0 ps, a ratio of 0.979,
 against the bench's 1.036 (+5.8%). tpHL agrees within 1%. The rising edge is
 slower in the chain because the stage before it ends its falling edge with a
 long tail, and the hvt pull-up conducts fully only near 0 V. In a one-off
-probe on the extracted cell (not kept), a chain stage loaded by two copies
-ended its fall from 20% to 10 mV in 824 ps, where a straight ramp takes
-44 ps, and a stage driven by that edge rose 30% later than one driven by a
-ramp.
+probe on the extracted cell at tt (not kept), a chain stage loaded by two
+copies fell from 80% to 20% in 216 ps and then took 824 ps more to reach
+10 mV, where a straight ramp of the same slew takes 70 ps. A stage driven by
+that edge rose in 277 ps, and one driven by the ramp in 247 ps (12% less),
+both from a DC start.
 The check allows 10%. With cell_rise and cell_fall exchanged the Liberty
 ratio is 0.788 (+31%), and with the two input slews exchanged it is 1.269
 (-18%), both of which the unit tests show to be caught.
