@@ -190,8 +190,8 @@ proc eg::char::deck {key descriptions indices thresholds} {
     }
     lappend lines ".temp [dict get $corner temp]" \
         ".param vdd=$vdd slew=0.01n half=1n t0=${start_ns}n"
-    set ramp_rise [expr {[ramp_ns 1.0 $thresholds rise]}]
-    set ramp_fall [expr {[ramp_ns 1.0 $thresholds fall]}]
+    set ramp_rise [ramp_ns 1.0 $thresholds rise]
+    set ramp_fall [ramp_ns 1.0 $thresholds fall]
     lappend lines ".param ramp_rise={slew*$ramp_rise} ramp_fall={slew*$ramp_fall}" \
         ".param t1={t0+ramp_fall+half} t2={t1+ramp_rise+half}" \
         ".option method=gear reltol=1e-3 trtol=0.15 chgtol=1e-16"
@@ -211,8 +211,9 @@ proc eg::char::deck {key descriptions indices thresholds} {
     set labels {}
     set measure 0
     set slews [dict get $indices [lindex $drives 0] slews]
+    set points [llength [dict get $indices [lindex $drives 0] loads]]
     for {set i 0} {$i < [llength $slews]} {incr i} {
-        for {set j 0} {$j < 7} {incr j} {
+        for {set j 0} {$j < $points} {incr j} {
             set slew [lindex $slews $i]
             set loads {}
             foreach drive $drives {
