@@ -68,7 +68,7 @@ lib:
 	cp build/lib/egleakmon__*.lib lib/
 	cp $(foreach cell,$(CELLS),build/verilog/$(cell).v) verilog/
 
-# standard bench at tt against the tt Liberty
+# standard and enable benches at tt against the tt Liberty
 ratio:
 	signoff extract $(CONFIG) $(KIT_INV)
 	tclsh char/run.tcl ratio

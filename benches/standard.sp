@@ -4,8 +4,9 @@ FO1 chains in standard mode, tp ratio of each inverting cell
 * ------------------------------------------------------------------------------
 
 * Cells are instantiated by position in the .subckt order of the library
-* (A C1 C0 VGND VNB VPB VPWR Y), so a cell whose ports move no longer sits in
-* standard mode and its measure fails.
+* (A C1 C0 VGND VNB VPB VPWR Y, and A B VGND VNB VPB VPWR Y for the NAND), so
+* a cell whose ports move no longer sits in standard mode and its measure
+* fails.
 
 * ------------------------------------------------------------------------------
 * supplies and ramp
@@ -24,6 +25,39 @@ Xm4 eg_lkmon_inv_1_y3   vgnd vpwr vgnd vgnd vpwr vpwr eg_lkmon_inv_1_y4 eg_lkmon
 Xm5 eg_lkmon_inv_1_y4   vgnd vpwr vgnd vgnd vpwr vpwr eg_lkmon_inv_1_y5 eg_lkmon_inv_1
 Xm6 eg_lkmon_inv_1_y5   vgnd vpwr vgnd vgnd vpwr vpwr eg_lkmon_inv_1_y6 eg_lkmon_inv_1
 Xm7 eg_lkmon_inv_1_y6   vgnd vpwr vgnd vgnd vpwr vpwr eg_lkmon_inv_1_y7 eg_lkmon_inv_1
+
+* ------------------------------------------------------------------------------
+* eg_lkmon_inv_s3_1, C1 = 0 and C0 = 1
+* ------------------------------------------------------------------------------
+Xs1 ramp                  vgnd vpwr vgnd vgnd vpwr vpwr eg_lkmon_inv_s3_1_y1 eg_lkmon_inv_s3_1
+Xs2 eg_lkmon_inv_s3_1_y1  vgnd vpwr vgnd vgnd vpwr vpwr eg_lkmon_inv_s3_1_y2 eg_lkmon_inv_s3_1
+Xs3 eg_lkmon_inv_s3_1_y2  vgnd vpwr vgnd vgnd vpwr vpwr eg_lkmon_inv_s3_1_y3 eg_lkmon_inv_s3_1
+Xs4 eg_lkmon_inv_s3_1_y3  vgnd vpwr vgnd vgnd vpwr vpwr eg_lkmon_inv_s3_1_y4 eg_lkmon_inv_s3_1
+Xs5 eg_lkmon_inv_s3_1_y4  vgnd vpwr vgnd vgnd vpwr vpwr eg_lkmon_inv_s3_1_y5 eg_lkmon_inv_s3_1
+Xs6 eg_lkmon_inv_s3_1_y5  vgnd vpwr vgnd vgnd vpwr vpwr eg_lkmon_inv_s3_1_y6 eg_lkmon_inv_s3_1
+Xs7 eg_lkmon_inv_s3_1_y6  vgnd vpwr vgnd vgnd vpwr vpwr eg_lkmon_inv_s3_1_y7 eg_lkmon_inv_s3_1
+
+* ------------------------------------------------------------------------------
+* eg_lkmon_inv_2, C1 = 0 and C0 = 1
+* ------------------------------------------------------------------------------
+Xd1 ramp               vgnd vpwr vgnd vgnd vpwr vpwr eg_lkmon_inv_2_y1 eg_lkmon_inv_2
+Xd2 eg_lkmon_inv_2_y1  vgnd vpwr vgnd vgnd vpwr vpwr eg_lkmon_inv_2_y2 eg_lkmon_inv_2
+Xd3 eg_lkmon_inv_2_y2  vgnd vpwr vgnd vgnd vpwr vpwr eg_lkmon_inv_2_y3 eg_lkmon_inv_2
+Xd4 eg_lkmon_inv_2_y3  vgnd vpwr vgnd vgnd vpwr vpwr eg_lkmon_inv_2_y4 eg_lkmon_inv_2
+Xd5 eg_lkmon_inv_2_y4  vgnd vpwr vgnd vgnd vpwr vpwr eg_lkmon_inv_2_y5 eg_lkmon_inv_2
+Xd6 eg_lkmon_inv_2_y5  vgnd vpwr vgnd vgnd vpwr vpwr eg_lkmon_inv_2_y6 eg_lkmon_inv_2
+Xd7 eg_lkmon_inv_2_y6  vgnd vpwr vgnd vgnd vpwr vpwr eg_lkmon_inv_2_y7 eg_lkmon_inv_2
+
+* ------------------------------------------------------------------------------
+* eg_roen_nand2_1, B = 1
+* ------------------------------------------------------------------------------
+Xe1 ramp                vpwr vgnd vgnd vpwr vpwr eg_roen_nand2_1_y1 eg_roen_nand2_1
+Xe2 eg_roen_nand2_1_y1  vpwr vgnd vgnd vpwr vpwr eg_roen_nand2_1_y2 eg_roen_nand2_1
+Xe3 eg_roen_nand2_1_y2  vpwr vgnd vgnd vpwr vpwr eg_roen_nand2_1_y3 eg_roen_nand2_1
+Xe4 eg_roen_nand2_1_y3  vpwr vgnd vgnd vpwr vpwr eg_roen_nand2_1_y4 eg_roen_nand2_1
+Xe5 eg_roen_nand2_1_y4  vpwr vgnd vgnd vpwr vpwr eg_roen_nand2_1_y5 eg_roen_nand2_1
+Xe6 eg_roen_nand2_1_y5  vpwr vgnd vgnd vpwr vpwr eg_roen_nand2_1_y6 eg_roen_nand2_1
+Xe7 eg_roen_nand2_1_y6  vpwr vgnd vgnd vpwr vpwr eg_roen_nand2_1_y7 eg_roen_nand2_1
 
 * ------------------------------------------------------------------------------
 * sky130_fd_sc_hd__inv_1
@@ -59,7 +93,7 @@ tran 1p 20n
 let half = 0.5*v(vpwr)[0]
 let low  = 0.2*v(vpwr)[0]
 let high = 0.8*v(vpwr)[0]
-foreach cell eg_lkmon_inv_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2
+foreach cell eg_lkmon_inv_1 eg_lkmon_inv_s3_1 eg_lkmon_inv_2 eg_roen_nand2_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2
   meas tran tplh trig v({$cell}_y3) val=$&half fall=2 targ v({$cell}_y4) val=$&half rise=2
   meas tran tphl trig v({$cell}_y3) val=$&half rise=2 targ v({$cell}_y4) val=$&half fall=2
   meas tran slew_fall trig v({$cell}_y3) val=$&high fall=2 targ v({$cell}_y3) val=$&low fall=2

@@ -5,14 +5,34 @@
 namespace eval eg::char {
 
     # --------------------------------------------------------------------------
-    # each arc: related pin, timing sense, when
+    # arcs by related pin, timing sense and when
     # --------------------------------------------------------------------------
+    # Side states in which the output cannot follow the pin are dropped, so
+    # the NAND's arcs need no when.
     variable cells {
         eg_lkmon_inv_1 {
             drive     1
             output    Y
             function  !A
             arcs      {{A negative_unate !C1&C0}}
+        }
+        eg_lkmon_inv_s3_1 {
+            drive     1
+            output    Y
+            function  !A
+            arcs      {{A negative_unate !C1&C0}}
+        }
+        eg_lkmon_inv_2 {
+            drive     2
+            output    Y
+            function  !A
+            arcs      {{A negative_unate !C1&C0}}
+        }
+        eg_roen_nand2_1 {
+            drive     1
+            output    Y
+            function  !(A&B)
+            arcs      {{A negative_unate ""} {B negative_unate ""}}
         }
     }
 
@@ -113,9 +133,18 @@ proc eg::char::describe {cell {path ""}} {
             error "$cell: timing sense \"$sense\" of pin $related is not unate"
         }
         set side [lsearch -all -inline -not -exact $inputs $related]
-        set states [side_states $side $when]
-        if {![llength $states]} {
+        set allowed [side_states $side $when]
+        if {![llength $allowed]} {
             error "$cell: no input state meets the when \"$when\" of pin $related"
+        }
+        set states {}
+        foreach state $allowed {
+            if {[sensitised [dict get $entry function] $related $state]} {
+                lappend states $state
+            }
+        }
+        if {![llength $states]} {
+            error "$cell: no input state that the when \"$when\" allows lets pin $related switch the output"
         }
         lappend arcs [dict create related $related sense $sense when $when states $states]
     }
@@ -175,6 +204,13 @@ proc eg::char::side_states {pins when} {
         }
     }
     return $states
+}
+
+# true where the output follows the pin with the side pins held at state
+proc eg::char::sensitised {function pin state} {
+    set low [evaluate $function [dict merge $state [dict create $pin 0]]]
+    set high [evaluate $function [dict merge $state [dict create $pin 1]]]
+    return [expr {$low != $high}]
 }
 
 # every input state, first pin most significant

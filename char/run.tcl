@@ -81,44 +81,63 @@ proc write_verilog {} {
     }
 }
 
-# the standard bench at tt on the extracted cells, against the tt Liberty
-proc compare_ratio {} {
+# a bench at tt on the extracted cells, in its own run folder
+proc run_bench {name} {
     set root $eg::char::root
-    set key tt
-    set corner [eg::char::corner $key]
-    set folder [file join $root build char standard]
+    set corner [eg::char::corner tt]
+    set folder [file join $root build char $name]
     file delete -force $folder
     file mkdir $folder
 
-    set bench [split [eg::char::read_file [file join $root benches standard.sp]] \n]
+    set bench [split [eg::char::read_file [file join $root benches $name.sp]] \n]
     set lines [list [lindex $bench 0] ".lib [eg::char::model_library] [dict get $corner process]" \
         ".param vdd=[dict get $corner vdd]" ".temp [dict get $corner temp]"]
-    foreach cell {eg_lkmon_inv_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2} {
+    foreach cell [list {*}[eg::char::cell_names] sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2] {
         set netlist [file join $root build extracted $cell.spice]
         if {![file isfile $netlist]} {
             error "$netlist not found"
         }
         lappend lines ".include $netlist"
     }
-    eg::char::write_file [file join $folder standard.sp] [join [list {*}$lines {*}[lrange $bench 1 end]] \n]
+    eg::char::write_file [file join $folder $name.sp] [join [list {*}$lines {*}[lrange $bench 1 end]] \n]
     file copy [eg::char::spice_init] [file join $folder .spiceinit]
 
     set here [pwd]
     cd $folder
-    set status [catch {exec ngspice -b standard.sp < /dev/null > standard.log 2>@1} message]
+    set status [catch {exec ngspice -b $name.sp < /dev/null > $name.log 2>@1} message]
     cd $here
     if {$status} {
-        error "ngspice stopped on the standard bench: $message"
+        error "ngspice stopped on the $name bench: $message"
     }
-    set text [eg::char::read_file [file join $folder standard.log]]
-    set library [eg::char::parse_liberty [eg::char::read_file \
-        [file join $root lib [eg::char::library_name $key].lib]]]
+    return [eg::char::read_file [file join $folder $name.log]]
+}
+
+proc tt_library {} {
+    set root $eg::char::root
+    return [eg::char::parse_liberty [eg::char::read_file \
+        [file join $root lib [eg::char::library_name tt].lib]]]
+}
+
+# the standard and enable benches against the tt Liberty
+proc compare_ratio {} {
+    set library [tt_library]
+    set text [run_bench standard]
     foreach cell [eg::char::cell_names] {
         set names [lmap quantity {tplh_ps tphl_ps in_slew_fall_ps in_slew_rise_ps} {string cat $cell _ $quantity}]
         set result [eg::char::ratio_check [eg::char::bench_figures $text $names] $library $cell]
-        puts [format "%s at %s: bench tp ratio %.4f, Liberty %.4f (%+.1f%%); Liberty tpLH %.1f ps, tpHL %.1f ps" \
-            $cell $key [dict get $result bench] [dict get $result liberty] \
+        puts [format "%s at tt: bench tp ratio %.4f, Liberty %.4f (%+.1f%%); Liberty tpLH %.1f ps, tpHL %.1f ps" \
+            $cell [dict get $result bench] [dict get $result liberty] \
             [expr {100.0 * [dict get $result difference]}] [dict get $result tplh_ps] [dict get $result tphl_ps]]
+    }
+
+    set text [run_bench enable]
+    set names {roen_tplh_ps roen_tphl_ps roen_in_slew_fall_ps roen_in_slew_rise_ps}
+    set result [eg::char::delay_check [eg::char::bench_figures $text $names] $library \
+        eg_roen_nand2_1 eg_lkmon_inv_1]
+    foreach edge {tplh tphl} {
+        set item [dict get $result $edge]
+        puts [format "eg_roen_nand2_1 at tt, enable bench %s: %.1f ps, Liberty %.1f ps (%+.1f%%)" \
+            $edge [dict get $item bench] [dict get $item liberty] [expr {100.0 * [dict get $item difference]}]]
     }
 }
 

@@ -35,10 +35,10 @@ set labels [expect_labels {inv/A/s0/cell_fall/0/0 inv/A/s0/cell_rise/0/0 run/com
 set grid [dict create index_1 {0.01 0.1 1.0} index_2 {0.001 0.01 0.1} \
     rows {{0 10 20} {1 11 21} {2 12 22}}]
 
-# The two-input test cell has an arc from A with no when, so both states of
-# B are side states.
-dict set eg::char::cells eg_test_nand2 {drive 1 output Y function !(A&B) arcs {{A negative_unate ""}}}
-set nand [eg::char::describe eg_test_nand2 [file join $cases char_two_inputs.spice]]
+# The output of the two-input test cell follows A whatever B is, and its arc
+# has no when, so both states of B are side states.
+dict set eg::char::cells eg_test_side2 {drive 1 output Y function !A arcs {{A negative_unate ""}}}
+set side2 [eg::char::describe eg_test_side2 [file join $cases char_two_inputs.spice]]
 set kit [eg::char::kit_liberty tt]
 set thresholds [eg::char::kit_thresholds $kit]
 set indices [dict create 1 [eg::char::kit_indices 1 $kit]]
@@ -46,8 +46,8 @@ set indices [dict create 1 [eg::char::kit_indices 1 $kit]]
 # Measures for every label of the test cell's deck: side state B=0 (s0)
 # and B=1 (s1) get the delays given, and transitions a tenth of them.
 proc synthetic {first second} {
-    global nand indices thresholds
-    set deck [eg::char::deck tt [list $nand] $indices $thresholds]
+    global side2 indices thresholds
+    set deck [eg::char::deck tt [list $side2] $indices $thresholds]
     set values {}
     foreach {label name} [dict get $deck labels] {
         set parts [split $label /]
@@ -151,26 +151,50 @@ test char-3.3 {no delays fail} -body {
 } -returnCodes error -result {no delays to pick the slowest from}
 
 test char-3.4 {an arc with no when has both states of the other pin} -body {
-    dict get [lindex [dict get $nand arcs] 0] states
+    dict get [lindex [dict get $side2 arcs] 0] states
 } -result {{B 0} {B 1}}
 
+proc describe_as {function arcs} {
+    global cases
+    set saved [dict get $eg::char::cells eg_test_side2]
+    dict set eg::char::cells eg_test_side2 function $function
+    dict set eg::char::cells eg_test_side2 arcs $arcs
+    set status [catch {eg::char::describe eg_test_side2 [file join $cases char_two_inputs.spice]} result]
+    dict set eg::char::cells eg_test_side2 $saved
+    return -code $status $result
+}
+
+test char-3.8 {a NAND arc with no when keeps the state that lets A through} -body {
+    lmap arc [dict get [describe_as {!(A&B)} {{A negative_unate ""} {B negative_unate ""}}] arcs] {
+        dict get $arc states
+    }
+} -result {{{B 1}} {{A 1}}}
+
+test char-3.9 {a NOR arc keeps the state with the other pin low} -body {
+    dict get [lindex [dict get [describe_as {!(A|B)} {{A negative_unate ""}}] arcs] 0] states
+} -result {{B 0}}
+
+test char-3.10 {a when that allows only a holding state fails} -body {
+    describe_as {!(A&B)} {{A negative_unate !B}}
+} -returnCodes error -match glob -result {eg_test_side2: no input state that the when "!B" allows lets pin A switch the output}
+
 test char-3.5 {the table takes the slower state, second state slower} -body {
-    set tables [eg::char::cell_tables $nand [synthetic 1e-10 3e-10] $indices tt $thresholds]
+    set tables [eg::char::cell_tables $side2 [synthetic 1e-10 3e-10] $indices tt $thresholds]
     set arc [dict get [lindex [dict get $tables arcs] 0] tables]
     list [lindex [dict get $arc cell_fall] 2 3] [lindex [dict get $arc fall_transition] 2 3]
 } -result {0.3 0.03}
 
 test char-3.6 {the table takes the slower state, first state slower} -body {
-    set tables [eg::char::cell_tables $nand [synthetic 3e-10 1e-10] $indices tt $thresholds]
+    set tables [eg::char::cell_tables $side2 [synthetic 3e-10 1e-10] $indices tt $thresholds]
     set arc [dict get [lindex [dict get $tables arcs] 0] tables]
     list [lindex [dict get $arc cell_rise] 4 1] [lindex [dict get $arc rise_transition] 4 1]
 } -result {0.3 0.03}
 
 test char-3.7 {an output short of its rail at the end of a window fails} -body {
     set values [synthetic 1e-10 3e-10]
-    dict set values eg_test_nand2/A/s1/rise_end_voltage/5/6 1.7
-    eg::char::cell_tables $nand $values $indices tt $thresholds
-} -returnCodes error -match glob -result {eg_test_nand2 A s1 point 5 6: the output ends at 1.7 V*}
+    dict set values eg_test_side2/A/s1/rise_end_voltage/5/6 1.7
+    eg::char::cell_tables $side2 $values $indices tt $thresholds
+} -returnCodes error -match glob -result {eg_test_side2 A s1 point 5 6: the output ends at 1.7 V*}
 
 # ------------------------------------------------------------------------------
 # cells, kit indices and expressions
@@ -232,14 +256,14 @@ test char-4.12 {an unknown corner fails} -body {
 # ------------------------------------------------------------------------------
 
 test char-5.1 {one transient for each of the 49 points, one thread, one op} -body {
-    set deck [eg::char::deck tt [list $nand] $indices $thresholds]
+    set deck [eg::char::deck tt [list $side2] $indices $thresholds]
     set text [dict get $deck text]
     list [regexp -all -line {^tran } $text] [regexp -all -line {^set num_threads=1$} $text] \
         [regexp -all -line {^op$} $text] [regexp -all -line {^option gmin=1e-15$} $text]
 } -result {49 1 1 1}
 
 test char-5.2 {each label of the deck is echoed exactly once} -body {
-    set deck [eg::char::deck tt [list $nand] $indices $thresholds]
+    set deck [eg::char::deck tt [list $side2] $indices $thresholds]
     set text [dict get $deck text]
     set missing {}
     foreach {label name} [dict get $deck labels] {
@@ -251,7 +275,7 @@ test char-5.2 {each label of the deck is echoed exactly once} -body {
 } -result {}
 
 test char-5.3 {the deck holds the corner's models, temperature and supply} -body {
-    set text [dict get [eg::char::deck ss [list $nand] $indices $thresholds] text]
+    set text [dict get [eg::char::deck ss [list $side2] $indices $thresholds] text]
     list [regexp -line {^\.lib \S+sky130\.lib\.spice ss$} $text] [regexp -line {^\.temp 100$} $text] \
         [regexp -line {^\.param vdd=1\.60 } $text]
 } -result {1 1 1}
@@ -265,19 +289,19 @@ test char-5.4 {a 20 to 80 percent slew of 0.6 ns is a full ramp of 1 ns} -body {
 # ------------------------------------------------------------------------------
 
 test char-6.1 {the written Liberty reads back with its figures} -body {
-    set tables [eg::char::cell_tables $nand [synthetic 1e-10 3e-10] $indices tt $thresholds]
+    set tables [eg::char::cell_tables $side2 [synthetic 1e-10 3e-10] $indices tt $thresholds]
     set text [join [list {*}[eg::char::liberty_header tt $thresholds tests/char.test] \
         {*}[eg::char::liberty_cell $tables 4.6] "\}"] \n]
     set library [eg::char::parse_liberty $text]
-    set cell [eg::char::group $library cell eg_test_nand2]
-    set arc [eg::char::arc_tables $library eg_test_nand2 A]
+    set cell [eg::char::group $library cell eg_test_side2]
+    set arc [eg::char::arc_tables $library eg_test_side2 A]
     list [eg::char::attribute $cell area] \
         [eg::char::attribute [eg::char::group $cell pin Y] function] \
         [lindex [dict get [dict get $arc cell_fall] rows] 6 6] \
         [eg::char::attribute [eg::char::group $cell pin B] capacitance] \
         [llength [eg::char::groups $cell leakage_power]] \
         [eg::char::attribute $library default_operating_conditions]
-} -result {4.6000000 (!(A&B)) 0.3 0.0011111 4 tt_025C_1v80}
+} -result {4.6000000 (!A) 0.3 0.0011111 4 tt_025C_1v80}
 
 test char-6.2 {an unclosed group fails} -body {
     eg::char::parse_liberty [case_text liberty_unclosed.lib]

@@ -36,8 +36,10 @@ to 1.1.
 |---|---|---|---|
 | eg_lkmon_inv_1 | 1.036 | 0.950 | 217.8 / 210.3 |
 | sky130_fd_sc_hd__inv_1 | 1.442 | 1.336 | 44.5 / 30.9 |
-| sky130_fd_sc_hd__inv_2 | 1.441 | 1.337 | 39.2 / 27.2 | The cells, rows and faults that are not built yet are
-listed, each with its reason, in signoff/pending.
+| sky130_fd_sc_hd__inv_2 | 1.441 | 1.337 | 39.2 / 27.2 |
+
+The cells, rows and faults that are not built yet are listed, each with its
+reason, in signoff/pending.
 
 ## 2 Tools
 
