@@ -32,7 +32,7 @@ if {[catch {
 
     foreach cell $cells {
         switch -- $action {
-            draw   { puts "drawn [eg::draw $cell {*}[eg::cell_arguments $cell]]" }
+            draw   { puts "drawn [{*}[eg::cell_command $cell]]" }
             views  { eg::views $cell }
             layout { eg::views::layout $cell }
         }

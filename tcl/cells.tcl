@@ -5,10 +5,11 @@
 namespace eval eg {
 
     # --------------------------------------------------------------------------
-    # cells drawn by eg::draw
+    # cells and their generator options, eg::draw unless -generator names another
     # --------------------------------------------------------------------------
     variable cells {
-        eg_lkmon_inv_1  {-stack 2 -pullup hvt -drive 1}
+        eg_lkmon_inv_1   {-stack 2 -pullup hvt -drive 1}
+        eg_roen_nand2_1  {-generator roen}
     }
 
     # --------------------------------------------------------------------------
@@ -38,4 +39,22 @@ proc eg::stack_sizes {stack pullup} {
         error "no stack size for stack $stack with a $pullup pull-up in the cell table"
     }
     return [dict get $stacks [list $stack $pullup]]
+}
+
+proc eg::cell_generator {cell} {
+    set options [cell_arguments $cell]
+    if {[llength $options] % 2 == 0 && [dict exists $options -generator]} {
+        return [dict get $options -generator]
+    }
+    return draw
+}
+
+# command that draws a cell, with the options of the table
+proc eg::cell_command {cell} {
+    set generator [cell_generator $cell]
+    set options [dict remove [cell_arguments $cell] -generator]
+    if {![llength [info commands ::eg::$generator]]} {
+        error "cell $cell names generator \"$generator\", which has no command eg::$generator"
+    }
+    return [list eg::$generator $cell {*}$options]
 }

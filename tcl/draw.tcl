@@ -60,6 +60,10 @@ proc eg::draw::max {args} {
 
 proc eg::draw::arguments {cell arguments} {
     eg::cell_arguments $cell
+    set generator [eg::cell_generator $cell]
+    if {$generator ne "draw"} {
+        error "eg::draw $cell: the cell table gives this cell to eg::$generator"
+    }
 
     if {[llength $arguments] % 2} {
         error "eg::draw $cell: options come in pairs, got \"$arguments\""
@@ -403,8 +407,11 @@ proc eg::draw::pin_layer {pin} {
     }
 }
 
-proc eg::draw::paint_plan {cell plan} {
+proc eg::draw::paint_plan {cell plan {port_list ""}} {
     variable ports
+    if {$port_list eq ""} {
+        set port_list $ports
+    }
 
     tech unlock scnmos
     tech unlock scpmoshvt
@@ -425,7 +432,7 @@ proc eg::draw::paint_plan {cell plan} {
     }
 
     set index 0
-    foreach {pin use direction} $ports {
+    foreach {pin use direction} $port_list {
         incr index
         box values {*}[dict get $plan pins $pin]
         label $pin FreeSans 0.2um 0 0 0 c [pin_layer $pin]

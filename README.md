@@ -10,7 +10,7 @@ and C0 select the standard inverter (01), the nMOS leakage sense (00) or the
 pMOS leakage sense (11).
 
 The cells are drawn on the kit's unithd template by the project's own Magic
-Tcl generator, abut kit cells, and are judged by `signoff`.
+Tcl generators, abut kit cells, and are judged by `signoff`.
 
 ## 1 Cells
 
@@ -21,11 +21,17 @@ inv_1 is given beside it for scale.
 | cell | function | k | size (um) | area (um2) | kit inv_1 area (um2) |
 |---|---|---|---|---|---|
 | eg_lkmon_inv_1 | Y = !A in modes 01, 00, 11 | 2 | 3.22 x 2.72 | 8.758 | 3.75 |
+| eg_roen_nand2_1 | Y = !(A & B), B the ring enable | 1 | 3.68 x 2.72 | 10.010 | 3.75 |
 
 The port order of every monitor inverter is A C1 C0 VGND VNB VPB VPWR Y.
 Liberty describes mode 01 only, with the A to Y arc under when "!C1&C0",
 and the leakage modes are judged by the project's benches. Every cell is
 marked dont_use, so that synthesis never picks it as a plain inverter.
+
+The ring-enable NAND eg_roen_nand2_1 has the port order A B VGND VNB VPB
+VPWR Y. It is drawn and passes the drc, lvs, lef, abutment, pex and
+original checks. It is not yet characterised, so the committed Liberty
+does not hold it.
 
 The standard-mode figures of the FO1 chain, as the standard bench prints
 them under `signoff sim` on the extracted cells, are given below with the
@@ -99,7 +105,10 @@ eg::draw paints the cell, saves it as build/mag/CELL.mag in the clone and
 leaves it loaded. Its options are -stack (1, 2 or 3), -pullup (hvt or lvt)
 and -drive (1 or 2), and -drive may be left out for drive 1. The cell must
 be in the cell table (tcl/cells.tcl), and a form that has no layout yet
-(the lvt pull-up, drive 2) is refused with its reason. eg::views writes
+(the lvt pull-up, drive 2) is refused with its reason. eg_roen_nand2_1 has
+its own generator, `eg::roen eg_roen_nand2_1`, which takes no options and
+draws the device sizes held at the top of tcl/roen.tcl. Each generator
+refuses a cell that the table gives to the other. eg::views writes
 build/gds/CELL.gds and build/lef/CELL.lef, then runs `signoff extract` for
 the extracted netlist and prints the cell's drc items.
 
