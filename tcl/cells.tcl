@@ -8,7 +8,9 @@ namespace eval eg {
     # cells drawn by eg::draw
     # --------------------------------------------------------------------------
     variable cells {
-        eg_lkmon_inv_1  {-stack 2 -pullup hvt -drive 1}
+        eg_lkmon_inv_1     {-stack 2 -pullup hvt -drive 1}
+        eg_lkmon_inv_s3_1  {-stack 3 -pullup hvt -drive 1}
+        eg_lkmon_inv_2     {-stack 2 -pullup hvt -drive 2}
     }
 
     # --------------------------------------------------------------------------
@@ -16,6 +18,7 @@ namespace eval eg {
     # --------------------------------------------------------------------------
     variable stacks {
         {2 hvt}  {nfet_w 0.42  nfet_l 0.18  pfet_w 1.00  pfet_l 0.15  pfet_fingers 2}
+        {3 hvt}  {nfet_w 0.42  nfet_l 0.18  pfet_w 1.00  pfet_l 0.15  pfet_fingers 2}
     }
 }
 

@@ -26,6 +26,7 @@ namespace eval eg::draw {
         poly_edge        21
         li_edge          17
         npc_space        54
+        diff_space       54
         npc_encl         20
         mcon_offset      29
     }
@@ -94,13 +95,10 @@ proc eg::draw::arguments {cell arguments} {
         error "eg::draw $cell: -drive must be 1 or 2, got \"$drive\""
     }
 
-    # Both are legal arguments with no layout yet. They are refused by name
-    # so that no cell is drawn with the wrong devices.
+    # A legal argument with no layout yet. It is refused by name so that no
+    # cell is drawn with the wrong devices.
     if {$pullup eq "lvt"} {
         error "eg::draw $cell: the lvt pull-up has no layout in this generator yet"
-    }
-    if {$drive == 2} {
-        error "eg::draw $cell: drive 2 has no layout in this generator yet"
     }
 
     eg::kit::pdk_root
@@ -130,7 +128,93 @@ proc eg::draw::contact_rows {low high what} {
 }
 
 # ------------------------------------------------------------------------------
-# floor plan
+# device sizes
+# ------------------------------------------------------------------------------
+
+# Sizes in grid steps, checked against the template rows. The pull-up
+# fingers may be narrower than the header. Both hang from the top of the p
+# row, and the diffusion steps down beside the header.
+proc eg::draw::device_steps {sizes} {
+    set steps {}
+    foreach {name value} $sizes {
+        if {$name eq "pfet_fingers"} {
+            dict set steps fingers $value
+        } else {
+            dict set steps $name [grid $value]
+        }
+    }
+    dict with steps {}
+
+    if {$fingers != 2} {
+        error "a pull-up of $fingers fingers has no floor plan; the plan draws two"
+    }
+    if {$pfet_w > $header_w} {
+        error "the pull-up fingers ($pfet_w steps) must be no wider than the header ($header_w steps)"
+    }
+    set wide_gate [max $nfet_l $pfet_l]
+    if {($wide_gate - $nfet_l) % 2 || ($wide_gate - $pfet_l) % 2} {
+        error "stack gate lengths $nfet_l and $pfet_l must differ by an even number of grid steps"
+    }
+    if {[grid $eg::template::ndiff_bottom] + [max $footer_w $nfet_w] > [grid $eg::template::ndiff_top]} {
+        error "an nfet of [max $footer_w $nfet_w] steps does not fit the template's n row"
+    }
+    if {[grid $eg::template::pdiff_top] - [max $header_w $pfet_w] < [grid $eg::template::pdiff_bottom]} {
+        error "a pfet of [max $header_w $pfet_w] steps does not fit the template's p row"
+    }
+    return $steps
+}
+
+# ------------------------------------------------------------------------------
+# rails, wells and implant hints
+# ------------------------------------------------------------------------------
+
+proc eg::draw::frame {width} {
+    variable rule
+    dict with rule {}
+    set site [grid $eg::template::site_width]
+    set vgnd_li_top [grid $eg::template::vgnd_li1_top]
+    set vpwr_li_bottom [grid $eg::template::vpwr_li1_bottom]
+    set boxes {}
+    set pins {}
+
+    # rails
+    foreach {net li_bottom li_top m1_bottom m1_top} [list \
+            VGND [grid $eg::template::vgnd_li1_bottom] $vgnd_li_top \
+                 [grid $eg::template::vgnd_met1_bottom] [grid $eg::template::vgnd_met1_top] \
+            VPWR $vpwr_li_bottom [grid $eg::template::vpwr_li1_top] \
+                 [grid $eg::template::vpwr_met1_bottom] [grid $eg::template::vpwr_met1_top]] {
+        lappend boxes [list locali 0 $li_bottom $width $li_top]
+        lappend boxes [list metal1 0 $m1_bottom $width $m1_top]
+        for {set x $mcon_offset} {$x + $licon <= $width} {incr x $site} {
+            lappend boxes [list viali $x $li_bottom [expr {$x + $licon}] $li_top]
+        }
+        dict set pins $net [list 0 $m1_bottom $width $m1_top]
+    }
+
+    # wells
+    lappend boxes [list nwell [grid $eg::template::nwell_left] [grid $eg::template::nwell_bottom] \
+        [expr {$width + [grid $eg::template::nwell_right_beyond]}] [grid $eg::template::nwell_top]]
+    lappend boxes [list pwell 0 [grid $eg::template::vgnd_li1_bottom] $width \
+        [grid $eg::template::nsdm_top]]
+    dict set pins VNB [list $mcon_offset [grid $eg::template::vgnd_li1_bottom] \
+        [expr {$mcon_offset + $licon}] $vgnd_li_top]
+    dict set pins VPB [list $mcon_offset $vpwr_li_bottom [expr {$mcon_offset + $licon}] \
+        [grid $eg::template::vpwr_li1_top]]
+
+    # implant hints over the whole cell width
+    set hints {}
+    foreach {layer name} {NSDM nsdm PSDM psdm HVTP hvtp} {
+        dict set hints $layer [list [grid [set eg::template::${name}_left]] \
+            [grid [set eg::template::${name}_bottom]] \
+            [expr {$width + [grid [set eg::template::${name}_right_beyond]]}] \
+            [grid [set eg::template::${name}_top]]]
+    }
+
+    return [list $boxes $pins $hints]
+}
+
+# ------------------------------------------------------------------------------
+# drive 1 floor plan
 # ------------------------------------------------------------------------------
 
 # The pull-up is two chains of k gates in parallel, mirrored about the top Y
@@ -140,44 +224,53 @@ proc eg::draw::contact_rows {low high what} {
 # crosses neither. The two p1 drains are joined by li1 along the top of the
 # p row, above the single top Y contact. Boxes are {layer x1 y1 x2 y2} in 5 nm
 # steps.
+#
+# The aligned layout puts every gate on a column of the wider gate length, so
+# that each pull-down gate lies under a pull-up gate. The packed layout sets
+# the pull-up gates at their own pitch and slides the pull-down chain right,
+# against the footer. The packed layout is taken only where it saves a site,
+# so a cell that fits the aligned layout keeps it.
 proc eg::draw::plan {stack sizes} {
-    variable rule
-    dict with rule {}
-
-    # device sizes
-    foreach {name value} $sizes {
-        if {$name eq "pfet_fingers"} {
-            set fingers $value
-        } else {
-            set $name [grid $value]
+    set best {}
+    set failures {}
+    foreach layout {aligned packed} {
+        if {[catch {single_plan $stack $sizes $layout} candidate]} {
+            lappend failures $candidate
+        } elseif {$best eq "" || [dict get $candidate width] < [dict get $best width]} {
+            set best $candidate
         }
     }
-    if {$fingers != 2} {
-        error "a pull-up of $fingers fingers has no floor plan; the plan draws two"
+    if {$best eq ""} {
+        error [lindex $failures 0]
     }
-    if {$header_w != $pfet_w} {
-        error "the header ($header_w steps) and the pull-up fingers ($pfet_w steps) must be equally wide"
-    }
+    return $best
+}
+
+proc eg::draw::single_plan {stack sizes layout} {
+    variable rule
+    dict with rule {}
+    set steps [device_steps $sizes]
+    dict with steps {}
+
     set wide_gate [max $nfet_l $pfet_l]
-    if {($wide_gate - $nfet_l) % 2 || ($wide_gate - $pfet_l) % 2} {
-        error "stack gate lengths $nfet_l and $pfet_l must differ by an even number of grid steps"
+    if {$layout eq "aligned"} {
+        set n_inset [expr {($wide_gate - $nfet_l) / 2}]
+        set p_inset [expr {($wide_gate - $pfet_l) / 2}]
+        set gate_span $wide_gate
+    } else {
+        set n_inset 0
+        set p_inset 0
+        set gate_span $pfet_l
     }
-    set n_inset [expr {($wide_gate - $nfet_l) / 2}]
-    set p_inset [expr {($wide_gate - $pfet_l) / 2}]
-    set pitch [expr {$wide_gate + $poly_space}]
+    set pitch [expr {$gate_span + $poly_space}]
 
     # rows from the template
     set ndiff_bottom [grid $eg::template::ndiff_bottom]
     set pdiff_top    [grid $eg::template::pdiff_top]
     set height       [grid $eg::template::height]
     set site         [grid $eg::template::site_width]
-    if {$ndiff_bottom + [max $footer_w $nfet_w] > [grid $eg::template::ndiff_top]} {
-        error "an nfet of [max $footer_w $nfet_w] steps does not fit the template's n row"
-    }
-    if {$pdiff_top - $pfet_w < [grid $eg::template::pdiff_bottom]} {
-        error "a pfet of $pfet_w steps does not fit the template's p row"
-    }
     set pdiff_bottom   [expr {$pdiff_top - $pfet_w}]
+    set header_bottom  [expr {$pdiff_top - $header_w}]
     set nfet_top       [expr {$ndiff_bottom + $nfet_w}]
     set footer_top     [expr {$ndiff_bottom + $footer_w}]
     set contact_bottom [grid $eg::template::polycont_bottom]
@@ -188,6 +281,7 @@ proc eg::draw::plan {stack sizes} {
     set vpwr_li_bottom [grid $eg::template::vpwr_li1_bottom]
     set contact_end    [expr {$diff_licon_end + $licon + $licon_gate}]
     set contact_span   [expr {2 * $licon_gate + $licon}]
+    set step_gap       [expr {$sd_extension + $poly_diff}]
     set link_top       [expr {$vpwr_li_bottom - $li_space}]
     set link_bottom    [expr {$link_top - $li_width}]
     set above_pad      [expr {$pad_top + $li_space + $li_encl}]
@@ -199,24 +293,25 @@ proc eg::draw::plan {stack sizes} {
     # header column and C1 pad
     set header_x [expr {$diff_edge + $contact_end}]
     set header_right [expr {$header_x + $header_l}]
+    set header_gap [expr {$header_w > $pfet_w ? [max $contact_span $step_gap] : $contact_span}]
     set c1_contact [max $npc_clear [expr {$header_right - $pc_encl_short - $licon}]]
     set c1_pad_right [max $header_right [expr {$c1_contact + $licon + $pc_encl_short}]]
     set p1_x [expr {$header_right + $licon_gate}]
 
     # first chain, moved right until the A contact clears the C1 pad and p1
     set first [max [expr {$c1_pad_right + $poly_space}] \
-        [expr {$header_right + $contact_span - $p_inset}]]
+        [expr {$header_right + $header_gap - $p_inset}]]
     while 1 {
         set chain {}
         for {set index 0} {$index < $stack} {incr index} {
-            lappend chain [expr {$first + $index * $pitch}]
+            lappend chain [expr {$first + $p_inset + $index * $pitch}]
         }
-        set top_right [expr {[lindex $chain end] + $p_inset + $pfet_l}]
+        set top_right [expr {[lindex $chain end] + $pfet_l}]
         set y_x [expr {$top_right + $licon_gate}]
         if {$stack > 1} {
-            set centre [expr {$first + $wide_gate + $poly_space / 2}]
+            set centre [expr {$first + $gate_span + $poly_space / 2}]
         } else {
-            set centre [expr {$first + $wide_gate / 2}]
+            set centre [expr {$first + $gate_span / 2}]
         }
         set y_left [expr {$y_x + min(0, $n_inset - $p_inset)}]
         set a_contact [expr {min($centre - $licon / 2, $y_left - $li_space - $licon)}]
@@ -226,26 +321,46 @@ proc eg::draw::plan {stack sizes} {
         incr first $shortfall
     }
 
-    # second chain, mirrored, carrying the pull-down gates
+    # second chain, mirrored
     set second_first [expr {$top_right + $contact_span - $p_inset}]
     set mirror {}
     for {set index 0} {$index < $stack} {incr index} {
-        lappend mirror [expr {$second_first + $index * $pitch}]
+        lappend mirror [expr {$second_first + $p_inset + $index * $pitch}]
     }
-    set last [lindex $mirror end]
-    set end_right [expr {$last + $p_inset + $pfet_l}]
+    set end_right [expr {[lindex $mirror end] + $pfet_l}]
     set p1_end_x [expr {$end_right + $licon_gate}]
     set top_end [expr {$end_right + $contact_end}]
-    set bottom_left [expr {$second_first + $n_inset}]
+    set n_gap [expr {$footer_w == $nfet_w ? $poly_space : $step_gap}]
+
+    # pull-down chain, under the second chain or against the footer
+    set n_pitch [expr {$layout eq "aligned" ? $pitch : $nfet_l + $poly_space}]
+    if {$layout eq "aligned"} {
+        set bottom_left [expr {$second_first + $n_inset}]
+    } else {
+        set n_length [expr {$stack * $nfet_l + ($stack - 1) * $poly_space}]
+        set bottom_left [max \
+            [expr {$a_contact + 2 * $licon + $li_space + $licon_gate}] \
+            [expr {$end_right + $poly_space - $n_gap - $n_length}]]
+    }
+    set pull_down {}
+    for {set index 0} {$index < $stack} {incr index} {
+        lappend pull_down [expr {$bottom_left + $index * $n_pitch}]
+    }
     set y_bottom_x [expr {$bottom_left - $licon_gate - $licon}]
     set bottom_start [expr {$bottom_left - $contact_end}]
-    set bottom_right [expr {$last + $n_inset + $nfet_l}]
+    set bottom_right [expr {[lindex $pull_down end] + $nfet_l}]
+    set strap_right [max $end_right $bottom_right]
+    if {$layout eq "aligned"} {
+        set strap_right [expr {[lindex $mirror end] - $p_inset + $wide_gate}]
+    }
+    if {max($y_x, $y_bottom_x) + $licon + $li_space > $p1_end_x} {
+        error "the Y drains run into the p1 drain at the end of the p row"
+    }
 
     # footer column and C0 pad
-    set n_gap [expr {$footer_w == $nfet_w ? $poly_space : $sd_extension + $poly_diff}]
-    set footer_x [expr {$bottom_right + $n_gap}]
+    set footer_x [max [expr {$bottom_right + $n_gap}] [expr {$end_right + $poly_space}]]
     set footer_right [expr {$footer_x + $footer_l}]
-    set c0_contact [max [expr {$last + $wide_gate + $poly_space + $pc_encl_short}] \
+    set c0_contact [max [expr {$strap_right + $poly_space + $pc_encl_short}] \
         [expr {$footer_x + ($footer_l - $licon) / 2}]]
     set vgnd_x [expr {$footer_right + $licon_gate}]
     set bottom_end [expr {$footer_right + $contact_end}]
@@ -259,7 +374,12 @@ proc eg::draw::plan {stack sizes} {
     set boxes {}
 
     # diffusion
-    lappend boxes [list pdiff $diff_edge $pdiff_bottom $top_end $pdiff_top]
+    if {$header_w > $pfet_w} {
+        lappend boxes [list pdiff $diff_edge $header_bottom [expr {$header_right + $sd_extension}] $pdiff_top]
+        lappend boxes [list pdiff $header_right $pdiff_bottom $top_end $pdiff_top]
+    } else {
+        lappend boxes [list pdiff $diff_edge $pdiff_bottom $top_end $pdiff_top]
+    }
     if {$footer_w > $nfet_w} {
         set n_step [expr {$footer_x - $sd_extension}]
     } else {
@@ -272,20 +392,18 @@ proc eg::draw::plan {stack sizes} {
     set poly_low [expr {$ndiff_bottom - $poly_endcap}]
     set poly_high [expr {$pdiff_top + $poly_endcap}]
     lappend boxes [list poly $header_x $pad_bottom $header_right $poly_high]
-    lappend boxes [list scpmoshvt $header_x $pdiff_bottom $header_right $pdiff_top]
+    lappend boxes [list scpmoshvt $header_x $header_bottom $header_right $pdiff_top]
     lappend boxes [list poly [expr {$c1_contact - $pc_encl_short}] $pad_bottom $c1_pad_right $pad_top]
-    foreach column [concat $chain $mirror] {
-        set left [expr {$column + $p_inset}]
+    foreach left [concat $chain $mirror] {
         lappend boxes [list poly $left $pad_top [expr {$left + $pfet_l}] $poly_high]
         lappend boxes [list scpmoshvt $left $pdiff_bottom [expr {$left + $pfet_l}] $pdiff_top]
     }
-    foreach column $mirror {
-        set left [expr {$column + $n_inset}]
+    foreach left $pull_down {
         lappend boxes [list poly $left $poly_low [expr {$left + $nfet_l}] $pad_bottom]
         lappend boxes [list scnmos $left $ndiff_bottom [expr {$left + $nfet_l}] $nfet_top]
     }
     lappend boxes [list poly [expr {min($first, $a_contact - $pc_encl_short)}] $pad_bottom \
-        [expr {$last + $wide_gate}] $pad_top]
+        $strap_right $pad_top]
     lappend boxes [list poly $footer_x $poly_low $footer_right $pad_top]
     lappend boxes [list scnmos $footer_x $ndiff_bottom $footer_right $footer_top]
     lappend boxes [list poly [expr {min($footer_x, $c0_contact - $pc_encl_short)}] $pad_bottom \
@@ -307,7 +425,7 @@ proc eg::draw::plan {stack sizes} {
     lappend boxes [list locali $c0_contact $pad_bottom [expr {$width - $li_edge}] $pad_top]
 
     # VPWR source
-    set rows [contact_rows [max [expr {$pdiff_bottom + $diff_licon_side}] $above_pad] \
+    set rows [contact_rows [max [expr {$header_bottom + $diff_licon_side}] $above_pad] \
         [expr {$pdiff_top - $diff_licon_side}] "the VPWR source"]
     set x [expr {$diff_edge + $diff_licon_end}]
     foreach row $rows {
@@ -354,38 +472,386 @@ proc eg::draw::plan {stack sizes} {
         [expr {max($y_x, $y_bottom_x) + $licon}] $y_high]
     dict set pins Y [list $y_x $contact_bottom [expr {$y_x + $licon}] $contact_top]
 
-    # rails
-    foreach {net li_bottom li_top m1_bottom m1_top} [list \
-            VGND [grid $eg::template::vgnd_li1_bottom] $vgnd_li_top \
-                 [grid $eg::template::vgnd_met1_bottom] [grid $eg::template::vgnd_met1_top] \
-            VPWR $vpwr_li_bottom [grid $eg::template::vpwr_li1_top] \
-                 [grid $eg::template::vpwr_met1_bottom] [grid $eg::template::vpwr_met1_top]] {
-        lappend boxes [list locali 0 $li_bottom $width $li_top]
-        lappend boxes [list metal1 0 $m1_bottom $width $m1_top]
-        for {set x $mcon_offset} {$x + $licon <= $width} {incr x $site} {
-            lappend boxes [list viali $x $li_bottom [expr {$x + $licon}] $li_top]
+    lassign [frame $width] frame_boxes frame_pins hints
+    lappend boxes {*}$frame_boxes
+    set pins [dict merge $pins $frame_pins]
+
+    return [dict create width $width height $height boxes $boxes pins $pins hints $hints]
+}
+
+# ------------------------------------------------------------------------------
+# diffusion rows
+# ------------------------------------------------------------------------------
+
+# Gates and contacts of one diffusion row, laid from its left edge. Items
+# are {contact NAME}, {node} and {gate NAME LENGTH WIDTH}. The row starts and
+# ends with a contact, and gates alternate with contacts or nodes. Where two
+# gates differ in width, the wide diffusion reaches the source and drain
+# extension past its own gate and the narrow gate keeps the poly spacing to
+# that step. Contacts sit in the band both gates share.
+proc eg::draw::lay_row {left items} {
+    variable rule
+    dict with rule {}
+    set contact_span [expr {2 * $licon_gate + $licon}]
+    set step_gap [expr {$sd_extension + $poly_diff}]
+    if {[lindex $items 0 0] ne "contact" || [lindex $items end 0] ne "contact"} {
+        error "a row must start and end with a contact, got \"$items\""
+    }
+
+    set gates {}
+    set order {}
+    set between {}
+    set pending ""
+    foreach item $items {
+        switch -- [lindex $item 0] {
+            contact - node {
+                set pending $item
+            }
+            gate {
+                lassign $item - name length width
+                if {[llength $order] && $pending eq ""} {
+                    error "gates $name and [lindex $order end] have no contact or node between them"
+                }
+                if {![llength $order]} {
+                    set x [expr {$left + $diff_licon_end + $licon + $licon_gate}]
+                } else {
+                    lassign [dict get $gates [lindex $order end]] before_x before_length before_width
+                    set before_right [expr {$before_x + $before_length}]
+                    set span [expr {[lindex $pending 0] eq "contact" ? $contact_span : $poly_space}]
+                    if {$width != $before_width} {
+                        set span [max $span $step_gap]
+                    }
+                    set x [expr {$before_right + $span}]
+                    if {[lindex $pending 0] eq "contact"} {
+                        set at [expr {$before_width >= $width ? $before_right + $licon_gate \
+                            : $x - $licon_gate - $licon}]
+                        dict set between [lindex $pending 1] [list $at [expr {min($width, $before_width)}]]
+                    }
+                }
+                dict set gates $name [list $x $length $width]
+                lappend order $name
+                set pending ""
+            }
+            default {
+                error "unknown row item \"$item\""
+            }
         }
-        dict set pins $net [list 0 $m1_bottom $width $m1_top]
     }
 
-    # wells
-    lappend boxes [list nwell [grid $eg::template::nwell_left] [grid $eg::template::nwell_bottom] \
-        [expr {$width + [grid $eg::template::nwell_right_beyond]}] [grid $eg::template::nwell_top]]
-    lappend boxes [list pwell 0 [grid $eg::template::vgnd_li1_bottom] $width \
-        [grid $eg::template::nsdm_top]]
-    dict set pins VNB [list $mcon_offset [grid $eg::template::vgnd_li1_bottom] \
-        [expr {$mcon_offset + $licon}] $vgnd_li_top]
-    dict set pins VPB [list $mcon_offset $vpwr_li_bottom [expr {$mcon_offset + $licon}] \
-        [grid $eg::template::vpwr_li1_top]]
+    # end contacts
+    set first [lindex $order 0]
+    set last [lindex $order end]
+    lassign [dict get $gates $first] first_x - first_width
+    lassign [dict get $gates $last] last_x last_length last_width
+    set contacts [dict create [lindex $items 0 1] \
+        [list [expr {$left + $diff_licon_end}] $first_width]]
+    set contacts [dict merge $contacts $between]
+    dict set contacts [lindex $items end 1] \
+        [list [expr {$last_x + $last_length + $licon_gate}] $last_width]
+    set right [expr {$last_x + $last_length + $licon_gate + $licon + $diff_licon_end}]
 
-    # implant hints over the whole cell width
-    set hints {}
-    foreach {layer name} {NSDM nsdm PSDM psdm HVTP hvtp} {
-        dict set hints $layer [list [grid [set eg::template::${name}_left]] \
-            [grid [set eg::template::${name}_bottom]] \
-            [expr {$width + [grid [set eg::template::${name}_right_beyond]]}] \
-            [grid [set eg::template::${name}_top]]]
+    # one diffusion piece for each gate
+    set pieces {}
+    foreach name $order index [lsearch -all $order *] {
+        lassign [dict get $gates $name] x length width
+        if {$index == 0} {
+            set from $left
+        } else {
+            lassign [dict get $gates [lindex $order $index-1]] before_x before_length before_width
+            set from [expr {$width > $before_width ? $x - $sd_extension : $before_x + $before_length}]
+        }
+        if {$index == [llength $order] - 1} {
+            set to $right
+        } else {
+            lassign [dict get $gates [lindex $order $index+1]] after_x - after_width
+            set to [expr {$width > $after_width ? $x + $length + $sd_extension : $after_x}]
+        }
+        lappend pieces [list $from $to $width]
     }
+
+    return [dict create gates $gates contacts $contacts pieces $pieces right $right]
+}
+
+# Gates of one chain, named NAME.1 to NAME.k, for lay_row
+proc eg::draw::chain_items {name stack length width} {
+    set items {}
+    for {set index 1} {$index <= $stack} {incr index} {
+        if {$index > 1} { lappend items node }
+        lappend items [list gate $name.$index $length $width]
+    }
+    return $items
+}
+
+# ------------------------------------------------------------------------------
+# drive 2 floor plan
+# ------------------------------------------------------------------------------
+
+# Twice the devices of drive 1, with every pin still on li1. The two headers
+# share one VPWR source at the left end, and a bar under them carries the C1
+# contact. Their outer drain p1 is joined to the inner one along the bottom
+# of the p row, because the VPWR source blocks the top. The four pull-up
+# chains follow with the p1 drains linked along the top and the two Y drains
+# along the bottom of the p row.
+#
+# The two footers share a VGND source in the middle of the n row and a C0
+# bar above it, each with its own n1 drain and pull-down chain. The C0 bar
+# needs a gap in the p row above it, so the p row is split there and the A
+# strap with it. The two A straps are joined by li1 in the n row, under the
+# C0 contact and over the VGND source, whose li1 encloses the contact at the
+# sides only to leave that track free.
+proc eg::draw::plan_double {stack sizes} {
+    variable rule
+    dict with rule {}
+    set steps [device_steps $sizes]
+    dict with steps {}
+
+    # rows from the template
+    set ndiff_bottom   [grid $eg::template::ndiff_bottom]
+    set pdiff_top      [grid $eg::template::pdiff_top]
+    set height         [grid $eg::template::height]
+    set site           [grid $eg::template::site_width]
+    set contact_bottom [grid $eg::template::polycont_bottom]
+    set contact_top    [grid $eg::template::polycont_top]
+    set pad_bottom     [expr {$contact_bottom - $pc_encl_long}]
+    set pad_top        [expr {$contact_top + $pc_encl_long}]
+    set vgnd_li_top    [grid $eg::template::vgnd_li1_top]
+    set vpwr_li_bottom [grid $eg::template::vpwr_li1_bottom]
+    set link_top       [expr {$vpwr_li_bottom - $li_space}]
+    set link_bottom    [expr {$link_top - $li_width}]
+    set low_link       [expr {$pad_top + $li_space}]
+    set clear_link     [expr {$low_link + $li_width + $li_space}]
+    set poly_low       [expr {$ndiff_bottom - $poly_endcap}]
+    set poly_high      [expr {$pdiff_top + $poly_endcap}]
+    set pin_low        [expr {$vgnd_li_top + $li_space}]
+    set npc_clear      [expr {$npc_space + $npc_encl}]
+
+    set header [list $header_l $header_w]
+    set pfet [list $pfet_l $pfet_w]
+    set nfet [list $nfet_l $nfet_w]
+    set footer [list $footer_l $footer_w]
+
+    # left p island: headers and the first two chains
+    set items [list {contact p1a} [list gate header1 {*}$header] {contact vpwr} \
+        [list gate header2 {*}$header] {contact p1b}]
+    lappend items {*}[chain_items pu1 $stack {*}$pfet] {contact y1}
+    lappend items {*}[chain_items pu2 $stack {*}$pfet] {contact p1c}
+    set left_row [lay_row $diff_edge $items]
+
+    # footers and C0 bar beside the left chains
+    lassign [dict get $left_row gates pu2.$stack] x length
+    set footer_x [expr {$x + $length + $poly_space}]
+    set items [list {contact yl}]
+    lappend items {*}[chain_items pdl $stack {*}$nfet] {node} \
+        [list gate footer1 {*}$footer] {contact vgnd} [list gate footer2 {*}$footer] {node}
+    lappend items {*}[chain_items pdr $stack {*}$nfet] {contact yr}
+    set trial [lay_row 0 $items]
+    set n_row [lay_row [expr {$footer_x - [lindex [dict get $trial gates footer1] 0]}] $items]
+    lassign [dict get $n_row gates footer2] x length
+    set bar_right [expr {$x + $length}]
+
+    # right p island: the other two chains
+    set chain3_x [expr {$bar_right + $poly_space}]
+    set items [list {contact p1d}]
+    lappend items {*}[chain_items pu3 $stack {*}$pfet] {contact y2}
+    lappend items {*}[chain_items pu4 $stack {*}$pfet] {contact p1e}
+    set trial [lay_row 0 $items]
+    set right_left [max [expr {$chain3_x - [lindex [dict get $trial gates pu3.1] 0]}] \
+        [expr {[dict get $left_row right] + $diff_space}]]
+    set right_row [lay_row $right_left $items]
+
+    # cell width
+    set need [max [expr {[dict get $right_row right] + $diff_edge}] \
+        [expr {[dict get $n_row right] + $diff_edge}]]
+    set width [expr {(($need + $site - 1) / $site) * $site}]
+
+    set boxes {}
+    set pins {}
+
+    # diffusion
+    foreach row [list $left_row $right_row] {
+        foreach piece [dict get $row pieces] {
+            lassign $piece from to size
+            lappend boxes [list pdiff $from [expr {$pdiff_top - $size}] $to $pdiff_top]
+        }
+    }
+    foreach piece [dict get $n_row pieces] {
+        lassign $piece from to size
+        lappend boxes [list ndiff $from $ndiff_bottom $to [expr {$ndiff_bottom + $size}]]
+    }
+
+    # gates
+    set a_gates {}
+    foreach row [list $left_row $right_row] {
+        dict for {name gate} [dict get $row gates] {
+            lassign $gate x length size
+            set low [expr {[string match header* $name] ? $pad_bottom : $pad_top}]
+            lappend boxes [list poly $x $low [expr {$x + $length}] $poly_high]
+            lappend boxes [list scpmoshvt $x [expr {$pdiff_top - $size}] [expr {$x + $length}] $pdiff_top]
+            if {![string match header* $name]} {
+                lappend a_gates $name [list $x [expr {$x + $length}]]
+            }
+        }
+    }
+    dict for {name gate} [dict get $n_row gates] {
+        lassign $gate x length size
+        set high [expr {[string match footer* $name] ? $pad_top : $pad_bottom}]
+        lappend boxes [list poly $x $poly_low [expr {$x + $length}] $high]
+        lappend boxes [list scnmos $x $ndiff_bottom [expr {$x + $length}] [expr {$ndiff_bottom + $size}]]
+        if {![string match footer* $name]} {
+            lappend a_gates $name [list $x [expr {$x + $length}]]
+        }
+    }
+
+    # C1 bar under the headers, contact under the VPWR source
+    set header1_x [lindex [dict get $left_row gates header1] 0]
+    lassign [dict get $left_row gates header2] x length
+    set c1_right [expr {$x + $length}]
+    set c1_contact [lindex [dict get $left_row contacts vpwr] 0]
+    if {$c1_contact < $npc_clear} {
+        error "the C1 contact lies within the npc spacing of the cell edge"
+    }
+    lappend boxes [list poly $header1_x $pad_bottom $c1_right $pad_top]
+
+    # C0 bar over the footers, contact over the VGND source
+    set c0_contact [lindex [dict get $n_row contacts vgnd] 0]
+    lappend boxes [list poly $footer_x $pad_bottom $bar_right $pad_top]
+
+    # Y drains: each top drain joined to the bottom drain below it
+    set y_rects {}
+    foreach {top bottom row} [list y1 yl $left_row y2 yr $right_row] {
+        lassign [dict get $row contacts $top] top_x band
+        set top_rows [contact_rows [max [expr {$pdiff_top - $band + $diff_licon_side}] \
+            [expr {$pad_top + $li_space + $li_encl}]] \
+            [expr {min($pdiff_top - $diff_licon_side, $link_bottom - $li_space - $li_encl)}] \
+            "a top Y drain"]
+        lassign [dict get $n_row contacts $bottom] bottom_x band
+        set bottom_rows [contact_rows \
+            [max [expr {$ndiff_bottom + $diff_licon_side}] [expr {$vgnd_li_top + $li_space + $li_encl}]] \
+            [expr {$ndiff_bottom + $band - $diff_licon_side}] "a bottom Y drain"]
+        foreach x [list $top_x $bottom_x] rows [list $top_rows $bottom_rows] \
+                layer {pdiffc ndiffc} {
+            foreach row $rows {
+                lappend boxes [list $layer $x $row [expr {$x + $licon}] [expr {$row + $licon}]]
+            }
+        }
+        set rect [list [expr {min($top_x, $bottom_x)}] [expr {[lindex $bottom_rows 0] - $li_encl}] \
+            [expr {max($top_x, $bottom_x) + $licon}] [expr {[lindex $top_rows end] + $licon + $li_encl}]]
+        lappend boxes [list locali {*}$rect]
+        lappend y_rects $rect
+    }
+    set y1_x [lindex [dict get $left_row contacts y1] 0]
+    set y2_x [lindex [dict get $right_row contacts y2] 0]
+    lappend boxes [list locali $y1_x $low_link [expr {$y2_x + $licon}] [expr {$low_link + $li_width}]]
+    dict set pins Y [list $y1_x $contact_bottom [expr {$y1_x + $licon}] $contact_top]
+    if {[lindex $y_rects 0 0] < $c1_contact + $licon + $li_space} {
+        error "the left Y path runs into the C1 pad"
+    }
+
+    # VGND source, held low so that the A link passes over it
+    lassign [dict get $n_row contacts vgnd] vgnd_x band
+    set row [expr {$ndiff_bottom + $diff_licon_side}]
+    if {$row + $licon + $diff_licon_side > $ndiff_bottom + $band} {
+        error "no room for a contact on the VGND source"
+    }
+    lappend boxes [list ndiffc $vgnd_x $row [expr {$vgnd_x + $licon}] [expr {$row + $licon}]]
+    lappend boxes [list locali [expr {$vgnd_x - $li_encl}] $vgnd_li_top \
+        [expr {$vgnd_x + $licon + $li_encl}] [expr {$row + $licon}]]
+    set a_link_bottom [expr {$row + $licon + $li_space}]
+    set a_link_top [expr {$a_link_bottom + $li_width}]
+    if {$a_link_top + $li_space > $pad_bottom} {
+        error "the A link does not fit between the VGND source and the C0 contact"
+    }
+
+    # A contacts, one on each strap, between the Y paths and the C0 contact.
+    # Their npc keeps the npc spacing to that of the C0 contact, because
+    # Magic does not merge npc across a narrower gap.
+    set npc_apart [expr {$licon + 2 * $npc_encl + $npc_space}]
+    set a_left [expr {[lindex $y_rects 0 2] + $li_space}]
+    set a_right [max [expr {$c0_contact + $npc_apart}] [expr {$chain3_x + $pc_encl_short}]]
+    if {$a_left + $npc_apart > $c0_contact} {
+        error "no room for the left A contact between the Y path and the C0 contact"
+    }
+    if {$a_right + $licon + $li_space > [lindex $y_rects 1 0]} {
+        error "no room for the right A contact between the C0 contact and the Y path"
+    }
+
+    # A straps
+    foreach side {left right} contact [list $a_left $a_right] {
+        set low [expr {$contact - $pc_encl_short}]
+        set high [expr {$contact + $licon + $pc_encl_short}]
+        foreach {name span} $a_gates {
+            lassign $span x right
+            if {($side eq "left") == ($x < $footer_x)} {
+                set low [expr {min($low, $x)}]
+                set high [max $high $right]
+            }
+        }
+        if {$side eq "left" && $high + $poly_space > $footer_x} {
+            error "the left A strap runs into the C0 bar"
+        }
+        if {$side eq "left" && $low < $c1_right + $poly_space} {
+            error "the left A strap runs into the C1 bar"
+        }
+        if {$side eq "right" && $low < $bar_right + $poly_space} {
+            error "the right A strap runs into the C0 bar"
+        }
+        lappend boxes [list poly $low $pad_bottom $high $pad_top]
+    }
+
+    # poly contacts
+    foreach {pin left} [list C1 $c1_contact A $a_left C0 $c0_contact A $a_right] {
+        set box [list $left $contact_bottom [expr {$left + $licon}] $contact_top]
+        lappend boxes [list polycont {*}$box]
+        if {![dict exists $pins $pin]} {
+            dict set pins $pin $box
+        }
+    }
+
+    # pads on li1 and the A link
+    lappend boxes [list locali $li_edge $pin_low [expr {$c1_contact + $licon}] $pad_top]
+    lappend boxes [list locali $c0_contact $pad_bottom [expr {$c0_contact + $licon}] $pad_top]
+    foreach x [list $a_left $a_right] {
+        lappend boxes [list locali $x $a_link_bottom [expr {$x + $licon}] $pad_top]
+    }
+    lappend boxes [list locali $a_left $a_link_bottom [expr {$a_right + $licon}] $a_link_top]
+
+    # VPWR source between the headers, above the low p1 link
+    lassign [dict get $left_row contacts vpwr] x band
+    set rows [contact_rows [max [expr {$pdiff_top - $band + $diff_licon_side}] \
+        [expr {$clear_link + $li_encl}]] [expr {$pdiff_top - $diff_licon_side}] "the VPWR source"]
+    foreach row $rows {
+        lappend boxes [list pdiffc $x $row [expr {$x + $licon}] [expr {$row + $licon}]]
+    }
+    lappend boxes [list locali $x [expr {[lindex $rows 0] - $li_encl}] [expr {$x + $licon}] $vpwr_li_bottom]
+
+    # p1 drains: p1a to p1b low, the rest along the top above the Y link
+    set p1 {}
+    foreach {name row_plan low} [list \
+            p1a $left_row  $low_link \
+            p1b $left_row  $low_link \
+            p1c $left_row  $clear_link \
+            p1d $right_row $clear_link \
+            p1e $right_row $clear_link] {
+        lassign [dict get $row_plan contacts $name] x band
+        set rows [contact_rows \
+            [max [expr {$pdiff_top - $band + $diff_licon_side}] [expr {$low + $li_encl}]] \
+            [expr {min($pdiff_top - $diff_licon_side, $link_top - $li_encl)}] "the $name drain"]
+        foreach row $rows {
+            lappend boxes [list pdiffc $x $row [expr {$x + $licon}] [expr {$row + $licon}]]
+        }
+        set bottom [expr {$name in {p1a p1b} ? $low_link : [lindex $rows 0] - $li_encl}]
+        set top [expr {$name eq "p1a" ? [lindex $rows end] + $licon + $li_encl : $link_top}]
+        lappend boxes [list locali $x $bottom [expr {$x + $licon}] $top]
+        dict set p1 $name $x
+    }
+    lappend boxes [list locali [dict get $p1 p1a] $low_link [expr {[dict get $p1 p1b] + $licon}] \
+        [expr {$low_link + $li_width}]]
+    lappend boxes [list locali [dict get $p1 p1b] $link_bottom [expr {[dict get $p1 p1e] + $licon}] \
+        $link_top]
+
+    lassign [frame $width] frame_boxes frame_pins hints
+    lappend boxes {*}$frame_boxes
+    set pins [dict merge $pins $frame_pins]
 
     return [dict create width $width height $height boxes $boxes pins $pins hints $hints]
 }
@@ -486,7 +952,11 @@ proc eg::draw {cell args} {
     lassign [dict get $duts header] header_w header_l
     lappend sizes footer_w $footer_w footer_l $footer_l header_w $header_w header_l $header_l
 
-    set plan [eg::draw::plan $stack $sizes]
+    if {[dict get $options drive] == 2} {
+        set plan [eg::draw::plan_double $stack $sizes]
+    } else {
+        set plan [eg::draw::plan $stack $sizes]
+    }
 
     set folder [file join $eg::root build mag]
     file mkdir $folder

@@ -22,6 +22,22 @@ proc written {} {
     return [llength [glob -nocomplain -directory $magfolder *.mag]]
 }
 
+# The lines go to Magic on standard input, as a user types them at its
+# prompt. Each form draws into its own root, away from the refusal folder.
+proc magic_session {lines} {
+    set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set script "[join $lines \n]\nquit -noprompt\n"
+    return [exec magic -dnull -noconsole -rcfile $rcfile << $script 2>@1]
+}
+
+proc mag_text {path} {
+    set stream [open $path]
+    set text [read $stream]
+    close $stream
+    regsub -line {^timestamp [0-9]+$} $text {timestamp} text
+    return $text
+}
+
 # ------------------------------------------------------------------------------
 # refusals
 # ------------------------------------------------------------------------------
@@ -71,9 +87,17 @@ test draw-1.13 {drive defaults to 1 when -drive is left out} -body {
     eg::draw::arguments eg_lkmon_inv_1 {-stack 2 -pullup hvt}
 } -result {drive 1 stack 2 pullup hvt}
 
-test draw-1.14 {drive 2 is refused when given after the default} -body {
-    list [catch {eg::draw eg_lkmon_inv_1 -stack 2 -pullup hvt -drive 2} message] $message [written]
-} -result {1 {eg::draw eg_lkmon_inv_1: drive 2 has no layout in this generator yet} 0}
+test draw-1.14 {drive 2 given after the default is drawn, twelve sites wide} -body {
+    set folder [file join $scratch magic drive2]
+    set output [magic_session [list \
+        [list lappend auto_path [file join $root tcl]] \
+        {package require eg} \
+        [list set eg::root $folder] \
+        {eg::draw eg_lkmon_inv_2 -stack 2 -pullup hvt -drive 2}]]
+    set saved [file join $folder build mag eg_lkmon_inv_2.mag]
+    list [string match {*no layout*} $output] [file isfile $saved] \
+        [regexp -inline -line {^string FIXED_BBOX .*$} [mag_text $saved]] [written]
+} -result {0 1 {{string FIXED_BBOX 0 0 1104 544}} 0}
 
 test draw-1.9 {unknown option is refused} -body {
     list [catch {eg::draw eg_lkmon_inv_1 -stack 2 -pullup hvt -drive 1 -width 3} message] $message [written]
@@ -83,9 +107,9 @@ test draw-1.10 {lvt pull-up, legal but not drawn yet, is refused by name} -body 
     list [catch {eg::draw eg_lkmon_inv_1 -stack 2 -pullup lvt -drive 1} message] $message [written]
 } -result {1 {eg::draw eg_lkmon_inv_1: the lvt pull-up has no layout in this generator yet} 0}
 
-test draw-1.11 {drive 2, legal but not drawn yet, is refused by name} -body {
-    list [catch {eg::draw eg_lkmon_inv_1 -stack 2 -pullup hvt -drive 2} message] $message [written]
-} -result {1 {eg::draw eg_lkmon_inv_1: drive 2 has no layout in this generator yet} 0}
+test draw-1.11 {drive 2 passes the argument check} -body {
+    eg::draw::arguments eg_lkmon_inv_2 {-stack 2 -pullup hvt -drive 2}
+} -result {drive 2 stack 2 pullup hvt}
 
 # ------------------------------------------------------------------------------
 # contact rows
@@ -151,25 +175,125 @@ test draw-3.7 {an nfet taller than the n row is refused} -body {
     plan_for 2 nfet_w 0.66
 } -returnCodes error -result {an nfet of 132 steps does not fit the template's n row}
 
+test draw-3.8 {a pull-up finger wider than the header is refused} -body {
+    plan_for 2 pfet_w 1.00 header_w 0.95
+} -returnCodes error -result {the pull-up fingers (200 steps) must be no wider than the header (190 steps)}
+
+test draw-3.9 {stack gate lengths one grid step apart are refused, two steps apart drawn} -body {
+    list [catch {plan_for 2 nfet_l 0.155} message] $message [dict get [plan_for 2 nfet_l 0.16] width]
+} -result {1 {stack gate lengths 31 and 30 must differ by an even number of grid steps} 644}
+
+test draw-3.10 {stack 3 takes the packed layout, a site narrower than the aligned one} -body {
+    set sizes [dict merge [eg::stack_sizes 3 hvt] {footer_w 0.65 footer_l 0.15 header_w 1.0 header_l 0.15}]
+    list [dict get [eg::draw::plan 3 $sizes] width] \
+        [dict get [eg::draw::single_plan 3 $sizes aligned] width]
+} -result {736 828}
+
+test draw-3.11 {stack 2 keeps the aligned layout where packing saves no site} -body {
+    set sizes [dict merge [eg::stack_sizes 2 hvt] {footer_w 0.65 footer_l 0.15 header_w 1.0 header_l 0.15}]
+    expr {[eg::draw::plan 2 $sizes] eq [eg::draw::single_plan 2 $sizes aligned]}
+} -result 1
+
+# gate boxes of one layer by height in grid steps
+proc heights {plan layer} {
+    set counts {}
+    foreach box [dict get $plan boxes] {
+        if {[lindex $box 0] eq $layer} {
+            dict incr counts [expr {[lindex $box 4] - [lindex $box 2]}]
+        }
+    }
+    return [lsort -stride 2 -integer -index 0 $counts]
+}
+
+test draw-3.12 {pull-up fingers narrower than the header step the p diffusion down} -body {
+    set plan [plan_for 2 pfet_w 0.80]
+    set pieces [lmap box [dict get $plan boxes] {
+        expr {[lindex $box 0] eq "pdiff" ? [expr {[lindex $box 4] - [lindex $box 2]}] : [continue]}
+    }]
+    list [dict get $plan width] $pieces [heights $plan scpmoshvt]
+} -result {644 {200 160} {160 4 200 1}}
+
+test draw-3.13 {pull-up fingers of 0.67 um are drawn at drive 1, 0.665 um leave no Y contact} -body {
+    list [dict get [plan_for 2 pfet_w 0.67] width] [catch {plan_for 2 pfet_w 0.665} message] $message
+} -result {644 1 {no room for a contact on the top Y drain (376 to 409)}}
+
+# ------------------------------------------------------------------------------
+# drive 2 floor plan
+# ------------------------------------------------------------------------------
+
+proc double_for {stack args} {
+    set sizes [dict merge [eg::stack_sizes 2 hvt] {footer_w 0.65 footer_l 0.15 header_w 1.0 header_l 0.15} $args]
+    return [eg::draw::plan_double $stack $sizes]
+}
+
+test draw-5.1 {drive 2 plan is a whole number of sites wide, twelve} -body {
+    set width [dict get [double_for 2] width]
+    list $width [expr {$width % [eg::draw::grid $eg::template::site_width]}]
+} -result {1104 0}
+
+test draw-5.2 {drive 2 plan draws two headers and two footers beside 8 p and 4 n stack gates} -body {
+    set plan [double_for 2 pfet_w 0.80 nfet_w 0.50]
+    list [heights $plan scpmoshvt] [heights $plan scnmos]
+} -result {{160 8 200 2} {100 4 130 2}}
+
+test draw-5.3 {drive 2 plan has one poly contact each for C1 and C0 and two for A} -body {
+    set plan [double_for 2]
+    set contacts [lmap box [dict get $plan boxes] {
+        expr {[lindex $box 0] eq "polycont" ? [lindex $box 1] : [continue]}
+    }]
+    list [llength $contacts] [dict get $plan pins C1] [dict get $plan pins C0] \
+        [expr {[lindex [dict get $plan pins A] 0] in $contacts}]
+} -result {4 {121 215 155 249} {595 215 629 249} 1}
+
+test draw-5.4 {every port of the subckt line has a pin box in the drive 2 plan} -body {
+    lsort [dict keys [dict get [double_for 2] pins]]
+} -result [lsort [lmap {name use class} $eg::draw::ports {set name}]]
+
+test draw-5.5 {drive 2 implant hints span its width} -body {
+    dict get [double_for 2] hints
+} -result {NSDM {0 -38 1104 203} PSDM {0 271 1104 582} HVTP {0 250 1104 544}}
+
+test draw-5.6 {pull-up fingers of 0.67 um are drawn at drive 2, 0.665 um leave no Y contact} -body {
+    list [dict get [double_for 2 pfet_w 0.67] width] [catch {double_for 2 pfet_w 0.665} message] $message
+} -result {1104 1 {no room for a contact on a top Y drain (376 to 409)}}
+
+test draw-5.7 {one pull-up finger is refused by the drive 2 plan} -body {
+    double_for 2 pfet_fingers 1
+} -returnCodes error -result {a pull-up of 1 fingers has no floor plan; the plan draws two}
+
+test draw-5.8 {an nfet taller than the n row is refused by the drive 2 plan} -body {
+    double_for 2 nfet_w 0.66
+} -returnCodes error -result {an nfet of 132 steps does not fit the template's n row}
+
+# ------------------------------------------------------------------------------
+# diffusion rows
+# ------------------------------------------------------------------------------
+
+test draw-6.1 {a row steps from a wide gate to a narrow one past the drain extension} -body {
+    set row [eg::draw::lay_row 0 {{contact a} {gate wide 30 200} {contact b} {gate narrow 30 160} {contact c}}]
+    list [dict get $row gates] [dict get $row contacts] [dict get $row pieces] [dict get $row right]
+} -result {{wide {53 30 200} narrow {148 30 160}} {a {8 200} b {94 160} c {189 160}} {{0 133 200} {83 231 160}} 231}
+
+test draw-6.2 {gates of one width sit at the contact span and the poly spacing} -body {
+    set row [eg::draw::lay_row 10 {{contact a} {gate one 30 200} {node} {gate two 30 200} {contact b} {gate three 30 200} {contact c}}]
+    lmap {name gate} [dict get $row gates] {lindex $gate 0}
+} -result {63 135 221}
+
+test draw-6.3 {an unknown row item fails} -body {
+    eg::draw::lay_row 0 {{contact a} {gate one 30 200} {via b} {gate two 30 200} {contact c}}
+} -returnCodes error -result {unknown row item "via b"}
+
+test draw-6.4 {a row that ends on a gate fails} -body {
+    eg::draw::lay_row 0 {{contact a} {gate one 30 200}}
+} -returnCodes error -result {a row must start and end with a contact, got "{contact a} {gate one 30 200}"}
+
+test draw-6.5 {two gates with nothing between them fail} -body {
+    eg::draw::lay_row 0 {{contact a} {gate one 30 200} {gate two 30 200} {contact b}}
+} -returnCodes error -result {gates two and one have no contact or node between them}
+
 # ------------------------------------------------------------------------------
 # documented form in Magic
 # ------------------------------------------------------------------------------
-
-# The lines go to Magic on standard input, as a user types them at its
-# prompt. Each form draws into its own root, away from the refusal folder.
-proc magic_session {lines} {
-    set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-    set script "[join $lines \n]\nquit -noprompt\n"
-    return [exec magic -dnull -noconsole -rcfile $rcfile << $script 2>@1]
-}
-
-proc mag_text {path} {
-    set stream [open $path]
-    set text [read $stream]
-    close $stream
-    regsub -line {^timestamp [0-9]+$} $text {timestamp} text
-    return $text
-}
 
 set short [file join $scratch magic short]
 set full [file join $scratch magic full]

@@ -98,6 +98,31 @@ test kit-1.5 {cell table stack sizes are the ones the CDL was written with} -bod
     eg::stack_sizes 2 hvt
 } -result {nfet_w 0.42  nfet_l 0.18  pfet_w 1.00  pfet_l 0.15  pfet_fingers 2}
 
+test kit-1.6 {every cell's CDL has the DUT and stack devices of its table entry} -body {
+    set sizes [eg::kit::dut_sizes]
+    set wrong {}
+    foreach cell [eg::cell_names] {
+        set options [eg::cell_arguments $cell]
+        set stack [dict get $options -stack]
+        set drive [dict get $options -drive]
+        set table [eg::stack_sizes $stack [dict get $options -pullup]]
+        set devices [cdl_devices [file join $root cells $cell.cdl]]
+        set expected [list \
+            C1 $drive [list [list sky130_fd_pr__pfet_01v8_hvt {*}[lmap value [dict get $sizes header] {format %.3f $value}]]] \
+            C0 $drive [list [list sky130_fd_pr__nfet_01v8 {*}[lmap value [dict get $sizes footer] {format %.3f $value}]]] \
+            A  [expr {$stack * $drive * (1 + [dict get $table pfet_fingers])}] \
+               [list [list sky130_fd_pr__nfet_01v8 [format %.3f [dict get $table nfet_w]] [format %.3f [dict get $table nfet_l]]] \
+                     [list sky130_fd_pr__pfet_01v8_hvt [format %.3f [dict get $table pfet_w]] [format %.3f [dict get $table pfet_l]]]]]
+        foreach {net count kinds} $expected {
+            set gated [gated_by $devices $net]
+            if {[llength $gated] != $count || [sizes_of $gated] ne $kinds} {
+                lappend wrong "$cell $net: [llength $gated] devices of [sizes_of $gated]"
+            }
+        }
+    }
+    set wrong
+} -result {}
+
 # ------------------------------------------------------------------------------
 # SPICE numbers
 # ------------------------------------------------------------------------------

@@ -56,4 +56,34 @@ test model-1.3 {the generated model with its specify delays keeps the mode table
     {mode 11 A 1 Y 0}
 } \n]
 
+set modes [join {
+    {mode 00 A 0 Y 1}
+    {mode 00 A 1 Y 0}
+    {mode 01 A 0 Y 1}
+    {mode 01 A 1 Y 0}
+    {mode 10 A 0 Y x}
+    {mode 10 A 1 Y x}
+    {mode 11 A 0 Y 1}
+    {mode 11 A 1 Y 0}
+} \n]
+
+test model-1.4 {every body in the cell table keeps the mode table} -setup {
+    lappend auto_path [file join $root tcl]
+    package require eg
+} -body {
+    set wrong {}
+    foreach cell [eg::cell_names] {
+        set output [simulate -model [file join $root cells $cell.v] -DCELL=$cell]
+        set lines [join [regexp -all -inline -line {^mode \S+ A \S+ Y \S+$} $output] \n]
+        if {$lines ne $modes} {
+            lappend wrong $cell
+        }
+    }
+    set wrong
+} -result {}
+
+test model-1.5 {a body that lacks the cell's module fails to compile} -body {
+    simulate -model [file join $root cells eg_lkmon_inv_1.v] -DCELL=eg_lkmon_inv_2
+} -returnCodes error -match glob -result {*eg_lkmon_inv_2*}
+
 cleanupTests

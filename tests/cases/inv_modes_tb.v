@@ -4,12 +4,16 @@
 
 `timescale 1ns / 1ps
 
+`ifndef CELL
+`define CELL eg_lkmon_inv_1
+`endif
+
 module inv_modes_tb;
     reg  a, c1, c0;
     wire y;
     integer code;
 
-    eg_lkmon_inv_1 dut (.A(a), .C1(c1), .C0(c0), .Y(y));
+    `CELL dut (.A(a), .C1(c1), .C0(c0), .Y(y));
 
     initial begin
         for (code = 0; code < 8; code = code + 1) begin

@@ -15,12 +15,20 @@ Tcl generator, abut kit cells, and are judged by `signoff`.
 ## 1 Cells
 
 The cells drawn so far are listed below. The area is the figure
-CELL.area_um2 that `signoff run` reports in `make check`, and the kit's
-inv_1 is given beside it for scale.
+CELL.area_um2 that `signoff run` reports, and the kit's inverter of the
+same drive is given beside it for scale (inv_1 and inv_2 are both 1.38 um
+wide).
 
-| cell | function | k | size (um) | area (um2) | kit inv_1 area (um2) |
-|---|---|---|---|---|---|
-| eg_lkmon_inv_1 | Y = !A in modes 01, 00, 11 | 2 | 3.22 x 2.72 | 8.758 | 3.75 |
+| cell | function | k | drive | size (um) | sites | area (um2) | kit inverter area (um2) |
+|---|---|---|---|---|---|---|---|
+| eg_lkmon_inv_1 | Y = !A in modes 01, 00, 11 | 2 | 1 | 3.22 x 2.72 | 7 | 8.758 | 3.754 |
+| eg_lkmon_inv_s3_1 | as eg_lkmon_inv_1 | 3 | 1 | 3.68 x 2.72 | 8 | 10.010 | 3.754 |
+| eg_lkmon_inv_2 | as eg_lkmon_inv_1 | 2 | 2 | 5.52 x 2.72 | 12 | 15.014 | 3.754 |
+
+eg_lkmon_inv_2 has two header and two footer fingers of the kit's inv_1
+sizes, four pull-up chains and two pull-down chains. The headers share one
+p1 node, while each footer drives its own pull-down chain through its own
+n1 node, because the footers' C0 bar leaves no li1 track to join the two.
 
 The port order of every monitor inverter is A C1 C0 VGND VNB VPB VPWR Y.
 Liberty describes mode 01 only, with the A to Y arc under when "!C1&C0",
@@ -36,8 +44,10 @@ to 1.1.
 |---|---|---|---|
 | eg_lkmon_inv_1 | 1.036 | 0.950 | 217.8 / 210.3 |
 | sky130_fd_sc_hd__inv_1 | 1.442 | 1.336 | 44.5 / 30.9 |
-| sky130_fd_sc_hd__inv_2 | 1.441 | 1.337 | 39.2 / 27.2 | The cells, rows and faults that are not built yet are
-listed, each with its reason, in signoff/pending.
+| sky130_fd_sc_hd__inv_2 | 1.441 | 1.337 | 39.2 / 27.2 |
+
+The cells, rows and faults that are not built yet are listed, each with
+its reason, in signoff/pending.
 
 ## 2 Tools
 
@@ -99,7 +109,7 @@ eg::draw paints the cell, saves it as build/mag/CELL.mag in the clone and
 leaves it loaded. Its options are -stack (1, 2 or 3), -pullup (hvt or lvt)
 and -drive (1 or 2), and -drive may be left out for drive 1. The cell must
 be in the cell table (tcl/cells.tcl), and a form that has no layout yet
-(the lvt pull-up, drive 2) is refused with its reason. eg::views writes
+(the lvt pull-up) is refused with its reason. eg::views writes
 build/gds/CELL.gds and build/lef/CELL.lef, then runs `signoff extract` for
 the extracted netlist and prints the cell's drc items.
 
