@@ -8,8 +8,10 @@ namespace eval eg {
     # cells and their generator options, eg::draw unless -generator names another
     # --------------------------------------------------------------------------
     variable cells {
-        eg_lkmon_inv_1   {-stack 2 -pullup hvt -drive 1}
-        eg_roen_nand2_1  {-generator roen}
+        eg_lkmon_inv_1     {-stack 2 -pullup hvt -drive 1}
+        eg_lkmon_inv_s3_1  {-stack 3 -pullup hvt -drive 1}
+        eg_lkmon_inv_2     {-stack 2 -pullup hvt -drive 2}
+        eg_roen_nand2_1    {-generator roen}
     }
 
     # --------------------------------------------------------------------------
@@ -17,6 +19,7 @@ namespace eval eg {
     # --------------------------------------------------------------------------
     variable stacks {
         {2 hvt}  {nfet_w 0.42  nfet_l 0.18  pfet_w 1.00  pfet_l 0.15  pfet_fingers 2}
+        {3 hvt}  {nfet_w 0.42  nfet_l 0.18  pfet_w 1.00  pfet_l 0.15  pfet_fingers 2}
     }
 }
 
