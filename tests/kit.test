@@ -98,10 +98,11 @@ test kit-1.5 {cell table stack sizes are the ones the CDL was written with} -bod
     eg::stack_sizes 2 hvt
 } -result {nfet_w 0.42  nfet_l 0.18  pfet_w 1.00  pfet_l 0.15  pfet_fingers 2}
 
-test kit-1.6 {every cell's CDL has the DUT and stack devices of its table entry} -body {
+test kit-1.6 {every monitor cell's CDL has the DUT and stack devices of its table entry} -body {
     set sizes [eg::kit::dut_sizes]
     set wrong {}
     foreach cell [eg::cell_names] {
+        if {[eg::cell_generator $cell] ne "draw"} { continue }
         set options [eg::cell_arguments $cell]
         set stack [dict get $options -stack]
         set drive [dict get $options -drive]

@@ -67,12 +67,13 @@ set modes [join {
     {mode 11 A 1 Y 0}
 } \n]
 
-test model-1.4 {every body in the cell table keeps the mode table} -setup {
+test model-1.4 {every monitor body in the cell table keeps the mode table} -setup {
     lappend auto_path [file join $root tcl]
     package require eg
 } -body {
     set wrong {}
     foreach cell [eg::cell_names] {
+        if {[eg::cell_generator $cell] ne "draw"} { continue }
         set output [simulate -model [file join $root cells $cell.v] -DCELL=$cell]
         set lines [join [regexp -all -inline -line {^mode \S+ A \S+ Y \S+$} $output] \n]
         if {$lines ne $modes} {
@@ -85,5 +86,17 @@ test model-1.4 {every body in the cell table keeps the mode table} -setup {
 test model-1.5 {a body that lacks the cell's module fails to compile} -body {
     simulate -model [file join $root cells eg_lkmon_inv_1.v] -DCELL=eg_lkmon_inv_2
 } -returnCodes error -match glob -result {*eg_lkmon_inv_2*}
+
+test model-2.1 {the enable NAND body is !(A & B)} -body {
+    set binary [file join $work nand]
+    exec iverilog -g2012 -o $binary [file join $root cells eg_roen_nand2_1.v] \
+        [file join $root tests cases nand_tb.v] 2>@1
+    join [regexp -all -inline -line {^A \S+ B \S+ Y \S+$} [exec vvp -n $binary]] \n
+} -result [join {
+    {A 0 B 0 Y 1}
+    {A 0 B 1 Y 1}
+    {A 1 B 0 Y 1}
+    {A 1 B 1 Y 0}
+} \n]
 
 cleanupTests
