@@ -7,9 +7,10 @@ namespace eval eg::char {
     variable leakage_gmin 1e-15
 
     # settling time after each input ramp: a floor plus this many ns for each
-    # pF of load per unit of drive
+    # pF of load per unit of drive. eg_lkmon_inv_s3_1 at ss needs 120 to end
+    # within 1% of its rail at the largest load.
     variable settle_ns    1.0
-    variable settle_ns_pf 80.0
+    variable settle_ns_pf 120.0
 
     # the transient runs on past the last window, so that a find at its end holds
     variable tail_ns      0.05
@@ -165,23 +166,15 @@ proc eg::char::point_measures {number fixture times vdd thresholds i j} {
 # deck
 # ------------------------------------------------------------------------------
 
-# Returns the deck text and the labels that its run must print.
-proc eg::char::deck {key descriptions indices thresholds} {
-    variable leakage_gmin
+# title, models, netlists and the fixtures of the kinds asked
+proc eg::char::deck_circuit {key descriptions fixtures kinds drives thresholds} {
     variable start_ns
-    variable tail_ns
-    variable longest_step_ps
     set corner [corner $key]
     set vdd [dict get $corner vdd]
-    set fixtures [fixtures $descriptions]
     set by_cell {}
-    set drives {}
     foreach description $descriptions {
         dict set by_cell [dict get $description cell] $description
-        set drive [dict get $description drive]
-        if {$drive ni $drives} { lappend drives $drive }
     }
-    set drives [lsort -integer $drives]
 
     set lines [list "egleakmon characterisation at [dict get $corner name]"]
     lappend lines ".lib [model_library] [dict get $corner process]"
@@ -203,49 +196,101 @@ proc eg::char::deck {key descriptions indices thresholds} {
     set number 0
     foreach fixture $fixtures {
         incr number
+        if {[dict get $fixture kind] ni $kinds} { continue }
         lappend lines {*}[fixture_lines $number $fixture [dict get $by_cell [dict get $fixture cell]]] ""
     }
+    return $lines
+}
 
-    # table points
+proc eg::char::deck_drives {descriptions} {
+    set drives {}
+    foreach description $descriptions {
+        set drive [dict get $description drive]
+        if {$drive ni $drives} { lappend drives $drive }
+    }
+    return [lsort -integer $drives]
+}
+
+# A transient deck over the given table points ({i j} pairs) with the
+# fixtures of the given kinds. Returns its text and the labels that its run
+# must print.
+proc eg::char::transient_deck {key descriptions indices thresholds kinds points} {
+    variable tail_ns
+    variable longest_step_ps
+    set vdd [dict get [corner $key] vdd]
+    set fixtures [fixtures $descriptions]
+    set drives [deck_drives $descriptions]
+    set lines [deck_circuit $key $descriptions $fixtures $kinds $drives $thresholds]
+
     lappend lines .control "set num_threads=1"
     set labels {}
     set measure 0
     set slews [dict get $indices [lindex $drives 0] slews]
-    set points [llength [dict get $indices [lindex $drives 0] loads]]
-    for {set i 0} {$i < [llength $slews]} {incr i} {
-        for {set j 0} {$j < $points} {incr j} {
-            set slew [lindex $slews $i]
-            set loads {}
-            foreach drive $drives {
-                dict set loads $drive [lindex [dict get $indices $drive loads] $j]
+    foreach point $points {
+        lassign $point i j
+        set slew [lindex $slews $i]
+        set loads {}
+        foreach drive $drives {
+            dict set loads $drive [lindex [dict get $indices $drive loads] $j]
+        }
+        set times [point_times $slew $loads $drives $thresholds]
+        lappend lines "* point $i $j" "alterparam slew=${slew}n" \
+            "alterparam half=[format %.6g [dict get $times half]]n"
+        foreach drive $drives {
+            lappend lines "alterparam load_d$drive=[dict get $loads $drive]p"
+        }
+        set step [expr {min($longest_step_ps, max(1.0, $slew * 1000.0 / 5.0))}]
+        lappend lines reset "tran 1p [format %.6g [expr {[dict get $times stop] + $tail_ns}]]n 0 [format %.3g $step]p"
+        set echoes {}
+        set number 0
+        foreach fixture $fixtures {
+            incr number
+            if {[dict get $fixture kind] ni $kinds} { continue }
+            foreach item [point_measures $number $fixture $times $vdd $thresholds $i $j] {
+                lassign $item text label
+                incr measure
+                lappend lines "meas tran m$measure $text"
+                lappend echoes "echo \"$label = \$&m$measure\""
+                lappend labels $label m$measure
             }
-            set times [point_times $slew $loads $drives $thresholds]
-            lappend lines "* point $i $j" "alterparam slew=${slew}n" \
-                "alterparam half=[format %.6g [dict get $times half]]n"
-            foreach drive $drives {
-                lappend lines "alterparam load_d$drive=[dict get $loads $drive]p"
-            }
-            set step [expr {min($longest_step_ps, max(1.0, $slew * 1000.0 / 5.0))}]
-            lappend lines reset "tran 1p [format %.6g [expr {[dict get $times stop] + $tail_ns}]]n 0 [format %.3g $step]p"
-            set echoes {}
-            set number 0
-            foreach fixture $fixtures {
-                incr number
-                if {[dict get $fixture kind] eq "leakage"} { continue }
-                foreach item [point_measures $number $fixture $times $vdd $thresholds $i $j] {
-                    lassign $item text label
-                    incr measure
-                    lappend lines "meas tran m$measure $text"
-                    lappend echoes "echo \"$label = \$&m$measure\""
-                    lappend labels $label m$measure
-                }
-            }
-            lappend lines {*}$echoes
+        }
+        lappend lines {*}$echoes
+    }
+    lappend lines "echo \"run/complete = 1\"" quit .endc .end
+    lappend labels run/complete ""
+    return [dict create text [join $lines \n]\n labels $labels fixtures $fixtures]
+}
+
+# The arcs at every table point. The pin and leakage fixtures go to decks of
+# their own, because here they would only slow every time step.
+proc eg::char::deck {key descriptions indices thresholds} {
+    set drives [deck_drives $descriptions]
+    set points {}
+    for {set i 0} {$i < [llength [dict get $indices [lindex $drives 0] slews]]} {incr i} {
+        for {set j 0} {$j < [llength [dict get $indices [lindex $drives 0] loads]]} {incr j} {
+            lappend points [list $i $j]
         }
     }
+    return [transient_deck $key $descriptions $indices $thresholds {arc} $points]
+}
 
-    # leakage of every input state
-    lappend lines "* leakage" "option gmin=$leakage_gmin" op
+# pins without an arc, at the one point whose input charge gives capacitance
+proc eg::char::pin_deck {key descriptions indices thresholds} {
+    variable capacitance_point
+    return [transient_deck $key $descriptions $indices $thresholds {pin} [list $capacitance_point]]
+}
+
+# The operating-point deck of the leakage of every input state, with the
+# same fixture numbers as the transient deck.
+proc eg::char::leakage_deck {key descriptions thresholds} {
+    variable leakage_gmin
+    set vdd [dict get [corner $key] vdd]
+    set fixtures [fixtures $descriptions]
+    set lines [deck_circuit $key $descriptions $fixtures {leakage} [deck_drives $descriptions] $thresholds]
+
+    lappend lines .control "set num_threads=1" "option gmin=$leakage_gmin" op
+    set labels {}
+    set measure 0
     set number 0
     foreach fixture $fixtures {
         incr number

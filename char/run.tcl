@@ -34,23 +34,29 @@ proc simulate {key} {
         set drive [dict get $description drive]
         dict set indices $drive [eg::char::kit_indices $drive $kit]
     }
-    set deck [eg::char::deck $key $descriptions $indices $thresholds]
-    eg::char::write_file [file join $folder char.sp] [dict get $deck text]
+    set decks [list char [eg::char::deck $key $descriptions $indices $thresholds] \
+        pins [eg::char::pin_deck $key $descriptions $indices $thresholds] \
+        leakage [eg::char::leakage_deck $key $descriptions $thresholds]]
     file copy [eg::char::spice_init] [file join $folder .spiceinit]
 
-    set started [clock milliseconds]
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b char.sp < /dev/null > char.log 2>@1} message]
-    cd $here
-    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    set log [eg::char::read_file [file join $folder char.log]]
-    if {$status} {
-        error "ngspice at $key stopped: $message"
+    set values {}
+    foreach {name deck} $decks {
+        eg::char::write_file [file join $folder $name.sp] [dict get $deck text]
+        set started [clock milliseconds]
+        set here [pwd]
+        cd $folder
+        set status [catch {exec ngspice -b $name.sp < /dev/null > $name.log 2>@1} message]
+        cd $here
+        set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+        set log [eg::char::read_file [file join $folder $name.log]]
+        if {$status} {
+            error "ngspice at $key stopped on $name.sp: $message"
+        }
+        set measures [eg::char::read_measures $log [dict get $deck labels]]
+        set values [dict merge $values [dict remove $measures run/complete]]
+        set transients [regexp -all -line {^tran } [dict get $deck text]]
+        puts "$key: $name.sp, $transients transients in [format %.1f $seconds] s"
     }
-    set values [eg::char::read_measures $log [dict get $deck labels]]
-    set transients [regexp -all -line {^tran } [dict get $deck text]]
-    puts "$key: $transients transients in [format %.1f $seconds] s"
 
     set generator "char/run.tcl"
     set header [eg::char::liberty_header $key $thresholds $generator]

@@ -48,8 +48,10 @@ set indices [dict create 1 [eg::char::kit_indices 1 $kit]]
 proc synthetic {first second} {
     global side2 indices thresholds
     set deck [eg::char::deck tt [list $side2] $indices $thresholds]
+    set pins [eg::char::pin_deck tt [list $side2] $indices $thresholds]
+    set leakage [eg::char::leakage_deck tt [list $side2] $thresholds]
     set values {}
-    foreach {label name} [dict get $deck labels] {
+    foreach {label name} [concat [dict get $deck labels] [dict get $pins labels] [dict get $leakage labels]] {
         set parts [split $label /]
         set quantity [lindex $parts 3]
         set state [lindex $parts 2]
@@ -255,15 +257,27 @@ test char-4.12 {an unknown corner fails} -body {
 # deck
 # ------------------------------------------------------------------------------
 
-test char-5.1 {one transient for each of the 49 points, one thread, one op} -body {
-    set deck [eg::char::deck tt [list $side2] $indices $thresholds]
-    set text [dict get $deck text]
+proc deck_counts {text} {
     list [regexp -all -line {^tran } $text] [regexp -all -line {^set num_threads=1$} $text] \
-        [regexp -all -line {^op$} $text] [regexp -all -line {^option gmin=1e-15$} $text]
-} -result {49 1 1 1}
+        [regexp -all -line {^op$} $text] [regexp -all -line {^option gmin=1e-15$} $text] \
+        [regexp -all -line {^X\d+ } $text]
+}
 
-test char-5.2 {each label of the deck is echoed exactly once} -body {
-    set deck [eg::char::deck tt [list $side2] $indices $thresholds]
+test char-5.1 {one transient for each of the 49 points, one thread, no op, the two arc fixtures} -body {
+    deck_counts [dict get [eg::char::deck tt [list $side2] $indices $thresholds] text]
+} -result {49 1 0 0 2}
+
+test char-5.7 {the pin deck has one transient at the capacitance point and the pin fixture} -body {
+    set text [dict get [eg::char::pin_deck tt [list $side2] $indices $thresholds] text]
+    list {*}[deck_counts $text] [regexp -all -line {^\* point 3 3$} $text] \
+        [regexp -all -line {^echo "eg_test_side2/B/pin/input_(rise|fall)_charge/3/3 = } $text]
+} -result {1 1 0 0 1 1 2}
+
+test char-5.5 {the leakage deck has one op at gmin 1e-15, one thread, a fixture each input state} -body {
+    deck_counts [dict get [eg::char::leakage_deck tt [list $side2] $thresholds] text]
+} -result {0 1 1 1 4}
+
+proc unechoed {deck} {
     set text [dict get $deck text]
     set missing {}
     foreach {label name} [dict get $deck labels] {
@@ -271,8 +285,18 @@ test char-5.2 {each label of the deck is echoed exactly once} -body {
             lappend missing $label
         }
     }
-    set missing
-} -result {}
+    return $missing
+}
+
+test char-5.2 {each label of the three decks is echoed exactly once} -body {
+    list [unechoed [eg::char::deck tt [list $side2] $indices $thresholds]] \
+        [unechoed [eg::char::pin_deck tt [list $side2] $indices $thresholds]] \
+        [unechoed [eg::char::leakage_deck tt [list $side2] $thresholds]]
+} -result {{} {} {}}
+
+test char-5.6 {a leakage fixture keeps its number from the full fixture list} -body {
+    regexp -all -inline -line {^Vdd\d+ } [dict get [eg::char::leakage_deck tt [list $side2] $thresholds] text]
+} -result {{Vdd4 } {Vdd5 } {Vdd6 } {Vdd7 }}
 
 test char-5.3 {the deck holds the corner's models, temperature and supply} -body {
     set text [dict get [eg::char::deck ss [list $side2] $indices $thresholds] text]
