@@ -446,6 +446,60 @@ test char-8.7 {a bench slew outside the tables fails} -body {
 } -returnCodes error -match glob -result {input slew 1.6 lies outside the table*}
 
 # ------------------------------------------------------------------------------
+# enable bench against the NAND's Liberty
+# ------------------------------------------------------------------------------
+
+set enable_names {roen_tplh_ps roen_tphl_ps roen_in_slew_fall_ps roen_in_slew_rise_ps}
+
+proc delay_error {figures text} {
+    if {[catch {eg::char::delay_check $figures [eg::char::parse_liberty $text] \
+            eg_roen_nand2_1 eg_lkmon_inv_1} message]} {
+        return [expr {[string match "*differ by*" $message] ? "caught" : $message}]
+    }
+    return ok
+}
+
+# the bench's delays scaled so that they lie the given share off the tables'
+proc scaled {figures text share} {
+    set result [eg::char::delay_check $figures [eg::char::parse_liberty $text] \
+        eg_roen_nand2_1 eg_lkmon_inv_1]
+    foreach edge {tplh tphl} {
+        dict set figures roen_${edge}_ps [expr {(1.0 + $share) * [dict get $result $edge liberty]}]
+    }
+    return $figures
+}
+
+test char-10.1 {the recorded enable bench agrees with the committed tt Liberty} -body {
+    delay_error [eg::char::bench_figures [case_text enable_tt.txt] $enable_names] $tt_text
+} -result ok
+
+test char-10.2 {delays 24% long and 24% short pass, 26% long and 26% short are caught} -body {
+    set figures [eg::char::bench_figures [case_text enable_tt.txt] $enable_names]
+    lmap share {0.24 -0.24 0.26 -0.26} {delay_error [scaled $figures $tt_text $share] $tt_text}
+} -result {ok ok caught caught}
+
+test char-10.3 {a bench tpHL twice as long is caught} -body {
+    set figures [eg::char::bench_figures [case_text enable_tt.txt] $enable_names]
+    dict set figures roen_tphl_ps [expr {2 * [dict get $figures roen_tphl_ps]}]
+    delay_error $figures $tt_text
+} -result caught
+
+test char-10.4 {a bench tpLH half as long is caught} -body {
+    set figures [eg::char::bench_figures [case_text enable_tt.txt] $enable_names]
+    dict set figures roen_tplh_ps [expr {0.5 * [dict get $figures roen_tplh_ps]}]
+    delay_error $figures $tt_text
+} -result caught
+
+test char-10.5 {a Liberty without the load cell fails} -body {
+    set figures [eg::char::bench_figures [case_text enable_tt.txt] $enable_names]
+    eg::char::delay_check $figures [eg::char::parse_liberty $tt_text] eg_roen_nand2_1 nokit_inv_1
+} -returnCodes error -match glob -result {*nokit_inv_1*}
+
+test char-10.6 {an enable run without the NAND's slews fails} -body {
+    eg::char::bench_figures "roen_tplh_ps = 210.0\nroen_tphl_ps = 200.0\n" $enable_names
+} -returnCodes error -result {the bench printed 0 lines for roen_in_slew_fall_ps, not one}
+
+# ------------------------------------------------------------------------------
 # C1 and C0 capacitance against a hand calculation
 # ------------------------------------------------------------------------------
 

@@ -21,8 +21,8 @@ module eg_roen_nand2_1 (
     assign Y = ~(A & B);
 
     specify
-        (A => Y) = (0.123, 0.136);
-        (B => Y) = (0.083, 0.093);
+        (A => Y) = (0.168, 0.168);
+        (B => Y) = (0.096, 0.114);
     endspecify
 
 endmodule
