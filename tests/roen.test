@@ -22,8 +22,21 @@ proc written {} {
     return [llength [glob -nocomplain -directory $magfolder *.mag]]
 }
 
+# The limit cases start from this set, so that they do not move with the
+# sizes chosen for the cell.
+set reference {
+    pon1  {w 1.00  l 0.15}
+    pon2  {w 1.00  l 0.15}
+    pa    {w 1.00  l 0.15}
+    pb    {w 1.00  l 0.15}
+    na    {w 0.42  l 0.18}
+    nb    {w 0.42  l 0.18}
+    non   {w 0.65  l 0.15}
+}
+
 proc plan_with {device key value} {
-    set sizes $eg::roen::sizes
+    global reference
+    set sizes $reference
     dict set sizes $device $key $value
     return [eg::roen::plan $sizes]
 }
@@ -102,7 +115,8 @@ test roen-2.5 {gate sizes as drawn, in grid steps, p from the left then n} -body
         }
     }
     set sizes
-} -result [concat [lrepeat 6 {scpmoshvt 200 30}] {{scnmos 130 30} {scnmos 84 36} {scnmos 84 36}}]
+} -result [concat [lrepeat 2 {scpmoshvt 200 30}] [lrepeat 4 {scpmoshvt 134 30}] \
+    {{scnmos 130 30} {scnmos 84 40} {scnmos 84 84}}]
 
 # ------------------------------------------------------------------------------
 # sizes at and past the limits of the row
@@ -137,7 +151,7 @@ test roen-3.7 {PA of 0.67 um leaves room for the middle Y contact and 0.665 um d
 } -result {828 1 {no room for a contact on the Y contact of the p row (376 to 409)}}
 
 test roen-3.8 {longer gates widen the cell by whole sites} -body {
-    set sizes $eg::roen::sizes
+    set sizes $reference
     foreach device {pon1 pon2 pa pb} { dict set sizes $device l 0.35 }
     set width [dict get [eg::roen::plan $sizes] width]
     list $width [expr {$width % [eg::draw::grid $eg::template::site_width]}]
