@@ -13,7 +13,7 @@ KIT_INV := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2
 .PHONY: all cells views layout lef sim verilog lib ratio test check sizing clean
 .PHONY: $(addprefix sim-,$(CORNER))
 .DELETE_ON_ERROR:
-.PRECIOUS: build/sizing/%/corner.spice
+.PRECIOUS: build/sizing/%/corner.spice build/sizing/%/.spiceinit
 
 all: views
 
@@ -78,7 +78,9 @@ ratio:
 # ------------------------------------------------------------------------------
 
 # ngspice exits 0 when a measure fails, so each log is searched for errors
-# and its ratio lines are counted only where a number follows the '='.
+# and its result lines are counted only where a number follows the '='.
+# Every run folder holds the kit's spinit as .spiceinit (ngbehavior=hsa), as
+# the characteriser's and signoff's do.
 
 SIZING_CORNERS := tt ss
 sizing_vdd_tt  := 1.80
@@ -86,22 +88,49 @@ sizing_temp_tt := 25
 sizing_vdd_ss  := 1.60
 sizing_temp_ss := 100
 
-sizing: $(foreach corner,$(SIZING_CORNERS),build/sizing/$(corner)/sizing.log build/sizing/$(corner)/fo1_schematic.log)
+# candidates of each deck: tp ratio lines and held-output leakage sets
+SIZING_DECKS := sizing_s1 sizing_s2 sizing_s3 sizing_d2 sizing_enable
+sizing_ratios_sizing_s1     := 17
+sizing_leaks_sizing_s1      := 17
+sizing_ratios_sizing_s2     := 11
+sizing_leaks_sizing_s2      := 11
+sizing_ratios_sizing_s3     := 16
+sizing_leaks_sizing_s3      := 16
+sizing_ratios_sizing_d2     := 1
+sizing_leaks_sizing_d2      := 1
+sizing_ratios_sizing_enable := 25
+sizing_leaks_sizing_enable  := 0
+
+sizing: $(foreach corner,$(SIZING_CORNERS),build/sizing/$(corner)/sizing.log build/sizing/$(corner)/fo1_schematic.log \
+	  $(foreach deck,$(SIZING_DECKS),build/sizing/$(corner)/$(deck).log))
 
 build/sizing/%/corner.spice:
 	mkdir -p $(@D)
 	printf '%s\n' '.lib $$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice $*' \
 	  '.param vdd=$(sizing_vdd_$*)' '.temp $(sizing_temp_$*)' > $@
 
-build/sizing/%/sizing.log: benches/sizing_inv_1.sp build/sizing/%/corner.spice
+build/sizing/%/.spiceinit: $(PDK_ROOT)/sky130A/libs.tech/combined/spinit
+	mkdir -p $(@D)
+	cp $< $@
+
+build/sizing/%/sizing.log: benches/sizing_inv_1.sp build/sizing/%/corner.spice build/sizing/%/.spiceinit
 	cd $(@D) && ngspice -b ../../../benches/sizing_inv_1.sp > sizing.log 2>&1 || { cat sizing.log; exit 1; }
 	! grep -i -E 'error|failed' $@
 	test $$(grep -c -E '_tp_ratio = [0-9]' $@) -eq 30
 
-build/sizing/%/fo1_schematic.log: benches/fo1_schematic.sp cells/eg_lkmon_inv_1.cdl build/sizing/%/corner.spice
+build/sizing/%/fo1_schematic.log: benches/fo1_schematic.sp cells/eg_lkmon_inv_1.cdl build/sizing/%/corner.spice build/sizing/%/.spiceinit
 	cd $(@D) && ngspice -b ../../../benches/fo1_schematic.sp > fo1_schematic.log 2>&1 || { cat fo1_schematic.log; exit 1; }
 	! grep -i -E 'error|failed' $@
 	test $$(grep -c -E '_tp_ratio = [0-9]' $@) -eq 3
+
+define sizing_deck
+build/sizing/%/$(1).log: benches/$(1).sp benches/sizing_cells.sp build/sizing/%/corner.spice build/sizing/%/.spiceinit
+	cd $$(@D) && ngspice -b ../../../benches/$(1).sp > $(1).log 2>&1 || { cat $(1).log; exit 1; }
+	! grep -i -E 'error|failed' $$@
+	test $$$$(grep -c -E '_tp_ratio = [0-9]' $$@) -eq $(sizing_ratios_$(1))
+	test $$$$(grep -c -E '_rleak_[np] = [0-9]' $$@) -eq $$$$((2 * $(sizing_leaks_$(1))))
+endef
+$(foreach deck,$(SIZING_DECKS),$(eval $(call sizing_deck,$(deck))))
 
 # ------------------------------------------------------------------------------
 # tests and sign-off

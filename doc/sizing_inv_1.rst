@@ -216,6 +216,11 @@ one corner, from the repository root, are these::
     cd build/sizing/tt && ngspice -b ../../../benches/sizing_inv_1.sp > sizing.log 2>&1
     cd build/sizing/tt && ngspice -b ../../../benches/fo1_schematic.sp > fo1_schematic.log 2>&1
 
+`make sizing` now also copies the kit's spinit into each run folder as
+.spiceinit (Central cells schematic sizing, section 8), so a new run of
+these two decks no longer reproduces the figures of this report. The
+figures that those settings gave are in section 7.
+
 The Liberty interpolation was done once with a short numpy script that is
 not kept. The off-current figures of section 3 come from a one-off
 operating-point probe, not from `make sizing`.
