@@ -143,9 +143,6 @@ def main(build):
     if rows:
         print(rst_table(["candidate", "tt ratio", "tt own %", "tt ring %",
                          "ss ratio", "ss own %", "ss ring %"], rows))
-        for runs, corner in ((tt_enable, "tt"), (ss_enable, "ss")):
-            print(corner, {name: (round(figures.get("tplh_ps", 0), 1), round(figures.get("tphl_ps", 0), 1))
-                           for name, figures in runs.items()})
 
 
 if __name__ == "__main__":
