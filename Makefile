@@ -10,7 +10,7 @@ CORNER  := tt ss
 JOBS    := $(shell nproc)
 KIT_INV := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2
 
-.PHONY: all cells views layout lef sim verilog lib ratio test check sizing clean
+.PHONY: all cells views layout lef sim verilog lib ratio hand test check sizing clean
 .PHONY: $(addprefix sim-,$(CORNER))
 .DELETE_ON_ERROR:
 .PRECIOUS: build/sizing/%/corner.spice build/sizing/%/.spiceinit
@@ -72,6 +72,10 @@ lib:
 ratio:
 	signoff extract $(CONFIG) $(KIT_INV)
 	tclsh char/run.tcl ratio
+
+# drive current and output capacitance of the NAND at tt, for the hand check
+hand:
+	tclsh char/run.tcl hand
 
 # ------------------------------------------------------------------------------
 # schematic sizing benches
@@ -139,6 +143,7 @@ $(foreach deck,$(SIZING_DECKS),$(eval $(call sizing_deck,$(deck))))
 # outline.test reads the GDS and LEF that make layout writes
 test: layout
 	tclsh tests/all.tcl
+	python3 -m pytest -q -p no:cacheprovider study
 
 check: test views
 	$(MAKE) -j$(JOBS) $(addprefix sim-,$(CORNER))

@@ -7,7 +7,7 @@ lappend auto_path $here
 package require egchar
 
 proc usage {} {
-    error "usage: run.tcl sim CORNER | verilog | ratio"
+    error "usage: run.tcl sim CORNER | verilog | ratio | hand"
 }
 
 proc lef_area {cell} {
@@ -147,6 +147,15 @@ proc compare_ratio {} {
     }
 }
 
+# drive current and output capacitance of the NAND, for the hand estimate
+proc hand_figures {} {
+    foreach line [split [run_bench enable_hand] \n] {
+        if {[regexp {^\w+_(ua|ff) = } $line]} {
+            puts $line
+        }
+    }
+}
+
 if {[catch {
     switch -- [lindex $argv 0] {
         sim {
@@ -155,6 +164,7 @@ if {[catch {
         }
         verilog { write_verilog }
         ratio   { compare_ratio }
+        hand    { hand_figures }
         default { usage }
     }
 } message]} {
