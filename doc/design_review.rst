@@ -293,8 +293,14 @@ result.
      - Thermal bench at -40 C, which must print a stall and not crash
      - later, thermal bench
    * - 8
-     - r_leak,n at -40 C
-     - issue 4, sizing study
+     - r_leak,n at -40 C (not reached in issue 4, whose sizing deck found no
+       DC operating point at -40 C and gmin 1e-18 S)
+     - later, leakage bench
+   * - 9
+     - Schematic r_leak, r_dut and DUT share of k = 1 to 3 in both senses at
+       tt and ss, beside each candidate size (report central cells
+       schematic sizing)
+     - issue 4
    * - 9
      - dut_share and rdut rows at tt and ss
      - later, leakage bench
@@ -312,6 +318,11 @@ result.
      - Schematic FO1 bench of eg_lkmon_inv_1 at tt and ss (`make sizing`),
        with its figures in the report eg_lkmon_inv_1 schematic sizing
      - issue 2
+   * - 10
+     - Schematic sizing study of the central cells at tt and ss, each cell
+       centred in the window as far as its floor plan allows, and the NAND
+       sized on extracted layouts
+     - issue 4
    * - 10
      - tp_ratio rows at tt and ss, kit inv_1 and inv_2 printed beside
      - issue 3 (eg_lkmon_inv_1), issue 4 (other central cells)

@@ -43,15 +43,17 @@ eg_lkmon_inv_2    pull-up stack    sky130_fd_pr__pfet_01v8_hvt   1.00 / 0.15   4
 eg_lkmon_inv_2    pull-down stack  sky130_fd_pr__nfet_01v8       0.42 / 0.18   2 chains of 2
 eg_lkmon_inv_2    footer DUT       sky130_fd_pr__nfet_01v8       0.65 / 0.15   2 in parallel
 eg_roen_nand2_1   Pon1             sky130_fd_pr__pfet_01v8_hvt   1.00 / 0.15   1
-eg_roen_nand2_1   Pon2             sky130_fd_pr__pfet_01v8_hvt   1.00 / 0.15   2, each in series with PA
-eg_roen_nand2_1   PA               sky130_fd_pr__pfet_01v8_hvt   1.00 / 0.24   2
+eg_roen_nand2_1   Pon2             sky130_fd_pr__pfet_01v8_hvt   0.67 / 0.15   2, each in series with PA
+eg_roen_nand2_1   PA               sky130_fd_pr__pfet_01v8_hvt   0.67 / 0.15   2
 eg_roen_nand2_1   PB               sky130_fd_pr__pfet_01v8_hvt   1.00 / 0.15   1
-eg_roen_nand2_1   NA               sky130_fd_pr__nfet_01v8       0.42 / 0.18   1
-eg_roen_nand2_1   NB               sky130_fd_pr__nfet_01v8       0.42 / 0.33   1
-eg_roen_nand2_1   Non              sky130_fd_pr__nfet_01v8       0.42 / 0.33   1
+eg_roen_nand2_1   NA               sky130_fd_pr__nfet_01v8       0.42 / 0.42   1
+eg_roen_nand2_1   NB               sky130_fd_pr__nfet_01v8       0.42 / 0.20   1
+eg_roen_nand2_1   Non              sky130_fd_pr__nfet_01v8       0.65 / 0.15   1
 ================= ================ ============================= ============= =========================
 
-eg_lkmon_inv_1 keeps its drawn size. The three drive-1 monitor cells share
+The NAND sizes are those of the drawn cell, chosen on extracted layouts
+(section 8) after the schematic candidates of section 7 had shown the
+direction. eg_lkmon_inv_1 keeps its drawn size. The three drive-1 monitor cells share
 one stack device size, so the cell table needs one stack entry for each k
 with the same widths and lengths. The schematic ratios of the chosen sizes
 are given in Table 2. The calibrated ratio adds the schematic-to-extracted
@@ -67,13 +69,12 @@ eg_lkmon_inv_s1_1 1.048     0.934     1.060     0.982     0.040
 eg_lkmon_inv_1    1.024     0.902     1.036     0.950     0.050
 eg_lkmon_inv_s3_1 1.022     0.897     1.034     0.945     0.045
 eg_lkmon_inv_2    1.024     0.902     1.036     0.950     0.050
-eg_roen_nand2_1   1.192     1.037     n/a       n/a       n/a
 ================= ========= ========= ========= ========= ==========
 
 For eg_lkmon_inv_1 the calibrated figures are the extracted ones by
 construction. The NAND's floor plan differs from the monitor's, so no
-offset is applied to it, and its bare schematic misses the window at tt by
-0.092 (section 7).
+offset is applied to it. Its drawn size has no schematic row here, and its
+extracted figures are given in section 8.
 
 2 Benches
 =========
@@ -478,10 +479,11 @@ nand12    1.00 / 0.24 1.00 / 0.15 0.42 / 0.18 0.42 / 0.33 0.42 / 0.33
 
 The FO1 ratio of the NAND in its own chain with B high, and the A to Y
 errors against eg_lkmon_inv_1 measured in the two ways, are given in
-Table 19. "own" compares each cell in its own FO1 chain, the definition of
-the enable bench (roen_delay_error_pct). "ring" compares the NAND as stage 4
-of an eg_lkmon_inv_1 chain, its place in the ring, with stage 4 of the
-eg_lkmon_inv_1 chain. Each error is the larger of the tpLH and tpHL errors,
+Table 19. "own" compares each cell in its own FO1 chain. "ring" compares the
+NAND as stage 4 of an eg_lkmon_inv_1 chain, its place in the ring, with
+stage 4 of the eg_lkmon_inv_1 chain. The enable bench (benches/enable.sp)
+takes the ring comparison as roen_delay_error_pct and prints the own-chain
+figure beside it. Each error is the larger of the tpLH and tpHL errors,
 with its sign. The reference delays (tpLH and tpHL) are 181.7 and 177.2 ps
 at tt and 291.6 and 323.1 ps at ss.
 
@@ -525,12 +527,12 @@ nand11    175.4     155.9     183.9      187.4      284.6     289.3     289.2   
 nand12    190.5     159.8     195.2      189.8      308.1     297.1     307.1      350.1
 ========= ========= ========= ========== ========== ========= ========= ========== ==========
 
-The chosen size is nand12. Its largest errors are -9.8% (own, tpHL) and
-+7.4% (ring, tpLH) at tt, and -8.0% (own, tpHL) and +8.4% (ring, tpHL) at
-ss, so roen_delay_error_pct is within 10 both ways at both corners. The
-margin is small, 0.2% at tt in the own chain. Its own-chain ratio is 1.192
-at tt and 1.037 at ss, so the NAND misses the 0.9 to 1.1 window at tt. As stage 4 of the eg_lkmon_inv_1 chain it reads 1.029 at
-tt and 0.877 at ss.
+The best schematic candidate is nand12. Its largest errors are -9.8% (own,
+tpHL) and +7.4% (ring, tpLH) at tt, and -8.0% (own, tpHL) and +8.4% (ring,
+tpHL) at ss. Its own-chain ratio is 1.192 at tt and 1.037 at ss, so it
+misses the 0.9 to 1.1 window at tt. As stage 4 of the eg_lkmon_inv_1 chain
+it reads 1.029 at tt and 0.877 at ss. It was not drawn, because the
+extracted layouts of section 8 reach both goals with more margin.
 
 The provisional size (nand1) is 23% to 24% fast in the ring and 42% to 44%
 in its own chain. A narrower PB (nand2) removes output capacitance and makes
@@ -544,7 +546,78 @@ the NAND's own A input, so both falling-edge errors can only sit near
 moves the own-chain error to -12.0%, and no candidate meets both goals at
 tt.
 
-8 Runs
+8 eg_roen_nand2_1 on extracted layouts
+======================================
+
+The NAND was sized on its own layout, because its floor plan differs from
+the monitor's and no offset carries over. Eight size sets were drawn by
+eg::roen, extracted by `signoff extract` and run on the enable and standard
+benches at tt and ss. The sweep was made by a one-off script that is not
+kept. Its sets are given in Table 21, in the order they were run, with every
+device not listed at its size of Table 1 and PB at 1.00 / 0.15.
+
+Table 21. NAND layouts, W / L in um
+
+==== =========== =========== =========== =========== =========== ======
+set  Pon1        Pon2, PA    NA          NB          Non         sites
+==== =========== =========== =========== =========== =========== ======
+v1   1.00 / 0.15 0.67 / 0.15 0.42 / 0.50 0.42 / 0.18 0.65 / 0.15 9
+v2   1.00 / 0.15 0.67 / 0.15 0.42 / 0.40 0.42 / 0.18 0.65 / 0.15 8
+v3   1.00 / 0.15 0.67 / 0.15 0.42 / 0.35 0.42 / 0.25 0.65 / 0.15 8
+v4   1.00 / 0.15 0.50, 0.67  0.42 / 0.50 0.42 / 0.18 0.65 / 0.15 9
+v5   1.00 / 0.15 0.67 / 0.15 0.42 / 0.45 0.42 / 0.18 0.65 / 0.15 9
+v6   0.85 / 0.15 0.67 / 0.15 0.42 / 0.45 0.42 / 0.18 0.65 / 0.15 9
+v7   1.00 / 0.15 0.67 / 0.15 0.42 / 0.42 0.42 / 0.20 0.65 / 0.15 8
+v8   0.85 / 0.15 0.67 / 0.15 0.42 / 0.40 0.42 / 0.18 0.65 / 0.15 9
+==== =========== =========== =========== =========== =========== ======
+
+In v4 Pon2 is 0.50 and PA 0.67. The results are given in Table 22. The
+ratio is that of the NAND's own FO1 chain on the standard bench, and the
+error is roen_delay_error_pct of the enable bench (the NAND as stage 4 of an
+eg_lkmon_inv_1 chain). The eg_lkmon_inv_1 stage reads 218.1 ps (tpLH) and
+210.3 ps (tpHL) at tt, and 343.1 ps and 361.0 ps at ss.
+
+Table 22. NAND layouts, extracted
+
+==== ======== ======== ========== ========== ======== ======== ========== ==========
+set  tt ratio ss ratio tt LH (ps) tt HL (ps) tt error ss error ss LH (ps) ss HL (ps)
+==== ======== ======== ========== ========== ======== ======== ========== ==========
+v1   0.954    0.922    226.8      219.6      4.4      3.2      354.1      371.5
+v2   1.021    0.978    220.2      193.1      8.2      9.4      343.2      327.1
+v3   1.056    1.009    217.5      185.5      11.8     13.4     338.6      312.6
+v4   0.991    0.957    249.2      220.3      14.3     14.0     391.0      372.6
+v7   1.005    0.964    221.6      199.6      5.1      6.5      345.5      337.4
+==== ======== ======== ========== ========== ======== ======== ========== ==========
+
+v5 reached 0.985 and an error of 2.5% at tt, and v8 1.032 and 8.0%. Their ss
+runs and those of v6 were not read, because the 9-site layouts (v1, v4, v5,
+v6 and v8) fail signoff's drc item with tap and implant errors at the right
+end of the p row (diff/tap.11, nsd.10b, psd.10b, licon.7), where the
+8-site layouts pass. v7 is the drawn cell. It keeps eight sites, its ratio
+lies 0.095 and 0.064 inside the window, and its error is 5.1% at tt and
+6.5% at ss. The provisional layout (two fingers of 1.00 in Pon2 and PA, NA
+and NB at 0.42 / 0.18) read 0.948 and 0.876 with errors of 20.6% and 21.1%
+on the same benches.
+
+The other three cells were drawn with the sizes of Table 1. On their
+extracted netlists the standard bench under `signoff run` gives the figures
+of Table 23.
+
+Table 23. FO1 tp ratio of the drawn cells, extracted
+
+================= ======== ========
+cell              tt       ss
+================= ======== ========
+eg_lkmon_inv_1    1.037    0.951
+eg_lkmon_inv_s3_1 1.037    0.948
+eg_lkmon_inv_2    1.039    0.953
+eg_roen_nand2_1   1.005    0.964
+================= ======== ========
+
+The k = 3 cell reads within 0.002 of eg_lkmon_inv_1, where the calibrated
+schematic of Table 2 predicted 1.034 and 0.945.
+
+9 Runs
 ======
 
 Every figure in this report comes from the logs of the five sizing decks,
@@ -553,11 +626,11 @@ Makefile, with ngspice 45, one thread and gmin 1e-18 S. Each run folder build/si
 corner.spice of Table 5 and the kit's libs.tech/combined/spinit as
 .spiceinit, which sets ngbehavior=hsa as the characteriser and signoff do.
 The decks, their candidates and the number of result lines that the
-Makefile requires are given in Table 21. The enable deck prints the
+Makefile requires are given in Table 24. The enable deck prints the
 reference chain once beside the two chains of every candidate, and the
 leakage lines count r_leak,n and r_leak,p.
 
-Table 21. Sizing decks
+Table 24. Sizing decks
 
 ======================== ================= ========== =========== =============
 deck                     cell              candidates ratio lines leakage lines
@@ -577,8 +650,8 @@ the logs by study/sizing_table.py, whose checks run with
     make -j2 sizing
     python3 study/sizing_table.py build/sizing
 
-9 Open items
-============
+10 Open items
+=============
 
 The following points are open or missed:
 
@@ -591,12 +664,16 @@ The following points are open or missed:
 - eg_lkmon_inv_s3_1 is not at the largest calibrated margin (section 5). The
   bare schematic reads 0.897 at ss, outside the window, and the choice
   relies on the calibration.
-- eg_roen_nand2_1 misses the window of its own-chain ratio at tt (1.192).
-  Its delay errors are within 10% with 0.2% to spare at tt in the own chain,
-  so the extracted cell may miss roen_delay_error_pct. The NAND has no
-  floor plan yet, and its junction areas and the uncalibrated figures are
-  estimates. Its NB and Non lengths (0.33) were not checked against a
-  length rule of a NAND generator.
+- The schematic NAND candidates of section 7 miss either the ratio window
+  or the delay limit at tt. The drawn NAND was sized on extracted layouts
+  instead (section 8), by a script that is not kept, so those figures
+  cannot be made again by a make target.
+- eg::roen draws layouts of nine sites that fail signoff's drc item
+  (section 8). The drawn size keeps eight sites, but any size that widens
+  the NAND needs that fixed first.
+- r_leak,n at -40 C (design review, finding 8) was not computed. The k = 2
+  deck run at tt and -40 C did not converge in its DC operating point at
+  gmin 1e-18 S, and the sizing decks have no transient fallback.
 - The stretch rows of the leakage bench are missed on schematics at both
   corners. r_dut of eg_lkmon_inv_1 is 17.3 (n) and 0.76 (p) at tt and 0.35
   (n) and 0.053 (p) at ss, against 38.5. The DUT share is 1.00 (n) and 0.73
@@ -622,9 +699,8 @@ The following points are open or missed:
 - eg_lkmon_inv_2 is modelled with twice the junction area of
   eg_lkmon_inv_1, so its schematic ratio equals that of eg_lkmon_inv_1 by
   construction. Its drawn layout will share contacts and differ.
-- The cell table has no stack entries for k = 1 and k = 3 yet, and no CDL of
-  eg_lkmon_inv_s1_1, eg_lkmon_inv_s3_1, eg_lkmon_inv_2 or eg_roen_nand2_1
-  exists. The sizes of Table 1 are for those entries.
+- eg_lkmon_inv_s1_1 is not drawn, and the cell table has no k = 1 stack
+  entry. The sizes of Table 1 are for that entry.
 - The two older decks of `make sizing` (benches/sizing_inv_1.sp and
   benches/fo1_schematic.sp) were not run again with the kit's spinit.
 - The crossover temperatures, the sensitivity from C0 or C1 moved by 10 mV
