@@ -279,10 +279,11 @@ ss     pins           1           11.3         13
 ss     leakage        0           12.0         29
 ====== ============== =========== ============ ==========
 
-The two corners ran at once. CI_TOTAL signoff's arcs check, run in the same
-job, compares each table at a grid point and at a sharp bend with its own
-ngspice run, within 5% or 2 ps, together with the A capacitance (and B for
-the NAND), three leakage states and the energy. It passed at both corners
+The two corners ran at once, and the whole CI job took 19 min 44 s on two
+cores. signoff's arcs check, run in the same job, compares each table at a
+grid point and at a sharp bend with its own ngspice run, within 5% or 2 ps,
+together with the A capacitance (and B for the NAND), three leakage states
+and the energy. It passed at both corners
 for the four cells. It did not simulate the capacitance of C1 and C0,
 because no input sequence within the legal set "!C1 & C0" moves them.
 
