@@ -239,23 +239,22 @@ Liberty capacitance of eg_lkmon_inv_1's pin A: tpLH 216.9 ps against the
 bench's 221.6 ps (+2.2%) and tpHL 203.3 ps against 199.6 ps (-1.8%). The
 check allows 25%, and its unit tests catch a delay twice or half as long.
 
-One delay was also estimated by hand. `make hand` gives, at tt, the
-pull-down current with A and B high as 61.36 uA with Y at 1.8 V and
-57.04 uA at 0.9 V, the pull-up current with A low as 48.45 uA at 0 V and
-44.58 uA at 0.9 V, and the small-signal capacitance of Y at 0.9 V as
-2.16 fF and 2.30 fF in the two states. With the 6.418 fF of
-eg_lkmon_inv_1's pin A as the load, a step input would give
-tpHL = (6.418 + 2.158) fF x 0.9 V / 59.20 uA = 130.4 ps and
-tpLH = (6.418 + 2.296) fF x 0.9 V / 46.51 uA = 168.6 ps. The ramp input is
-added by the usual first-order approximation tp = sqrt(tstep^2 + (tr/2)^2),
-with tr the 10% to 90% time of the bench's input (177.2 ps rising and
-135.4 ps falling). This gives 157.6 ps and 181.7 ps,
-against the bench's 199.6 ps and 221.6 ps, ratios of 1.27 and 1.22. The
-hand figures leave out the charge of the NAND's inner nodes and the
-coupling from A to Y, both of which slow the bench. A bench error of a
-factor of 2 would show as a ratio near 2.5 or 0.6. A swapped edge would
-not show, because the two edges of the NAND differ by 11% in the bench and
-by 15% by hand.
+One delay was also set against a first-order estimate, whose arithmetic was
+evaluated once outside the project's scripts. `make hand` gives, at tt, the
+pull-down current with A and B high as 61.36 uA with Y at 1.8 V and 57.04 uA
+at 0.9 V, the pull-up current with A low as 48.45 uA at 0 V and 44.58 uA at
+0.9 V, and the small-signal capacitance of Y at 0.9 V as 2.16 fF and 2.30 fF
+in the two states. With the 6.418 fF of eg_lkmon_inv_1's pin A as the load,
+a step input would give tpHL = (6.418 + 2.158) fF x 0.9 V / 59.20 uA = 130.4
+ps and tpLH = (6.418 + 2.296) fF x 0.9 V / 46.51 uA = 168.6 ps. The ramp
+input is added by the usual first-order approximation tp = sqrt(tstep^2 +
+(tr/2)^2), with tr the 10% to 90% time of the bench's input (177.2 ps rising
+and 135.4 ps falling). This gives 157.6 ps and 181.7 ps, against the bench's
+199.6 ps and 221.6 ps, ratios of 1.27 and 1.22. The estimate leaves out the
+charge of the NAND's inner nodes and the coupling from A to Y, both of which
+slow the bench. A bench error of a factor of 2 would show as a ratio near
+2.5 or 0.6. A swapped edge would not show, because the two edges of the NAND
+differ by 11% in the bench and by 15% in the estimate.
 
 6 Runs
 ======
