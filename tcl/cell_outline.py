@@ -5,7 +5,7 @@
 import os
 import sys
 
-import pya
+import klayout.db as db
 
 LAYERS = [
     ("nwell",            64, 20),
@@ -22,6 +22,19 @@ class OutlineError(Exception):
     pass
 
 
+# Settings are globals under klayout -b -r (-rd name=value) and name=value
+# words after the script under a plain Python.
+def settings(names):
+    values = {name: globals().get(name) for name in names}
+    for word in sys.argv[1:]:
+        name, equals, value = word.partition("=")
+        if not equals or name not in names:
+            raise OutlineError("argument %s is not one of %s"
+                               % (word, ", ".join(known + "=VALUE" for known in names)))
+        values[name] = value
+    return {name: value or None for name, value in values.items()}
+
+
 def nm(layout, coordinate):
     exact = coordinate * layout.dbu * 1000.0
     value = int(round(exact))
@@ -34,9 +47,9 @@ def nm(layout, coordinate):
 # count of merged polygons, the points of the first and the bounding box.
 def layer_line(layout, cell, name, layer, datatype):
     index = layout.find_layer(layer, datatype)
-    region = pya.Region()
+    region = db.Region()
     if index is not None:
-        region = pya.Region(cell.begin_shapes_rec(index))
+        region = db.Region(cell.begin_shapes_rec(index))
     words = [cell.name, name, "%d/%d" % (layer, datatype)]
     if region.is_empty():
         return " ".join(words + ["none"])
@@ -49,16 +62,17 @@ def layer_line(layout, cell, name, layer, datatype):
 
 
 def main():
-    gds = globals().get("gds")
-    names = (globals().get("cells") or "").split()
+    values = settings(("gds", "cells"))
+    gds = values["gds"]
+    names = (values["cells"] or "").split()
     if not gds:
-        raise OutlineError("no GDS file given (-rd gds=PATH)")
+        raise OutlineError("no GDS file given (gds=PATH)")
     if not names:
-        raise OutlineError("no cells given (-rd cells=NAMES)")
+        raise OutlineError("no cells given (cells=NAMES)")
     if not os.path.isfile(gds):
         raise OutlineError("GDS file %s not found" % gds)
 
-    layout = pya.Layout()
+    layout = db.Layout()
     layout.read(gds)
     lines = []
     for name in names:

@@ -6,7 +6,7 @@ import os
 import re
 import sys
 
-import pya
+import klayout.db as db
 
 
 class MeasureError(Exception):
@@ -36,9 +36,17 @@ LAYERS = {
 # settings
 # ------------------------------------------------------------------------------
 
-def setting(name):
-    value = globals().get(name)
-    return value if value else None
+# Settings are globals under klayout -b -r (-rd name=value) and name=value
+# words after the script under a plain Python.
+def settings(names):
+    values = {name: globals().get(name) for name in names}
+    for word in sys.argv[1:]:
+        name, equals, value = word.partition("=")
+        if not equals or name not in names:
+            raise MeasureError("argument %s is not one of %s"
+                               % (word, ", ".join(known + "=VALUE" for known in names)))
+        values[name] = value
+    return {name: value or None for name, value in values.items()}
 
 
 def kit_file(relative):
@@ -84,9 +92,9 @@ class Cell:
 
     def region(self, name, layer):
         index = self.layout.find_layer(layer[0], layer[1])
-        region = pya.Region()
+        region = db.Region()
         if index is not None:
-            region = pya.Region(self.cell.begin_shapes_rec(index))
+            region = db.Region(self.cell.begin_shapes_rec(index))
         if region.is_empty():
             raise MeasureError("%s %d/%d has no shape in %s" % (name, layer[0], layer[1], self.cell.name))
         return region
@@ -303,18 +311,19 @@ def tcl_text(file_name, cell_name, sections):
 # ------------------------------------------------------------------------------
 
 def main():
-    gds = setting("gds") or kit_file("gds/sky130_fd_sc_hd.gds")
-    lef = setting("lef") or kit_file("techlef/sky130_fd_sc_hd__nom.tlef")
-    cell_name = setting("cell") or "sky130_fd_sc_hd__inv_1"
-    out = setting("out")
+    values = settings(("gds", "lef", "cell", "out"))
+    gds = values["gds"] or kit_file("gds/sky130_fd_sc_hd.gds")
+    lef = values["lef"] or kit_file("techlef/sky130_fd_sc_hd__nom.tlef")
+    cell_name = values["cell"] or "sky130_fd_sc_hd__inv_1"
+    out = values["out"]
     if not out:
-        raise MeasureError("no output file given (-rd out=PATH)")
+        raise MeasureError("no output file given (out=PATH)")
 
     site_width, site_height = site_size(lef)
 
     if not os.path.isfile(gds):
         raise MeasureError("GDS file %s not found" % gds)
-    layout = pya.Layout()
+    layout = db.Layout()
     layout.read(gds)
     cell = layout.cell(cell_name)
     if cell is None:

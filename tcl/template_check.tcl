@@ -5,6 +5,53 @@
 namespace eval eg::template {
     variable script_dir [file dirname [file normalize [info script]]]
     variable grid_nm    5
+    variable runner     {}
+}
+
+# ------------------------------------------------------------------------------
+# KLayout scripts
+# ------------------------------------------------------------------------------
+
+# klayout -b -r takes about 3.5 s to start and a Python with klayout.db well
+# under one, so the scripts run under the first of $PYTHON_EXE and python3 on
+# PATH that imports the module, and under klayout -b -r only when neither does.
+# The choice is made once a process and kept as "python PATH" or "klayout".
+proc eg::template::runner {} {
+    variable runner
+    if {[llength $runner]} {
+        return $runner
+    }
+
+    set candidates python3
+    if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} {
+        set candidates [list $::env(PYTHON_EXE) python3]
+    }
+    set runner klayout
+    foreach candidate $candidates {
+        set python [lindex [auto_execok $candidate] 0]
+        if {$python ne "" && ![catch {exec $python -c "import klayout.db" 2>@1}]} {
+            set runner [list python $python]
+            break
+        }
+    }
+    return $runner
+}
+
+# Command line of one script with its name=value settings
+proc eg::template::script_command {script settings} {
+    lassign [runner] kind python
+    if {$kind eq "python"} {
+        set command [list $python $script]
+        foreach {name value} $settings {
+            lappend command $name=$value
+        }
+    } else {
+        set command [list klayout -b -r $script]
+        foreach {name value} $settings {
+            lappend command -rd $name=$value
+        }
+    }
+    return $command
 }
 
 # ------------------------------------------------------------------------------
@@ -17,20 +64,21 @@ proc eg::template::measure {out args} {
     if {[llength $args] % 2} {
         error "measure: options come in pairs, got \"$args\""
     }
-    set command [list klayout -b -r [file join $script_dir measure_template.py] -rd out=$out]
+    set settings [list out $out]
     foreach {option value} $args {
         switch -- $option {
             -gds - -lef - -cell {
-                lappend command -rd [string range $option 1 end]=$value
+                lappend settings [string range $option 1 end] $value
             }
             default {
                 error "measure: unknown option $option, expected -gds, -lef or -cell"
             }
         }
     }
+    set command [script_command [file join $script_dir measure_template.py] $settings]
 
     # Only a non-zero exit of the script counts as a failed measurement. Any other
-    # exec error (klayout missing, killed) is passed on unchanged.
+    # exec error (Python or klayout missing, killed) is passed on unchanged.
     if {[catch {exec {*}$command 2>@1} output options]} {
         set code [dict get $options -errorcode]
         if {[lindex $code 0] eq "CHILDSTATUS"} {
@@ -286,8 +334,8 @@ proc eg::template::outline_boxes {gds cells} {
     if {![llength $cells]} {
         error "no cells given to read from $gds"
     }
-    set command [list klayout -b -r [file join $script_dir cell_outline.py] \
-        -rd gds=$gds -rd cells=[join $cells " "]]
+    set command [script_command [file join $script_dir cell_outline.py] \
+        [list gds $gds cells [join $cells " "]]]
     if {[catch {exec {*}$command 2>@1} output options]} {
         if {[lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
             regsub {\n?child process exited abnormally$} $output {} output

@@ -29,8 +29,8 @@ proc mutant_boxes {} {
     global root cases work first first_gds mutants
     if {![info exists mutants]} {
         set out [file join $work mutants.gds]
-        set names [exec klayout -b -r [file join $cases outline_mutants.py] \
-            -rd gds=$first_gds -rd cell=$first -rd out=$out 2>@1]
+        set names [exec {*}[eg::template::script_command [file join $cases outline_mutants.py] \
+            [list gds $first_gds cell $first out $out]] 2>@1]
         set mutants [eg::template::outline_boxes $out [split $names \n]]
     }
     return $mutants
@@ -53,6 +53,16 @@ proc layer_label {name} {
         standardc {areaid.standardc 81/4}
         boundary  {prBoundary 235/4}
     } $name]
+}
+
+proc with_runner {runner body} {
+    set saved [eg::template::runner]
+    set eg::template::runner $runner
+    try {
+        uplevel 1 $body
+    } finally {
+        set eg::template::runner $saved
+    }
 }
 
 proc case_width {cell {lef outline_macros.lef}} {
@@ -90,6 +100,14 @@ test outline-1.4 {kit cells pass the same comparison} -body {
         eg::template::outline_differences $boxes $cell [eg::template::outline_expected $template $width]
     }
 } -result {{} {}}
+
+test outline-1.5 {cell_outline.py under klayout -b -r reads the boxes the chosen runner reads} -body {
+    set chosen [eg::template::outline_boxes $first_gds $first]
+    set fallback [with_runner klayout {
+        eg::template::outline_boxes $first_gds $first
+    }]
+    list [expr {$chosen eq $fallback}] [dict size [dict get $chosen $first]]
+} -result {1 7}
 
 # ------------------------------------------------------------------------------
 # mutants of the first built cell
@@ -288,5 +306,23 @@ test outline-5.1 {cell not in the GDS fails} -body {
 test outline-5.2 {no cell named fails} -body {
     eg::template::outline_boxes $first_gds {}
 } -returnCodes error -match glob -result {no cells given to read from *}
+
+test outline-5.3 {klayout missing is an error} -setup {
+    set saved $env(PATH)
+    file mkdir [file join $work empty]
+    set env(PATH) [file join $work empty]
+} -body {
+    with_runner klayout {
+        eg::template::outline_boxes $first_gds $first
+    }
+} -cleanup {
+    set env(PATH) $saved
+} -returnCodes error -match glob -result {couldn't execute "klayout"*}
+
+test outline-5.4 {Python missing is an error} -body {
+    with_runner [list python [file join $work empty python3]] {
+        eg::template::outline_boxes $first_gds $first
+    }
+} -returnCodes error -match glob -result {couldn't execute "*python3"*}
 
 cleanupTests

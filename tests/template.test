@@ -60,13 +60,25 @@ proc cases_gds {} {
     global root work
     set gds [file join $work cases.gds]
     if {![file exists $gds]} {
-        exec klayout -b -r [file join $root tests cases template_cells.py] -rd out=$gds 2>@1
+        exec {*}[eg::template::script_command [file join $root tests cases template_cells.py] \
+            [list out $gds]] 2>@1
     }
     return $gds
 }
 
+proc with_runner {runner body} {
+    set saved [eg::template::runner]
+    set eg::template::runner $runner
+    try {
+        uplevel 1 $body
+    } finally {
+        set eg::template::runner $saved
+    }
+}
+
 # A measurement that must fail. Any error other than the script's own non-zero
-# exit (klayout missing, a crash) is passed on, never taken as the expected failure.
+# exit (Python or klayout missing, a crash) is passed on, never taken as the
+# expected failure.
 proc measure_failure {args} {
     global work
     set out [file join $work failed.tcl]
@@ -120,6 +132,17 @@ test template-1.3 {probe cell drawn to the template edges measures to the templa
     eg::template::measure $out -gds [cases_gds] -cell eg_probe
     eg::template::compare_files $template $out
 } -match glob -result {{boundary_layer: 236 0 in *, 235 4 in *}}
+
+test template-1.4 {kit inv_1 measured under klayout -b -r gives the file the chosen runner gives} -body {
+    set chosen [file join $work chosen kit.tcl]
+    set fallback [file join $work klayout kit.tcl]
+    file delete $chosen $fallback
+    eg::template::measure $chosen
+    with_runner klayout {
+        eg::template::measure $fallback
+    }
+    expr {[read_text $chosen] eq [read_text $fallback]}
+} -result 1
 
 # ------------------------------------------------------------------------------
 # comparison
@@ -265,6 +288,24 @@ test template-3.15 {kit paths without PDK_ROOT fail} -setup {
 } -cleanup {
     set env(PDK_ROOT) $saved
 } -match glob -result {*PDK_ROOT is not set*}
+
+test template-3.16 {klayout missing is an error, not the expected failure} -setup {
+    set saved $env(PATH)
+    file mkdir [file join $work empty]
+    set env(PATH) [file join $work empty]
+} -body {
+    with_runner klayout {
+        measure_failure -gds [file join $work missing.gds]
+    }
+} -cleanup {
+    set env(PATH) $saved
+} -returnCodes error -match glob -result {couldn't execute "klayout"*}
+
+test template-3.17 {Python missing is an error, not the expected failure} -body {
+    with_runner [list python [file join $work empty python3]] {
+        measure_failure -gds [file join $work missing.gds]
+    }
+} -returnCodes error -match glob -result {couldn't execute "*python3"*}
 
 # ------------------------------------------------------------------------------
 # garbled template files

@@ -5,7 +5,7 @@
 import os
 import sys
 
-import pya
+import klayout.db as db
 
 STEP = 5
 LAYERS = {
@@ -77,15 +77,20 @@ MUTANTS["psdm_notched"] = ("psdm", notched)
 # copies of the cell
 # ------------------------------------------------------------------------------
 
-gds = globals().get("gds")
-cell_name = globals().get("cell")
-out = globals().get("out")
+# -rd name=value under klayout -b -r, name=value under a plain Python
+values = {name: globals().get(name) for name in ("gds", "cell", "out")}
+for word in sys.argv[1:]:
+    name, equals, value = word.partition("=")
+    if name not in values or not equals:
+        fail("argument %s is not one of gds=PATH, cell=NAME, out=PATH" % word)
+    values[name] = value
+gds, cell_name, out = values["gds"], values["cell"], values["out"]
 if not gds or not cell_name or not out:
-    fail("give -rd gds=PATH -rd cell=NAME -rd out=PATH")
+    fail("give gds=PATH cell=NAME out=PATH")
 if not os.path.isfile(gds):
     fail("GDS file %s not found" % gds)
 
-source = pya.Layout()
+source = db.Layout()
 source.read(gds)
 original = source.cell(cell_name)
 if original is None:
@@ -93,7 +98,7 @@ if original is None:
 if original.child_instances():
     fail("cell %s holds instances; the mutants need a flat cell" % cell_name)
 
-layout = pya.Layout()
+layout = db.Layout()
 layout.dbu = source.dbu
 indexes = {}
 
@@ -113,7 +118,7 @@ def copy(name):
 
 
 def box_nm(cell, layer):
-    region = pya.Region(cell.shapes(index_of(layer)))
+    region = db.Region(cell.shapes(index_of(layer)))
     polygons = list(region.each_merged())
     if len(polygons) != 1 or not polygons[0].is_box():
         fail("%d/%d of %s is not one box" % (layer[0], layer[1], cell_name))
@@ -126,7 +131,7 @@ def replace(cell, layer, boxes):
     cell.shapes(index_of(layer)).clear()
     scale = 1.0 / (layout.dbu * 1000.0)
     for box in boxes:
-        cell.shapes(index_of(layer)).insert(pya.Box(*[int(round(value * scale)) for value in box]))
+        cell.shapes(index_of(layer)).insert(db.Box(*[int(round(value * scale)) for value in box]))
 
 
 copy(cell_name)

@@ -5,7 +5,7 @@
 import os
 import sys
 
-import pya
+import klayout.db as db
 
 WIDTH = 1380
 HEIGHT = 2720
@@ -82,12 +82,22 @@ CELLS = {
 # GDS output
 # ------------------------------------------------------------------------------
 
-out = globals().get("out")
-if not out:
-    sys.stderr.write("template_cells: no output file given (-rd out=PATH)\n")
+def fail(message):
+    sys.stderr.write("template_cells: %s\n" % message)
     sys.exit(1)
 
-layout = pya.Layout()
+
+# -rd out=PATH under klayout -b -r, out=PATH under a plain Python
+out = globals().get("out")
+for word in sys.argv[1:]:
+    name, equals, value = word.partition("=")
+    if name != "out" or not equals:
+        fail("argument %s is not out=PATH" % word)
+    out = value
+if not out:
+    fail("no output file given (out=PATH)")
+
+layout = db.Layout()
 layout.dbu = 0.001
 indexes = {name: layout.layer(*layer) for name, layer in LAYERS.items()}
 indexes["boundary_kit"] = layout.layer(236, 0)
@@ -97,9 +107,9 @@ for cell_name, shapes in CELLS.items():
     for name, items in shapes.items():
         for item in items:
             if isinstance(item, tuple):
-                cell.shapes(indexes[name]).insert(pya.Box(*item))
+                cell.shapes(indexes[name]).insert(db.Box(*item))
             else:
-                cell.shapes(indexes[name]).insert(pya.Polygon([pya.Point(x, y) for x, y in item]))
+                cell.shapes(indexes[name]).insert(db.Polygon([db.Point(x, y) for x, y in item]))
 
 os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
 layout.write(out)
