@@ -10,7 +10,7 @@ CORNER  := tt ss
 JOBS    := $(shell nproc)
 KIT_INV := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2
 
-.PHONY: all cells views layout lef sim verilog lib ratio hand test check sizing clean
+.PHONY: all cells views layout extract kit lef sim verilog lib ratio hand tail refleak table unit test check sizing clean
 .PHONY: $(addprefix sim-,$(CORNER))
 .DELETE_ON_ERROR:
 .PRECIOUS: build/sizing/%/corner.spice build/sizing/%/.spiceinit
@@ -45,6 +45,16 @@ layout: cells
 	    || { cat build/log/layout_$$cell.log; exit 1; }; \
 	done
 
+# extracted netlists of every cell and of the kit's inverters, without the
+# per-cell drc run of views, for make check, whose signoff run judges drc
+extract: layout
+	signoff extract $(CONFIG) $(CELLS) $(KIT_INV)
+
+# the kit's inverters, which the characteriser and the benches run beside
+# the library
+kit:
+	signoff extract $(CONFIG) $(KIT_INV)
+
 # copies the LEF just built over the committed one
 lef: views
 	cp $(foreach cell,$(CELLS),build/lef/$(cell).lef) lef/
@@ -54,7 +64,7 @@ lef: views
 # ------------------------------------------------------------------------------
 
 # one ngspice session a corner, in parallel
-sim: views
+sim: views kit
 	$(MAKE) -j$(JOBS) $(addprefix sim-,$(CORNER))
 
 $(addprefix sim-,$(CORNER)): sim-%:
@@ -69,13 +79,24 @@ lib:
 	cp $(foreach cell,$(CELLS),build/verilog/$(cell).v) verilog/
 
 # standard and enable benches at tt against the tt Liberty
-ratio:
-	signoff extract $(CONFIG) $(KIT_INV)
+ratio: kit
 	tclsh char/run.tcl ratio
+
+# leakage of the kit's inverter alone at ss against its reference Liberty
+refleak:
+	tclsh char/run.tcl refleak
+
+# the library, the reference cells and the kit's Liberty side by side
+table:
+	tclsh char/run.tcl table
 
 # drive current and output capacitance of the NAND at tt, for the hand check
 hand:
 	tclsh char/run.tcl hand
+
+# chain, ramp and lumped-load drive of one stage at tt, against the tt Liberty
+tail:
+	tclsh char/run.tcl tail
 
 # ------------------------------------------------------------------------------
 # schematic sizing benches
@@ -142,13 +163,26 @@ $(foreach deck,$(SIZING_DECKS),$(eval $(call sizing_deck,$(deck))))
 
 # outline.test reads the GDS and LEF that make layout writes
 test: layout
+	$(MAKE) unit
+
+unit:
 	tclsh tests/all.tcl
 	python3 -m pytest -q -p no:cacheprovider study
 
-check: test views
-	$(MAKE) -j$(JOBS) $(addprefix sim-,$(CORNER))
-	$(MAKE) verilog ratio
-	signoff run $(CONFIG)
+# Each step's wall time goes to build/steps.txt. The standard and enable
+# benches are read at tt from signoff's own run of them rather than run again.
+STEPS := build/steps.txt
+step = @started=$$(date +%s); $(2); status=$$?; \
+	echo "$(1)|$$(( $$(date +%s) - started ))|$$status" >> $(STEPS); exit $$status
+
+check:
+	@mkdir -p build && rm -f $(STEPS)
+	$(call step,cells and views,$(MAKE) extract)
+	$(call step,unit tests,$(MAKE) unit)
+	$(call step,sim,$(MAKE) -j$(JOBS) $(addprefix sim-,$(CORNER)))
+	$(call step,verilog and reference leakage,$(MAKE) verilog refleak)
+	$(call step,signoff run,signoff run $(CONFIG))
+	$(call step,ratio,tclsh char/run.tcl ratio build/signoff/egleakmon/spec)
 
 clean:
 	rm -rf build

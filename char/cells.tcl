@@ -36,6 +36,24 @@ namespace eval eg::char {
         }
     }
 
+    # The kit's inverters go through the same sessions as reference cells,
+    # so that the library is set beside them on the same models. Their
+    # Liberty stays under build/lib/reference and never enters lib/.
+    variable references {
+        sky130_fd_sc_hd__inv_1 {
+            drive     1
+            output    Y
+            function  !A
+            arcs      {{A negative_unate ""}}
+        }
+        sky130_fd_sc_hd__inv_2 {
+            drive     2
+            output    Y
+            function  !A
+            arcs      {{A negative_unate ""}}
+        }
+    }
+
     variable power_pins {VGND VNB VPB VPWR}
     variable grounds    {VGND VNB}
 
@@ -58,12 +76,26 @@ proc eg::char::cell_names {} {
     return [dict keys $cells]
 }
 
+proc eg::char::reference_names {} {
+    variable references
+    return [dict keys $references]
+}
+
+proc eg::char::is_reference {cell} {
+    variable references
+    return [dict exists $references $cell]
+}
+
 proc eg::char::cell_entry {cell} {
     variable cells
-    if {![dict exists $cells $cell]} {
-        error "unknown cell \"$cell\"; the characteriser knows [join [cell_names] {, }]"
+    variable references
+    if {[dict exists $cells $cell]} {
+        return [dict get $cells $cell]
     }
-    return [dict get $cells $cell]
+    if {[dict exists $references $cell]} {
+        return [dict get $references $cell]
+    }
+    error "unknown cell \"$cell\"; the characteriser knows [join [list {*}[cell_names] {*}[reference_names]] {, }]"
 }
 
 proc eg::char::read_file {path} {
@@ -155,6 +187,24 @@ proc eg::char::describe {cell {path ""}} {
     dict set entry inputs $inputs
     dict set entry arcs $arcs
     return $entry
+}
+
+# area of one macro from the SIZE line of its LEF, in um2
+proc eg::char::macro_area {text cell path} {
+    set start [regexp -inline -indices -line "^\\s*MACRO\\s+$cell\\s*\$" $text]
+    if {![llength $start]} {
+        error "$path holds no macro $cell"
+    }
+    set from [lindex $start 0 1]
+    set end [string first "END $cell" $text $from]
+    if {$end < 0} {
+        error "$path: macro $cell has no END line"
+    }
+    set body [string range $text $from $end]
+    if {![regexp {\mSIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} $body -> width height]} {
+        error "$path: macro $cell has no SIZE line"
+    }
+    return [expr {$width * $height}]
 }
 
 # ------------------------------------------------------------------------------

@@ -4,11 +4,23 @@
 
 namespace eval eg::char {
 
-    # The tables are driven by a straight ramp, while a chain stage sees the
-    # long tail of its driver's edge, which slows the hvt pull-up. At tt the
-    # bench's ratio lies about 6% above the tables' for that reason, and a
-    # swapped edge moves it by 18% or more.
+    # The tables load a stage with the full-swing charge of the next input,
+    # while a chain stage crosses 50% before the next stage has drawn all of
+    # it, and less so on its falling edge. At tt the bench's ratio lies 6% to
+    # 9% above the tables' for that reason (make tail), and a swapped edge
+    # moves it by 18% or more.
     variable ratio_tolerance 0.10
+
+    # The characteriser's leakage deck and a deck of the cell alone solve the
+    # same operating point, so they agree far inside this share.
+    variable leakage_tolerance 0.05
+
+    # cells of the tail bench
+    variable tail_cells {eg_lkmon_inv_1 eg_lkmon_inv_s3_1 eg_lkmon_inv_2 eg_roen_nand2_1}
+    variable tail_names {
+        in_slew_fall_ps in_slew_rise_ps chain_tail_ps ramp_tail_ps
+        chain_tplh_ps chain_tphl_ps ramp_tplh_ps ramp_tphl_ps lump_tplh_ps lump_tphl_ps
+    }
 
     # A delay read from the tables at the bench's slew and load lies within
     # this share of the bench's, well short of a factor of 2.
@@ -75,4 +87,187 @@ proc eg::char::delay_check {figures library cell load_cell} {
         }
     }
     return $result
+}
+
+# ------------------------------------------------------------------------------
+# tail bench
+# ------------------------------------------------------------------------------
+
+proc eg::char::tail_figures {text cell} {
+    variable tail_names
+    set figures {}
+    dict for {name value} [bench_figures $text [lmap name $tail_names {string cat $cell _ $name}]] {
+        dict set figures [string range $name [string length ${cell}_] end] $value
+    }
+    foreach name $tail_names {
+        if {[dict get $figures $name] <= 0.0} {
+            error "$cell: the tail bench printed [dict get $figures $name] for $name, which must be positive"
+        }
+    }
+    return $figures
+}
+
+# The three drives of one stage and the tables at the chain's slews and the
+# Liberty load. The load share is the step from the lumped capacitor to the
+# real next stage, and the tail share the step from the ramp to the chain.
+proc eg::char::tail_study {figures library cell} {
+    set tables [arc_tables $library $cell A]
+    set load [attribute [group [group $library cell $cell] pin A] capacitance]
+    set fall_slew [expr {[dict get $figures in_slew_fall_ps] / 1000.0}]
+    set rise_slew [expr {[dict get $figures in_slew_rise_ps] / 1000.0}]
+    set study $figures
+    dict set study table_tplh_ps [expr {1000.0 * [table_value [dict get $tables cell_rise] $fall_slew $load]}]
+    dict set study table_tphl_ps [expr {1000.0 * [table_value [dict get $tables cell_fall] $rise_slew $load]}]
+    foreach drive {chain ramp lump table} {
+        dict set study ${drive}_ratio [expr {[dict get $study ${drive}_tplh_ps] / [dict get $study ${drive}_tphl_ps]}]
+    }
+    dict set study load_share [expr {[dict get $study ramp_ratio] / [dict get $study lump_ratio] - 1.0}]
+    dict set study tail_share [expr {[dict get $study chain_ratio] / [dict get $study ramp_ratio] - 1.0}]
+    dict set study chain_over_table [expr {[dict get $study chain_ratio] / [dict get $study table_ratio] - 1.0}]
+    foreach edge {tplh tphl} {
+        dict set study lump_over_table_$edge \
+            [expr {[dict get $study lump_${edge}_ps] / [dict get $study table_${edge}_ps] - 1.0}]
+    }
+    return $study
+}
+
+proc eg::char::tail_report {cell study} {
+    set lines [list [format "%s at tt: falling input 20%% to 10 mV in %.0f ps in the chain, %.0f ps on the ramp" \
+        $cell [dict get $study chain_tail_ps] [dict get $study ramp_tail_ps]]]
+    foreach edge {tplh tphl} label {tpLH tpHL} {
+        lappend lines [format "  %s: chain %.1f ps, ramp %.1f ps, lumped load %.1f ps, tables %.1f ps" $label \
+            [dict get $study chain_${edge}_ps] [dict get $study ramp_${edge}_ps] \
+            [dict get $study lump_${edge}_ps] [dict get $study table_${edge}_ps]]
+    }
+    lappend lines [format "  tp ratio: chain %.4f, ramp %.4f, lumped load %.4f, tables %.4f" \
+        [dict get $study chain_ratio] [dict get $study ramp_ratio] \
+        [dict get $study lump_ratio] [dict get $study table_ratio]]
+    lappend lines [format "  chain over tables %+.1f%%: load %+.1f%%, tail %+.1f%%; lumped load over tables %+.1f%% and %+.1f%%" \
+        [expr {100.0 * [dict get $study chain_over_table]}] [expr {100.0 * [dict get $study load_share]}] \
+        [expr {100.0 * [dict get $study tail_share]}] [expr {100.0 * [dict get $study lump_over_table_tplh]}] \
+        [expr {100.0 * [dict get $study lump_over_table_tphl]}]]
+    return [join $lines \n]
+}
+
+# ------------------------------------------------------------------------------
+# leakage of a cell alone
+# ------------------------------------------------------------------------------
+
+# leakage_power value of the one group whose when is given
+proc eg::char::state_leakage {library cell when} {
+    set found {}
+    foreach group [groups [group $library cell $cell] leakage_power] {
+        if {[attribute $group when] eq $when} {
+            lappend found [attribute $group value]
+        }
+    }
+    if {[llength $found] != 1} {
+        error "$cell has [llength $found] leakage_power groups with when \"$when\", not one"
+    }
+    set value [lindex $found 0]
+    if {![string is double -strict $value]} {
+        error "$cell: leakage_power when \"$when\" is \"$value\""
+    }
+    return $value
+}
+
+# the log of one of the project's benches from signoff's spec runs
+proc eg::char::spec_log {spec bench key} {
+    return [read_file [file join $spec $bench [dict get [corner $key] name] run.log]]
+}
+
+# The single-input cell's leakage with A low and high, from a deck of the cell
+# alone (nW), against its Liberty.
+proc eg::char::leakage_check {figures library cell} {
+    variable leakage_tolerance
+    set result {}
+    foreach state {low high} when {!A A} {
+        set liberty [state_leakage $library $cell $when]
+        set alone [dict get $figures leakage_a_${state}_nw]
+        if {$alone <= 0.0 || $liberty <= 0.0} {
+            error [format "%s, A %s: leakage must be positive, got %g nW alone and %g nW in Liberty" \
+                $cell $state $alone $liberty]
+        }
+        set difference [expr {$liberty / $alone - 1.0}]
+        dict set result liberty_$state $liberty
+        dict set result alone_$state $alone
+        dict set result difference_$state $difference
+        if {abs($difference) > $leakage_tolerance} {
+            error [format "%s, A %s: the Liberty's leakage %.4g nW and the cell alone's %.4g nW differ by %+.1f%%" \
+                $cell $state $liberty $alone [expr {100.0 * $difference}]]
+        }
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------------------
+# Liberty figures for the reports
+# ------------------------------------------------------------------------------
+
+# One cell's group from a large Liberty file, such as the kit's, parsed alone.
+proc eg::char::cell_group_of_file {path cell} {
+    set text [read_file $path]
+    set start [string first "cell (\"$cell\")" $text]
+    if {$start < 0} {
+        error "$path holds no cell $cell"
+    }
+    set open [string first "\{" $text $start]
+    set depth 0
+    set end -1
+    for {set index $open} {$index < [string length $text]} {incr index} {
+        switch -- [string index $text $index] {
+            "\{" { incr depth }
+            "\}" {
+                incr depth -1
+                if {!$depth} { set end $index; break }
+            }
+        }
+    }
+    if {$end < 0} {
+        error "$path: the group of cell $cell is not closed"
+    }
+    set library [parse_liberty "library (\"part\") \{\n[string range $text $start $end]\n\}\n"]
+    return [group $library cell $cell]
+}
+
+# Area, pin A capacitance, the first and last delays and the energy at the
+# table's middle point of the arc from A, and the cell's leakage (nW). The
+# cycle energy is the sum of both edges, which does not depend on how a
+# characteriser shares the load's CV2 between them.
+proc eg::char::report_figures {cell_group} {
+    set figures [dict create area [attribute $cell_group area] \
+        capacitance [attribute [group $cell_group pin A] capacitance] \
+        leakage [attribute $cell_group cell_leakage_power]]
+    set output {}
+    foreach pin [groups $cell_group pin] {
+        if {[attribute $pin direction] eq "output"} { lappend output $pin }
+    }
+    if {[llength $output] != 1} {
+        error "[lindex $cell_group 2] has [llength $output] output pins"
+    }
+    set output [lindex $output 0]
+
+    set timing {}
+    foreach group [groups $output timing] {
+        if {[attribute $group related_pin] eq "A"} { lappend timing $group }
+    }
+    set power {}
+    foreach group [groups $output internal_power] {
+        if {[attribute $group related_pin] eq "A"} { lappend power $group }
+    }
+    if {[llength $timing] != 1 || [llength $power] != 1} {
+        error "[lindex $cell_group 2] has [llength $timing] timing and [llength $power] internal_power groups from A, not one each"
+    }
+    foreach name {cell_rise cell_fall} {
+        set rows [dict get [table [group [lindex $timing 0] $name]] rows]
+        dict set figures ${name}_first [lindex $rows 0 0]
+        dict set figures ${name}_last [lindex $rows end end]
+    }
+    foreach name {rise_power fall_power} {
+        set rows [dict get [table [group [lindex $power 0] $name]] rows]
+        set middle [expr {[llength $rows] / 2}]
+        dict set figures $name [lindex $rows $middle $middle]
+    }
+    dict set figures cycle_energy [expr {[dict get $figures rise_power] + [dict get $figures fall_power]}]
+    return $figures
 }

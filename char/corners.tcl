@@ -28,6 +28,11 @@ proc eg::char::library_name {key} {
     return ${library}__[dict get [corner $key] name]
 }
 
+proc eg::char::reference_library_name {key} {
+    variable library
+    return ${library}_reference__[dict get [corner $key] name]
+}
+
 proc eg::char::pdk_root {} {
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
         error "PDK_ROOT is not set; it must name the folder that holds sky130A"
@@ -48,6 +53,22 @@ proc eg::char::kit_liberty {key} {
         sky130_fd_sc_hd__[dict get [corner $key] name].lib]
     if {![file isfile $path]} {
         error "kit Liberty $path not found"
+    }
+    return $path
+}
+
+proc eg::char::kit_lef {} {
+    set path [file join [pdk_root] sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]
+    if {![file isfile $path]} {
+        error "kit LEF $path not found"
+    }
+    return $path
+}
+
+proc eg::char::kit_spice {} {
+    set path [file join [pdk_root] sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    if {![file isfile $path]} {
+        error "kit netlist $path not found"
     }
     return $path
 }

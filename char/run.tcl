@@ -7,16 +7,16 @@ lappend auto_path $here
 package require egchar
 
 proc usage {} {
-    error "usage: run.tcl sim CORNER | verilog | ratio | hand"
+    error "usage: run.tcl sim CORNER | verilog | ratio ?SPEC_FOLDER? | refleak | hand | tail | table"
 }
 
 proc lef_area {cell} {
-    set path [file join $eg::char::root lef $cell.lef]
-    set text [eg::char::read_file $path]
-    if {![regexp {\mSIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} $text -> width height]} {
-        error "$path has no SIZE line"
+    if {[eg::char::is_reference $cell]} {
+        set path [eg::char::kit_lef]
+    } else {
+        set path [file join $eg::char::root lef $cell.lef]
     }
-    return [expr {$width * $height}]
+    return [eg::char::macro_area [eg::char::read_file $path] $cell $path]
 }
 
 # one ngspice session for every cell of the corner
@@ -28,7 +28,9 @@ proc simulate {key} {
 
     set kit [eg::char::kit_liberty tt]
     set thresholds [eg::char::kit_thresholds $kit]
-    set descriptions [lmap cell [eg::char::cell_names] {eg::char::describe $cell}]
+    set descriptions [lmap cell [list {*}[eg::char::cell_names] {*}[eg::char::reference_names]] {
+        eg::char::describe $cell
+    }]
     set indices {}
     foreach description $descriptions {
         set drive [dict get $description drive]
@@ -60,11 +62,20 @@ proc simulate {key} {
 
     set generator "char/run.tcl"
     set header [eg::char::liberty_header $key $thresholds $generator]
+    set reference_header [eg::char::liberty_header $key $thresholds $generator \
+        [eg::char::reference_library_name $key]]
     set cells {}
     foreach description $descriptions {
         set cell [dict get $description cell]
         set tables [eg::char::cell_tables $description $values $indices $key $thresholds]
         set lines [eg::char::liberty_cell $tables [lef_area $cell]]
+        if {[eg::char::is_reference $cell]} {
+            set path [file join $root build lib reference $key $cell.lib]
+            eg::char::write_file $path [join [list {*}$reference_header {*}$lines "\}"] \n]\n
+            eg::char::parse_liberty [eg::char::read_file $path]
+            puts "wrote $path"
+            continue
+        }
         eg::char::write_file [file join $root build lib $key $cell.lib] \
             [join [list {*}$header {*}$lines "\}"] \n]\n
         lappend cells {*}$lines
@@ -87,10 +98,10 @@ proc write_verilog {} {
     }
 }
 
-# a bench at tt on the extracted cells, in its own run folder
-proc run_bench {name} {
+# a bench on the extracted cells, in its own run folder
+proc run_bench {name {key tt} {parameters {}}} {
     set root $eg::char::root
-    set corner [eg::char::corner tt]
+    set corner [eg::char::corner $key]
     set folder [file join $root build char $name]
     file delete -force $folder
     file mkdir $folder
@@ -98,7 +109,10 @@ proc run_bench {name} {
     set bench [split [eg::char::read_file [file join $root benches $name.sp]] \n]
     set lines [list [lindex $bench 0] ".lib [eg::char::model_library] [dict get $corner process]" \
         ".param vdd=[dict get $corner vdd]" ".temp [dict get $corner temp]"]
-    foreach cell [list {*}[eg::char::cell_names] sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2] {
+    dict for {parameter value} $parameters {
+        lappend lines ".param $parameter=$value"
+    }
+    foreach cell [list {*}[eg::char::cell_names] {*}[eg::char::reference_names]] {
         set netlist [file join $root build extracted $cell.spice]
         if {![file isfile $netlist]} {
             error "$netlist not found"
@@ -125,9 +139,18 @@ proc tt_library {} {
 }
 
 # the standard and enable benches against the tt Liberty
-proc compare_ratio {} {
+# The bench's own run, or its tt log from a signoff run when the folder of
+# signoff's spec runs is given.
+proc bench_text {name spec} {
+    if {$spec eq ""} {
+        return [run_bench $name]
+    }
+    return [eg::char::spec_log $spec $name tt]
+}
+
+proc compare_ratio {{spec ""}} {
     set library [tt_library]
-    set text [run_bench standard]
+    set text [bench_text standard $spec]
     foreach cell [eg::char::cell_names] {
         set names [lmap quantity {tplh_ps tphl_ps in_slew_fall_ps in_slew_rise_ps} {string cat $cell _ $quantity}]
         set result [eg::char::ratio_check [eg::char::bench_figures $text $names] $library $cell]
@@ -136,7 +159,7 @@ proc compare_ratio {} {
             [expr {100.0 * [dict get $result difference]}] [dict get $result tplh_ps] [dict get $result tphl_ps]]
     }
 
-    set text [run_bench enable]
+    set text [bench_text enable $spec]
     set names {roen_tplh_ps roen_tphl_ps roen_in_slew_fall_ps roen_in_slew_rise_ps}
     set result [eg::char::delay_check [eg::char::bench_figures $text $names] $library \
         eg_roen_nand2_1 eg_lkmon_inv_1]
@@ -144,6 +167,120 @@ proc compare_ratio {} {
         set item [dict get $result $edge]
         puts [format "eg_roen_nand2_1 at tt, enable bench %s: %.1f ps, Liberty %.1f ps (%+.1f%%)" \
             $edge [dict get $item bench] [dict get $item liberty] [expr {100.0 * [dict get $item difference]}]]
+    }
+}
+
+# chain, ramp and lumped-load drive of each cell's stage, against the tables
+proc tail_study {} {
+    set library [tt_library]
+    set parameters {}
+    foreach cell $eg::char::tail_cells {
+        set capacitance [eg::char::attribute [eg::char::group [eg::char::group $library cell $cell] pin A] capacitance]
+        dict set parameters cap_$cell [format %.6gp $capacitance]
+    }
+    set text [run_bench tail tt $parameters]
+    foreach cell $eg::char::tail_cells {
+        set study [eg::char::tail_study [eg::char::tail_figures $text $cell] $library $cell]
+        puts [eg::char::tail_report $cell $study]
+    }
+}
+
+# The kit's inverter alone at ss, once from the kit's netlist as shipped and
+# once from its extracted netlist, against the reference Liberty.
+proc reference_leakage {} {
+    set root $eg::char::root
+    set key ss
+    set cell sky130_fd_sc_hd__inv_1
+    set kit [eg::char::kit_spice]
+    set extracted [file join $root build extracted $cell.spice]
+    set figures {}
+    foreach source {kit extracted} netlist [list $kit $extracted] {
+        set text [run_alone kit_leakage $key $netlist $source]
+        dict set figures $source [eg::char::bench_figures $text {leakage_a_low_nw leakage_a_high_nw}]
+    }
+    set path [file join $root build lib reference $key $cell.lib]
+    set library [eg::char::parse_liberty [eg::char::read_file $path]]
+    set result [eg::char::leakage_check [dict get $figures extracted] $library $cell]
+    set corner [dict get [eg::char::corner $key] name]
+    foreach state {low high} {
+        puts [format "%s at %s, A %s: reference Liberty %.4g nW, extracted netlist alone %.4g nW (%+.1f%%), kit netlist alone %.4g nW" \
+            $cell $corner $state [dict get $result liberty_$state] [dict get $result alone_$state] \
+            [expr {100.0 * [dict get $result difference_$state]}] \
+            [dict get $figures kit leakage_a_${state}_nw]]
+    }
+}
+
+# a bench on one netlist at one corner, in its own run folder
+proc run_alone {name key netlist tag} {
+    set root $eg::char::root
+    set corner [eg::char::corner $key]
+    set folder [file join $root build char $name-$tag]
+    file delete -force $folder
+    file mkdir $folder
+    if {![file isfile $netlist]} {
+        error "$netlist not found"
+    }
+
+    set bench [split [eg::char::read_file [file join $root benches $name.sp]] \n]
+    set lines [list [lindex $bench 0] ".lib [eg::char::model_library] [dict get $corner process]" \
+        ".param vdd=[dict get $corner vdd]" ".temp [dict get $corner temp]" ".include $netlist"]
+    eg::char::write_file [file join $folder $name.sp] [join [list {*}$lines {*}[lrange $bench 1 end]] \n]
+    file copy [eg::char::spice_init] [file join $folder .spiceinit]
+
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b $name.sp < /dev/null > $name.log 2>@1} message]
+    cd $here
+    if {$status} {
+        error "ngspice stopped on the $name bench: $message"
+    }
+    return [eg::char::read_file [file join $folder $name.log]]
+}
+
+# the library, the reference cells and the kit's Liberty side by side
+proc report_table {} {
+    set root $eg::char::root
+    set columns {}
+    foreach key {tt ss} {
+        set library [eg::char::parse_liberty [eg::char::read_file \
+            [file join $root lib [eg::char::library_name $key].lib]]]
+        foreach cell [eg::char::cell_names] {
+            if {![llength [eg::char::groups [eg::char::group $library cell $cell] pin A]]} { continue }
+            dict set columns $cell $key [eg::char::report_figures [eg::char::group $library cell $cell]]
+        }
+        foreach cell [eg::char::reference_names] {
+            set path [file join $root build lib reference $key $cell.lib]
+            set reference [eg::char::parse_liberty [eg::char::read_file $path]]
+            dict set columns reference/$cell $key [eg::char::report_figures [eg::char::group $reference cell $cell]]
+            dict set columns kit/$cell $key [eg::char::report_figures \
+                [eg::char::cell_group_of_file [eg::char::kit_liberty $key] $cell]]
+        }
+    }
+
+    set rows {
+        area            tt  1     "area (um2)"
+        capacitance     tt  1000  "A capacitance, tt (fF)"
+        capacitance     ss  1000  "A capacitance, ss (fF)"
+        cell_rise_first tt  1000  "cell_rise, first point, tt (ps)"
+        cell_rise_last  tt  1000  "cell_rise, last point, tt (ps)"
+        cell_fall_first tt  1000  "cell_fall, first point, tt (ps)"
+        cell_fall_last  tt  1000  "cell_fall, last point, tt (ps)"
+        rise_power      tt  1000  "rise_power, middle point, tt (fJ)"
+        fall_power      tt  1000  "fall_power, middle point, tt (fJ)"
+        cycle_energy    tt  1000  "both edges, middle point, tt (fJ)"
+        leakage         tt  1     "cell leakage, tt (nW)"
+        leakage         ss  1     "cell leakage, ss (nW)"
+    }
+    puts [join [list [format %-34s figure] {*}[lmap column [dict keys $columns] {format %12s [lindex [split $column /] end]}]]]
+    puts [join [list [format %-34s source] {*}[lmap column [dict keys $columns] {
+        format %12s [expr {[string match */* $column] ? [lindex [split $column /] 0] : "library"}]
+    }]]]
+    foreach {name key scale label} $rows {
+        set line [format %-34s $label]
+        foreach column [dict keys $columns] {
+            append line [format " %12.4g" [expr {$scale * [dict get $columns $column $key $name]}]]
+        }
+        puts $line
     }
 }
 
@@ -163,8 +300,14 @@ if {[catch {
             simulate [lindex $argv 1]
         }
         verilog { write_verilog }
-        ratio   { compare_ratio }
+        ratio   {
+            if {[llength $argv] > 2} { usage }
+            compare_ratio [lindex $argv 1]
+        }
+        refleak { reference_leakage }
         hand    { hand_figures }
+        tail    { tail_study }
+        table   { report_table }
         default { usage }
     }
 } message]} {

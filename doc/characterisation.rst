@@ -103,47 +103,96 @@ the kit's inv_2 (loads 0.5 to 360.5 fF).
 4 The cells beside the kit
 ==========================
 
-The figures of the committed Liberty are given in Table 3 with those of the
-kit's Liberty at the same corner. The input of eg_lkmon_inv_1 is 2.8 times
-that of inv_1 because A drives four p fingers and two n devices, and its
-delay at equal load is 2.1 to 2.8 times that of inv_1, since both networks
-are stacks. The NAND's A drives two p fingers and one n device, and its B
-input is 2.249 fF at tt. The cell_rise figures are at the first and last
-points of each cell's own table, so eg_lkmon_inv_2 and kit inv_2 are read
-at loads twice those of the drive-1 cells.
+The kit's sky130_fd_sc_hd__inv_1 and __inv_2 are characterised in the same
+corner sessions as the library, as reference cells, from the netlists that
+`signoff extract` writes from the kit's layout. They go through the same
+decks, measures and settling rules, and their Liberty is written to
+build/lib/reference/CORNER/ and never into lib/. The kit's own Liberty was
+not made with the models under libs.tech/combined, so the reference cells
+are the like-for-like comparison, and the kit's Liberty is given beside them
+for scale.
+
+The figures are given in Table 3. They were printed by `make table` in the
+run of section 6, from the committed lib/, the reference Liberty of that run
+and the kit's Liberty at the same corner. The delays are at the first and
+last points of each cell's own table, and the energy at its middle point
+(slew 0.122 ns, load 9.5 fF at drive 1 and 12.9 fF at drive 2), so
+eg_lkmon_inv_2 and the inverters of drive 2 are read at larger loads than
+the drive-1 cells.
 
 Table 3. Liberty figures
 
-================================ ======== ======== ======== ======== ======== ========
-figure                           inv_1    inv_s3_1 inv_2    nand2_1  kit      kit
-                                                                     inv_1    inv_2
-================================ ======== ======== ======== ======== ======== ========
-area (um2)                       8.758    10.010   15.014   10.010   3.754    3.754
-A capacitance, tt (fF)           6.418    9.030    12.591   3.544    2.302    4.459
-A capacitance, ss (fF)           6.291    8.835    12.336   3.483    2.240    4.455
-cell_rise, first point, tt (ps)  56.4     77.8     53.7     69.4     20.3
-cell_rise, last point, tt (ps)   3603     4398     3358     4123     1697
-cell leakage, tt (nW)            0.0027   0.0027   0.0054   0.0020   0.0053   0.0042
-cell leakage, ss (nW)            0.0021   0.0021   0.0042   0.0064   4.03     4.57
-================================ ======== ======== ======== ======== ======== ========
+================================ ======== ======== ======== ======== ======== ======== ======== ========
+figure                           inv_1    inv_s3_1 inv_2    nand2_1  ref      ref      kit      kit
+                                                                     inv_1    inv_2    inv_1    inv_2
+================================ ======== ======== ======== ======== ======== ======== ======== ========
+area (um2)                       8.758    10.010   15.014   10.010   3.754    3.754    3.754    3.754
+A capacitance, tt (fF)           6.417    9.029    12.59    3.543    2.422    4.699    2.302    4.459
+A capacitance, ss (fF)           6.291    8.835    12.34    3.482    2.371    4.598    2.240    4.455
+cell_rise, first point, tt (ps)  56.4     77.8     53.7     69.4     24.9     19.3     20.3     17.6
+cell_rise, last point, tt (ps)   3603     4398     3358     4123     2054     1937     1697     1717
+cell_fall, first point, tt (ps)  58.3     84.0     56.5     71.1     13.7     11.2     14.4     11.9
+cell_fall, last point, tt (ps)   2875     3729     2690     3344     1166     1110     1202     1110
+rise_power, tt (fJ)              17.48    24.55    34.47    9.593    6.675    11.66    22.07    32.85
+fall_power, tt (fJ)              -7.199   -11.59   -14.12   0.686    -0.719   -2.887   -16.72   -24.94
+both edges, tt (fJ)              10.28    12.96    20.35    10.28    5.956    8.775    5.345    7.913
+cell leakage, tt (nW)            0.00271  0.00271  0.00541  0.00205  0.00146  0.00292  0.00533  0.00425
+cell leakage, ss (nW)            0.00210  0.00208  0.00418  0.00641  0.00517  0.00679  4.026    4.574
+================================ ======== ======== ======== ======== ======== ======== ======== ========
 
-The egleakmon cells are named without their eg_lkmon_ or eg_roen_ prefix in
-the table head. The monitor cells' leakage is the mean over the states of
-mode 01 and the NAND's the mean over every input state.
+The egleakmon cells are named without their eg_lkmon_ or eg_roen_ prefix
+and the kit's inverters without sky130_fd_sc_hd__ in the table head. The
+monitor cells' leakage is the mean over the states of mode 01, and that of
+the NAND and the inverters the mean over every input state.
 
-signoff does not swing C1 and C0, so their capacitance was compared with a
-hand figure: the full oxide capacitance of the gate each one drives (header
-1.00 by 0.15 um, footer 0.65 by 0.15 um, toxe 4.23 and 4.148 nm) plus the
-wiring capacitors of the net in the extracted netlist. The hand figures are
-1.591 fF for C1 and 1.039 fF for C0. The Liberty gives 1.368 and 1.026 fF at
-tt and 1.355 and 0.994 fF at ss, 0.85 to 0.99 of the hand figure, which is
-an upper bound because the channel charge goes away over part of the swing.
-A unit test holds each within 25% below it.
+The reference run shows how far the kit's Liberty lies from these models.
+For inv_1 at tt the reference has 5% more input capacitance than the kit's
+Liberty, its cell_rise is 22% longer at the first point and 21% at the last,
+and its cell_fall 5% and 3% shorter. The leakage differs most: 0.27 times
+the kit's figure at tt, and at ss 0.0052 nW against 4.03 nW, about 780
+times less. A gap between the library and the kit's Liberty therefore says
+little about the library, and the reference columns are the ones to read.
 
-The leakage at ss is three orders below the kit's. The stacked n devices are
-L 0.18, which at the ss corner falls in a model bin with a negative
-subthreshold factor, so their off current is far below that of the kit's L
-0.15 devices (sizing report, section 3).
+Set beside the reference inv_1 at tt, eg_lkmon_inv_1 has 2.3 times the
+area and 2.6 times the input capacitance. Its cell_rise is 2.3 and 1.8
+times as long at the first and last points and its cell_fall 4.3 and 2.5
+times, because both networks are stacks behind a DUT. It takes 1.7 times
+the energy of both edges and leaks 1.9 times as much at tt, while at ss it
+leaks 0.41 times as much, because its off network is a stack. The
+thousandfold gap at ss that an earlier revision of this section put down
+to the L 0.18 bin of the stacked nfets lies in fact between the kit's
+Liberty and these models, as the reference inv_1 shows.
+
+The two characterisers share the load's energy between the edges in
+different ways. Here the rising edge carries the whole C V^2 of the load
+(Table 2). The kit's Liberty agrees with half of it on each edge: its
+rise_power for inv_1 less 0.5 x 9.5 fF x (1.8 V)^2 = 15.4 fJ is 6.65 fJ,
+against 6.68 fJ here, and its fall_power plus the same is -1.30 fJ, against
+-0.72 fJ. The sum of both edges does not depend on the split and is the
+figure to compare, 5.96 fJ here against 5.35 fJ in the kit's Liberty.
+
+The reference inv_1's leakage at ss was compared once with a second
+simulation by `make refleak`, which also runs in `make check`: an operating
+point of the cell alone, at gmin 1e-15 S, once from its extracted netlist
+and once from the kit's netlist as shipped. The check allows 5% between the
+Liberty and the extracted netlist alone, and its unit tests catch a figure
+twice or half as large and the two states exchanged. The results of the run
+of section 6 are given in Table 4.
+
+Table 4. sky130_fd_sc_hd__inv_1 leakage at ss_100C_1v60 (nW)
+
+====== ========== ================= ===========
+A      reference  extracted netlist kit netlist
+       Liberty    alone             alone
+====== ========== ================= ===========
+low    0.006554   0.006554          0.004526
+high   0.003791   0.003791          0.001107
+====== ========== ================= ===========
+
+The kit's netlist as shipped gives its devices no drain and source areas,
+so it leaves out most of the junction current of the output diffusions. It
+draws 0.69 times the extracted figure with A low and 0.29 times with A
+high.
 
 5 Standard bench
 ================
@@ -155,9 +204,9 @@ the .subckt order, so a cell whose ports move leaves standard mode and its
 measure fails. The middle stage is measured on the second period of a 10 ns
 input pulse. On the first period, where the stack nodes start from their DC
 levels, eg_lkmon_inv_1 read 1.105 at tt and 1.010 at ss. The figures under
-`signoff run` on the extracted cells are given in Table 4.
+`signoff run` on the extracted cells are given in Table 5.
 
-Table 4. FO1 chain, extracted cells
+Table 5. FO1 chain, extracted cells
 
 ====================== ============ ======= ======= =========
 cell                   corner       tpLH    tpHL    tp ratio
@@ -182,9 +231,10 @@ ss).
 
 `make ratio` runs the same bench at tt with ngspice alone and reads the tt
 Liberty of each library cell at the bench's measured input slews and at the
-Liberty capacitance of its pin A. The results are given in Table 5.
+Liberty capacitance of its pin A. `make check` makes the same comparison on
+the tt log of signoff's own run of the bench, so the bench is not run twice. The results are given in Table 6.
 
-Table 5. Standard bench against the tt Liberty
+Table 6. Standard bench against the tt Liberty
 
 ================= ============ ============ ============ ============
 cell              bench ratio  Liberty      difference   Liberty tpLH
@@ -196,19 +246,59 @@ eg_lkmon_inv_2    1.0393       0.9770       +6.4%        205.5 / 210.4
 eg_roen_nand2_1   1.0053       1.0195       -1.4%        170.5 / 167.3
 ================= ============ ============ ============ ============
 
-The rising edge is slower in the chain than in the tables because the stage
-before it ends its falling edge with a long tail, and the hvt pull-up
-conducts fully only near 0 V. In a one-off probe on the extracted
-eg_lkmon_inv_1 at tt (not kept), a chain stage loaded by two copies fell
-from 80% to 20% in 216 ps and then took 824 ps more to reach 10 mV, where a
-straight ramp of the same slew takes 70 ps. A stage driven by that edge rose
-in 277 ps, and one driven by the ramp in 247 ps (12% less), both from a DC
-start. The effect grows with the stack, and eg_lkmon_inv_s3_1 lies 8.8%
-from its tables, against a tolerance of 10%. The NAND, whose A path has a
-single switching device in each network, lies 1.4% below. With cell_rise and
-cell_fall exchanged the Liberty ratio of eg_lkmon_inv_1 is 0.788 (+31%),
-and with the two input slews exchanged it is 1.269 (-18%), both of which
-the unit tests show to be caught.
+The chain's ratio lies above the tables', and benches/tail.sp shows why.
+It drives stage 3 of an FO1 chain of each cell in three ways: by stage 2 of
+the chain with stage 4 as its load, as in the standard bench; by a straight
+ramp with the 20% to 80% times of stage 2's edges and the same stage 4 as
+its load; and by that ramp with a capacitor of the Liberty's pin A
+capacitance as its load, as in the characteriser. `make tail` runs it at tt
+and reads the tables at the chain's slews. Its largest time step is 5 ps,
+against 1 ps in the standard bench, so its chain delays lie within 1.9 ps
+of Table 5's. The results of the run of section 6 are given in Table 7.
+
+Table 7. One chain stage at tt, driven and loaded three ways
+
+================= ============ ============ ============ ============ ============ ============
+cell              tpLH chain,  tpHL chain,  ratio chain, chain over   load share   tail share
+                  ramp, lumped ramp, lumped ramp, lumped tables
+                  (ps)         (ps)
+================= ============ ============ ============ ============ ============ ============
+eg_lkmon_inv_1    217.2        210.5        1.0318       +5.3%        +8.2%        -2.9%
+                  199.4        187.6        1.0631
+                  206.0        209.7        0.9821
+eg_lkmon_inv_s3_1 391.8        380.2        1.0305       +8.4%        +9.6%        -1.6%
+                  353.6        337.7        1.0470
+                  360.1        376.9        0.9555
+eg_lkmon_inv_2    217.8        210.5        1.0344       +5.9%        +8.3%        -2.9%
+                  199.7        187.5        1.0648
+                  206.1        209.7        0.9828
+eg_roen_nand2_1   173.1        172.2        1.0051       -1.6%        +0.0%        -1.2%
+                  158.6        155.9        1.0175
+                  170.1        167.1        1.0174
+================= ============ ============ ============ ============ ============ ============
+
+The stage with the lumped load lies within 0.8% of the tables on both edges
+of every cell, so the tables hold for the load that they assume. The step
+from the lumped load to the real next stage is what lifts the ratio. The
+next stage has drawn only part of its full-swing input charge when the
+driving stage crosses 50%, and less on the driving stage's falling edge
+(tpHL 10.5% shorter than with the lumped load for eg_lkmon_inv_1) than on
+its rising edge (3.2% shorter). The driver's tail works the other way. It
+is long: stage 2's falling edge of eg_lkmon_inv_1 takes 627 ps from 20% of
+VDD to 10 mV, where the ramp takes 42 ps, and eg_lkmon_inv_s3_1's takes
+1119 ps. It slows both edges (tpLH by 9%, tpHL by 12% for eg_lkmon_inv_1),
+the falling one more, so it lowers the ratio by 1.2% to 2.9%. The NAND's
+next stage switches a single device in each network and loads both edges
+alike.
+
+An earlier revision of this section put the gap down to the tail alone,
+from a probe that was not kept. The bench shows that the tail lowers the
+ratio and that the load raises it. eg_lkmon_inv_s3_1 lies 8.4% above its
+tables in this bench and 8.8% in `make ratio`, against the 10% that
+`make ratio` allows, because its input is the largest and its load share
+the largest. With cell_rise and cell_fall exchanged the Liberty ratio of
+eg_lkmon_inv_1 is 0.788 (+31%), and with the two input slews exchanged it
+is 1.269 (-18%), both of which the unit tests show to be caught.
 
 5.1 Enable bench
 ----------------
@@ -218,9 +308,9 @@ chain of eg_lkmon_inv_1, where it sits between monitor stages as stage S0
 does in the ring, and compares its A to Y delays with stage 4 of the plain
 chain. roen_delay_error_pct is the larger of the two edge errors. The
 NAND's own FO1 chain is printed beside it. The figures under `signoff run`
-are given in Table 6.
+are given in Table 8.
 
-Table 6. Enable bench, extracted cells
+Table 8. Enable bench, extracted cells
 
 ============ ============ ============ ============ ============ ============
 corner       monitor      NAND         monitor      NAND         error (%)
@@ -296,8 +386,9 @@ The following was not done:
 - The settling rule (1% of the rail) was not tried with a larger floor, so
   the energy's truncation error is not known beyond that bound.
 - eg_lkmon_inv_s3_1 lies 8.8% from its tables on the standard bench, close
-  to the 10% that `make ratio` allows, because of the tail of the chain's
-  falling edge (section 5).
+  to the 10% that `make ratio` allows, because a real next stage loads its
+  falling edge less than the Liberty capacitance does (section 5).
+- The tail bench runs at tt only.
 - The C1 and C0 capacitances of eg_lkmon_inv_s3_1 and eg_lkmon_inv_2 were
   not compared with a hand figure. The unit test does so for
   eg_lkmon_inv_1 alone.

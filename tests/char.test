@@ -532,4 +532,201 @@ foreach {key} {tt ss} {
     } -result {}
 }
 
+# ------------------------------------------------------------------------------
+# reference cells
+# ------------------------------------------------------------------------------
+
+test char-11.1 {the kit's inverters are reference cells with one arc and one side state} -body {
+    set description [eg::char::describe sky130_fd_sc_hd__inv_1 [file join $cases reference_inv_1.spice]]
+    list [eg::char::reference_names] [eg::char::is_reference sky130_fd_sc_hd__inv_1] \
+        [eg::char::is_reference eg_lkmon_inv_1] [dict get $description inputs] \
+        [llength [dict get [lindex [dict get $description arcs] 0] states]]
+} -result {{sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2} 1 0 A 1}
+
+test char-11.2 {reference cells stay out of the library's cell list} -body {
+    lmap cell [eg::char::reference_names] {expr {$cell in [eg::char::cell_names]}}
+} -result {0 0}
+
+test char-11.3 {two macros whose names share a prefix are read apart} -body {
+    set text [case_text char_macros.lef]
+    lmap name {nokit_inv_1 nokit_inv_12} {format %.4f [eg::char::macro_area $text $name char_macros.lef]}
+} -result {3.7536 10.0096}
+
+test char-11.4 {a macro missing from the LEF fails} -body {
+    eg::char::macro_area [case_text char_macros.lef] nokit_inv_2 char_macros.lef
+} -returnCodes error -result {char_macros.lef holds no macro nokit_inv_2}
+
+test char-11.5 {a macro without SIZE fails} -body {
+    eg::char::macro_area "MACRO nokit_inv_1\n  CLASS CORE ;\nEND nokit_inv_1\n" nokit_inv_1 case.lef
+} -returnCodes error -result {case.lef: macro nokit_inv_1 has no SIZE line}
+
+test char-11.6 {a macro without END fails} -body {
+    eg::char::macro_area "MACRO nokit_inv_1\n  SIZE 1.38 BY 2.72 ;\n" nokit_inv_1 case.lef
+} -returnCodes error -result {case.lef: macro nokit_inv_1 has no END line}
+
+# ------------------------------------------------------------------------------
+# reference leakage against the cell alone
+# ------------------------------------------------------------------------------
+
+set reference_ss [eg::char::parse_liberty [case_text reference_inv_1_ss.lib]]
+set leakage_names {leakage_a_low_nw leakage_a_high_nw}
+
+proc leakage_error {figures {library ""}} {
+    global reference_ss
+    if {$library eq ""} { set library $reference_ss }
+    if {[catch {eg::char::leakage_check $figures $library sky130_fd_sc_hd__inv_1} message]} {
+        return [expr {[string match "*differ by*" $message] ? "caught" : $message}]
+    }
+    return ok
+}
+
+proc leakage_scaled {low high} {
+    global reference_ss
+    return [dict create \
+        leakage_a_low_nw [expr {$low * [eg::char::state_leakage $reference_ss sky130_fd_sc_hd__inv_1 !A]}] \
+        leakage_a_high_nw [expr {$high * [eg::char::state_leakage $reference_ss sky130_fd_sc_hd__inv_1 A]}]]
+}
+
+test char-12.1 {the recorded run of the cell alone agrees with the reference Liberty} -body {
+    leakage_error [eg::char::bench_figures [case_text kit_leakage_ss.txt] $leakage_names]
+} -result ok
+
+test char-12.2 {figures 4.8% off pass and 5.2% off are caught, in both directions} -body {
+    lmap {low high} {1.048 1.0 0.952 1.0 1.0 1.048 1.0 0.952 1.052 1.0 0.948 1.0 1.0 1.052 1.0 0.948} {
+        leakage_error [leakage_scaled [expr {1.0 / $low}] [expr {1.0 / $high}]]
+    }
+} -result {ok ok ok ok caught caught caught caught}
+
+test char-12.3 {a leakage twice or half as large is caught} -body {
+    lmap {low high} {2.0 1.0 0.5 1.0 1.0 2.0 1.0 0.5} {leakage_error [leakage_scaled $low $high]}
+} -result {caught caught caught caught}
+
+test char-12.4 {the two input states exchanged are caught} -body {
+    set figures [eg::char::bench_figures [case_text kit_leakage_ss.txt] $leakage_names]
+    leakage_error [dict create leakage_a_low_nw [dict get $figures leakage_a_high_nw] \
+        leakage_a_high_nw [dict get $figures leakage_a_low_nw]]
+} -result caught
+
+test char-12.5 {a missing state fails} -body {
+    eg::char::bench_figures "leakage_a_low_nw = 0.0065\n" $leakage_names
+} -returnCodes error -result {the bench printed 0 lines for leakage_a_high_nw, not one}
+
+test char-12.6 {a garbled state fails} -body {
+    eg::char::bench_figures "leakage_a_low_nw = 0.0065\nleakage_a_high_nw = nan(x)\n" $leakage_names
+} -returnCodes error -result {the bench printed "nan(x)" for leakage_a_high_nw}
+
+test char-12.7 {a leakage of zero fails} -body {
+    leakage_error [dict create leakage_a_low_nw 0.0 leakage_a_high_nw 0.0038]
+} -match glob -result {*leakage must be positive*}
+
+test char-12.8 {a Liberty without the A low state fails} -body {
+    set text [string map {{when : "!A";} {when : "B";}} [case_text reference_inv_1_ss.lib]]
+    leakage_error [eg::char::bench_figures [case_text kit_leakage_ss.txt] $leakage_names] \
+        [eg::char::parse_liberty $text]
+} -result {sky130_fd_sc_hd__inv_1 has 0 leakage_power groups with when "!A", not one}
+
+# ------------------------------------------------------------------------------
+# tail bench
+# ------------------------------------------------------------------------------
+
+proc tail_case {cell} {
+    return [eg::char::tail_figures [case_text tail_tt.txt] $cell]
+}
+
+test char-13.1 {the recorded tail run splits the chain's excess into load and tail} -body {
+    set study [eg::char::tail_study [tail_case eg_lkmon_inv_1] [eg::char::parse_liberty $tt_text] eg_lkmon_inv_1]
+    set product [expr {(1.0 + [dict get $study load_share]) * (1.0 + [dict get $study tail_share]) \
+        * [dict get $study lump_ratio] / [dict get $study table_ratio]}]
+    list [format %.3f [dict get $study load_share]] [format %.3f [dict get $study tail_share]] \
+        [format %.4f [expr {$product - 1.0 - [dict get $study chain_over_table]}]]
+} -result {0.082 -0.029 0.0000}
+
+test char-13.2 {the lumped-load stage lies within 1% of the tables on both edges} -body {
+    lmap cell $eg::char::tail_cells {
+        set study [eg::char::tail_study [tail_case $cell] [eg::char::parse_liberty $tt_text] $cell]
+        expr {abs([dict get $study lump_over_table_tplh]) < 0.01 && abs([dict get $study lump_over_table_tphl]) < 0.01}
+    }
+} -result {1 1 1 1}
+
+test char-13.3 {a tail run that misses a figure fails} -body {
+    set text [regsub -line {^eg_lkmon_inv_1_lump_tphl_ps = .*$} [case_text tail_tt.txt] ""]
+    eg::char::tail_figures $text eg_lkmon_inv_1
+} -returnCodes error -result {the bench printed 0 lines for eg_lkmon_inv_1_lump_tphl_ps, not one}
+
+test char-13.4 {a garbled tail figure fails} -body {
+    set text [regsub -line {^(eg_lkmon_inv_1_chain_tail_ps = ).*$} [case_text tail_tt.txt] {\1 6x2}]
+    eg::char::tail_figures $text eg_lkmon_inv_1
+} -returnCodes error -result {the bench printed "6x2" for eg_lkmon_inv_1_chain_tail_ps}
+
+test char-13.5 {a negative tail, as a crossing found before its trigger gives, fails} -body {
+    set text [regsub -line {^(eg_lkmon_inv_1_chain_tail_ps = ).*$} [case_text tail_tt.txt] {\1-9373.06}]
+    eg::char::tail_figures $text eg_lkmon_inv_1
+} -returnCodes error -result {eg_lkmon_inv_1: the tail bench printed -9373.06 for chain_tail_ps, which must be positive}
+
+test char-13.6 {chain and ramp delays exchanged reverse the sign of the tail share} -body {
+    set figures [tail_case eg_lkmon_inv_1]
+    foreach edge {tplh tphl} {
+        set chain [dict get $figures chain_${edge}_ps]
+        dict set figures chain_${edge}_ps [dict get $figures ramp_${edge}_ps]
+        dict set figures ramp_${edge}_ps $chain
+    }
+    set study [eg::char::tail_study $figures [eg::char::parse_liberty $tt_text] eg_lkmon_inv_1]
+    format %.3f [dict get $study tail_share]
+} -result 0.030
+
+# ------------------------------------------------------------------------------
+# bench figures from signoff's own run
+# ------------------------------------------------------------------------------
+
+test char-14.1 {the tt log of a bench is read from the spec folder} -setup {
+    set spec [file join $work spec]
+    file mkdir [file join $spec standard tt_025C_1v80]
+    eg::char::write_file [file join $spec standard tt_025C_1v80 run.log] "eg_lkmon_inv_1_tp_ratio = 1.03\n"
+} -body {
+    eg::char::spec_log $spec standard tt
+} -result "eg_lkmon_inv_1_tp_ratio = 1.03\n"
+
+test char-14.2 {a spec folder without the bench's log fails} -body {
+    eg::char::spec_log [file join $work spec] enable tt
+} -returnCodes error -match glob -result {*enable/tt_025C_1v80/run.log not found}
+
+# ------------------------------------------------------------------------------
+# Liberty figures for the reports
+# ------------------------------------------------------------------------------
+
+test char-15.1 {a cell is cut out of a Liberty file and parsed alone} -body {
+    set group [eg::char::cell_group_of_file [file join $cases reference_inv_1_ss.lib] sky130_fd_sc_hd__inv_1]
+    list [lindex $group 1] [lindex $group 2] [eg::char::attribute $group area]
+} -result {cell sky130_fd_sc_hd__inv_1 3.7536000}
+
+test char-15.2 {a cell missing from the file fails} -body {
+    eg::char::cell_group_of_file [file join $cases reference_inv_1_ss.lib] nokit_inv_1
+} -returnCodes error -match glob -result {*reference_inv_1_ss.lib holds no cell nokit_inv_1}
+
+test char-15.3 {a cell group that is never closed fails} -body {
+    set path [file join $work unclosed.lib]
+    eg::char::write_file $path "library (x) \{\n    cell (\"nokit_inv_1\") \{\n        area : 1.0;\n"
+    eg::char::cell_group_of_file $path nokit_inv_1
+} -returnCodes error -match glob -result {*the group of cell nokit_inv_1 is not closed}
+
+test char-15.4 {the report figures take the first, last and middle points, and sum both edges} -body {
+    set group [eg::char::cell_group_of_file [file join $cases reference_inv_1_ss.lib] sky130_fd_sc_hd__inv_1]
+    set figures [eg::char::report_figures $group]
+    set tables [eg::char::arc_tables [list group library x [list $group]] sky130_fd_sc_hd__inv_1 A]
+    set rise [dict get $tables cell_rise rows]
+    list [expr {[dict get $figures cell_rise_first] == [lindex $rise 0 0]}] \
+        [expr {[dict get $figures cell_rise_last] == [lindex $rise 6 6]}] \
+        [expr {[dict get $figures cycle_energy] == [dict get $figures rise_power] + [dict get $figures fall_power]}] \
+        [dict get $figures leakage]
+} -result {1 1 1 0.00517259}
+
+test char-15.5 {a cell with two arcs from A fails} -body {
+    set text [case_text reference_inv_1_ss.lib]
+    set at [string first "            timing () \{" $text]
+    set text [string replace $text $at $at "            timing () \{ related_pin : \"A\"; \}\n "]
+    set path [file join $work two_arcs.lib]
+    eg::char::write_file $path $text
+    eg::char::report_figures [eg::char::cell_group_of_file $path sky130_fd_sc_hd__inv_1]
+} -returnCodes error -result {sky130_fd_sc_hd__inv_1 has 2 timing and 1 internal_power groups from A, not one each}
+
 cleanupTests
