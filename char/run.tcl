@@ -98,11 +98,12 @@ proc write_verilog {} {
     }
 }
 
-# a bench on the extracted cells, in its own run folder
-proc run_bench {name {key tt} {parameters {}}} {
+# A bench at one corner in the run folder build/char/FOLDER, with the given
+# netlists and parameters
+proc run_deck {name key netlists folder {parameters {}}} {
     set root $eg::char::root
     set corner [eg::char::corner $key]
-    set folder [file join $root build char $name]
+    set folder [file join $root build char $folder]
     file delete -force $folder
     file mkdir $folder
 
@@ -112,8 +113,7 @@ proc run_bench {name {key tt} {parameters {}}} {
     dict for {parameter value} $parameters {
         lappend lines ".param $parameter=$value"
     }
-    foreach cell [list {*}[eg::char::cell_names] {*}[eg::char::reference_names]] {
-        set netlist [file join $root build extracted $cell.spice]
+    foreach netlist $netlists {
         if {![file isfile $netlist]} {
             error "$netlist not found"
         }
@@ -132,13 +132,20 @@ proc run_bench {name {key tt} {parameters {}}} {
     return [eg::char::read_file [file join $folder $name.log]]
 }
 
+# a bench on every extracted cell, the reference cells included
+proc run_bench {name {key tt} {parameters {}}} {
+    set netlists [lmap cell [list {*}[eg::char::cell_names] {*}[eg::char::reference_names]] {
+        file join $eg::char::root build extracted $cell.spice
+    }]
+    return [run_deck $name $key $netlists $name $parameters]
+}
+
 proc tt_library {} {
     set root $eg::char::root
     return [eg::char::parse_liberty [eg::char::read_file \
         [file join $root lib [eg::char::library_name tt].lib]]]
 }
 
-# the standard and enable benches against the tt Liberty
 # The bench's own run, or its tt log from a signoff run when the folder of
 # signoff's spec runs is given.
 proc bench_text {name spec} {
@@ -148,6 +155,7 @@ proc bench_text {name spec} {
     return [eg::char::spec_log $spec $name tt]
 }
 
+# the standard and enable benches against the tt Liberty
 proc compare_ratio {{spec ""}} {
     set library [tt_library]
     set text [bench_text standard $spec]
@@ -195,7 +203,7 @@ proc reference_leakage {} {
     set extracted [file join $root build extracted $cell.spice]
     set figures {}
     foreach source {kit extracted} netlist [list $kit $extracted] {
-        set text [run_alone kit_leakage $key $netlist $source]
+        set text [run_deck kit_leakage $key [list $netlist] kit_leakage-$source]
         dict set figures $source [eg::char::bench_figures $text {leakage_a_low_nw leakage_a_high_nw}]
     }
     set path [file join $root build lib reference $key $cell.lib]
@@ -208,33 +216,6 @@ proc reference_leakage {} {
             [expr {100.0 * [dict get $result difference_$state]}] \
             [dict get $figures kit leakage_a_${state}_nw]]
     }
-}
-
-# a bench on one netlist at one corner, in its own run folder
-proc run_alone {name key netlist tag} {
-    set root $eg::char::root
-    set corner [eg::char::corner $key]
-    set folder [file join $root build char $name-$tag]
-    file delete -force $folder
-    file mkdir $folder
-    if {![file isfile $netlist]} {
-        error "$netlist not found"
-    }
-
-    set bench [split [eg::char::read_file [file join $root benches $name.sp]] \n]
-    set lines [list [lindex $bench 0] ".lib [eg::char::model_library] [dict get $corner process]" \
-        ".param vdd=[dict get $corner vdd]" ".temp [dict get $corner temp]" ".include $netlist"]
-    eg::char::write_file [file join $folder $name.sp] [join [list {*}$lines {*}[lrange $bench 1 end]] \n]
-    file copy [eg::char::spice_init] [file join $folder .spiceinit]
-
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b $name.sp < /dev/null > $name.log 2>@1} message]
-    cd $here
-    if {$status} {
-        error "ngspice stopped on the $name bench: $message"
-    }
-    return [eg::char::read_file [file join $folder $name.log]]
 }
 
 # the library, the reference cells and the kit's Liberty side by side

@@ -268,13 +268,13 @@ eg_lkmon_inv_1    217.2        210.5        1.0318       +5.3%        +8.2%     
                   206.0        209.7        0.9821
 eg_lkmon_inv_s3_1 391.8        380.2        1.0305       +8.4%        +9.6%        -1.6%
                   353.6        337.7        1.0470
-                  360.1        376.9        0.9555
+                  360.1        376.8        0.9555
 eg_lkmon_inv_2    217.8        210.5        1.0344       +5.9%        +8.3%        -2.9%
                   199.7        187.5        1.0648
                   206.1        209.7        0.9828
 eg_roen_nand2_1   173.1        172.2        1.0051       -1.6%        +0.0%        -1.2%
                   158.6        155.9        1.0175
-                  170.1        167.1        1.0174
+                  170.0        167.1        1.0174
 ================= ============ ============ ============ ============ ============ ============
 
 The stage with the lumped load lies within 0.8% of the tables on both edges
@@ -283,22 +283,26 @@ from the lumped load to the real next stage is what lifts the ratio. The
 next stage has drawn only part of its full-swing input charge when the
 driving stage crosses 50%, and less on the driving stage's falling edge
 (tpHL 10.5% shorter than with the lumped load for eg_lkmon_inv_1) than on
-its rising edge (3.2% shorter). The driver's tail works the other way. It
-is long: stage 2's falling edge of eg_lkmon_inv_1 takes 627 ps from 20% of
-VDD to 10 mV, where the ramp takes 42 ps, and eg_lkmon_inv_s3_1's takes
-1119 ps. It slows both edges (tpLH by 9%, tpHL by 12% for eg_lkmon_inv_1),
-the falling one more, so it lowers the ratio by 1.2% to 2.9%. The NAND's
-next stage switches a single device in each network and loads both edges
-alike.
+its rising edge (3.2% shorter). The driving stage's edges work the other
+way, because they end slowly. Stage 2's falling edge of eg_lkmon_inv_1 takes
+627 ps from 20% of VDD to 10 mV, where the ramp takes 42 ps, and that of
+eg_lkmon_inv_s3_1 takes 1119 ps. Driven by the chain, stage 3 is slower on
+both edges than driven by the ramp, by 12% on tpHL and 9% on tpLH for
+eg_lkmon_inv_1, so the chain's drive lowers the ratio by 1.2% to 2.9%. The
+NAND's next stage switches a single device in each network and loads both
+edges alike.
 
-An earlier revision of this section put the gap down to the tail alone,
-from a probe that was not kept. The bench shows that the tail lowers the
-ratio and that the load raises it. eg_lkmon_inv_s3_1 lies 8.4% above its
-tables in this bench and 8.8% in `make ratio`, against the 10% that
-`make ratio` allows, because its input is the largest and its load share
-the largest. With cell_rise and cell_fall exchanged the Liberty ratio of
-eg_lkmon_inv_1 is 0.788 (+31%), and with the two input slews exchanged it
-is 1.269 (-18%), both of which the unit tests show to be caught.
+An earlier revision of this section put the gap down to the tail alone, from
+a probe that was not kept. The bench shows that the tail lowers the ratio
+and that the load raises it. The bench's tail share is the effect of the
+chain's whole edges against the ramp, of which the slow end of the falling
+edge is one part. eg_lkmon_inv_s3_1 lies 8.4% above its tables in this bench
+and 8.8% in `make ratio`, against the 10% that `make ratio` allows, because
+its load share is the largest (+9.6%) and its tail share the smallest of the
+monitor cells (-1.6%). With cell_rise and cell_fall exchanged the Liberty
+ratio of eg_lkmon_inv_1 is 0.788 (+31%), and with the two input slews
+exchanged it is 1.269 (-18%), both of which the unit tests show to be
+caught.
 
 5.1 Enable bench
 ----------------
@@ -349,32 +353,23 @@ differ by 11% in the bench and by 15% in the estimate.
 6 Runs
 ======
 
-The figures of sections 4 and 5 come from the committed Liberty, which
-`make check` rebuilds and signoff's rebuilt check compares, from `signoff
-run signoff/egleakmon.toml` in the CI job, and from `make ratio` and `make
-hand` at tt. The sessions of the CI run on two cores are given in Table 7.
-Each count of measures includes the line that marks the end of its run.
+The figures of sections 4 and 5 come from the CI run that doc/ci.rst
+describes (commit ae754da, two cores): the committed Liberty, which `make
+check` rebuilds and signoff's rebuilt check compares, the reference Liberty
+and `make refleak` of that run, `signoff run signoff/egleakmon.toml` and the
+ratio step. `make table` and `make tail` were run after it on the same
+build, and `make hand` at tt in an earlier revision. The tt session took
+132.4 s for the 49 transients of the arc deck and the ss session 138.1 s,
+with the two reference cells in both, against 125.6 s and 124.2 s without
+them in an earlier two-core run.
 
-Table 7. Characterisation sessions, CI on two cores
-
-====== ============== =========== ============ ==========
-corner deck           transients  session (s)  measures
-====== ============== =========== ============ ==========
-tt     arcs           49          125.6        2451
-tt     pins           1           12.2         13
-tt     leakage        0           11.7         29
-ss     arcs           49          124.2        2451
-ss     pins           1           11.3         13
-ss     leakage        0           12.0         29
-====== ============== =========== ============ ==========
-
-The two corners ran at once, and the whole CI job took 19 min 44 s on two
-cores. signoff's arcs check, run in the same job, compares each table at a
-grid point and at a sharp bend with its own ngspice run, within 5% or 2 ps,
+signoff's arcs check, run in the same job, compares each table at a grid
+point and at a sharp bend with its own ngspice run, within 5% or 2 ps,
 together with the A capacitance (and B for the NAND), three leakage states
-and the energy. It passed at both corners
-for the four cells. It did not simulate the capacitance of C1 and C0,
-because no input sequence within the legal set "!C1 & C0" moves them.
+and the energy. It passed at both corners for the four cells. It did not
+simulate the capacitance of C1 and C0, because no input sequence within the
+legal set "!C1 & C0" moves them, and it does not judge the reference cells,
+which are not in the library.
 
 7 Open items
 ============

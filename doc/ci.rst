@@ -1,0 +1,135 @@
+.. -----------------------------------------------------------------------------
+.. ci.rst          CI step times and first-release forecast
+.. -----------------------------------------------------------------------------
+
+===============================================================================
+egleakmon CI times
+===============================================================================
+
+1 Design
+========
+
+The CI job, .ci/run, installs the packages of requirements.txt and runs
+`make check`. Each step of `make check` appends its wall time and exit
+status to build/steps.txt, and .ci/run prints that table at the end beside
+the seconds of each signoff check from build/signoff/egleakmon/report.json.
+The signoff checks run side by side, so their times overlap and add up to
+more than the signoff step. The budget is 60 minutes on two cores
+(architecture, section 8).
+
+The steps are given in Table 1 in the order that `make check` runs them.
+
+Table 1. Steps of make check
+
+=============================== ===========================================
+step                            work
+=============================== ===========================================
+cells and views                 every cell drawn, its GDS and LEF written,
+                                and one `signoff extract` of every cell and
+                                of the kit's inv_1 and inv_2
+unit tests                      tests/all.tcl and the pytest checks of study/
+sim                             one ngspice session a corner, in parallel
+verilog and reference leakage   Verilog from the tt Liberty, and `make
+                                refleak`
+signoff run                     `signoff run signoff/egleakmon.toml`, whole
+ratio                           the standard and enable benches against the
+                                tt Liberty, read from signoff's tt logs
+=============================== ===========================================
+
+The block step comes with the ring block and will stand between verilog and
+signoff run.
+
+2 Measured run
+==============
+
+The run was `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh
+clone of main at commit ae754da, on two cores of the 8-core build machine,
+with nothing else running on those cores. It ended with SIGNOFF OPEN and
+exit 0 after 789 s. The steps are given in Table 2.
+
+Table 2. Steps, two cores
+
+=============================== ========
+step                            seconds
+=============================== ========
+set-up                          3
+cells and views                 12
+unit tests                      60
+sim                             156
+verilog and reference leakage   15
+signoff run                     542
+ratio                           0
+total                           789
+=============================== ========
+
+The signoff checks of the same run are given in Table 3.
+
+Table 3. Signoff checks, two cores
+
+=========== ======== ===========================================
+check       seconds  work
+=========== ======== ===========================================
+drc         12       four cells
+abutment    23       four cells beside themselves and kit cells
+lvs, pex    5, 5     four cells
+lef         4
+original    2
+liberty     3
+logic       175      three monitor cells and the NAND, tt and ss
+arcs        239      83 items at tt and ss
+spec        238      standard and enable benches at tt and ss
+faults      302      six planted faults
+=========== ======== ===========================================
+
+The sessions of the sim step took 132.4 s (tt) and 138.1 s (ss) for the 49
+transients of the arc deck, 8.6 s and 7.9 s for the pin deck and 8.0 s and
+8.9 s for the leakage deck.
+
+Earlier runs of the same job on two cores took 19 min 44 s (the four central
+cells, before this table existed) and 1389 s on a clone of 6656151, while
+other simulations ran unpinned on the same machine. Two steps did work
+twice and were cut. `make check` no longer runs the per-cell drc of `make
+views`, which signoff's drc repeats, nor the standard and enable benches
+for `make ratio`, which now reads signoff's tt logs of them. The KLayout
+scripts of the template and outline tests run under a Python that has the
+klayout module, which starts in well under a second against about 3.5 s for
+`klayout -b`, so those two test files fell from 105 s to 19 s. The new test
+of the README's Magic session (tests/session.test) takes 25 s.
+
+3 Forecast for the first release
+================================
+
+The first release adds five cells, the ring block and the leakage, thermal,
+ring, tap and trim benches, and more faults. The forecast is given in
+Table 4. It scales the measured steps by the work that each one gains, and
+it is an estimate, not a run.
+
+Table 4. Forecast, two cores
+
+=============================== ======== ==================================================
+step                            minutes  basis
+=============================== ======== ==================================================
+set-up, cells and views         0.5      9 cells at about 3 s each
+unit tests                      2        the block's Icarus testbench added
+sim                             8        about 23 arc fixtures against 7 now, in two
+                                         stages (central cells, then the rest)
+verilog and reference leakage   0.5      as now
+block                           8        architecture, section 8
+signoff drawn checks            1.5      9 cells
+signoff logic and arcs          17       2.5 times the cells and side states of now,
+                                         shared with the benches on two cores
+signoff spec                    20       standard bench grown by half; leakage, thermal
+                                         (16 points a corner), ring (three rows a
+                                         corner), tap and trim benches
+signoff faults                  8        about ten entries against six
+signoff routed                  5        architecture, section 8
+total                           70
+=============================== ======== ==================================================
+
+The forecast lies about 10 minutes over the budget, and the ring and thermal
+benches, whose cost is least known, could move it most. The cheapest
+levers are known. The standard bench runs with a largest time step of 1 ps
+and takes about 3 minutes a corner on one core, where the characteriser
+uses up to 20 ps. The two sim stages read the model library four times,
+where one session a corner would read it twice. No check is dropped and no
+limit moves by either.
