@@ -81,6 +81,12 @@ spec        238      standard and enable benches at tt and ss
 faults      302      six planted faults
 =========== ======== ===========================================
 
+The same job on commit a4e8306, which changed documents and merged two
+bench runners of char/run.tcl into one, took 873 s, with 65 s of unit
+tests, 17 s of verilog and reference leakage and 619 s of signoff run
+(faults 370 s). The work of the two runs is the same, so the gap shows the
+spread between runs on this machine.
+
 The sessions of the sim step took 132.4 s (tt) and 138.1 s (ss) for the 49
 transients of the arc deck, 8.6 s and 7.9 s for the pin deck and 8.0 s and
 8.9 s for the leakage deck.
