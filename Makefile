@@ -10,7 +10,7 @@ CORNER  := tt ss
 JOBS    := $(shell nproc)
 KIT_INV := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2
 
-.PHONY: all cells views layout extract kit lef sim verilog lib ratio hand tail refleak table unit test check sizing clean
+.PHONY: all cells views layout extract kit lef sim verilog lib ratio hand tail refleak table block unit test check sizing clean
 .PHONY: $(addprefix sim-,$(CORNER))
 .DELETE_ON_ERROR:
 .PRECIOUS: build/sizing/%/corner.spice build/sizing/%/.spiceinit
@@ -99,6 +99,29 @@ tail:
 	tclsh char/run.tcl tail
 
 # ------------------------------------------------------------------------------
+# ring block
+# ------------------------------------------------------------------------------
+
+# ORFS on sky130hd with the views that make views and make sim just wrote
+BLOCK_WORK    := $(CURDIR)/build/block/flow
+BLOCK_RESULTS := $(BLOCK_WORK)/results/sky130hd/eg_ring_block/base
+BLOCK_VIEWS   := $(foreach cell,$(CELLS),build/lef/$(cell).lef build/gds/$(cell).gds) \
+                 build/lib/egleakmon__tt_025C_1v80.lib
+
+block:
+	@for view in $(BLOCK_VIEWS); do \
+	  test -f $$view || { echo "make block: $$view is missing; run make views and make sim first" >&2; exit 1; }; \
+	done
+	rm -rf build/block && mkdir -p build/block
+	/usr/bin/time -v -o build/block/time.txt \
+	  $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk EG_ROOT=$(CURDIR) \
+	    WORK_HOME=$(BLOCK_WORK) NUM_CORES=$(JOBS) finish > build/block/flow.log 2>&1 \
+	  || { tail -n 40 build/block/flow.log; exit 1; }
+	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.v build/block/
+	sed -n '/Log .*Elapsed/,$$p' build/block/flow.log | tail -n 25
+	grep -E 'Elapsed \(wall|Maximum resident' build/block/time.txt
+
+# ------------------------------------------------------------------------------
 # schematic sizing benches
 # ------------------------------------------------------------------------------
 
@@ -181,6 +204,7 @@ check:
 	$(call step,unit tests,$(MAKE) unit)
 	$(call step,sim,$(MAKE) -j$(JOBS) $(addprefix sim-,$(CORNER)))
 	$(call step,verilog and reference leakage,$(MAKE) verilog refleak)
+	$(call step,block,$(MAKE) block)
 	$(call step,signoff run,signoff run $(CONFIG))
 	$(call step,ratio,tclsh char/run.tcl ratio build/signoff/egleakmon/spec)
 

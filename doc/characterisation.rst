@@ -353,10 +353,10 @@ differ by 11% in the bench and by 15% in the estimate.
 6 Runs
 ======
 
-The figures of sections 4 and 5 come from the CI run that doc/ci.rst
-describes (commit ae754da, two cores): the committed Liberty, which `make
-check` rebuilds and signoff's rebuilt check compares, the reference Liberty
-and `make refleak` of that run, `signoff run signoff/egleakmon.toml` and the
+The figures of sections 4 and 5 come from the CI run that the report
+egleakmon CI times describes in section 2 (commit ae754da, two cores): the
+committed Liberty, which `make check` rebuilds and signoff's rebuilt check
+compares, the reference Liberty and `make refleak` of that run, `signoff run signoff/egleakmon.toml` and the
 ratio step. `make table` and `make tail` were run after it on the same
 build, and `make hand` at tt in an earlier revision. The tt session took
 132.4 s for the 49 transients of the arc deck and the ss session 138.1 s,

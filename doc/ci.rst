@@ -31,13 +31,15 @@ unit tests                      tests/all.tcl and the pytest checks of study/
 sim                             one ngspice session a corner, in parallel
 verilog and reference leakage   Verilog from the tt Liberty, and `make
                                 refleak`
+block                           `make block`, the ring block placed and
+                                routed by the flow in $FLOW_HOME
 signoff run                     `signoff run signoff/egleakmon.toml`, whole
 ratio                           the standard and enable benches against the
                                 tt Liberty, read from signoff's tt logs
 =============================== ===========================================
 
-The block step comes with the ring block and will stand between verilog and
-signoff run.
+The block step routes the ring block after the central cells are
+characterised, because the flow reads their tt Liberty.
 
 2 Measured run
 ==============

@@ -11,8 +11,9 @@ cells to sky130_fd_sc_hd, with a ring block that turns the leakage of a chosen
 stage into a period. The plan was reviewed before design work began, for
 ordinary operation, for limits, errors and mode changes, and for budgets. The
 review found thirteen faults in the plan. Every one was accepted, and the plan
-now carries its fix. A later review of the plan found three more cases in the
-block by reading alone.
+now carries its fix. A second reading of the plan found three more faults in
+the block (findings 14 to 16), and a review of the change that fixed them
+found three more (findings 17 to 19).
 
 The figures of the failing cases come from hand calculations and schematic
 ngspice probes at tt and ss, with gmin at 1e-15 S and 1e-18 S, made for the
@@ -46,9 +47,9 @@ it will bring is listed in signoff/pending with its reason.
        stack_gate_vgnd_logic and swap_c1_c0_function
    * - issue 4
      - Other central cells, sizing study on r_leak, enable bench
-   * - issue 5
-     - Ring block (register, decoder, counter), Icarus testbench, routed
-       check, CI order
+   * - issue 10
+     - Ring block (register, decoder, prescaler, counter, read-out), Icarus
+       testbench, routed check, CI order
    * - later
      - Leakage, thermal, ring, tap and trim benches, remaining cells
 
@@ -223,7 +224,8 @@ The fix of each finding is given in Table 3. No finding was left without one.
      - RO_EN acts on S0 alone. The count is kept in the REF domain behind a
        two-flop synchroniser.
 
-Note that cases 1 and 2 of section 3 change the fixes of findings 12 and 11.
+Note that findings 14, 15 and 17 of section 3 change the fixes of findings
+12 and 11.
 
 2.3  Tests and runs
 ===================
@@ -251,7 +253,7 @@ result.
      - later, leakage bench
    * - 2
      - Decoder rule, and the Icarus test that hom never raises SEL9 to SEL12
-     - issue 5
+     - issue 10
    * - 2
      - period_error_hom_pct at tt and ss
      - later, ring bench
@@ -284,7 +286,7 @@ result.
      - issue 2
    * - 7
      - CI step order and make block reading build/
-     - issue 5
+     - issue 10
    * - 8
      - gmin 1e-18 S and a printed gmin share in every leakage, thermal and
        ring bench, and the thermal_gmin_share row at tt and ss
@@ -330,73 +332,132 @@ result.
      - roen_delay_error at tt and ss
      - issue 4, enable bench
    * - 11
-     - Icarus testbench with ring stand-ins of 5.2 ns and 97 ms, and a count
-       past the 24-bit range that must set the overflow bit
-     - issue 5
+     - Icarus testbench with a 7 ns ring at div 4, 2.6 ns tap pulses every
+       97 ms, 0.7 s and 5 s at div 0, and a count past the 32-bit range that
+       must set the overflow bit
+     - issue 10
    * - 12
-     - Tap taken from S14 through four kit inverters
-     - issue 5
+     - Tap taken from S20 through four kit inverters (finding 14)
+     - issue 10
    * - 12
-     - tap_clock_transition_ns at most 1.5 and tap_toggles_per_period
-       exactly 1, with S12 in mode 00
+     - tap_clock_transition_n_ns and _p_ns at most 1.5 and
+       tap_toggles_n_per_period and _p_per_period exactly 1, with S12 in
+       mode 00 and in mode 11
      - later, tap bench
    * - 13
      - Icarus test sweeping the fall of RO_EN across one ring period
-     - issue 5
+     - issue 10
    * - 13
      - Gate-level run of the routed netlist
      - later
 
 
 -------------------------------------------------------------------------------
-3  Block cases from a later review
+3  Findings of the later reviews
 -------------------------------------------------------------------------------
 
-A later review of the plan (issue 7 of the tracker) found the three block
-cases of Table 5. They were found by reading alone, and nothing was simulated
-for them. None is built yet. Each rule is carried into the block's
-description, and each case is on the pending list until the block and its
-tests land.
+A second reading of the plan found findings 14 to 16 by reading alone. The
+fix of finding 14 added six stages to the ring, and a review of that change
+found findings 17 to 19 with hand calculations and schematic ngspice probes
+(k = 2 with AS/AD, gmin 1e-18 S, tt). The six findings are given in Table 5.
 
-.. list-table:: Table 5. Block cases
+.. list-table:: Table 5. Findings 14 to 19
    :header-rows: 1
-   :widths: 4 36 34 26
+   :widths: 4 30 8 58
 
    * - no.
-     - case
-     - rule for the block
-     - test
-   * - 1
-     - With S12 in a leakage mode, the slow edge of S14 only reaches the
-       threshold of S0 before the ring answers and turns it back. The first
-       tap inverter switches cleanly only if its threshold lies above S0's
-       in mode 00 and below it in mode 11, and no inverter can do both.
-     - Six more fixed standard-mode stages between S12 and the tap point,
-       so the edge is fast where the tap leaves the ring. The stage count
-       stays odd.
-     - Tap bench with S12 in mode 11 as well as 00 (later)
-   * - 2
-     - In a leakage ring the tap carries a 2.6 ns pulse once a period. With
-       div = 0 it reaches the REF synchroniser undivided, and at 50 MHz REF
-       the synchroniser, sampling every 20 ns, misses it.
-     - The prescaler always has at least one toggle flop and divides by
-       2^(div+1).
-     - Icarus testbench driving the tap with a 2.6 ns pulse every 97 ms
-       (issue 5)
-   * - 3
-     - CAP loads the read-out register only once done is set, so a stopped
-       ring or a count still running cannot be read out.
-     - CAP always loads done, overflow and count, with done and overflow
-       synchronised. The count is valid only when done is 1.
-     - Stopped-ring case in the Icarus testbench (issue 5)
+     - finding
+     - severity
+     - failing case
+   * - 14
+     - The tap cannot follow S12 in both leakage senses
+     - high
+     - With S12 in mode 00 the edge of S14 moves only about 10 uV past S0's
+       threshold before the ring turns it back. The first tap inverter
+       switches only if its threshold lies above S0's, and in mode 11 only
+       if it lies below, so one sense gives no clock or a runt.
+   * - 15
+     - At div = 0 the REF synchroniser misses the leakage ring's pulse
+     - high
+     - The tap is a pulse of about 2.6 ns every 0.1 s. Passed straight to
+       flops that sample every 20 ns, about one pulse in eight is caught.
+   * - 16
+     - A stopped ring or an unfinished count cannot be read out
+     - medium
+     - CAP loaded the read-out only once done was set, so with S11 in mode
+       00 SCLK shifted out the previous result and done never read 0.
+   * - 17
+     - A 24-bit counter cannot hold the p sense, the homogeneous ring or a
+       cool n sense
+     - high
+     - 2^24 REF cycles at 50 MHz are 0.336 s, and a window of 2^(div+1)
+       periods allows at most 0.168 s a period. The probe gives t_leak,n of
+       82 ms at 25 C and 570 ms at 0 C, and t_leak,p of 0.70 s at 25 C.
+   * - 18
+     - done and overflow synchronised by SCLK go stale
+     - high
+     - SCLK is idle while a measurement runs. In standard mode at div 10, a
+       CAP 1 ms after done rose loaded done = 0 beside a correct count, and
+       a second measurement without a shift read a stale done = 1.
+   * - 19
+     - At div 0 and 1 a standard-mode window aliases and reads as valid
+     - medium
+     - With a 7 ns ring at div 0, the 7 ns phases sampled every 20 ns give
+       a count of 20 to 30 ns with done = 1. At ff_n40C_1v95 (about 4 ns)
+       div 2 aliases too.
 
-Cases 1 and 2 change what the plan says, and the block will follow the rules
-above rather than the plan's text. With case 1 the ring has 21 stages instead
-of 15. The six added stages put twelve more edges into every period, so the
-period sum and the open-chain benches behind the ring rows must include them,
-and the standard-mode period grows. With case 2 every div setting spans twice
-the ring periods that the plan's text gives, so a reading takes twice as long
-and the 24-bit count overflows one div setting sooner.
+The ring has 21 stages where the specification names a 15-stage ring plus
+enable. This follows the fix of finding 14, which puts six fixed
+standard-mode stages (S13 to S18) between S12, the last selectable stage,
+and the trim stages, so that the tap is eight stages downstream of any
+selectable stage. A two-tap multiplexer would have kept 15 stages, but it
+loads one monitor stage more than the others, and the regular placement of
+the monitor stages exists to keep those loads equal. The six stages put
+twelve more edges into every period, so the period sum of the ring bench
+must include them, and the standard-mode period grows from about 5 ns to
+about 7 ns at tt.
+
+The fix of each finding and the test that shows it are given in Table 6.
+
+.. list-table:: Table 6. Fixes and tests of findings 14 to 19
+   :header-rows: 1
+   :widths: 4 48 48
+
+   * - no.
+     - fix
+     - test or run
+   * - 14
+     - Six fixed eg_lkmon_inv_1 stages S13 to S18, tied to 01, between S12
+       and the trim stages. The tap leaves the ring after S20.
+     - Tap bench with S12 in mode 00 and in mode 11, rows
+       tap_clock_transition_n and _p and tap_toggles_n and _p (later, in
+       signoff/pending)
+   * - 15
+     - The prescaler divides the tap by 2^(div+1), so one toggle flop always
+       stands before the synchroniser.
+     - Icarus case of a 2.6 ns pulse every 97 ms at div 0
+   * - 16
+     - CAP always captures done, overflow and the count. The count is valid
+       only when done is 1.
+     - Icarus case of a stopped tap, which must read done = 0
+   * - 17
+     - The window is one high phase of the divided output (2^div periods),
+       and the counter has 32 bits, which span 85.9 s at 50 MHz.
+     - Icarus cases of 2.6 ns pulses every 0.7 s and every 5 s at div 0
+   * - 18
+     - CAP is synchronised into the REF domain, where the capture register
+       lives. SCLK loads it at least three REF cycles after CAP rises. RST_N
+       clears every synchroniser, and the decoder reads a copy of the
+       register that is loaded only while RST_N is low.
+     - Icarus cases with SCLK idle through a whole measurement, and with a
+       second measurement of the same configuration read in mid-window
+   * - 19
+     - Each phase of the divided output must last two REF cycles, so div is
+       4 or more in standard mode at every corner, as the block's datasheet
+       states.
+     - Icarus case of a 7 ns ring at div 4
+
+The results of these cases are given in the block's datasheet.
 
 
 -------------------------------------------------------------------------------

@@ -1,0 +1,35 @@
+# ------------------------------------------------------------------------------
+# config.mk         flow settings of the ring block
+# ------------------------------------------------------------------------------
+
+export DESIGN_NAME     = eg_ring_block
+export DESIGN_NICKNAME = eg_ring_block
+export PLATFORM        = sky130hd
+
+export VERILOG_FILES = $(EG_ROOT)/block/eg_ring_block.v \
+                       $(EG_ROOT)/block/eg_ring.v \
+                       $(EG_ROOT)/block/eg_ring_ctrl.v
+export SDC_FILE      = $(EG_ROOT)/block/eg_ring_block.sdc
+
+# views just built, never the committed ones
+EG_CELLS = eg_lkmon_inv_1 eg_lkmon_inv_s3_1 eg_lkmon_inv_2 eg_roen_nand2_1
+export ADDITIONAL_LEFS = $(foreach cell,$(EG_CELLS),$(EG_ROOT)/build/lef/$(cell).lef)
+export ADDITIONAL_GDS  = $(foreach cell,$(EG_CELLS),$(EG_ROOT)/build/gds/$(cell).gds)
+export ADDITIONAL_LIBS = $(EG_ROOT)/build/lib/egleakmon__tt_025C_1v80.lib
+
+# The monitor cells are Y = !A in Liberty. Synthesis and repair must never
+# pick them as inverters.
+export DONT_USE_CELLS = $(EG_CELLS)
+
+# floorplan
+export DIE_AREA    = 0 0 150 150
+export CORE_AREA   = 10 10 140 140
+export PLACE_DENSITY = 0.45
+
+# ring row, placed and fixed before global placement
+export PRE_GLOBAL_PLACE_SKIP_IO_TCL = $(EG_ROOT)/block/place_ring.tcl
+
+# supplies named VPWR and VGND, as the block's pins
+export PDN_TCL            = $(EG_ROOT)/block/pdn.tcl
+export PWR_NETS_VOLTAGES  = VPWR 1.8
+export GND_NETS_VOLTAGES  = VGND 0.0

@@ -65,7 +65,8 @@ reason, in signoff/pending.
 ## 2 Tools
 
 The project needs these tools on the machine: Magic 8.3, netgen, KLayout,
-ngspice 45, Icarus Verilog, tclsh 8.6 with tcllib, GNU make and `signoff`,
+ngspice 45, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts
+under `$FLOW_HOME`, tclsh 8.6 with tcllib, GNU make, GNU time and `signoff`,
 the sign-off command. The sky130A PDK must lie under `$PDK_ROOT`.
 
 `signoff run signoff/egleakmon.toml` is the project's sign-off. Its last
@@ -86,7 +87,15 @@ the schematic sizing benches, and `make lef` copies the LEF just built over
 the committed one after a layout change. The CI job, .ci/run, installs the
 Python packages of requirements.txt, runs `make check` and prints the wall
 time of each step and of each signoff check. The times of a CI run on two
-cores, with a forecast for the first release, are given in doc/ci.rst.
+cores, with a forecast for the first release, are given in the report
+egleakmon CI times, section 2.
+
+`make block` places and routes the ring block (egleakmon ring block
+datasheet, section 2) with the flow
+in `$FLOW_HOME` on sky130hd, reading the LEF, GDS and tt Liberty that `make
+views` and `make sim` wrote under build/, and writes build/block/6_final.odb
+and 6_final.gds, which signoff's routed check judges. The block's testbench
+runs with the unit tests.
 
 `make check` draws the cells and extracts them once with `signoff extract`,
 without the per-cell drc run of `make views`, because its final `signoff
