@@ -235,7 +235,8 @@ and the tap (4 ns) as asynchronous clocks and disable timing from A to Y of
 S0 to break the ring's loop. CAP, RST_N and RO_EN are static while the
 clocks that read them run.
 
-The figures of the block from the run that made them are given in Table 4.
+The figures of the block are given in Table 4. They come from the CI run of
+commit ea3c04f on two cores.
 
 .. list-table:: Table 4. Block figures
    :header-rows: 1
@@ -245,12 +246,24 @@ The figures of the block from the run that made them are given in Table 4.
      - value
    * - die
      - 150 x 150 um, core 130 x 130 um
-   * - standard cell area with tap cells, without fill
-     - 6855 um2, 41% of the core
    * - cells after synthesis
-     - 389, of which 152 are flip-flops or latches after the flow
-   * - instances in the final database, with taps and fill
-     - 2165
+     - 389, 6073 um2
+   * - cells placed, without fill and tap cells
+     - 421, of which 152 are flip-flops or latches and 24 clock buffers
+       and inverters
+   * - area of those cells and the 220 tap cells
+     - 6909 um2, 42% of the core
+   * - instances with fill and tap cells
+     - 2140
+   * - ring row, read back from the final database
+     - S0 to S20 in order in the row at y = 73.44 um, from x = 41.4 um to
+       112.24 um, with tap cells between some stages
+   * - worst setup slack at tt, by the flow's own timing report
+     - 3.40 ns (signoff does not check the block's timing)
+
+The plan estimated about 1,800 um2 of cells. The 32-bit counter, the
+34-bit capture and read-out registers and the 15-bit register with its copy
+make up most of the 4109 um2 of sequential cells.
 
 The flow's wall time and peak memory are given in the report egleakmon CI
 times, with the CI run that made them.

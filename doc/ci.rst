@@ -104,6 +104,47 @@ klayout module, which starts in well under a second against about 3.5 s for
 `klayout -b`, so those two test files fell from 105 s to 19 s. The new test
 of the README's Magic session (tests/session.test) takes 25 s.
 
+2.1 Run with the ring block
+---------------------------
+
+The same job on commit ea3c04f, which added the ring block, its testbench
+and the routed check, ended with SIGNOFF OPEN and exit 0 after 1189 s. Its
+steps are given in Table 5 and its signoff checks in Table 6.
+
+Table 5. Steps with the ring block, two cores
+
+=============================== ========
+step                            seconds
+=============================== ========
+cells and views                 9
+unit tests                      198
+sim                             147
+verilog and reference leakage   17
+block                           204
+signoff run                     609
+ratio                           0
+=============================== ========
+
+The flow of the block step took 160 s by its own step log on two cores, with
+a peak of 604 MB in detailed routing, and GNU time gives 619 MB resident for
+the whole flow.
+Of the 198 s of unit tests, the block's testbench took about 130 s, most of
+it in the two long leakage cases, which run side by side.
+
+Table 6. Signoff checks with the ring block, two cores
+
+=========== ========
+check       seconds
+=========== ========
+drc         24
+abutment    29
+routed      224
+logic       252
+arcs        265
+spec        275
+faults      332
+=========== ========
+
 3 Forecast for the first release
 ================================
 
@@ -118,11 +159,11 @@ Table 4. Forecast, two cores
 step                            minutes  basis
 =============================== ======== ==================================================
 set-up, cells and views         0.5      9 cells at about 3 s each
-unit tests                      2        the block's Icarus testbench added
+unit tests                      3.5      measured with the block's testbench
 sim                             8        about 23 arc fixtures against 7 now, in two
                                          stages (central cells, then the rest)
 verilog and reference leakage   0.5      as now
-block                           8        architecture, section 8
+block                           3.5      measured, 21 stages and the stand-ins
 signoff drawn checks            1.5      9 cells
 signoff logic and arcs          17       2.5 times the cells and side states of now,
                                          shared with the benches on two cores
@@ -130,11 +171,11 @@ signoff spec                    20       standard bench grown by half; leakage, 
                                          (16 points a corner), ring (three rows a
                                          corner), tap and trim benches
 signoff faults                  8        about ten entries against six
-signoff routed                  5        architecture, section 8
-total                           70
+signoff routed                  4        measured, beside the other checks
+total                           66
 =============================== ======== ==================================================
 
-The forecast lies about 10 minutes over the budget, and the ring and thermal
+The forecast lies about 6 minutes over the budget, and the ring and thermal
 benches, whose cost is least known, could move it most. The cheapest
 levers are known. The standard bench runs with a largest time step of 1 ps
 and takes about 3 minutes a corner on one core, where the characteriser
