@@ -10,7 +10,7 @@ CORNER  := tt ss
 JOBS    := $(shell nproc)
 KIT_INV := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2
 
-.PHONY: all cells views layout extract kit lef sim verilog lib ratio hand tail refleak table block unit test check sizing clean
+.PHONY: all cells views layout extract kit lef sim verilog lib ratio second hand tail refleak table block unit test check sizing clean
 .PHONY: $(addprefix sim-,$(CORNER))
 .DELETE_ON_ERROR:
 .PRECIOUS: build/sizing/%/corner.spice build/sizing/%/.spiceinit
@@ -82,6 +82,11 @@ lib:
 ratio: kit
 	tclsh char/run.tcl ratio
 
+# t_leak against C x VDD/2 / I and the sensitivity against the share s, on
+# the leakage bench's logs of the last signoff run
+second:
+	tclsh char/run.tcl second build/signoff/egleakmon/spec
+
 # leakage of the kit's inverter alone at ss against its reference Liberty
 refleak:
 	tclsh char/run.tcl refleak
@@ -114,7 +119,7 @@ block:
 	done
 	rm -rf build/block && mkdir -p build/block
 	/usr/bin/time -v -o build/block/time.txt \
-	  $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk EG_ROOT=$(CURDIR) \
+	  $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk EG_ROOT=$(CURDIR) EG_CELLS="$(CELLS)" \
 	    WORK_HOME=$(BLOCK_WORK) NUM_CORES=$(JOBS) finish > build/block/flow.log 2>&1 \
 	  || { tail -n 40 build/block/flow.log; exit 1; }
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.v build/block/
@@ -193,7 +198,8 @@ unit:
 	python3 -m pytest -q -p no:cacheprovider study
 
 # Each step's wall time goes to build/steps.txt. The standard and enable
-# benches are read at tt from signoff's own run of them rather than run again.
+# benches are read at tt, and the leakage bench at both corners, from
+# signoff's own runs of them rather than run again.
 STEPS := build/steps.txt
 step = @started=$$(date +%s); $(2); status=$$?; \
 	echo "$(1)|$$(( $$(date +%s) - started ))|$$status" >> $(STEPS); exit $$status
@@ -207,6 +213,7 @@ check:
 	$(call step,block,$(MAKE) block)
 	$(call step,signoff run,signoff run $(CONFIG))
 	$(call step,ratio,tclsh char/run.tcl ratio build/signoff/egleakmon/spec)
+	$(call step,second methods,tclsh char/run.tcl second build/signoff/egleakmon/spec)
 
 clean:
 	rm -rf build

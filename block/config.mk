@@ -11,8 +11,7 @@ export VERILOG_FILES = $(EG_ROOT)/block/eg_ring_block.v \
                        $(EG_ROOT)/block/eg_ring_ctrl.v
 export SDC_FILE      = $(EG_ROOT)/block/eg_ring_block.sdc
 
-# views just built, never the committed ones
-EG_CELLS = eg_lkmon_inv_1 eg_lkmon_inv_s3_1 eg_lkmon_inv_2 eg_roen_nand2_1
+# views just built, never the committed ones; make block gives EG_CELLS
 export ADDITIONAL_LEFS = $(foreach cell,$(EG_CELLS),$(EG_ROOT)/build/lef/$(cell).lef)
 export ADDITIONAL_GDS  = $(foreach cell,$(EG_CELLS),$(EG_ROOT)/build/gds/$(cell).gds)
 export ADDITIONAL_LIBS = $(EG_ROOT)/build/lib/egleakmon__tt_025C_1v80.lib

@@ -34,6 +34,12 @@ namespace eval eg::char {
             function  !(A&B)
             arcs      {{A negative_unate ""} {B negative_unate ""}}
         }
+        eg_lkmon_inv_s1_1 {
+            drive     1
+            output    Y
+            function  !A
+            arcs      {{A negative_unate !C1&C0}}
+        }
     }
 
     # The kit's inverters go through the same sessions as reference cells,

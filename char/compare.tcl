@@ -25,17 +25,26 @@ namespace eval eg::char {
     # A delay read from the tables at the bench's slew and load lies within
     # this share of the bench's, well short of a factor of 2.
     variable delay_tolerance 0.25
+    # t_leak against C x (VDD/2) / I, where C is the output node with its
+    # load and I the held-output net current at VDD/2. The current grows
+    # with the output's distance from VDD/2, so t_leak comes out shorter.
+    variable tleak_factor 1.5
+
+    # the sensitivity from C0 or C1 moved by 10 mV against the share s
+    variable share_tolerance 0.25
 }
 
-# "name = number" lines of a bench run, for the names asked
+# "name = number" lines of a bench run, for the names asked, and the lines
+# of ngspice's meas, which pad the name and add the trigger and target times
 proc eg::char::bench_figures {text names} {
     set figures {}
     foreach name $names {
-        set lines [regexp -all -inline -line "^[string map {. \\.} $name] = (.*)\$" $text]
+        set lines [regexp -all -inline -line "^[string map {. \\.} $name] *= (.*)\$" $text]
         if {[llength $lines] != 2} {
             error "the bench printed [expr {[llength $lines] / 2}] lines for $name, not one"
         }
-        set value [string trim [lindex $lines 1]]
+        regsub { targ= +\S+ trig= +\S+$} [lindex $lines 1] {} value
+        set value [string trim $value]
         if {![string is double -strict $value]} {
             error "the bench printed \"$value\" for $name"
         }
@@ -270,4 +279,65 @@ proc eg::char::report_figures {cell_group} {
     }
     dict set figures cycle_energy [expr {[dict get $figures rise_power] + [dict get $figures fall_power]}]
     return $figures
+}
+
+# ------------------------------------------------------------------------------
+# second methods of the leakage bench
+# ------------------------------------------------------------------------------
+
+proc eg::char::positive {figures name} {
+    if {![dict exists $figures $name]} {
+        error "no figure $name"
+    }
+    set value [dict get $figures $name]
+    if {![string is double -strict $value] || $value <= 0.0} {
+        error "$name is $value, not a positive number"
+    }
+    return $value
+}
+
+# t_leak of eg_lkmon_inv_1 in one sense against C x (VDD/2) / I
+proc eg::char::tleak_check {figures sense vdd} {
+    variable tleak_factor
+    set tleak   [positive $figures tleak_${sense}_s2]
+    set load    [positive $figures c_out_${sense}_s2]
+    set current [positive $figures i_net_${sense}_s2]
+    set estimate [expr {$load * $vdd / 2.0 / $current}]
+    set ratio [expr {$tleak / $estimate}]
+    set result [dict create tleak $tleak estimate $estimate ratio $ratio]
+    if {$ratio > $tleak_factor || $ratio < 1.0 / $tleak_factor} {
+        error [format "%s sense: t_leak %.4g s lies %.2f times C x VDD/2 / I = %.4g s, outside a factor of %.2f" \
+            $sense $tleak $ratio $estimate $tleak_factor]
+    }
+    return $result
+}
+
+# the sensitivity of t_leak to the DUT's gate against the share s
+proc eg::char::share_check {figures sense} {
+    variable share_tolerance
+    set sensitivity [positive $figures dut_share_${sense}_s2]
+    set share       [positive $figures share_${sense}_s2]
+    set difference [expr {$sensitivity / $share - 1.0}]
+    set result [dict create sensitivity $sensitivity share $share difference $difference]
+    if {abs($difference) > $share_tolerance} {
+        error [format "%s sense: the sensitivity %.4f and the share s %.4f differ by %+.1f%%" \
+            $sense $sensitivity $share [expr {100.0 * $difference}]]
+    }
+    return $result
+}
+
+# Each comparison kind that misses somewhere must have its pending row
+# library:check:KIND, and a kind that holds everywhere must not.
+proc eg::char::pending_problems {misses pending} {
+    set problems {}
+    dict for {kind missed} $misses {
+        set listed [regexp -line "^library:check:$kind\\s" $pending]
+        if {[llength $missed] && !$listed} {
+            lappend problems "$kind misses at [join $missed {, }] and has no pending row library:check:$kind"
+        }
+        if {![llength $missed] && $listed} {
+            lappend problems "$kind holds at every corner: remove the pending row library:check:$kind"
+        }
+    }
+    return $problems
 }

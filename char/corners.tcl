@@ -23,6 +23,11 @@ proc eg::char::corner {key} {
     return [dict get $corners $key]
 }
 
+proc eg::char::corner_keys {} {
+    variable corners
+    return [dict keys $corners]
+}
+
 proc eg::char::library_name {key} {
     variable library
     return ${library}__[dict get [corner $key] name]

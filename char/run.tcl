@@ -7,7 +7,7 @@ lappend auto_path $here
 package require egchar
 
 proc usage {} {
-    error "usage: run.tcl sim CORNER | verilog | ratio ?SPEC_FOLDER? | refleak | hand | tail | table"
+    error "usage: run.tcl sim CORNER | verilog | ratio ?SPEC_FOLDER? | second SPEC_FOLDER | refleak | hand | tail | table"
 }
 
 proc lef_area {cell} {
@@ -178,6 +178,47 @@ proc compare_ratio {{spec ""}} {
     }
 }
 
+# t_leak against C x (VDD/2) / I and the sensitivity against the share s,
+# from signoff's leakage runs at both corners. A comparison that misses must
+# stand in signoff/pending as library:check:KIND, and one that holds at
+# every corner must not.
+proc second_methods {spec} {
+    set names {}
+    foreach sense {n p} {
+        lappend names tleak_${sense}_s2 c_out_${sense}_s2 i_net_${sense}_s2 \
+            dut_share_${sense}_s2 share_${sense}_s2
+    }
+    set misses {tleak_estimate {} sensitivity_share {}}
+    foreach key [eg::char::corner_keys] {
+        set corner [eg::char::corner $key]
+        set label [dict get $corner name]
+        set figures [eg::char::bench_figures [eg::char::spec_log $spec leakage $key] $names]
+        foreach sense {n p} {
+            if {[catch {eg::char::tleak_check $figures $sense [dict get $corner vdd]} result]} {
+                puts "miss $label: $result"
+                dict lappend misses tleak_estimate "$label $sense"
+            } else {
+                puts [format "pass %s %s sense: t_leak %.4g s, C x VDD/2 / I %.4g s, ratio %.3f" \
+                    $label $sense [dict get $result tleak] [dict get $result estimate] [dict get $result ratio]]
+            }
+            if {[catch {eg::char::share_check $figures $sense} result]} {
+                puts "miss $label: $result"
+                dict lappend misses sensitivity_share "$label $sense"
+            } else {
+                puts [format "pass %s %s sense: sensitivity %.4f, share s %.4f (%+.1f%%)" \
+                    $label $sense [dict get $result sensitivity] [dict get $result share] \
+                    [expr {100.0 * [dict get $result difference]}]]
+            }
+        }
+    }
+
+    set pending [eg::char::read_file [file join $eg::char::root signoff pending]]
+    set problems [eg::char::pending_problems $misses $pending]
+    if {[llength $problems]} {
+        error [join $problems "\n"]
+    }
+}
+
 # chain, ramp and lumped-load drive of each cell's stage, against the tables
 proc tail_study {} {
     set library [tt_library]
@@ -286,6 +327,10 @@ if {[catch {
             compare_ratio [lindex $argv 1]
         }
         refleak { reference_leakage }
+        second  {
+            if {[llength $argv] != 2} { usage }
+            second_methods [lindex $argv 1]
+        }
         hand    { hand_figures }
         tail    { tail_study }
         table   { report_table }

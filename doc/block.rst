@@ -76,7 +76,7 @@ leaves the ring, in mode 00 and in mode 11 alike.
      - eg_lkmon_inv_1
      - a stage select each, the homogeneous group
    * - S9
-     - eg_lkmon_inv_1, standing in for eg_lkmon_inv_s1_1
+     - eg_lkmon_inv_s1_1
      - stage select
    * - S10
      - eg_lkmon_inv_s3_1

@@ -250,7 +250,7 @@ result.
      - issue 3
    * - 1
      - tleak_n_s2 and tleak_p_s2 at tt and ss
-     - later, leakage bench
+     - issue 16, leakage bench
    * - 2
      - Decoder rule, and the Icarus test that hom never raises SEL9 to SEL12
      - issue 10
@@ -266,7 +266,8 @@ result.
    * - 4
      - Both periods printed, period_error_pct with the history and the
        DC-start value beside it
-     - later, leakage and ring benches
+     - issue 16 (t_leak with the history and from the DC start), later
+       (ring bench)
    * - 5
      - period_error_std_pct at tt and ss, which a one-edge sum misses by
        about 50%
@@ -290,14 +291,14 @@ result.
    * - 8
      - gmin 1e-18 S and a printed gmin share in every leakage, thermal and
        ring bench, and the thermal_gmin_share row at tt and ss
-     - later
+     - issue 16 (leakage bench), later (thermal and ring benches)
    * - 8
      - Thermal bench at -40 C, which must print a stall and not crash
      - later, thermal bench
    * - 8
      - r_leak,n at -40 C (not reached in issue 4, whose sizing deck found no
        DC operating point at -40 C and gmin 1e-18 S)
-     - later, leakage bench
+     - later, thermal bench
    * - 9
      - Schematic r_leak, r_dut and DUT share of k = 1 to 3 in both senses at
        tt and ss, beside each candidate size (report central cells
@@ -305,10 +306,10 @@ result.
      - issue 4
    * - 9
      - dut_share and rdut rows at tt and ss
-     - later, leakage bench
+     - issue 16, leakage bench
    * - 9
      - Hand check of the sensitivity against s from the held-output currents
-     - later, leakage bench
+     - issue 16, leakage bench
    * - 9
      - The generator leaves every stack node between two gates uncontacted at
        the least poly spacing and contacts only Y, p1 and the rails. The

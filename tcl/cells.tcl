@@ -8,6 +8,7 @@ namespace eval eg {
     # cells and their generator options, eg::draw unless -generator names another
     # --------------------------------------------------------------------------
     variable cells {
+        eg_lkmon_inv_s1_1  {-stack 1 -pullup hvt -drive 1}
         eg_lkmon_inv_1     {-stack 2 -pullup hvt -drive 1}
         eg_lkmon_inv_s3_1  {-stack 3 -pullup hvt -drive 1}
         eg_lkmon_inv_2     {-stack 2 -pullup hvt -drive 2}
@@ -18,6 +19,7 @@ namespace eval eg {
     # stack devices by stack number and pull-up type, W and L in um
     # --------------------------------------------------------------------------
     variable stacks {
+        {1 hvt}  {nfet_w 0.42  nfet_l 0.18  pfet_w 1.00  pfet_l 0.15  pfet_fingers 2}
         {2 hvt}  {nfet_w 0.42  nfet_l 0.18  pfet_w 1.00  pfet_l 0.15  pfet_fingers 2}
         {3 hvt}  {nfet_w 0.42  nfet_l 0.18  pfet_w 1.00  pfet_l 0.15  pfet_fingers 2}
     }

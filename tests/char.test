@@ -729,4 +729,129 @@ test char-15.5 {a cell with two arcs from A fails} -body {
     eg::char::report_figures [eg::char::cell_group_of_file $path sky130_fd_sc_hd__inv_1]
 } -returnCodes error -result {sky130_fd_sc_hd__inv_1 has 2 timing and 1 internal_power groups from A, not one each}
 
+# ------------------------------------------------------------------------------
+# second methods of the leakage bench
+# ------------------------------------------------------------------------------
+
+# Figures of the size that the schematic probes give at tt: t_leak,n about
+# 82 ms and t_leak,p about 0.7 s with about 8 fF on the output. Each current
+# is set so that C x 0.9 V / I equals the t_leak, and each case moves one.
+set leak_figures {
+    tleak_n_s2      0.082    c_out_n_s2  8e-15  i_net_n_s2  8.780487804878e-14
+    tleak_p_s2      0.70     c_out_p_s2  8e-15  i_net_p_s2  1.028571428571e-14
+    dut_share_n_s2  0.45     share_n_s2  0.45
+    dut_share_p_s2  0.32     share_p_s2  0.32
+}
+
+proc leak_with {args} {
+    global leak_figures
+    set figures $leak_figures
+    foreach {name value} $args {
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+proc tleak_verdict {figures sense} {
+    if {[catch {eg::char::tleak_check $figures $sense 1.80} message]} {
+        return fail
+    }
+    return pass
+}
+
+proc share_verdict {figures sense} {
+    if {[catch {eg::char::share_check $figures $sense} message]} {
+        return fail
+    }
+    return pass
+}
+
+test char-16.1 {t_leak equal to C x VDD/2 / I passes in both senses} -body {
+    list [format %.6f [dict get [eg::char::tleak_check $leak_figures n 1.80] ratio]] \
+        [format %.6f [dict get [eg::char::tleak_check $leak_figures p 1.80] ratio]]
+} -result {1.000000 1.000000}
+
+test char-16.2 {a factor of 1.49 passes and 1.51 fails, each way} -body {
+    lmap factor {1.49 1.51 0.6711 0.6622} {
+        tleak_verdict [leak_with tleak_n_s2 [expr {0.082 * $factor}]] n
+    }
+} -result {pass fail pass fail}
+
+test char-16.3 {a factor of 2 each way fails} -body {
+    list [tleak_verdict [leak_with tleak_p_s2 1.40] p] [tleak_verdict [leak_with tleak_p_s2 0.35] p] \
+        [tleak_verdict [leak_with c_out_n_s2 16e-15] n] [tleak_verdict [leak_with i_net_n_s2 1.756e-13] n]
+} -result {fail fail fail fail}
+
+# The n sense's t_leak read against the p sense's current and the other way.
+test char-16.4 {the two senses exchanged fail} -body {
+    list [tleak_verdict [leak_with tleak_n_s2 0.70 tleak_p_s2 0.082] n] \
+        [tleak_verdict [leak_with tleak_n_s2 0.70 tleak_p_s2 0.082] p]
+} -result {fail fail}
+
+test char-16.5 {a missing, garbled, zero or negative figure fails} -body {
+    list [tleak_verdict [dict remove $leak_figures i_net_n_s2] n] \
+        [tleak_verdict [leak_with c_out_p_s2 8e-15fF] p] \
+        [tleak_verdict [leak_with tleak_n_s2 0] n] \
+        [tleak_verdict [leak_with i_net_p_s2 -1.028571428571e-14] p]
+} -result {fail fail fail fail}
+
+test char-16.6 {a sensitivity 24% from s passes and 26% fails, each way} -body {
+    lmap value {0.558 0.567 0.342 0.333} {
+        share_verdict [leak_with dut_share_n_s2 $value] n
+    }
+} -result {pass fail pass fail}
+
+test char-16.7 {a sensitivity of twice or half s fails} -body {
+    list [share_verdict [leak_with dut_share_p_s2 0.64] p] [share_verdict [leak_with dut_share_p_s2 0.16] p]
+} -result {fail fail}
+
+test char-16.8 {the two senses' sensitivities exchanged fail} -body {
+    set figures [leak_with dut_share_n_s2 0.32 dut_share_p_s2 0.45]
+    list [share_verdict $figures n] [share_verdict $figures p]
+} -result {fail fail}
+
+test char-16.9 {a missing or garbled share fails} -body {
+    list [share_verdict [dict remove $leak_figures share_p_s2] p] \
+        [share_verdict [leak_with dut_share_n_s2 nan] n] \
+        [share_verdict [leak_with share_n_s2 -0.45] n]
+} -result {fail fail fail}
+
+test char-16.10 {a miss needs its pending row, and a kind that holds must not have one} -body {
+    set pending "library:check:tleak_estimate   reason\nlibrary:check:other x\n"
+    list [eg::char::pending_problems {tleak_estimate {{tt n}} sensitivity_share {}} $pending] \
+        [llength [eg::char::pending_problems {tleak_estimate {} sensitivity_share {}} $pending]] \
+        [eg::char::pending_problems {tleak_estimate {{tt n}} sensitivity_share {{ss p}}} $pending]
+} -result {{} 1 {{sensitivity_share misses at ss p and has no pending row library:check:sensitivity_share}}}
+
+test char-16.11 {a row whose key only starts with the kind does not count} -body {
+    eg::char::pending_problems {tleak_estimate {{tt n}}} "library:check:tleak_estimate_old reason\n"
+} -result {{tleak_estimate misses at tt n and has no pending row library:check:tleak_estimate}}
+
+test char-16.12 {a meas line with its padding and trigger and target times is read} -body {
+    eg::char::bench_figures "tleak_n_s2          =  1.120758e-01 targ=  2.477421e-01 trig=  1.356663e-01\ntleak_n_s2_vth_up   =  1.4e-01 targ=  3.2e-01 trig=  1.7e-01\n" {tleak_n_s2}
+} -result {tleak_n_s2 0.1120758}
+
+test char-16.13 {a meas line with anything else after the value fails} -body {
+    eg::char::bench_figures "tleak_n_s2          =  1.120758e-01 targ=  2.477421e-01\n" {tleak_n_s2}
+} -returnCodes error -result {the bench printed "1.120758e-01 targ=  2.477421e-01" for tleak_n_s2}
+
+# The recorded runs: the p sense at tt misses both comparisons, and every
+# other sense and corner holds.
+test char-16.14 {the recorded leakage runs give the verdicts of their pending rows} -body {
+    set names {}
+    foreach sense {n p} {
+        lappend names tleak_${sense}_s2 c_out_${sense}_s2 i_net_${sense}_s2 dut_share_${sense}_s2 share_${sense}_s2
+    }
+    set verdicts {}
+    foreach {key vdd} {tt 1.80 ss 1.60} {
+        set figures [eg::char::bench_figures [case_text leakage_$key.txt] $names]
+        foreach sense {n p} {
+            lappend verdicts $key$sense \
+                [expr {[catch {eg::char::tleak_check $figures $sense $vdd}] ? "fail" : "pass"}] \
+                [share_verdict $figures $sense]
+        }
+    }
+    set verdicts
+} -result {ttn pass pass ttp fail fail ssn pass pass ssp pass pass}
+
 cleanupTests

@@ -25,6 +25,7 @@ wide).
 | eg_lkmon_inv_s3_1 | as eg_lkmon_inv_1 | 3 | 1 | 3.68 x 2.72 | 8 | 10.010 | 3.754 |
 | eg_lkmon_inv_2 | as eg_lkmon_inv_1 | 2 | 2 | 5.52 x 2.72 | 12 | 15.014 | 3.754 |
 | eg_roen_nand2_1 | Y = !(A & B), B the ring enable | 1 | 1 | 3.68 x 2.72 | 8 | 10.010 | 3.754 |
+| eg_lkmon_inv_s1_1 | as eg_lkmon_inv_1 | 1 | 1 | 2.76 x 2.72 | 6 | 7.507 | 3.754 |
 
 eg_lkmon_inv_2 has two header and two footer fingers of the kit's inv_1
 sizes, four pull-up chains and two pull-down chains. The headers share one
@@ -56,8 +57,14 @@ to 1.1.
 | eg_lkmon_inv_s3_1 | 1.037 | 0.948 | 393.7 / 379.8 |
 | eg_lkmon_inv_2 | 1.039 | 0.953 | 218.6 / 210.3 |
 | eg_roen_nand2_1 (B high) | 1.005 | 0.964 | 173.1 / 172.2 |
+| eg_lkmon_inv_s1_1 | 1.059 | 0.978 | 94.4 / 89.2 |
 | sky130_fd_sc_hd__inv_1 | 1.442 | 1.336 | 44.5 / 30.9 |
 | sky130_fd_sc_hd__inv_2 | 1.441 | 1.337 | 39.2 / 27.2 |
+
+The leakage bench holds each monitor cell's output at VDD/2 and measures
+r_leak, the DUT's share of the current that moves the output, and t_leak
+with the ring's history, in both senses at both corners. Its figures are
+given in the report egleakmon leakage.
 
 The cells, rows and faults that are not built yet are listed, each with its
 reason, in signoff/pending.
@@ -118,6 +125,7 @@ to build/lib/reference/CORNER/ only.
     make ratio                # standard and enable benches at tt against the tt Liberty
     make tail                 # one chain stage driven and loaded three ways, at tt
     make hand                 # NAND drive current and output capacitance for the hand check
+    make second               # leakage bench's second methods, on the last signoff run's logs
 
 Each corner runs three decks in its folder: the arcs at the 49 table
 points, the input pins without an arc at one point, and the leakage of every
