@@ -8,11 +8,11 @@ namespace eval eg {
     # cells and their generator options, eg::draw unless -generator names another
     # --------------------------------------------------------------------------
     variable cells {
-        eg_lkmon_inv_s1_1  {-stack 1 -pullup hvt -drive 1}
         eg_lkmon_inv_1     {-stack 2 -pullup hvt -drive 1}
         eg_lkmon_inv_s3_1  {-stack 3 -pullup hvt -drive 1}
         eg_lkmon_inv_2     {-stack 2 -pullup hvt -drive 2}
         eg_roen_nand2_1    {-generator roen}
+        eg_lkmon_inv_s1_1  {-stack 1 -pullup hvt -drive 1}
     }
 
     # --------------------------------------------------------------------------
