@@ -82,8 +82,9 @@ lib:
 ratio: kit
 	tclsh char/run.tcl ratio
 
-# t_leak against C x VDD/2 / I and the sensitivity against the share s, on
-# the leakage bench's logs of the last signoff run
+# t_leak against C x VDD/2 / I, the sensitivity against the share s and the
+# fitted slope of ln(t_leak) against a two-point slope, on the leakage and
+# thermal logs of the last signoff run
 second:
 	tclsh char/run.tcl second build/signoff/egleakmon/spec
 
@@ -198,8 +199,8 @@ unit:
 	python3 -m pytest -q -p no:cacheprovider study
 
 # Each step's wall time goes to build/steps.txt. The standard and enable
-# benches are read at tt, and the leakage bench at both corners, from
-# signoff's own runs of them rather than run again.
+# benches are read at tt, and the leakage and thermal benches at both
+# corners, from signoff's own runs of them rather than run again.
 STEPS := build/steps.txt
 step = @started=$$(date +%s); $(2); status=$$?; \
 	echo "$(1)|$$(( $$(date +%s) - started ))|$$status" >> $(STEPS); exit $$status

@@ -32,6 +32,11 @@ namespace eval eg::char {
 
     # the sensitivity from C0 or C1 moved by 10 mV against the share s
     variable share_tolerance 0.25
+
+    # The least-squares slope of ln(t_leak) against the slope between the
+    # -40 C and 125 C points. An Arrhenius line is curved in T, and both are
+    # averages of its slope over the same span.
+    variable slope_tolerance 0.20
 }
 
 # "name = number" lines of a bench run, for the names asked, and the lines
@@ -180,9 +185,10 @@ proc eg::char::state_leakage {library cell when} {
     return $value
 }
 
-# the log of one of the project's benches from signoff's spec runs
-proc eg::char::spec_log {spec bench key} {
-    return [read_file [file join $spec $bench [dict get [corner $key] name] run.log]]
+# the log of one of the project's benches from signoff's spec runs, or the
+# log of its post script (post.log)
+proc eg::char::spec_log {spec bench key {log run.log}} {
+    return [read_file [file join $spec $bench [dict get [corner $key] name] $log]]
 }
 
 # The single-input cell's leakage with A low and high, from a deck of the cell
@@ -317,13 +323,18 @@ proc eg::char::share_check {figures sense} {
     variable share_tolerance
     set sensitivity [positive $figures dut_share_${sense}_s2]
     set share       [positive $figures share_${sense}_s2]
-    set difference [expr {$sensitivity / $share - 1.0}]
-    set result [dict create sensitivity $sensitivity share $share difference $difference]
-    if {abs($difference) > $share_tolerance} {
-        error [format "%s sense: the sensitivity %.4f and the share s %.4f differ by %+.1f%%" \
-            $sense $sensitivity $share [expr {100.0 * $difference}]]
+    set difference [relative_difference $sense sensitivity $sensitivity "share s" $share $share_tolerance]
+    return [dict create sensitivity $sensitivity share $share difference $difference]
+}
+
+# first over second less 1, which must lie within the tolerance
+proc eg::char::relative_difference {sense first_name first second_name second tolerance} {
+    set difference [expr {$first / $second - 1.0}]
+    if {abs($difference) > $tolerance} {
+        error [format "%s sense: the %s %.4g and the %s %.4g differ by %+.1f%%" \
+            $sense $first_name $first $second_name $second [expr {100.0 * $difference}]]
     }
-    return $result
+    return $difference
 }
 
 # Each comparison kind that misses somewhere must have its pending row
@@ -340,4 +351,25 @@ proc eg::char::pending_problems {misses pending} {
         }
     }
     return $problems
+}
+
+# the fitted slope of ln(t_leak) against the two-point slope of one sense
+proc eg::char::slope_check {figures sense} {
+    variable slope_tolerance
+    foreach name [list ln_tleak_slope_$sense ln_tleak_slope2_$sense] {
+        if {![dict exists $figures $name]} {
+            error "no figure $name"
+        }
+        if {![string is double -strict [dict get $figures $name]]} {
+            error "$name is [dict get $figures $name], not a number"
+        }
+    }
+    set fitted [dict get $figures ln_tleak_slope_$sense]
+    set ends   [dict get $figures ln_tleak_slope2_$sense]
+    if {$fitted * $ends <= 0.0} {
+        error [format "%s sense: the fitted slope %.4g and the two-point slope %.4g differ in sign" \
+            $sense $fitted $ends]
+    }
+    set difference [relative_difference $sense "fitted slope" $fitted "two-point slope" $ends $slope_tolerance]
+    return [dict create fitted $fitted ends $ends difference $difference]
 }

@@ -179,7 +179,8 @@ proc compare_ratio {{spec ""}} {
 }
 
 # t_leak against C x (VDD/2) / I and the sensitivity against the share s,
-# from signoff's leakage runs at both corners. A comparison that misses must
+# from signoff's leakage runs at both corners, and the fitted slope of
+# ln(t_leak) against the two-point slope from its thermal runs. A comparison that misses must
 # stand in signoff/pending as library:check:KIND, and one that holds at
 # every corner must not.
 proc second_methods {spec} {
@@ -188,26 +189,34 @@ proc second_methods {spec} {
         lappend names tleak_${sense}_s2 c_out_${sense}_s2 i_net_${sense}_s2 \
             dut_share_${sense}_s2 share_${sense}_s2
     }
-    set misses {tleak_estimate {} sensitivity_share {}}
+    set misses {tleak_estimate {} sensitivity_share {} thermal_slope {}}
     foreach key [eg::char::corner_keys] {
         set corner [eg::char::corner $key]
         set label [dict get $corner name]
         set figures [eg::char::bench_figures [eg::char::spec_log $spec leakage $key] $names]
+        set thermal [eg::char::spec_log $spec thermal $key post.log]
         foreach sense {n p} {
-            if {[catch {eg::char::tleak_check $figures $sense [dict get $corner vdd]} result]} {
-                puts "miss $label: $result"
-                dict lappend misses tleak_estimate "$label $sense"
-            } else {
-                puts [format "pass %s %s sense: t_leak %.4g s, C x VDD/2 / I %.4g s, ratio %.3f" \
-                    $label $sense [dict get $result tleak] [dict get $result estimate] [dict get $result ratio]]
-            }
-            if {[catch {eg::char::share_check $figures $sense} result]} {
-                puts "miss $label: $result"
-                dict lappend misses sensitivity_share "$label $sense"
-            } else {
-                puts [format "pass %s %s sense: sensitivity %.4f, share s %.4f (%+.1f%%)" \
-                    $label $sense [dict get $result sensitivity] [dict get $result share] \
-                    [expr {100.0 * [dict get $result difference]}]]
+            set checks [list \
+                tleak_estimate {t_leak %.4g s, C x VDD/2 / I %.4g s, ratio %.3f} {tleak estimate ratio} \
+                    [list eg::char::tleak_check $figures $sense [dict get $corner vdd]] \
+                sensitivity_share {sensitivity %.4f, share s %.4f (%+.1f%%)} {sensitivity share difference} \
+                    [list eg::char::share_check $figures $sense] \
+                thermal_slope {fitted slope %.4g, two-point slope %.4g per K (%+.1f%%)} {fitted ends difference} \
+                    [list apply {{text sense} {
+                        eg::char::slope_check [eg::char::bench_figures $text \
+                            [list ln_tleak_slope_$sense ln_tleak_slope2_$sense]] $sense
+                    }} $thermal $sense]]
+            foreach {kind form keys command} $checks {
+                if {[catch $command result]} {
+                    puts "miss $label: $result"
+                    dict lappend misses $kind "$label $sense"
+                    continue
+                }
+                set values [lmap name $keys {dict get $result $name}]
+                if {[lindex $keys end] eq "difference"} {
+                    lset values end [expr {100.0 * [lindex $values end]}]
+                }
+                puts "pass $label $sense sense: [format $form {*}$values]"
             }
         }
     }

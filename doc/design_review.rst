@@ -291,14 +291,15 @@ result.
    * - 8
      - gmin 1e-18 S and a printed gmin share in every leakage, thermal and
        ring bench, and the thermal_gmin_share row at tt and ss
-     - issue 16 (leakage bench), later (thermal and ring benches)
+     - issue 16 (leakage bench), issue 17 (thermal bench), later (ring
+       bench)
    * - 8
      - Thermal bench at -40 C, which must print a stall and not crash
-     - later, thermal bench
+     - issue 17, thermal bench
    * - 8
      - r_leak,n at -40 C (not reached in issue 4, whose sizing deck found no
        DC operating point at -40 C and gmin 1e-18 S)
-     - later, thermal bench
+     - issue 17, thermal bench (not reached there either)
    * - 9
      - Schematic r_leak, r_dut and DUT share of k = 1 to 3 in both senses at
        tt and ss, beside each candidate size (report central cells

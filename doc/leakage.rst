@@ -392,3 +392,328 @@ can make up the other 3.4 fF. In the n sense the load's two on stack nfets
 overlap of the load's off pfets, the monitor's drains and stack nodes, and
 the wiring) was not counted item by item, so the n sense figure is bounded
 from below only.
+
+4 Temperature
+=============
+
+The thermal bench (benches/thermal.sp) runs the held-output set of section
+1.1 and t_leak of eg_lkmon_inv_1 with the ring history of section 1.2 at
+-40, -20, 0, 25, 50, 75, 100 and 125 C, at the process and supply of each
+corner. The temperature is set in the option line after every reset,
+because a reset restores the corner's own temperature. Its post script
+(study/thermal.py) fits ln(t_leak) against T, takes the largest gmin share
+and reads the calibration error and the crossings. The figures of this
+section come from `signoff sim signoff/egleakmon.toml thermal` at each
+corner, which took 70 s (tt) and 61 s (ss).
+
+4.1 t_leak against temperature
+------------------------------
+
+t_leak with the ring history is given in Table 7. A stall is a point whose
+edge did not cross within 10 s of simulated time from the DC start. The
+local slopes of the n sense at tt (about -0.093 per K from -20 C to 0 C)
+put its -40 C point near 40 s.
+
+.. list-table:: Table 7. t_leak of eg_lkmon_inv_1
+   :header-rows: 1
+   :widths: 12 22 22 22 22
+
+   * - T (C)
+     - n, tt
+     - p, tt
+     - n, ss
+     - p, ss
+   * - -40
+     - stall
+     - stall
+     - stall
+     - stall
+   * - -20
+     - 5.359 s
+     - stall
+     - stall
+     - stall
+   * - 0
+     - 827.1 ms
+     - stall
+     - 3.139 s
+     - stall
+   * - 25
+     - 112.1 ms
+     - 1.571 s
+     - 364.8 ms
+     - 4.184 s
+   * - 50
+     - 20.53 ms
+     - 135.1 ms
+     - 54.71 ms
+     - 309.1 ms
+   * - 75
+     - 4.758 ms
+     - 13.26 ms
+     - 9.552 ms
+     - 24.38 ms
+   * - 100
+     - 1.347 ms
+     - 1.520 ms
+     - 1.836 ms
+     - 2.490 ms
+   * - 125
+     - 415.1 us
+     - 220.4 us
+     - 388.1 us
+     - 324.1 us
+
+Because every sense stalls at -40 C, the bench prints no slope and no r2,
+and the rows ln_tleak_slope_n, ln_tleak_slope_p, ln_tleak_r2_n and
+ln_tleak_r2_p stand in signoff/pending with that cause. A least-squares fit
+over the points that did cross, run by hand with the same script, gives
+the slopes of Table 8. They are all negative, as equation 16 of the 2015
+paper has it, and each lies within 1% of the slope between its end points.
+
+.. list-table:: Table 8. Fit over the points that crossed (not a sign-off figure)
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - figure
+     - n, tt
+     - p, tt
+     - n, ss
+     - p, ss
+   * - points (C)
+     - -20 to 125
+     - 25 to 125
+     - 0 to 125
+     - 25 to 125
+   * - slope (1/K)
+     - -0.0646
+     - -0.0889
+     - -0.0716
+     - -0.0950
+   * - r2
+     - 0.986
+     - 0.998
+     - 0.997
+     - 0.998
+
+ln(t_leak) is curved in T. The local slope of the n sense at tt runs from
+-0.093 per K (-20 C to 0 C) to -0.047 per K (100 C to 125 C). The p sense
+is steeper, so it becomes faster than the n sense between 100 C and 125 C
+at both corners. The ring history lengthens the p sense more as the
+temperature rises (about 11% at tt and 21% to 25% at ss from 75 C up),
+while the n sense moves by 1.3% at most.
+
+4.2 gmin and the cold operating points
+--------------------------------------
+
+At 0 C and below every operating point of both corners comes from ngspice's
+transient fallback, because Newton does not converge at gmin 1e-18 S. The
+bench flags each such point. Longer iteration limits, gmin and source
+stepping, a smaller pivot tolerance, the KLU solver and a DC sweep over
+temperature did not help. A hold of 1000 s instead of 100 s moved the p-side
+DUT current at -40 C from -3.7e-18 A to +1.1e-18 A, so the p side is not
+settled there, while the n-side DUT current stayed within 0.02%. The
+currents of these points lie at or below the numerical floor (source
+currents come in steps of 2^-52 A to 2^-56 A).
+
+The gmin share of each point is given in Table 9. At -40 C the p-side DUT
+current (about 4e-19 A) is smaller than gmin x VDD/2 of one junction, so
+the share at tt is 1944%. At ss the p-side DUT current of the fallback
+points is negative, so the largest share is not known and no figure is
+printed. The row thermal_gmin_share stands in signoff/pending with these
+values.
+
+.. list-table:: Table 9. gmin share of eg_lkmon_inv_1 (%)
+   :header-rows: 1
+   :widths: 12 22 22 22 22
+
+   * - T (C)
+     - n, tt
+     - p, tt
+     - n, ss
+     - p, ss
+   * - -40
+     - 4.8
+     - 1944
+     - 24.2
+     - -5.6
+   * - -20
+     - 0.52
+     - 335
+     - 2.3
+     - -26
+   * - 0
+     - 0.077
+     - 11.4
+     - 0.31
+     - -167
+   * - 25
+     - 0.010
+     - 0.43
+     - 0.036
+     - 5.3
+   * - 50 to 125
+     - 0.002 or less
+     - 0.026 or less
+     - 0.006 or less
+     - 0.29 or less
+
+The -40 C point of k = 2 that the schematic sizing deck could not compute is
+no better here. From the fallback, r_leak,n reads -2.0 at tt and 0.13 at ss,
+because the pull-up currents that form its denominator lie at the floor,
+so the point is not taken as a result and library:study:sizing_cold stays
+pending.
+
+4.3 Shares and ratios against temperature
+-----------------------------------------
+
+The held-output figures on the true DC points (25 C to 125 C) are given in
+Table 10 (tt) and Table 11 (ss), each cell as k = 1 / 2 / 3.
+
+.. list-table:: Table 10. Held output against temperature at tt, k = 1 / 2 / 3
+   :header-rows: 1
+   :widths: 12 22 22 22 22
+
+   * - T (C)
+     - r_leak,n
+     - s, n sense
+     - r_leak,p
+     - s, p sense
+   * - 25
+     - 10.7 / 31.6 / 39.2
+     - 1.08 / 1.00 / 0.99
+     - 1.96 / 3.97 / 4.87
+     - 1.13 / 0.74 / 0.62
+   * - 50
+     - 3.93 / 11.4 / 14.8
+     - 1.24 / 1.00 / 0.96
+     - 3.26 / 4.99 / 5.64
+     - 0.75 / 0.62 / 0.54
+   * - 75
+     - 1.75 / 4.79 / 6.19
+     - 1.90 / 0.98 / 0.89
+     - 4.45 / 5.59 / 6.25
+     - 0.61 / 0.54 / 0.47
+   * - 100
+     - 1.00 / 2.61 / 3.42
+     - -155 / 0.95 / 0.76
+     - 5.22 / 5.99 / 6.72
+     - 0.53 / 0.47 / 0.41
+   * - 125
+     - 0.72 / 1.81 / 2.41
+     - -1.10 / 0.85 / 0.58
+     - 5.62 / 6.24 / 7.05
+     - 0.46 / 0.42 / 0.36
+
+.. list-table:: Table 11. Held output against temperature at ss, k = 1 / 2 / 3
+   :header-rows: 1
+   :widths: 12 22 22 22 22
+
+   * - T (C)
+     - r_leak,n
+     - s, n sense
+     - r_leak,p
+     - s, p sense
+   * - 25
+     - 22.3 / 21.0 / 22.8
+     - 0.96 / 0.94 / 0.92
+     - 2.75 / 3.25 / 3.73
+     - 0.137 / 0.112 / 0.092
+   * - 50
+     - 8.77 / 11.1 / 12.3
+     - 0.88 / 0.81 / 0.76
+     - 3.19 / 3.64 / 4.32
+     - 0.120 / 0.101 / 0.081
+   * - 75
+     - 4.40 / 5.81 / 6.52
+     - 0.74 / 0.63 / 0.56
+     - 3.56 / 4.03 / 4.78
+     - 0.106 / 0.090 / 0.072
+   * - 100
+     - 2.89 / 3.93 / 4.57
+     - 0.56 / 0.42 / 0.35
+     - 3.86 / 4.35 / 5.17
+     - 0.094 / 0.080 / 0.064
+   * - 125
+     - 2.30 / 3.18 / 3.77
+     - 0.38 / 0.26 / 0.21
+     - 4.10 / 4.63 / 5.50
+     - 0.084 / 0.072 / 0.058
+
+The crossing temperatures that the post script reads on these points are
+given in Table 12. r_dut follows the shares and is printed by the bench.
+
+.. list-table:: Table 12. Crossing temperatures, 25 C to 125 C, k = 1 / 2 / 3
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - crossing
+     - tt
+     - ss
+   * - s of the n sense falls below 0.5
+     - 75 C / none / none
+     - 108 C / 90 C / 82 C
+   * - s of the p sense falls below 0.5
+     - 110 C / 90 C / 65 C
+     - below 0.5 at 25 C already
+   * - r_leak,n falls below 2
+     - 72 C / 119 C / none
+     - none
+
+A share above 1 (k = 1 in the n sense at tt from 50 C) means that the
+pull-up leaks against the footer, and at 100 C its r_leak,n of 1.00 makes
+the net current nearly zero, so the share reads -155. The k = 1 cell
+therefore cannot pull its output below VDD/2 in the n sense at tt from
+about 100 C. Below 25 C the crossings are not read, since those points come
+from the fallback. The junction currents of the output-side diffusions are
+the same at both corners to four digits from 50 C up, so at ss, where the
+channel currents are lower, they dominate both senses.
+
+4.4 Two-point calibration
+-------------------------
+
+The line through the 25 C and 75 C points of ln(t_leak), read at every other
+point that crossed, gives the temperature errors of Table 13. The 2015
+paper measured -2.1 C to 1.2 C after a two-point calibration at 15 C and
+65 C for single nMOSFETs in 65 nm (Section VII).
+
+.. list-table:: Table 13. Temperature error after a calibration at 25 C and 75 C (C)
+   :header-rows: 1
+   :widths: 12 22 22 22 22
+
+   * - T (C)
+     - n, tt
+     - p, tt
+     - n, ss
+     - p, ss
+   * - -20
+     - -16.2
+     - stall
+     - stall
+     - stall
+   * - 0
+     - -6.6
+     - stall
+     - -4.5
+     - stall
+   * - 50
+     - 1.9
+     - 0.7
+     - 1.0
+     - 0.3
+   * - 100
+     - -5.0
+     - -2.3
+     - -2.4
+     - -2.8
+   * - 125
+     - -11.4
+     - -7.1
+     - -6.0
+     - -8.0
+
+Inside the calibration span the error stays within 2 C, near the paper's
+figures. Outside it, the curvature of ln(t_leak) gives errors of 5 C to
+16 C. The paper reads its errors over its own measured range, which this
+comparison does not repeat, and it names the sensor's non-linearity as the
+cause of its systematic error.

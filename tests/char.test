@@ -690,6 +690,15 @@ test char-14.2 {a spec folder without the bench's log fails} -body {
     eg::char::spec_log [file join $work spec] enable tt
 } -returnCodes error -match glob -result {*enable/tt_025C_1v80/run.log not found}
 
+test char-14.3 {the post script's log is read beside the run log} -setup {
+    set spec [file join $work spec]
+    file mkdir [file join $spec thermal ss_100C_1v60]
+    eg::char::write_file [file join $spec thermal ss_100C_1v60 post.log] "ln_tleak_slope_n = -0.07\n"
+} -body {
+    list [eg::char::spec_log $spec thermal ss post.log] \
+        [catch {eg::char::spec_log $spec thermal ss} message] [string match {*run.log not found} $message]
+} -result [list "ln_tleak_slope_n = -0.07\n" 1 1]
+
 # ------------------------------------------------------------------------------
 # Liberty figures for the reports
 # ------------------------------------------------------------------------------
@@ -853,5 +862,52 @@ test char-16.14 {the recorded leakage runs give the verdicts of their pending ro
     }
     set verdicts
 } -result {ttn pass pass ttp fail fail ssn pass pass ssp pass pass}
+
+# ------------------------------------------------------------------------------
+# second method of the thermal bench
+# ------------------------------------------------------------------------------
+
+set slope_figures {
+    ln_tleak_slope_n  -0.0500  ln_tleak_slope2_n  -0.0500
+    ln_tleak_slope_p  -0.0300  ln_tleak_slope2_p  -0.0300
+}
+
+proc slope_verdict {args} {
+    global slope_figures
+    set figures $slope_figures
+    set sense [lindex $args end]
+    foreach {name value} [lrange $args 0 end-1] {
+        dict set figures $name $value
+    }
+    if {[catch {eg::char::slope_check $figures $sense}]} {
+        return fail
+    }
+    return pass
+}
+
+test char-17.1 {equal slopes pass in both senses} -body {
+    list [slope_verdict n] [slope_verdict p]
+} -result {pass pass}
+
+test char-17.2 {19% off passes and 21% off fails, each way and in either role} -body {
+    list [slope_verdict ln_tleak_slope_n -0.0595 n] [slope_verdict ln_tleak_slope_n -0.0605 n] \
+        [slope_verdict ln_tleak_slope_n -0.0405 n] [slope_verdict ln_tleak_slope_n -0.0395 n] \
+        [slope_verdict ln_tleak_slope2_p -0.0252 p] [slope_verdict ln_tleak_slope2_p -0.0248 p]
+} -result {pass fail pass fail pass fail}
+
+test char-17.3 {a slope of the wrong sign or of zero fails} -body {
+    list [slope_verdict ln_tleak_slope_n 0.05 n] [slope_verdict ln_tleak_slope2_p 0.03 p] \
+        [slope_verdict ln_tleak_slope2_n 0.0 n]
+} -result {fail fail fail}
+
+test char-17.4 {the two senses exchanged fail} -body {
+    list [slope_verdict ln_tleak_slope_n -0.0300 ln_tleak_slope_p -0.0500 n] \
+        [slope_verdict ln_tleak_slope_n -0.0300 ln_tleak_slope_p -0.0500 p]
+} -result {fail fail}
+
+test char-17.5 {a missing or garbled slope fails} -body {
+    set figures [dict remove $slope_figures ln_tleak_slope2_p]
+    list [catch {eg::char::slope_check $figures p}] [slope_verdict ln_tleak_slope_n -0.05x n]
+} -result {1 fail}
 
 cleanupTests

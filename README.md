@@ -63,8 +63,9 @@ to 1.1.
 
 The leakage bench holds each monitor cell's output at VDD/2 and measures
 r_leak, the DUT's share of the current that moves the output, and t_leak
-with the ring's history, in both senses at both corners. Its figures are
-given in the report egleakmon leakage.
+with the ring's history, in both senses at both corners. The thermal bench
+repeats the held-output figures and t_leak from -40 C to 125 C. The figures
+of both are given in the report egleakmon leakage.
 
 The cells, rows and faults that are not built yet are listed, each with its
 reason, in signoff/pending.
@@ -125,7 +126,7 @@ to build/lib/reference/CORNER/ only.
     make ratio                # standard and enable benches at tt against the tt Liberty
     make tail                 # one chain stage driven and loaded three ways, at tt
     make hand                 # NAND drive current and output capacitance for the hand check
-    make second               # leakage bench's second methods, on the last signoff run's logs
+    make second               # second methods of the leakage and thermal benches, on signoff's logs
 
 Each corner runs three decks in its folder: the arcs at the 49 table
 points, the input pins without an arc at one point, and the leakage of every
