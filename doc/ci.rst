@@ -145,6 +145,48 @@ spec        275
 faults      332
 =========== ========
 
+2.2 Run with the leakage and thermal benches
+--------------------------------------------
+
+The same job on commit 1c652a7, which added eg_lkmon_inv_s1_1 and the
+leakage and thermal benches, ended with SIGNOFF OPEN and exit 0 after
+1246 s. Its steps are given in Table 7 and its longest signoff checks in
+Table 8.
+
+Table 7. Steps with five cells and four benches, two cores
+
+=============================== ========
+step                            seconds
+=============================== ========
+cells and views                 12
+unit tests                      164
+sim                             140
+verilog and reference leakage   15
+block                           194
+signoff run                     718
+ratio                           0
+second methods                  0
+=============================== ========
+
+Table 8. Longest signoff checks with five cells and four benches, two cores
+
+=========== ========
+check       seconds
+=========== ========
+abutment    162
+routed      213
+logic       280
+arcs        372
+spec        378
+faults      338
+=========== ========
+
+The thermal bench took about 70 s a corner and the leakage bench about 42 s
+in `signoff sim` runs on one core each. The abutment check took 162 s here
+against 25 s in the run of Table 6 with four cells. Only this one run was
+made with five cells, so whether the fifth cell or the load of the machine
+caused it is not known.
+
 3 Forecast for the first release
 ================================
 
