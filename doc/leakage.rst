@@ -469,7 +469,7 @@ and the rows ln_tleak_slope_n, ln_tleak_slope_p, ln_tleak_r2_n and
 ln_tleak_r2_p stand in signoff/pending with that cause. A least-squares fit
 over the points that did cross, run by hand with the same script, gives
 the slopes of Table 8. They are all negative, as equation 16 of the 2015
-paper has it, and each lies within 1% of the slope between its end points.
+paper has it, and each lies within 1.1% of the slope between its end points.
 
 .. list-table:: Table 8. Fit over the points that crossed (not a sign-off figure)
    :header-rows: 1
