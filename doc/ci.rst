@@ -183,9 +183,9 @@ faults      338
 
 The thermal bench took about 70 s a corner and the leakage bench about 42 s
 in `signoff sim` runs on one core each. The abutment check took 162 s here
-against 25 s in the run of Table 6 with four cells. Only this one run was
-made with five cells, so whether the fifth cell or the load of the machine
-caused it is not known.
+against 25 s in the run of Table 6 with four cells. A second run of the same
+job, on commit ef61ce7, which changed documents only, took 1244 s with 16 s
+of abutment, so the fifth cell does not account for it.
 
 3 Forecast for the first release
 ================================
