@@ -467,8 +467,9 @@ put its -40 C point near 40 s.
 Because every sense stalls at -40 C, the bench prints no slope and no r2,
 and the rows ln_tleak_slope_n, ln_tleak_slope_p, ln_tleak_r2_n and
 ln_tleak_r2_p stand in signoff/pending with that cause. A least-squares fit
-over the points that did cross, run by hand with the same script, gives
-the slopes of Table 8. They are all negative, as equation 16 of the 2015
+over the points that did cross, made by the line_fit function of the post
+script on the logs of the two `signoff sim` runs above, gives the slopes of
+Table 8. They are all negative, as equation 16 of the 2015
 paper has it, and each lies within 1.1% of the slope between its end points.
 
 .. list-table:: Table 8. Fit over the points that crossed (not a sign-off figure)
