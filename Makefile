@@ -10,7 +10,7 @@ CORNER  := tt ss
 JOBS    := $(shell nproc)
 KIT_INV := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2
 
-.PHONY: all cells views layout extract kit lef sim verilog lib ratio second hand tail refleak table block unit test check sizing clean
+.PHONY: all cells views layout extract kit lef sim verilog lib ratio second models hand tail refleak table block unit test check sizing clean
 .PHONY: $(addprefix sim-,$(CORNER))
 .DELETE_ON_ERROR:
 .PRECIOUS: build/sizing/%/corner.spice build/sizing/%/.spiceinit
@@ -84,9 +84,14 @@ ratio: kit
 
 # t_leak against C x VDD/2 / I, the sensitivity against the share s and the
 # fitted slope of ln(t_leak) against a two-point slope, on the leakage and
-# thermal logs of the last signoff run
+# thermal logs of the last signoff run, and the p-side source currents of
+# eg_lkmon_inv_1 at tt 0 C against its devices' own
 second:
 	tclsh char/run.tcl second build/signoff/egleakmon/spec
+
+# held-output figures of eg_lkmon_inv_1 at tt 25 C under both model sets
+models:
+	tclsh char/run.tcl models
 
 # leakage of the kit's inverter alone at ss against its reference Liberty
 refleak:

@@ -1,13 +1,16 @@
-Held-output leakage, DUT sensitivity and t_leak of the monitor inverters
+t_leak and output capacitance of eg_lkmon_inv_1
 * ------------------------------------------------------------------------------
-* leakage.sp        held-output leakage and t_leak of the monitor cells
+* leakage.sp        t_leak chains of the leakage bench
 * ------------------------------------------------------------------------------
 
 * Cells are instantiated by position in their .subckt order (A C1 C0 VGND
-* VNB VPB VPWR Y, and A VGND VNB VPB VPWR Y for the kit's inverter).
+* VNB VPB VPWR Y). The held-output points run in decks of their own, one
+* cell a deck, which char/bench.tcl writes beside this one.
 
 .param shift = 10m
 .param edge  = 100p
+.csparam half  = {vdd/2}
+.csparam shift = {shift}
 
 * t_leak drivers. The first edge and the load's crossing in the run from
 * the DC start are set by the control block, and the defaults keep a
@@ -27,136 +30,6 @@ Held-output leakage, DUT sensitivity and t_leak of the monitor inverters
 Imarker 0      marker 1u
 Rmarker marker 0      1meg
 Cmarker marker 0      1
-
-* ------------------------------------------------------------------------------
-* held output, n sense, C1 C0 = 0 0 and A = 1
-* ------------------------------------------------------------------------------
-Va_n_s1     a_n_s1     0 {vdd}
-Vc1_n_s1    c1_n_s1    0 0
-Vc0_n_s1    c0_n_s1    0 0
-Vgnd_n_s1   gnd_n_s1   0 0
-Vnb_n_s1    nb_n_s1    0 0
-Vpb_n_s1    pb_n_s1    0 {vdd}
-Vpwr_n_s1   pwr_n_s1   0 {vdd}
-Vy_n_s1     y_n_s1     0 {vdd/2}
-Xn_s1 a_n_s1 c1_n_s1 c0_n_s1 gnd_n_s1 nb_n_s1 pb_n_s1 pwr_n_s1 y_n_s1 eg_lkmon_inv_s1_1
-
-Va_n_s2     a_n_s2     0 {vdd}
-Vc1_n_s2    c1_n_s2    0 0
-Vc0_n_s2    c0_n_s2    0 0
-Vgnd_n_s2   gnd_n_s2   0 0
-Vnb_n_s2    nb_n_s2    0 0
-Vpb_n_s2    pb_n_s2    0 {vdd}
-Vpwr_n_s2   pwr_n_s2   0 {vdd}
-Vy_n_s2     y_n_s2     0 {vdd/2}
-Xn_s2 a_n_s2 c1_n_s2 c0_n_s2 gnd_n_s2 nb_n_s2 pb_n_s2 pwr_n_s2 y_n_s2 eg_lkmon_inv_1
-
-Va_n_s3     a_n_s3     0 {vdd}
-Vc1_n_s3    c1_n_s3    0 0
-Vc0_n_s3    c0_n_s3    0 0
-Vgnd_n_s3   gnd_n_s3   0 0
-Vnb_n_s3    nb_n_s3    0 0
-Vpb_n_s3    pb_n_s3    0 {vdd}
-Vpwr_n_s3   pwr_n_s3   0 {vdd}
-Vy_n_s3     y_n_s3     0 {vdd/2}
-Xn_s3 a_n_s3 c1_n_s3 c0_n_s3 gnd_n_s3 nb_n_s3 pb_n_s3 pwr_n_s3 y_n_s3 eg_lkmon_inv_s3_1
-
-* ------------------------------------------------------------------------------
-* held output, p sense, C1 C0 = 1 1 and A = 0
-* ------------------------------------------------------------------------------
-Va_p_s1     a_p_s1     0 0
-Vc1_p_s1    c1_p_s1    0 {vdd}
-Vc0_p_s1    c0_p_s1    0 {vdd}
-Vgnd_p_s1   gnd_p_s1   0 0
-Vnb_p_s1    nb_p_s1    0 0
-Vpb_p_s1    pb_p_s1    0 {vdd}
-Vpwr_p_s1   pwr_p_s1   0 {vdd}
-Vy_p_s1     y_p_s1     0 {vdd/2}
-Xp_s1 a_p_s1 c1_p_s1 c0_p_s1 gnd_p_s1 nb_p_s1 pb_p_s1 pwr_p_s1 y_p_s1 eg_lkmon_inv_s1_1
-
-Va_p_s2     a_p_s2     0 0
-Vc1_p_s2    c1_p_s2    0 {vdd}
-Vc0_p_s2    c0_p_s2    0 {vdd}
-Vgnd_p_s2   gnd_p_s2   0 0
-Vnb_p_s2    nb_p_s2    0 0
-Vpb_p_s2    pb_p_s2    0 {vdd}
-Vpwr_p_s2   pwr_p_s2   0 {vdd}
-Vy_p_s2     y_p_s2     0 {vdd/2}
-Xp_s2 a_p_s2 c1_p_s2 c0_p_s2 gnd_p_s2 nb_p_s2 pb_p_s2 pwr_p_s2 y_p_s2 eg_lkmon_inv_1
-
-Va_p_s3     a_p_s3     0 0
-Vc1_p_s3    c1_p_s3    0 {vdd}
-Vc0_p_s3    c0_p_s3    0 {vdd}
-Vgnd_p_s3   gnd_p_s3   0 0
-Vnb_p_s3    nb_p_s3    0 0
-Vpb_p_s3    pb_p_s3    0 {vdd}
-Vpwr_p_s3   pwr_p_s3   0 {vdd}
-Vy_p_s3     y_p_s3     0 {vdd/2}
-Xp_s3 a_p_s3 c1_p_s3 c0_p_s3 gnd_p_s3 nb_p_s3 pb_p_s3 pwr_p_s3 y_p_s3 eg_lkmon_inv_s3_1
-
-* ------------------------------------------------------------------------------
-* held output, eg_lkmon_inv_1 with the DUT gate moved by 10 mV
-* ------------------------------------------------------------------------------
-* A threshold 10 mV higher is the same as 10 mV less gate drive, so the
-* footer's C0 is lowered and the header's C1 raised for the vth_up points.
-Va_n_up     a_n_up     0 {vdd}
-Vc1_n_up    c1_n_up    0 0
-Vc0_n_up    c0_n_up    0 {-shift}
-Vgnd_n_up   gnd_n_up   0 0
-Vnb_n_up    nb_n_up    0 0
-Vpb_n_up    pb_n_up    0 {vdd}
-Vpwr_n_up   pwr_n_up   0 {vdd}
-Vy_n_up     y_n_up     0 {vdd/2}
-Xn_up a_n_up c1_n_up c0_n_up gnd_n_up nb_n_up pb_n_up pwr_n_up y_n_up eg_lkmon_inv_1
-
-Va_n_down   a_n_down   0 {vdd}
-Vc1_n_down  c1_n_down  0 0
-Vc0_n_down  c0_n_down  0 {shift}
-Vgnd_n_down gnd_n_down 0 0
-Vnb_n_down  nb_n_down  0 0
-Vpb_n_down  pb_n_down  0 {vdd}
-Vpwr_n_down pwr_n_down 0 {vdd}
-Vy_n_down   y_n_down   0 {vdd/2}
-Xn_down a_n_down c1_n_down c0_n_down gnd_n_down nb_n_down pb_n_down pwr_n_down y_n_down eg_lkmon_inv_1
-
-Va_p_up     a_p_up     0 0
-Vc1_p_up    c1_p_up    0 {vdd+shift}
-Vc0_p_up    c0_p_up    0 {vdd}
-Vgnd_p_up   gnd_p_up   0 0
-Vnb_p_up    nb_p_up    0 0
-Vpb_p_up    pb_p_up    0 {vdd}
-Vpwr_p_up   pwr_p_up   0 {vdd}
-Vy_p_up     y_p_up     0 {vdd/2}
-Xp_up a_p_up c1_p_up c0_p_up gnd_p_up nb_p_up pb_p_up pwr_p_up y_p_up eg_lkmon_inv_1
-
-Va_p_down   a_p_down   0 0
-Vc1_p_down  c1_p_down  0 {vdd-shift}
-Vc0_p_down  c0_p_down  0 {vdd}
-Vgnd_p_down gnd_p_down 0 0
-Vnb_p_down  nb_p_down  0 0
-Vpb_p_down  pb_p_down  0 {vdd}
-Vpwr_p_down pwr_p_down 0 {vdd}
-Vy_p_down   y_p_down   0 {vdd/2}
-Xp_down a_p_down c1_p_down c0_p_down gnd_p_down nb_p_down pb_p_down pwr_p_down y_p_down eg_lkmon_inv_1
-
-* ------------------------------------------------------------------------------
-* held output, sky130_fd_sc_hd__inv_1 with A = 0 and A = 1
-* ------------------------------------------------------------------------------
-Va_kit_n    a_kit_n    0 0
-Vgnd_kit_n  gnd_kit_n  0 0
-Vnb_kit_n   nb_kit_n   0 0
-Vpb_kit_n   pb_kit_n   0 {vdd}
-Vpwr_kit_n  pwr_kit_n  0 {vdd}
-Vy_kit_n    y_kit_n    0 {vdd/2}
-Xkit_n a_kit_n gnd_kit_n nb_kit_n pb_kit_n pwr_kit_n y_kit_n sky130_fd_sc_hd__inv_1
-
-Va_kit_p    a_kit_p    0 {vdd}
-Vgnd_kit_p  gnd_kit_p  0 0
-Vnb_kit_p   nb_kit_p   0 0
-Vpb_kit_p   pb_kit_p   0 {vdd}
-Vpwr_kit_p  pwr_kit_p  0 {vdd}
-Vy_kit_p    y_kit_p    0 {vdd/2}
-Xkit_p a_kit_p gnd_kit_p nb_kit_p pb_kit_p pwr_kit_p y_kit_p sky130_fd_sc_hd__inv_1
 
 * ------------------------------------------------------------------------------
 * t_leak chains, eg_lkmon_inv_1 between standard-mode copies
@@ -201,130 +74,15 @@ Vout_cp   out_cp   0 pwl(0 {0.20*vdd} 1u {0.20*vdd} 2u {0.30*vdd})
 * ------------------------------------------------------------------------------
 * measures
 * ------------------------------------------------------------------------------
-* Currents are counted positive from the cell into VGND and VNB and from
-* VPWR and VPB into the cell, so i(Vgnd) and -i(Vpwr) in ngspice's sense.
-* Gate currents are counted into the cell. Echo turns "name = value" into
-* "name=value" when the line holds gnd, so figures are printed with print.
-*
-* gmin_pct counts gmin on every drain and source of the sense's own network
-* (DUT and stack) that is not on a rail, at VDD/2 each. The counts are, for
-* k = 1, 2 and 3, 3, 5 and 7 on the n side (the footer's n1 and two per
-* stack device) and 5, 9 and 13 on the p side (the header's p1 and two per
-* device of the two pull-up chains).
-*
-* Where Newton, gmin and source stepping all fail, ngspice takes the
-* operating point from a transient that starts every node at 0 V. optran
-* sets that transient to hold for 100 s before the point is read, and
-* op_from_tran reports it.
-*
 * reltol is 1e-4 in every analysis. With the default, a slow edge moves
 * less per time step than the Newton tolerance, so t_leak drifts with the
-* step count. At 1e-5 the held operating point at tt no longer converges.
+* step count.
 .control
 set num_threads=1
 option gmin=1e-18 reltol=1e-4
 optran 1 1 1 100m 100 0
-
-* held-output points
-op
-let op_from_tran = v(marker) lt 0.5
-let half  = v(y_n_s2)
-let shift = v(c0_n_down)
-set op_from_tran = "$&op_from_tran"
 set half  = "$&half"
 set shift = "$&shift"
-
-set stacks     = ( s1 s2 s3 )
-set junction_n = ( 3 5 7 )
-set junction_p = ( 5 9 13 )
-set index = 1
-while $index <= 3
-  set k = $stacks[$index]
-  foreach sense n p
-    set tag = {$sense}_{$k}
-    let ground = i(vgnd_{$tag})
-    let nb     = i(vnb_{$tag})
-    let pwr    = -i(vpwr_{$tag})
-    let pb     = -i(vpb_{$tag})
-    strcmp p_side $sense p
-    if $p_side = 0
-      let dut   = pwr
-      let rleak = (pwr + pb)/(ground + nb)
-      let net   = pwr + pb - ground - nb
-      let rest  = abs(pb) + abs(ground) + abs(nb)
-      let count = $junction_p[$index]
-    else
-      let dut   = ground
-      let rleak = (ground + nb)/(pwr + pb)
-      let net   = ground + nb - pwr - pb
-      let rest  = abs(nb) + abs(pwr) + abs(pb)
-      let count = $junction_n[$index]
-    end
-    let rleak_{$tag}    = rleak
-    let share_{$tag}    = dut/net
-    let rdut_{$tag}     = dut/rest
-    let gmin_pct_{$tag} = 100*count*1e-18*$half/dut
-    let i_vgnd_{$tag}   = ground
-    let i_vnb_{$tag}    = nb
-    let i_vpwr_{$tag}   = pwr
-    let i_vpb_{$tag}    = pb
-    let i_net_{$tag}    = net
-    let i_a_{$tag}      = -i(va_{$tag})
-    let i_c1_{$tag}     = -i(vc1_{$tag})
-    let i_c0_{$tag}     = -i(vc0_{$tag})
-    let op_from_tran_{$tag} = $op_from_tran
-    print rleak_{$tag} share_{$tag} rdut_{$tag} gmin_pct_{$tag}
-    print i_vgnd_{$tag} i_vnb_{$tag} i_vpwr_{$tag} i_vpb_{$tag} i_net_{$tag}
-    print i_a_{$tag} i_c1_{$tag} i_c0_{$tag} op_from_tran_{$tag}
-  end
-  let next = $index + 1
-  set index = "$&next"
-end
-
-* growth with the stack number
-let rleak_n_growth_s1_s2 = rleak_n_s2/rleak_n_s1
-let rleak_n_growth_s2_s3 = rleak_n_s3/rleak_n_s2
-let rleak_p_growth_s1_s2 = rleak_p_s2/rleak_p_s1
-let rleak_p_growth_s2_s3 = rleak_p_s3/rleak_p_s2
-print rleak_n_growth_s1_s2 rleak_n_growth_s2_s3 rleak_p_growth_s1_s2 rleak_p_growth_s2_s3
-
-* kit inverter
-foreach sense n p
-  set tag = kit_{$sense}
-  let i_vgnd_{$tag} = i(vgnd_{$tag})
-  let i_vnb_{$tag}  = i(vnb_{$tag})
-  let i_vpwr_{$tag} = -i(vpwr_{$tag})
-  let i_vpb_{$tag}  = -i(vpb_{$tag})
-  let i_a_{$tag}    = -i(va_{$tag})
-  print i_vgnd_{$tag} i_vnb_{$tag} i_vpwr_{$tag} i_vpb_{$tag} i_a_{$tag}
-end
-let kit_ioff_n = i_vgnd_kit_n
-let kit_ioff_p = i_vpwr_kit_p
-let op_from_tran_kit = $op_from_tran
-print kit_ioff_n kit_ioff_p op_from_tran_kit
-
-* n vT of each DUT from its held current
-let i_dut_n_s2_vth_up   = i(vgnd_n_up)
-let i_dut_n_s2_vth_down = i(vgnd_n_down)
-let i_dut_p_s2_vth_up   = -i(vpwr_p_up)
-let i_dut_p_s2_vth_down = -i(vpwr_p_down)
-print i_dut_n_s2_vth_up i_dut_n_s2_vth_down i_dut_p_s2_vth_up i_dut_p_s2_vth_down
-set nvt_n = 0
-set nvt_p = 0
-if i_dut_n_s2_vth_up gt 0 and i_dut_n_s2_vth_down gt 0
-  let nvt_n_s2 = 2*$shift/abs(ln(i_dut_n_s2_vth_down) - ln(i_dut_n_s2_vth_up))
-  print nvt_n_s2
-  set nvt_n = "$&nvt_n_s2"
-else
-  echo "nvt_n_s2 fails: the held footer current is not positive at both offsets"
-end
-if i_dut_p_s2_vth_up gt 0 and i_dut_p_s2_vth_down gt 0
-  let nvt_p_s2 = 2*$shift/abs(ln(i_dut_p_s2_vth_down) - ln(i_dut_p_s2_vth_up))
-  print nvt_p_s2
-  set nvt_p = "$&nvt_p_s2"
-else
-  echo "nvt_p_s2 fails: the held header current is not positive at both offsets"
-end
 
 * output node capacitance, held current subtracted
 tran 1n 2u 0 10n
@@ -380,8 +138,6 @@ while $side <= 2
   set in_node   = in_{$sense}
   set out_node  = out_{$sense}
   set load_node = load_{$sense}
-  set ok_up   = 0
-  set ok_down = 0
 
   * pilot
   alterparam {$other}_first      = $idle
@@ -467,15 +223,6 @@ while $side <= 2
       print points_tleak_{$name}
       if time[last] gt $watch and v($out_node)[last] $out_cmp $half
         meas tran tleak_{$name} trig v($in_node) val=$half {$in_edge}=2 targ v($out_node) val=$half {$out_edge}=1 td=$watch
-        let tleak = tleak_{$name}
-        if $point = 2
-          set t_up = "$&tleak"
-          set ok_up = 1
-        end
-        if $point = 3
-          set t_down = "$&tleak"
-          set ok_down = 1
-        end
       else
         if length(time) ge $points
           echo "tleak_{$name} stall: no crossing within 20000 time points"
@@ -495,18 +242,6 @@ while $side <= 2
     set point = "$&next"
   end
 
-  * sensitivity to the DUT threshold
-  if $side = 1
-    set nvt = $nvt_n
-  else
-    set nvt = $nvt_p
-  end
-  if $ok_up = 1 and $ok_down = 1 and $nvt gt 0
-    let dut_share_{$sense}_s2 = $nvt*(ln($t_up) - ln($t_down))/(2*$shift)
-    print dut_share_{$sense}_s2
-  else
-    echo "dut_share_{$sense}_s2 fails: t_leak or n vT is missing"
-  end
   let next = $side + 1
   set side = "$&next"
 end

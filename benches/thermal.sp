@@ -1,12 +1,14 @@
-Held-output leakage and t_leak of the monitor inverters from -40 C to 125 C
+t_leak and output capacitance of eg_lkmon_inv_1 from -40 C to 125 C
 * ------------------------------------------------------------------------------
-* thermal.sp        monitor leakage and t_leak over temperature
+* thermal.sp        t_leak chains of the thermal bench
 * ------------------------------------------------------------------------------
 
 * Cells are instantiated by position in their .subckt order (A C1 C0 VGND
-* VNB VPB VPWR Y).
+* VNB VPB VPWR Y). The held-output points run in decks of their own, one
+* cell a deck, which char/bench.tcl writes beside this one.
 
 .param edge = 100p
+.csparam half = {vdd/2}
 
 * t_leak drivers. The first edge and the load's crossing in the run from
 * the DC start are set by the control block, and the defaults keep a
@@ -28,72 +30,6 @@ Rmarker marker 0      1meg
 Cmarker marker 0      1
 
 * ------------------------------------------------------------------------------
-* held output, n sense, C1 C0 = 0 0 and A = 1
-* ------------------------------------------------------------------------------
-Va_n_s1     a_n_s1     0 {vdd}
-Vc1_n_s1    c1_n_s1    0 0
-Vc0_n_s1    c0_n_s1    0 0
-Vgnd_n_s1   gnd_n_s1   0 0
-Vnb_n_s1    nb_n_s1    0 0
-Vpb_n_s1    pb_n_s1    0 {vdd}
-Vpwr_n_s1   pwr_n_s1   0 {vdd}
-Vy_n_s1     y_n_s1     0 {vdd/2}
-Xn_s1 a_n_s1 c1_n_s1 c0_n_s1 gnd_n_s1 nb_n_s1 pb_n_s1 pwr_n_s1 y_n_s1 eg_lkmon_inv_s1_1
-
-Va_n_s2     a_n_s2     0 {vdd}
-Vc1_n_s2    c1_n_s2    0 0
-Vc0_n_s2    c0_n_s2    0 0
-Vgnd_n_s2   gnd_n_s2   0 0
-Vnb_n_s2    nb_n_s2    0 0
-Vpb_n_s2    pb_n_s2    0 {vdd}
-Vpwr_n_s2   pwr_n_s2   0 {vdd}
-Vy_n_s2     y_n_s2     0 {vdd/2}
-Xn_s2 a_n_s2 c1_n_s2 c0_n_s2 gnd_n_s2 nb_n_s2 pb_n_s2 pwr_n_s2 y_n_s2 eg_lkmon_inv_1
-
-Va_n_s3     a_n_s3     0 {vdd}
-Vc1_n_s3    c1_n_s3    0 0
-Vc0_n_s3    c0_n_s3    0 0
-Vgnd_n_s3   gnd_n_s3   0 0
-Vnb_n_s3    nb_n_s3    0 0
-Vpb_n_s3    pb_n_s3    0 {vdd}
-Vpwr_n_s3   pwr_n_s3   0 {vdd}
-Vy_n_s3     y_n_s3     0 {vdd/2}
-Xn_s3 a_n_s3 c1_n_s3 c0_n_s3 gnd_n_s3 nb_n_s3 pb_n_s3 pwr_n_s3 y_n_s3 eg_lkmon_inv_s3_1
-
-* ------------------------------------------------------------------------------
-* held output, p sense, C1 C0 = 1 1 and A = 0
-* ------------------------------------------------------------------------------
-Va_p_s1     a_p_s1     0 0
-Vc1_p_s1    c1_p_s1    0 {vdd}
-Vc0_p_s1    c0_p_s1    0 {vdd}
-Vgnd_p_s1   gnd_p_s1   0 0
-Vnb_p_s1    nb_p_s1    0 0
-Vpb_p_s1    pb_p_s1    0 {vdd}
-Vpwr_p_s1   pwr_p_s1   0 {vdd}
-Vy_p_s1     y_p_s1     0 {vdd/2}
-Xp_s1 a_p_s1 c1_p_s1 c0_p_s1 gnd_p_s1 nb_p_s1 pb_p_s1 pwr_p_s1 y_p_s1 eg_lkmon_inv_s1_1
-
-Va_p_s2     a_p_s2     0 0
-Vc1_p_s2    c1_p_s2    0 {vdd}
-Vc0_p_s2    c0_p_s2    0 {vdd}
-Vgnd_p_s2   gnd_p_s2   0 0
-Vnb_p_s2    nb_p_s2    0 0
-Vpb_p_s2    pb_p_s2    0 {vdd}
-Vpwr_p_s2   pwr_p_s2   0 {vdd}
-Vy_p_s2     y_p_s2     0 {vdd/2}
-Xp_s2 a_p_s2 c1_p_s2 c0_p_s2 gnd_p_s2 nb_p_s2 pb_p_s2 pwr_p_s2 y_p_s2 eg_lkmon_inv_1
-
-Va_p_s3     a_p_s3     0 0
-Vc1_p_s3    c1_p_s3    0 {vdd}
-Vc0_p_s3    c0_p_s3    0 {vdd}
-Vgnd_p_s3   gnd_p_s3   0 0
-Vnb_p_s3    nb_p_s3    0 0
-Vpb_p_s3    pb_p_s3    0 {vdd}
-Vpwr_p_s3   pwr_p_s3   0 {vdd}
-Vy_p_s3     y_p_s3     0 {vdd/2}
-Xp_s3 a_p_s3 c1_p_s3 c0_p_s3 gnd_p_s3 nb_p_s3 pb_p_s3 pwr_p_s3 y_p_s3 eg_lkmon_inv_s3_1
-
-* ------------------------------------------------------------------------------
 * t_leak chains, eg_lkmon_inv_1 between standard-mode copies
 * ------------------------------------------------------------------------------
 * The driver's input starts at the level that holds the sensing stage's
@@ -113,36 +49,36 @@ Xsense_p in_p    vpwr vpwr vgnd vgnd vpwr vpwr out_p  eg_lkmon_inv_1
 Xload_p  out_p   vgnd vpwr vgnd vgnd vpwr vpwr load_p eg_lkmon_inv_1
 
 * ------------------------------------------------------------------------------
+* output node capacitance, eg_lkmon_inv_1 between standard-mode copies
+* ------------------------------------------------------------------------------
+* The sensing stage's output is ramped by 0.1 VDD in 1 us around the middle
+* of its leakage swing, as in the leakage bench.
+Vdrive_cn drive_cn 0 0
+Xdrive_cn drive_cn vgnd vpwr vgnd vgnd vpwr vpwr in_cn   eg_lkmon_inv_1
+Xsense_cn in_cn    vgnd vgnd vgnd vgnd vpwr vpwr out_cn  eg_lkmon_inv_1
+Xload_cn  out_cn   vgnd vpwr vgnd vgnd vpwr vpwr load_cn eg_lkmon_inv_1
+Vout_cn   out_cn   0 pwl(0 {0.70*vdd} 1u {0.70*vdd} 2u {0.80*vdd})
+
+Vdrive_cp drive_cp 0 {vdd}
+Xdrive_cp drive_cp vgnd vpwr vgnd vgnd vpwr vpwr in_cp   eg_lkmon_inv_1
+Xsense_cp in_cp    vpwr vpwr vgnd vgnd vpwr vpwr out_cp  eg_lkmon_inv_1
+Xload_cp  out_cp   vgnd vpwr vgnd vgnd vpwr vpwr load_cp eg_lkmon_inv_1
+Vout_cp   out_cp   0 pwl(0 {0.20*vdd} 1u {0.20*vdd} 2u {0.30*vdd})
+
+* ------------------------------------------------------------------------------
 * measures
 * ------------------------------------------------------------------------------
-* Currents are counted positive from the cell into VGND and VNB and from
-* VPWR and VPB into the cell, so i(Vgnd) and -i(Vpwr) in ngspice's sense.
-* Echo turns "name = value" into "name=value" when the line holds gnd, so
-* figures are printed with print. Every name ends in _at_ and the
-* temperature (m40 for -40 C).
+* Every name ends in _at_ and the temperature (m40 for -40 C).
 *
 * reset reloads the netlist, which brings back the corner's .temp and drops
 * the options set here. Each reset is therefore followed by the whole
 * option line, temperature included, and by optran.
-*
-* gmin_pct counts gmin on the drains and sources of eg_lkmon_inv_1's own
-* network that are not on a rail, at VDD/2 each (5 on the n side, 9 on the
-* p side).
-*
-* Where Newton, gmin and source stepping all fail, ngspice takes the
-* operating point from a transient that starts every node at 0 V. optran
-* holds that transient for 100 s before the point is read, and
-* op_from_tran reports it. At 0 C and below every point takes this path at
-* both corners. The hold does not settle the floating stack nodes there,
-* and currents under about 0.1 fA are not DC values.
 .control
 set num_threads=1
 set temps  = ( -40 -20 0 25 50 75 100 125 )
 set labels = ( m40 m20 0 25 50 75 100 125 )
 
-set stacks     = ( s1 s2 s3 )
-set junction_n = 5
-set junction_p = 9
+set half   = "$&half"
 
 set span      = 10
 set coarse    = 10m
@@ -164,56 +100,17 @@ while $sweep <= 8
   set celsius = $temps[$sweep]
   set at      = $labels[$sweep]
 
-  * held-output points
+  * output node capacitance, held current subtracted
   reset
   option gmin=1e-18 reltol=1e-4 temp=$celsius
   optran 1 1 1 100m 100 0
   delete all
-  op
-  let op_from_tran_at_{$at} = v(marker) lt 0.5
-  print op_from_tran_at_{$at}
-  let half = v(y_n_s2)
-  set half = "$&half"
-
-  set index = 1
-  while $index <= 3
-    set k = $stacks[$index]
-    foreach sense n p
-      set tag = {$sense}_{$k}
-      let ground = i(vgnd_{$tag})
-      let nb     = i(vnb_{$tag})
-      let pwr    = -i(vpwr_{$tag})
-      let pb     = -i(vpb_{$tag})
-      strcmp p_side $sense p
-      if $p_side = 0
-        let dut   = pwr
-        let rleak = (pwr + pb)/(ground + nb)
-        let net   = pwr + pb - ground - nb
-        let rest  = abs(pb) + abs(ground) + abs(nb)
-        let count = $junction_p
-      else
-        let dut   = ground
-        let rleak = (ground + nb)/(pwr + pb)
-        let net   = ground + nb - pwr - pb
-        let rest  = abs(nb) + abs(pwr) + abs(pb)
-        let count = $junction_n
-      end
-      let rleak_{$tag}_at_{$at} = rleak
-      let share_{$tag}_at_{$at} = dut/net
-      let rdut_{$tag}_at_{$at}  = dut/rest
-      print rleak_{$tag}_at_{$at} share_{$tag}_at_{$at} rdut_{$tag}_at_{$at}
-      if $index = 2
-        let i_vgnd_{$tag}_at_{$at} = ground
-        let i_vnb_{$tag}_at_{$at}  = nb
-        let i_vpwr_{$tag}_at_{$at} = pwr
-        let i_vpb_{$tag}_at_{$at}  = pb
-        let gmin_pct_{$sense}_at_{$at} = 100*count*1e-18*$half/dut
-        print i_vgnd_{$tag}_at_{$at} i_vnb_{$tag}_at_{$at} i_vpwr_{$tag}_at_{$at} i_vpb_{$tag}_at_{$at}
-        print gmin_pct_{$sense}_at_{$at}
-      end
-    end
-    let next = $index + 1
-    set index = "$&next"
+  tran 1n 2u 0 10n
+  foreach sense n p
+    meas tran held_{$sense} avg i(vout_c{$sense}) from=0.5u to=1u
+    meas tran ramped_{$sense} avg i(vout_c{$sense}) from=1.5u to=2u
+    let c_out_{$sense}_at_{$at} = (held_{$sense} - ramped_{$sense})/(0.1*$half*2/1u)
+    print c_out_{$sense}_at_{$at}
   end
 
 * ------------------------------------------------------------------------------

@@ -7,7 +7,7 @@ namespace eval eg::char {
     variable root        [file dirname $library_dir]
 }
 
-foreach part {corners cells deck measures liberty verilog compare} {
+foreach part {corners cells deck measures liberty verilog compare held} {
     source [file join $eg::char::library_dir $part.tcl]
 }
 unset part

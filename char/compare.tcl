@@ -33,6 +33,10 @@ namespace eval eg::char {
     # the sensitivity from C0 or C1 moved by 10 mV against the share s
     variable share_tolerance 0.25
 
+    # p-side source currents of the held-output fixture against the devices'
+    # own currents, at tt 0 C where the floor at a VDD node is about 16%
+    variable device_tolerance 0.02
+
     # The least-squares slope of ln(t_leak) against the slope between the
     # -40 C and 125 C points. An Arrhenius line is curved in T, and both are
     # averages of its slope over the same span.
@@ -351,6 +355,31 @@ proc eg::char::pending_problems {misses pending} {
         }
     }
     return $problems
+}
+
+# I(VPWR) against the header's drain current and I(VPB) against the p
+# devices' junction and GIDL currents. Junction currents leave the bulk as
+# -(ibd + ibs) and GIDL enters the drain from the bulk.
+proc eg::char::device_check {figures} {
+    variable device_tolerance
+    foreach name {i_vpwr i_vpb header_id p_junction p_gidl} {
+        if {![dict exists $figures $name] || ![string is double -strict [dict get $figures $name]]} {
+            error "no figure $name"
+        }
+    }
+    set bulk [expr {-[dict get $figures p_junction] + [dict get $figures p_gidl]}]
+    set result [dict create i_vpwr [dict get $figures i_vpwr] header_id [dict get $figures header_id] \
+        i_vpb [dict get $figures i_vpb] bulk $bulk]
+    foreach {name source device label} [list supply i_vpwr header_id "header drain current" \
+            bulk i_vpb bulk "p junction and GIDL current"] {
+        set reading [dict get $figures $source]
+        set own [dict get $result $device]
+        if {$own == 0.0 || $reading / $own <= 0.0} {
+            error [format "%s %.4g A and %s %.4g A differ in sign or vanish" $source $reading $label $own]
+        }
+        dict set result ${name}_difference [relative_difference p $source $reading $label $own $device_tolerance]
+    }
+    return $result
 }
 
 # the fitted slope of ln(t_leak) against the two-point slope of one sense

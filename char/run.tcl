@@ -7,7 +7,7 @@ lappend auto_path $here
 package require egchar
 
 proc usage {} {
-    error "usage: run.tcl sim CORNER | verilog | ratio ?SPEC_FOLDER? | second SPEC_FOLDER | refleak | hand | tail | table"
+    error "usage: run.tcl sim CORNER | verilog | ratio ?SPEC_FOLDER? | second SPEC_FOLDER | refleak | hand | tail | table | models"
 }
 
 proc lef_area {cell} {
@@ -193,8 +193,8 @@ proc second_methods {spec} {
     foreach key [eg::char::corner_keys] {
         set corner [eg::char::corner $key]
         set label [dict get $corner name]
-        set figures [eg::char::bench_figures [eg::char::spec_log $spec leakage $key] $names]
-        set thermal [eg::char::spec_log $spec thermal $key post.log]
+        set figures [eg::char::bench_figures [eg::char::spec_log $spec leakage $key command.log] $names]
+        set thermal [eg::char::spec_log $spec thermal $key command.log]
         foreach sense {n p} {
             set checks [list \
                 tleak_estimate {t_leak %.4g s, C x VDD/2 / I %.4g s, ratio %.3f} {tleak estimate ratio} \
@@ -221,10 +221,145 @@ proc second_methods {spec} {
         }
     }
 
+    dict set misses device_currents {}
+    if {[catch {device_currents} result]} {
+        puts "miss tt 0 C: $result"
+        dict lappend misses device_currents "tt 0 C"
+    } else {
+        puts [format "pass tt 0 C p sense: I(VPWR) %.5g A, header drain %.5g A (%+.2f%%);\
+I(VPB) %.5g A, p junction and GIDL %.5g A (%+.2f%%)" \
+            [dict get $result i_vpwr] [dict get $result header_id] [expr {100.0 * [dict get $result supply_difference]}] \
+            [dict get $result i_vpb] [dict get $result bulk] [expr {100.0 * [dict get $result bulk_difference]}]]
+    }
+
     set pending [eg::char::read_file [file join $eg::char::root signoff pending]]
     set problems [eg::char::pending_problems $misses $pending]
     if {[llength $problems]} {
         error [join $problems "\n"]
+    }
+}
+
+# The p-sense fixture of eg_lkmon_inv_1 at tt 0 C, solved as the leakage
+# bench solves it, with each p device's drain, junction and GIDL currents
+# printed beside the sources. The readings at the ground reference, where
+# VPWR and VPB sit at VDD, are printed for comparison.
+proc device_currents {} {
+    set root $eg::char::root
+    set cell eg_lkmon_inv_1
+    set vdd [dict get [eg::char::corner tt] vdd]
+    set folder [file join $root build char device_currents]
+    file delete -force $folder
+    file mkdir $folder
+    file copy [eg::char::spice_init] [file join $folder .spiceinit]
+
+    set netlist [file join $root build extracted $cell.spice]
+    if {![file isfile $netlist]} {
+        error "$netlist not found"
+    }
+    set devices [eg::char::p_devices [eg::char::read_file $netlist] $cell]
+    set headers [lmap device $devices {
+        expr {[dict get $device gate] eq "C1" && "VPWR" in [list [dict get $device drain] [dict get $device source]]
+              ? [dict get $device name] : [continue]}
+    }]
+    if {[llength $headers] != 1} {
+        error "$cell has [llength $headers] p devices between VPWR and C1, not one header"
+    }
+    set probes {}
+    set paths {}
+    foreach device $devices {
+        set path @m.xfix.[dict get $device name].m[dict get $device model]
+        dict set paths [dict get $device name] $path
+        lappend probes [join [lmap quantity {id ibd ibs igidl igisl} { string cat $path \[ $quantity \] }]]
+    }
+
+    set point [dict create name p_s2_at_0 temp 0 levels [eg::char::monitor_levels p $vdd]]
+    set includes [list ".lib [eg::char::model_library] tt" ".param vdd=$vdd" ".include $netlist"]
+    set ports $eg::char::monitor_ports
+    set text [eg::char::held_deck "Held output of $cell, p sense, tt 0 C" $includes $cell $ports \
+        [list $point] $vdd $probes]
+    set results [eg::char::held_results [eg::char::run_session $folder device_currents $text]]
+    set judged [eg::char::held_point $results p_s2_at_0 $ports [dict get $point levels] $vdd]
+    if {![dict get $judged dc]} {
+        error "the point has no DC value: [join [dict get $judged causes] {; }]"
+    }
+
+    # device currents at the supply reference, where the p side sits at 0 V
+    set vectors [dict get $results p_s2_at_0 supply vectors]
+    set figures [dict create i_vpwr [dict get $judged currents VPWR] i_vpb [dict get $judged currents VPB] \
+        p_junction 0.0 p_gidl 0.0]
+    dict for {name path} $paths {
+        foreach quantity {id ibd ibs igidl igisl} {
+            if {![dict exists $vectors $path\[$quantity\]]} {
+                error "no $quantity of $name in the log"
+            }
+            set $quantity [dict get $vectors $path\[$quantity\]]
+        }
+        if {$name in $headers} {
+            dict set figures header_id $id
+        }
+        dict set figures p_junction [expr {[dict get $figures p_junction] + $ibd + $ibs}]
+        dict set figures p_gidl [expr {[dict get $figures p_gidl] + $igidl + $igisl}]
+    }
+    set result [eg::char::device_check $figures]
+
+    set ground [dict get $judged ground_currents]
+    foreach {port own} [list VPWR [dict get $result header_id] VPB [dict get $result bulk]] {
+        puts [format "at the ground reference, I(%s) %.5g A, %+.1f%% from the devices' own %.5g A" \
+            $port [dict get $ground $port] [expr {100.0 * ([dict get $ground $port] / $own - 1.0)}] $own]
+    }
+    return $result
+}
+
+# Held-output figures of eg_lkmon_inv_1 at tt 25 C under the kit's two
+# model sets, solved as the leakage bench solves them
+proc model_sets {} {
+    set root $eg::char::root
+    set cell eg_lkmon_inv_1
+    set vdd [dict get [eg::char::corner tt] vdd]
+    set netlist [file join $root build extracted $cell.spice]
+    if {![file isfile $netlist]} {
+        error "$netlist not found"
+    }
+    set ports $eg::char::monitor_ports
+    set points [lmap sense {n p} {
+        dict create name ${sense}_s2 temp 25 sense $sense levels [eg::char::monitor_levels $sense $vdd]
+    }]
+    set junctions {n 5 p 9}
+    set names {rleak share rdut dut i_net}
+    set rows {}
+    foreach set {combined ngspice} {
+        set library [file join [eg::char::pdk_root] sky130A libs.tech $set sky130.lib.spice]
+        if {![file isfile $library]} {
+            error "model library $library not found"
+        }
+        set folder [file join $root build char model_sets $set]
+        file delete -force $folder
+        file mkdir $folder
+        file copy [file join [eg::char::pdk_root] sky130A libs.tech $set spinit] [file join $folder .spiceinit]
+        set includes [list ".lib $library tt" ".param vdd=$vdd" ".include $netlist"]
+        set text [eg::char::held_deck "Held output of $cell under libs.tech/$set" $includes $cell $ports $points $vdd]
+        set results [eg::char::held_results [eg::char::run_session $folder held $text]]
+        foreach point $points {
+            set sense [dict get $point sense]
+            set judged [eg::char::held_point $results [dict get $point name] $ports [dict get $point levels] $vdd]
+            if {![dict get $judged dc]} {
+                error "$set, $sense sense: no DC value: [join [dict get $judged causes] {; }]"
+            }
+            set figures [eg::char::monitor_figures $judged $sense [dict get $junctions $sense] $vdd]
+            foreach name $names {
+                dict set rows $name$sense $set [dict get $figures $name]
+            }
+        }
+    }
+
+    puts [format "%-28s %12s %12s %8s" "k = 2, tt 25 C" libs.tech/combined libs.tech/ngspice ratio]
+    foreach sense {n p} {
+        foreach name $names label {r_leak "share s" r_dut "DUT current (A)" "net current (A)"} {
+            set combined [dict get $rows $name$sense combined]
+            set ngspice [dict get $rows $name$sense ngspice]
+            puts [format "%-28s %12.4g %12.4g %8.3g" "$label, $sense sense" $combined $ngspice \
+                [expr {$combined != 0.0 ? $ngspice / $combined : "nan"}]]
+        }
     }
 }
 
@@ -341,6 +476,7 @@ if {[catch {
             second_methods [lindex $argv 1]
         }
         hand    { hand_figures }
+        models  { model_sets }
         tail    { tail_study }
         table   { report_table }
         default { usage }

@@ -13,7 +13,8 @@ ordinary operation, for limits, errors and mode changes, and for budgets. The
 review found thirteen faults in the plan. Every one was accepted, and the plan
 now carries its fix. A second reading of the plan found three more faults in
 the block (findings 14 to 16), and a review of the change that fixed them
-found three more (findings 17 to 19).
+found three more (findings 17 to 19). A third review of the landed work
+found findings 20 to 29.
 
 The figures of the failing cases come from hand calculations and schematic
 ngspice probes at tt and ss, with gmin at 1e-15 S and 1e-18 S, made for the
@@ -463,7 +464,150 @@ The results of these cases are given in the block's datasheet.
 
 
 -------------------------------------------------------------------------------
-4  Not covered here
+4  Findings of the third review
+-------------------------------------------------------------------------------
+
+The third review read the landed work and probed the extracted cells
+(findings 20 to 24). One reviewer of their fixes found five more from the
+plan and a schematic probe (findings 25 to 29). The findings are given in
+Table 7.
+
+.. list-table:: Table 7. Findings 20 to 29
+   :header-rows: 1
+   :widths: 4 30 8 58
+
+   * - no.
+     - finding
+     - severity
+     - failing case
+   * - 20
+     - The p-side currents of the held-output fixtures sit on a
+       floating-point floor
+     - high
+     - p-sense fixture of eg_lkmon_inv_1 at tt 0 C: I(VPWR) read at a node
+       at VDD gives 6.94e-17 A against the header's own 7.006e-17 A, and
+       I(VPB) moves from deck to deck by whole multiples of the last bit of
+       a current at 1.8 V.
+   * - 21
+     - Held-output points in the cold come from the transient fallback
+     - high
+     - The thermal bench shared one operating point between the fixtures
+       and the t_leak chains, so from 0 C down every point came from the
+       transient, which is no DC solution. gmin_share_pct was printed as
+       1944% from such a point.
+   * - 22
+     - A two-point calibration line in T does not follow the subthreshold
+       current
+     - medium
+     - The n sense at tt through 25 C and 75 C reads -16.2 C at -20 C and
+       -11.4 C at 125 C.
+   * - 23
+     - make block refuses on a fresh clone
+     - low
+     - After make, make block stopped because the tt Liberty was missing.
+   * - 24
+     - The kit's two model sets disagree on the header DUT
+     - medium
+     - The p-sense header carries 1.90e-15 A under libs.tech/combined and
+       1.06e-14 A under libs.tech/ngspice at tt 25 C.
+   * - 25
+     - Newton can converge to a wrong held-output point, and cold points
+       still fed figures
+     - high
+     - n-sense fixture at tt -40 C, ground reference: the p-stack middle
+       node converged at 1.023 V where the shifted copy gives 1.788 V.
+   * - 26
+     - The second simulation of finding 20 at 25 C cannot fail
+     - high
+     - At tt 25 C the floor is 0.012% of the header current, so a 2% check
+       passes with it in place.
+   * - 27
+     - CI is forecast over budget and no issue is held to it
+     - high
+     - 1246 s on 2 cores for five cells, against a forecast of 66 minutes
+       for the first release.
+   * - 28
+     - The plan's CI order no longer matches the build, and make block on
+       the corner library would characterise twice
+     - medium
+     - A prerequisite on the corner library starts a second tt session of
+       every cell after make sim.
+   * - 29
+     - The 32-bit count at 50 MHz does not reach the cold end
+     - medium
+     - p sense at -20 C, about 150 s, and the homogeneous n sense at
+       -40 C, about 8 x 44 s, overflow 85.9 s at div 0.
+
+The fix of each finding and the test or run that shows it are given in
+Table 8. Findings 27 and 29 are carried by later issues of the tracker: the
+cell issues (eg_lkmon_inv_lvtpu_1, the dlycfg cells and eg_stagesel_1) each
+hold CI within 60 minutes on 2 cores and report the step table, and the
+eg_stagesel_1 issue widens the count.
+
+.. list-table:: Table 8. Fixes and tests of findings 20 to 29
+   :header-rows: 1
+   :widths: 4 48 48
+
+   * - no.
+     - fix
+     - test or run
+   * - 20
+     - Every current is read at the source whose node sits nearest 0 V:
+       the n-side currents with the fixture referenced to VGND, the p-side
+       currents with every source shifted by -VDD, and the output current
+       with the output at 0 V. The bench prints the KCL closure of the
+       three readings at every point, and a closure worse than 1% leaves
+       the point without a DC value.
+     - kcl_closure_pct lines of the leakage and thermal benches; tests
+       held-3.3 and held-3.6; make second compares I(VPWR) and I(VPB) of
+       the k = 2 p-sense fixture at tt 0 C with the devices' own currents
+       within 2%
+   * - 21
+     - The held-output fixtures run apart from the t_leak chains, one cell
+       to an ngspice session, each point solved after a reset. A point that
+       has no DC value is printed as such and enters no figure.
+     - dc lines and the list of DC temperatures of the thermal bench; test
+       held-7.1 on the two-device deck tests/cases/hvt_pair.spice
+   * - 22
+     - study/thermal.py gives the line in T, the line in 1/T and the
+       quadratic in 1/T side by side, as a study without a pass mark.
+     - pytest cases of study/test_thermal.py on Arrhenius points and on a
+       missing calibration point; Table 13 of the leakage report
+   * - 23
+     - make block depends on the per-cell views and tt Liberty files
+       through make prerequisites.
+     - unit test of make -n block in a clean tree (tests/plan.test)
+   * - 24
+     - Every leakage figure names its model set, and make models gives the
+       k = 2 held-output figures under both sets.
+     - make models; the model-set table of the leakage report
+   * - 25
+     - A point is a DC value only when the three references agree on every
+       node within 1 mV. A point without one takes its gmin share from its
+       t_leak, with C x VDD/2 / t_leak as the current.
+     - node_agreement_mv and gmin_tleak_pct lines of the thermal bench;
+       tests held-3.2 and held-3.4
+   * - 26
+     - The second simulation runs at tt 0 C on both p rails, in the
+       project's own deck on build/extracted.
+     - make second; the reading at the VDD node misses I(VPB) by +113%,
+       and tests held-6.2 to held-6.4 hold the 2% limit
+   * - 27
+     - Each issue that adds a cell or bench keeps CI within 60 minutes on
+       2 cores and makes a cut first.
+     - CI step table in each closing note (later issues)
+   * - 28
+     - CI characterises every cell at tt and ss side by side and then
+       routes the block, and make block reads per-cell files.
+     - CI log order; tests/plan.test
+   * - 29
+     - A 40-bit count or a divided REF, so that 400 s reads without
+       overflow.
+     - Icarus case with a count past 2^32 (eg_stagesel_1 issue)
+
+
+-------------------------------------------------------------------------------
+5  Not covered here
 -------------------------------------------------------------------------------
 
 This document does not cover the following:

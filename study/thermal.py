@@ -2,6 +2,7 @@
 # thermal.py          ln(t_leak) against temperature from the thermal bench
 # ------------------------------------------------------------------------------
 
+import math
 import os
 import re
 import sys
@@ -10,8 +11,13 @@ from pathlib import Path
 import numpy as np
 
 TEMPERATURES = (-40, -20, 0, 25, 50, 75, 100, 125)
-CALIBRATION = (25, 75)
-SENSES = ("n", "p")
+SENSES       = ("n", "p")
+STACKS       = ("s1", "s2", "s3")
+HELD         = ("rleak", "share", "rdut")
+KELVIN       = 273.15
+
+LINE_POINTS      = (25, 75)
+QUADRATIC_POINTS = (25, 75, 125)
 
 # crossings reported by the study, as series name and level
 CROSSINGS = tuple(
@@ -22,9 +28,15 @@ CROSSINGS = tuple(
 NUMBER = r"[-+0-9.eE]+"
 FIGURE = re.compile(
     r"^(\w+)_at_(m?\d+) *= *(\S+)(?: targ= *" + NUMBER + r" trig= *" + NUMBER + r")?\s*$")
-STALL = re.compile(r"^(\w+)_at_(m?\d+) stall: (.+)$")
-ANY = re.compile(r"^\w+_at_m?\d+\b")
+STALL  = re.compile(r"^(\w+)_at_(m?\d+) +stall: +(.*\S)\s*$")
+NO_DC  = re.compile(r"^(\w+)_at_(m?\d+) +no DC value: +(.*\S)\s*$")
+ANY    = re.compile(r"^\w+_at_m?\d+\b")
+KINDS  = ("figure", "stall", "no-DC line")
 
+
+# ------------------------------------------------------------------------------
+# log
+# ------------------------------------------------------------------------------
 
 def temperature(label):
     value = -int(label[1:]) if label.startswith("m") else int(label)
@@ -38,36 +50,88 @@ def label(value):
 
 
 def parse(text):
-    """Figures and stalls of a thermal run, by name and temperature."""
+    """Figures, stall causes and no-DC causes of a run, by name and temperature."""
     figures = {}
     stalls = {}
+    no_dc = {}
+    kinds = {}
     for line in text.splitlines():
         if not ANY.match(line):
             continue
-        stall = STALL.match(line)
-        match = FIGURE.match(line)
-        if stall:
-            name, at, cause = stall.groups()
-            stalls.setdefault(name, {})[temperature(at)] = cause
-        elif match:
+        if match := FIGURE.match(line):
             name, at, value = match.groups()
             try:
-                number = float(value)
+                entry = float(value)
             except ValueError:
                 raise ValueError(f"garbled figure: {line}") from None
-            if not np.isfinite(number):
+            if not np.isfinite(entry):
                 raise ValueError(f"garbled figure: {line}")
-            series = figures.setdefault(name, {})
-            if temperature(at) in series:
-                raise ValueError(f"{name} at {at} is printed twice")
-            series[temperature(at)] = number
+            kind, store = "figure", figures
+        elif match := STALL.match(line):
+            name, at, entry = match.groups()
+            kind, store = "stall", stalls
+        elif match := NO_DC.match(line):
+            name, at, entry = match.groups()
+            kind, store = "no-DC line", no_dc
         else:
             raise ValueError(f"garbled line: {line}")
-    for name, points in stalls.items():
-        both = set(points) & set(figures.get(name, {}))
-        if both:
-            raise ValueError(f"{name} is both a figure and a stall at {sorted(both)}")
-    return figures, stalls
+
+        key = temperature(at)
+        earlier = kinds.get((name, key))
+        if earlier == kind:
+            raise ValueError(f"{name} at {at} is printed twice")
+        if earlier:
+            first, second = sorted((earlier, kind), key=KINDS.index)
+            raise ValueError(f"{name} at {at} is both a {first} and a {second}")
+        kinds[(name, key)] = kind
+        store.setdefault(name, {})[key] = entry
+    return figures, stalls, no_dc
+
+
+def dc_points(figures):
+    """Temperatures of the DC held-output points, by sense and stack."""
+    table = {}
+    for sense in SENSES:
+        for stack in STACKS:
+            tag = f"{sense}_{stack}"
+            flags = figures.get(f"dc_{tag}", {})
+            solved = []
+            for key in TEMPERATURES:
+                if key not in flags:
+                    raise ValueError(f"dc_{tag} is not printed at {key} C")
+                if flags[key] not in (0.0, 1.0):
+                    raise ValueError(f"dc_{tag} at {key} C is {flags[key]:g}, not 0 or 1")
+                if flags[key] == 1.0:
+                    if key not in figures.get(f"rleak_{tag}", {}):
+                        raise ValueError(f"dc_{tag} is 1 at {key} C but rleak_{tag} has no figure there")
+                    solved.append(key)
+                    continue
+                for series in HELD:
+                    if key in figures.get(f"{series}_{tag}", {}):
+                        raise ValueError(f"dc_{tag} is 0 at {key} C but {series}_{tag} is printed as a number")
+            table[tag] = solved
+    return table
+
+
+def absence(name, key, stalls, no_dc):
+    if key in no_dc.get(name, {}):
+        return f"{name} has no DC value ({no_dc[name][key]})"
+    if key in stalls.get(name, {}):
+        return f"{name} stalls ({stalls[name][key]})"
+    return f"{name} is not printed"
+
+
+# ------------------------------------------------------------------------------
+# fit
+# ------------------------------------------------------------------------------
+
+def logarithms(points, keys):
+    for key in keys:
+        if key not in points:
+            raise ValueError(f"no t_leak at {key} C")
+        if points[key] <= 0.0:
+            raise ValueError(f"t_leak at {key} C is not positive")
+    return [math.log(points[key]) for key in keys]
 
 
 def line_fit(points):
@@ -75,10 +139,7 @@ def line_fit(points):
     if len(points) < 3:
         raise ValueError("a fit needs three points at least")
     temperatures = np.array(sorted(points), dtype=float)
-    times = np.array([points[key] for key in sorted(points)], dtype=float)
-    if np.any(times <= 0.0):
-        raise ValueError("a t_leak that is not positive has no logarithm")
-    logs = np.log(times)
+    logs = np.array(logarithms(points, sorted(points)))
     slope, intercept = np.polyfit(temperatures, logs, 1)
     residual = logs - (slope * temperatures + intercept)
     spread = logs - logs.mean()
@@ -88,65 +149,184 @@ def line_fit(points):
 
 def two_point_slope(points, first, second):
     """Slope of ln(t) between two of the points."""
-    for key in (first, second):
-        if key not in points:
-            raise ValueError(f"no point at {key} C")
+    low, high = logarithms(points, (first, second))
+    return float((high - low) / (second - first))
+
+
+# ------------------------------------------------------------------------------
+# calibration
+# ------------------------------------------------------------------------------
+
+def celsius(inverse):
+    return None if inverse <= 0.0 else 1.0 / inverse - KELVIN
+
+
+def branch_root(c, b, d, sign):
+    """Root of c x^2 + b x + d = 0 where 2 c x + b has the given sign."""
+    if c == 0.0:
+        return -d / b
+    discriminant = b * b - 4.0 * c * d
+    if discriminant < 0.0:
+        return None
+    if discriminant == 0.0:
+        return -b / (2.0 * c)
+
+    # The slope at a root is +-sqrt(D). When the wanted root is the small one
+    # it is taken from the product of the roots, as the plain formula cancels
+    # to noise for a nearly straight curve.
+    root = math.sqrt(discriminant)
+    if sign * b < 0.0:
+        return (-b + sign * root) / (2.0 * c)
+    return 2.0 * d / (-b - sign * root)
+
+
+def line_in_t(points):
+    """Reader of temperature (C) from t_leak, ln t = a + b T through 25 C and 75 C."""
+    low, high = LINE_POINTS
+    slope = two_point_slope(points, low, high)
+    if slope == 0.0:
+        raise ValueError(f"t_leak is the same at {low} C and {high} C")
+    base = math.log(points[low])
+    return lambda time: low + (math.log(time) - base) / slope
+
+
+def line_in_inverse_t(points):
+    """Reader of temperature (C) from t_leak, ln t = a + b/T through 25 C and 75 C."""
+    logs = logarithms(points, LINE_POINTS)
+    inverse = [1.0 / (key + KELVIN) for key in LINE_POINTS]
+    slope = (logs[1] - logs[0]) / (inverse[1] - inverse[0])
+    if slope == 0.0:
+        raise ValueError(f"t_leak is the same at {LINE_POINTS[0]} C and {LINE_POINTS[1]} C")
+    return lambda time: celsius(inverse[0] + (math.log(time) - logs[0]) / slope)
+
+
+def quadratic_in_inverse_t(points):
+    """Reader of temperature (C) from t_leak, ln t = a + b u + c u^2 with u = 1/T,
+    through 25 C, 75 C and 125 C."""
+    logs = logarithms(points, QUADRATIC_POINTS)
+    inverse = [1.0 / (key + KELVIN) for key in QUADRATIC_POINTS]
+
+    # Solve in u shifted to the 75 C point and scaled by the 25 C to 75 C
+    # step, because u^2 near 1e-5 leaves the plain system badly conditioned.
+    centre = inverse[1]
+    step = inverse[0] - inverse[1]
+    scaled = [(value - centre) / step for value in inverse]
+    a, b, c = np.linalg.solve(np.array([[1.0, x, x * x] for x in scaled]), np.array(logs))
+
+    slopes = [2.0 * c * x + b for x in scaled]
+    if not (all(value > 0.0 for value in slopes) or all(value < 0.0 for value in slopes)):
+        raise ValueError("the quadratic through 25 C, 75 C and 125 C turns between its points")
+    sign = 1.0 if slopes[0] > 0.0 else -1.0
+
+    def reader(time):
+        root = branch_root(float(c), float(b), float(a) - math.log(time), sign)
+        return None if root is None else celsius(centre + step * root)
+    return reader
+
+
+CALIBRATIONS = {
+    "t":    (line_in_t,              LINE_POINTS),
+    "inv":  (line_in_inverse_t,      LINE_POINTS),
+    "quad": (quadratic_in_inverse_t, QUADRATIC_POINTS),
+}
+
+
+def calibration_errors(points, kind):
+    """Estimated less true temperature at every point off the calibration,
+    and the points that have no estimate."""
+    fit, keys = CALIBRATIONS[kind]
+    reader = fit(points)
+    errors = {}
+    unread = []
+    for key in sorted(points):
+        if key in keys:
+            continue
         if points[key] <= 0.0:
             raise ValueError(f"t_leak at {key} C is not positive")
-    return float((np.log(points[second]) - np.log(points[first])) / (second - first))
+        estimate = reader(points[key])
+        if estimate is None:
+            unread.append(key)
+        else:
+            errors[key] = float(estimate - key)
+    return errors, unread
 
 
-def calibration_errors(points, low=CALIBRATION[0], high=CALIBRATION[1]):
-    """Temperature read from the line through two points, less the true one."""
-    slope = two_point_slope(points, low, high)
-    errors = {}
-    for key in sorted(points):
-        if key in (low, high):
-            continue
-        estimate = low + (np.log(points[key]) - np.log(points[low])) / slope
-        errors[key] = float(estimate - key)
-    return errors
+def worst(values):
+    return max(values, key=abs)
 
 
-def crossings(points, level):
-    """Temperatures where the series passes the level, by linear interpolation."""
+# ------------------------------------------------------------------------------
+# crossings
+# ------------------------------------------------------------------------------
+
+def crossing_spans(points, level):
+    """Crossings of the level, each with the two points it lies between."""
     keys = sorted(points)
     found = []
     for left, right in zip(keys, keys[1:]):
         low, high = points[left] - level, points[right] - level
         if low == 0.0:
-            found.append(float(left))
+            found.append((float(left), left, left))
         elif low * high < 0.0:
-            found.append(float(left + (right - left) * low / (low - high)))
+            found.append((float(left + (right - left) * low / (low - high)), left, right))
     if keys and points[keys[-1]] == level:
-        found.append(float(keys[-1]))
+        found.append((float(keys[-1]), keys[-1], keys[-1]))
     return found
 
 
-def report(text):
-    """Figure lines of the fit, the gmin share, calibration and crossings."""
-    figures, stalls = parse(text)
-    lines = []
+def crossings(points, level):
+    """Temperatures where the series passes the level, by linear interpolation."""
+    return [value for value, _, _ in crossing_spans(points, level)]
 
-    # A share that is not positive comes from a DUT current at or below the
-    # numerical floor, so the largest share is not known and none is printed.
+
+def listing(keys):
+    return ", ".join(str(key) for key in keys) + " C"
+
+
+# ------------------------------------------------------------------------------
+# report
+# ------------------------------------------------------------------------------
+
+def share_lines(figures, stalls, no_dc):
+    lines = []
     shares = []
     complete = True
     for sense in SENSES:
-        name = f"gmin_pct_{sense}"
+        dc_name = f"gmin_pct_{sense}"
+        tleak_name = f"gmin_tleak_pct_{sense}"
+        from_tleak = []
         for key in TEMPERATURES:
-            value = figures.get(name, {}).get(key)
-            if value is None:
+            if key in figures.get(dc_name, {}):
+                value, source = figures[dc_name][key], "DC point"
+            elif key in figures.get(tleak_name, {}):
+                value, source = figures[tleak_name][key], "t_leak run"
+                from_tleak.append(key)
+            else:
                 complete = False
-                lines.append(f"* gmin_share_pct: no {name} at {key} C")
-            elif value <= 0.0:
+                lines.append(f"* gmin_share_pct: {sense} sense at {key} C has no share, "
+                             f"{absence(dc_name, key, stalls, no_dc)} and "
+                             f"{absence(tleak_name, key, stalls, no_dc)}")
+                continue
+
+            # A share that is not positive comes from a DUT current at or
+            # below the numerical floor, so the largest share is not known.
+            if value <= 0.0:
                 complete = False
-                lines.append(f"* gmin_share_pct: {name} at {key} C is {value:.4g}, the DUT current is not positive")
+                lines.append(f"* gmin_share_pct: {sense} sense at {key} C has a share of {value:.4g} "
+                             f"from the {source}, the DUT current is not positive")
             else:
                 shares.append(value)
+        if from_tleak:
+            lines.append(f"* gmin_share_pct: {sense} sense shares from t_leak at {listing(from_tleak)}")
+        else:
+            lines.append(f"* gmin_share_pct: {sense} sense shares from DC points only")
     if complete:
-        lines.append(f"gmin_share_pct = {max(shares):.6g}")
+        lines.insert(0, f"gmin_share_pct = {max(shares):.6g}")
+    return lines
 
+
+def slope_lines(figures, stalls):
+    lines = []
     for sense in SENSES:
         name = f"tleak_{sense}"
         points = figures.get(name, {})
@@ -160,40 +340,95 @@ def report(text):
             lines.append(f"ln_tleak_slope_{sense} = {slope:.6g}")
             lines.append(f"ln_tleak_r2_{sense} = {r2:.6g}")
             lines.append(f"ln_tleak_slope2_{sense} = {ends:.6g}")
-        if all(key in points for key in CALIBRATION):
-            errors = calibration_errors(points)
-            for key, error in errors.items():
-                lines.append(f"cal_err_{sense}_at_{label(key)} = {error:.4g}")
-            if errors:
-                worst = max(errors.values(), key=abs)
-                lines.append(f"cal_err_{sense}_worst = {worst:.4g}")
+    return lines
 
-    # The study reads its crossings on true DC points only. A point taken
-    # from ngspice's transient fallback carries currents near the floor.
-    fallback = figures.get("op_from_tran", {})
-    if len(fallback) != len(TEMPERATURES):
-        raise ValueError("op_from_tran is not printed at every temperature")
-    solved = [key for key in TEMPERATURES if fallback[key] == 0.0]
-    if len(solved) < len(TEMPERATURES):
-        lines.append(f"* crossings read from {solved[0] if solved else 'no'} C up, "
-                     f"the other points are transient fallbacks")
+
+def calibration_lines(figures, stalls):
+    lines = []
+    for sense in SENSES:
+        name = f"tleak_{sense}"
+        points = figures.get(name, {})
+        for kind, (_, keys) in CALIBRATIONS.items():
+            title = f"cal_{kind}_err_{sense}"
+            missing = [key for key in keys if key not in points]
+            for key in missing:
+                cause = stalls.get(name, {}).get(key, "no figure and no stall line")
+                lines.append(f"* {title}: no t_leak at {key} C, {cause}")
+            if missing:
+                continue
+
+            try:
+                errors, unread = calibration_errors(points, kind)
+            except ValueError as error:
+                lines.append(f"* {title}: {error}")
+                continue
+            for key in unread:
+                lines.append(f"* {title}: no estimate at {key} C, the calibration has no root "
+                             f"on its branch at a positive absolute temperature")
+            for key, error in errors.items():
+                lines.append(f"{title}_at_{label(key)} = {error:.4g}")
+            if errors:
+                lines.append(f"{title}_worst = {worst(errors.values()):.4g}")
+            else:
+                lines.append(f"* {title}: no point off the calibration has an estimate")
+    return lines
+
+
+def crossing_lines(figures, no_dc):
+    lines = []
     for name, level in CROSSINGS:
-        series = figures.get(name, {})
-        if len(series) != len(TEMPERATURES):
-            lines.append(f"* {name}: {len(series)} of {len(TEMPERATURES)} points, no crossing read")
+        points = figures.get(name, {})
+        unexplained = [key for key in TEMPERATURES
+                       if key not in points and key not in no_dc.get(name, {})]
+        if unexplained:
+            lines.append(f"* {name}: no figure and no no-DC line at {listing(unexplained)}, no crossing read")
             continue
-        points = {key: series[key] for key in solved}
         if len(points) < 2:
             lines.append(f"* {name}: fewer than two DC points, no crossing read")
             continue
-        found = crossings(points, level)
-        if found:
-            for index, value in enumerate(found, start=1):
-                lines.append(f"{name}_crosses_{str(level).replace('.', 'p')}_{index} = {value:.4g}")
-        else:
-            side = "above" if points[solved[0]] > level else "below"
-            lines.append(f"* {name} stays {side} {level} from {solved[0]} C to {solved[-1]} C")
+
+        found = crossing_spans(points, level)
+        keys = sorted(points)
+        if not found:
+            side = "above" if points[keys[0]] > level else "below"
+            lines.append(f"* {name} stays {side} {level} from {keys[0]} C to {keys[-1]} C")
+        for index, (value, left, right) in enumerate(found, start=1):
+            figure = f"{name}_crosses_{str(level).replace('.', 'p')}_{index}"
+            lines.append(f"{figure} = {value:.4g}")
+            gap = [key for key in TEMPERATURES if left < key < right]
+            if gap:
+                lines.append(f"* {figure}: interpolated from {left} C to {right} C "
+                             f"across {listing(gap)}, where there is no DC value")
     return lines
+
+
+def dc_lines(table):
+    lines = []
+    for tag, solved in table.items():
+        unsolved = [key for key in TEMPERATURES if key not in solved]
+        if not unsolved:
+            lines.append(f"* dc_{tag}: DC points at every temperature")
+        elif not solved:
+            lines.append(f"* dc_{tag}: no DC point at any temperature")
+        else:
+            lines.append(f"* dc_{tag}: DC points at {listing(solved)}, none at {listing(unsolved)}")
+    return lines
+
+
+def report(text):
+    """Figure and comment lines of the gmin share, fit, calibrations and crossings."""
+    figures, stalls, no_dc = parse(text)
+    table = dc_points(figures)
+    for sense in SENSES:
+        for key, value in figures.get(f"tleak_{sense}", {}).items():
+            if value <= 0.0:
+                raise ValueError(f"tleak_{sense} at {key} C is not positive")
+
+    return (share_lines(figures, stalls, no_dc)
+            + slope_lines(figures, stalls)
+            + calibration_lines(figures, stalls)
+            + crossing_lines(figures, no_dc)
+            + dc_lines(table))
 
 
 def main(arguments):

@@ -1,0 +1,321 @@
+# ------------------------------------------------------------------------------
+# bench.tcl         leakage and thermal command benches
+# ------------------------------------------------------------------------------
+
+set here [file dirname [file normalize [info script]]]
+lappend auto_path $here
+package require egchar
+
+namespace eval eg::char {
+    # stacks of the leakage and thermal benches, and the drains and sources
+    # of each sense's own network that sit off the rails (gmin count)
+    variable held_stacks {
+        s1 {cell eg_lkmon_inv_s1_1 n 3 p 5}
+        s2 {cell eg_lkmon_inv_1    n 5 p 9}
+        s3 {cell eg_lkmon_inv_s3_1 n 7 p 13}
+    }
+    variable held_shift 0.010
+    variable thermal_temperatures {-40 -20 0 25 50 75 100 125}
+}
+
+proc eg::char::temperature_label {celsius} {
+    return [expr {$celsius < 0 ? "m[expr {-$celsius}]" : $celsius}]
+}
+
+proc eg::char::environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set; the bench runs under signoff"
+    }
+    return $::env($name)
+}
+
+# ------------------------------------------------------------------------------
+# held-output points
+# ------------------------------------------------------------------------------
+
+# Points of one stack at the given temperatures, both senses, with the gate
+# offsets where asked. The name is the figure tag, with _at_ and the
+# temperature when at is set.
+proc eg::char::stack_points {stack temperatures vdd offsets at} {
+    variable held_shift
+    set points {}
+    foreach celsius $temperatures {
+        foreach sense {n p} {
+            foreach {suffix sign} $offsets {
+                set name ${sense}_$stack$suffix
+                if {$at} {
+                    append name _at_[temperature_label $celsius]
+                }
+                lappend points [dict create name $name temp $celsius sense $sense \
+                    levels [monitor_levels $sense $vdd [expr {$sign * $held_shift}]]]
+            }
+        }
+    }
+    return $points
+}
+
+# One session a cell; returns the judged points by name.
+proc eg::char::held_session {folder includes cell ports points vdd} {
+    set text [held_deck "Held output of $cell" $includes $cell $ports $points $vdd]
+    set results [held_results [run_session $folder held_$cell $text]]
+    set judged {}
+    foreach point $points {
+        dict set judged [dict get $point name] \
+            [held_point $results [dict get $point name] $ports [dict get $point levels] $vdd]
+    }
+    return $judged
+}
+
+# The lines of one monitor point: its judgement, then each figure or why it
+# has no DC value
+proc eg::char::point_lines {name point sense junctions vdd figures} {
+    set why [join [dict get $point causes] {; }]
+    set lines [list "dc_$name = [dict get $point dc]"]
+    foreach {label key form} {node_agreement_mv agreement_mv %.4g kcl_closure_pct closure_pct %.4g} {
+        if {[dict get $point $key] ne ""} {
+            lappend lines [format "%s_%s = $form" $label $name [dict get $point $key]]
+        } else {
+            lappend lines "${label}_$name no DC value: $why"
+        }
+    }
+    if {[dict get $point dc]} {
+        set values [monitor_figures $point $sense $junctions $vdd]
+        foreach figure $figures {
+            lappend lines [format "%s = %.6e" [figure_name $figure $name] [dict get $values $figure]]
+        }
+    } else {
+        foreach figure $figures {
+            lappend lines "[figure_name $figure $name] no DC value: $why"
+        }
+    }
+    return $lines
+}
+
+# gmin_pct of a thermal point of stack 2 drops the stack from its name
+proc eg::char::figure_name {figure name} {
+    if {$figure eq "gmin_pct" && [regexp {^([np])_s2(_at_\w+)$} $name -> sense at]} {
+        return gmin_pct_$sense$at
+    }
+    return ${figure}_$name
+}
+
+# ------------------------------------------------------------------------------
+# chains
+# ------------------------------------------------------------------------------
+
+# The chain deck with the corner's models and cells. Figure and stall lines
+# pass through, a measure's trig and targ dropped, and the steps' own
+# measures stay in the deck's log.
+proc eg::char::chain_lines {folder includes name} {
+    variable root
+    set bench [split [read_file [file join $root benches $name.sp]] \n]
+    set text [join [list [lindex $bench 0] {*}$includes {*}[lrange $bench 1 end]] \n]
+    set lines {}
+    foreach line [split [run_session $folder $name $text] \n] {
+        set line [string trimright $line]
+        if {[regexp {^(\w+)\s*=\s*(\S+)} $line -> name value]} {
+            if {$name ni {pilot_cross load_cross held_n held_p ramped_n ramped_p}} {
+                lappend lines "$name = $value"
+            }
+        } elseif {[regexp {^\w+ (stall|fails): } $line]} {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+# the number printed under a name, or "" when the name was not printed
+proc eg::char::line_value {lines name} {
+    foreach line $lines {
+        if {[regexp "^$name = (\\S+)" $line -> value]} {
+            if {![string is double -strict $value]} {
+                error "garbled figure: $line"
+            }
+            return $value
+        }
+    }
+    return ""
+}
+
+# ------------------------------------------------------------------------------
+# benches
+# ------------------------------------------------------------------------------
+
+# r_leak, shares and the sensitivity at the corner's temperature
+proc eg::char::leakage_bench {folder includes vdd celsius} {
+    variable held_stacks
+    variable held_shift
+    variable monitor_ports
+    variable inverter_ports
+    set lines {}
+    set rleak {}
+    set dut {}
+
+    # held output of each stack
+    foreach {stack info} $held_stacks {
+        set offsets [expr {$stack eq "s2" ? {"" 0 _vth_up 1 _vth_down -1} : {"" 0}}]
+        set points [stack_points $stack [list $celsius] $vdd $offsets 0]
+        set judged [held_session $folder $includes [dict get $info cell] $monitor_ports $points $vdd]
+        foreach point $points {
+            set name [dict get $point name]
+            set sense [dict get $point sense]
+            set result [dict get $judged $name]
+            if {[string match *_vth_* $name]} {
+                if {[dict get $result dc]} {
+                    set values [monitor_figures $result $sense 1 $vdd]
+                    dict set dut $name [dict get $values dut]
+                    lappend lines [format "i_dut_%s = %.6e" $name [dict get $values dut]]
+                } else {
+                    lappend lines "i_dut_$name no DC value: [join [dict get $result causes] {; }]"
+                }
+                continue
+            }
+            lappend lines {*}[point_lines $name $result $sense [dict get $info $sense] $vdd \
+                {rleak share rdut gmin_pct i_vgnd i_vnb i_vpwr i_vpb i_net i_a i_c1 i_c0}]
+            foreach port {VPWR VPB} {
+                set label i_[string tolower $port]_vdd_node_$name
+                if {[dict exists $result ground_currents $port]} {
+                    lappend lines [format "%s = %.6e" $label [dict get $result ground_currents $port]]
+                } else {
+                    lappend lines "$label no DC value: no solve at the ground reference"
+                }
+            }
+            if {[dict get $result dc]} {
+                dict set rleak $name [dict get [monitor_figures $result $sense 1 $vdd] rleak]
+            }
+        }
+    }
+
+    # growth with the stack number
+    foreach sense {n p} {
+        foreach {low high} {s1 s2 s2 s3} {
+            set name rleak_${sense}_growth_${low}_$high
+            if {[dict exists $rleak ${sense}_$low] && [dict exists $rleak ${sense}_$high]} {
+                lappend lines [format "%s = %.6e" $name \
+                    [expr {[dict get $rleak ${sense}_$high] / [dict get $rleak ${sense}_$low]}]]
+            } else {
+                lappend lines "$name fails: r_leak has no DC value at both stacks"
+            }
+        }
+    }
+
+    # kit inverter
+    set points [lmap sense {n p} {
+        dict create name kit_$sense temp $celsius sense $sense levels [inverter_levels $sense $vdd]
+    }]
+    set judged [held_session $folder $includes sky130_fd_sc_hd__inv_1 $inverter_ports $points $vdd]
+    foreach sense {n p} port {VGND VPWR} sign {-1 1} {
+        set result [dict get $judged kit_$sense]
+        if {[dict get $result dc]} {
+            lappend lines [format "kit_ioff_%s = %.6e" $sense \
+                [expr {$sign * [dict get $result currents $port]}]]
+        } else {
+            lappend lines "kit_ioff_$sense no DC value: [join [dict get $result causes] {; }]"
+        }
+    }
+
+    # n vT of each DUT from its held current at the two gate offsets
+    set nvt {}
+    foreach sense {n p} {
+        set up ${sense}_s2_vth_up
+        set down ${sense}_s2_vth_down
+        if {[dict exists $dut $up] && [dict exists $dut $down] \
+                && [dict get $dut $up] > 0.0 && [dict get $dut $down] > 0.0} {
+            dict set nvt $sense [expr {2.0 * $held_shift / abs(log([dict get $dut $down]) - log([dict get $dut $up]))}]
+            lappend lines [format "nvt_%s_s2 = %.6e" $sense [dict get $nvt $sense]]
+        } else {
+            lappend lines "nvt_${sense}_s2 fails: the held DUT current is not a positive DC value at both offsets"
+        }
+    }
+
+    # t_leak chains
+    set chain [chain_lines $folder $includes leakage]
+    lappend lines {*}$chain
+    foreach sense {n p} {
+        set up [line_value $chain tleak_${sense}_s2_vth_up]
+        set down [line_value $chain tleak_${sense}_s2_vth_down]
+        if {$up ne "" && $down ne "" && [dict exists $nvt $sense]} {
+            lappend lines [format "dut_share_%s_s2 = %.6e" $sense \
+                [expr {[dict get $nvt $sense] * (log($up) - log($down)) / (2.0 * $held_shift)}]]
+        } else {
+            lappend lines "dut_share_${sense}_s2 fails: t_leak or n vT is missing"
+        }
+    }
+    return $lines
+}
+
+# held output and t_leak from -40 C to 125 C, then the study's figures
+proc eg::char::thermal_bench {folder includes vdd} {
+    variable root
+    variable held_stacks
+    variable held_gmin
+    variable monitor_ports
+    variable thermal_temperatures
+    set lines {}
+
+    foreach {stack info} $held_stacks {
+        set points [stack_points $stack $thermal_temperatures $vdd {"" 0} 1]
+        set judged [held_session $folder $includes [dict get $info cell] $monitor_ports $points $vdd]
+        set figures {rleak share rdut}
+        if {$stack eq "s2"} {
+            lappend figures gmin_pct i_vgnd i_vnb i_vpwr i_vpb i_net
+        }
+        foreach point $points {
+            set name [dict get $point name]
+            set sense [dict get $point sense]
+            lappend lines {*}[point_lines $name [dict get $judged $name] $sense \
+                [dict get $info $sense] $vdd $figures]
+        }
+    }
+
+    # t_leak chains, and the gmin share of each point from its t_leak, with
+    # C x VDD/2 / t_leak as the DUT current
+    set chain [chain_lines $folder $includes thermal]
+    lappend lines {*}$chain
+    foreach celsius $thermal_temperatures {
+        set at [temperature_label $celsius]
+        foreach sense {n p} {
+            set name gmin_tleak_pct_${sense}_at_$at
+            set tleak [line_value $chain tleak_${sense}_at_$at]
+            set load [line_value $chain c_out_${sense}_at_$at]
+            if {$tleak eq "" || $load eq "" || $load <= 0.0} {
+                lappend lines "$name stall: no t_leak or no output capacitance at $celsius C"
+                continue
+            }
+            set junctions [dict get $held_stacks s2 $sense]
+            lappend lines [format "%s = %.6e" $name [expr {100.0 * $junctions * $held_gmin * $tleak / $load}]]
+        }
+    }
+
+    # the study reads the figure lines
+    set path [file join $folder figures.txt]
+    write_file $path [join $lines \n]\n
+    set study [exec python3 [file join $root study thermal.py] $path 2>@1]
+    return [list {*}$lines {*}[split $study \n]]
+}
+
+# ------------------------------------------------------------------------------
+# entry
+# ------------------------------------------------------------------------------
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {
+        if {[llength $argv] != 1 || [lindex $argv 0] ni {leakage thermal}} {
+            error "usage: bench.tcl leakage | thermal"
+        }
+        set folder [eg::char::environment SIGNOFF_DIR]
+        set includes [list ".include [eg::char::environment SIGNOFF_HEADER]" \
+            ".include [eg::char::environment SIGNOFF_NETLIST]"]
+        set vdd [eg::char::environment SIGNOFF_VDD]
+        file copy -force [eg::char::spice_init] [file join $folder .spiceinit]
+        if {[lindex $argv 0] eq "leakage"} {
+            set lines [eg::char::leakage_bench $folder $includes $vdd [eg::char::environment SIGNOFF_TEMP]]
+        } else {
+            set lines [eg::char::thermal_bench $folder $includes $vdd]
+        }
+        puts [join $lines \n]
+    } message]} {
+        puts stderr "bench.tcl: $message"
+        exit 1
+    }
+}
