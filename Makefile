@@ -108,19 +108,45 @@ tail:
 # ring block
 # ------------------------------------------------------------------------------
 
-# ORFS on sky130hd with the views that make views and make sim just wrote
+# ORFS on sky130hd with the LEF, GDS and tt Liberty of every cell under build/
 BLOCK_WORK    := $(CURDIR)/build/block/flow
 BLOCK_RESULTS := $(BLOCK_WORK)/results/sky130hd/eg_ring_block/base
-BLOCK_VIEWS   := $(foreach cell,$(CELLS),build/lef/$(cell).lef build/gds/$(cell).gds) \
-                 build/lib/egleakmon__tt_025C_1v80.lib
 
-block:
-	@for view in $(BLOCK_VIEWS); do \
-	  test -f $$view || { echo "make block: $$view is missing; run make views and make sim first" >&2; exit 1; }; \
-	done
+# block views
+BLOCK_MAGS    := $(CELLS:%=build/mag/%.mag)
+BLOCK_GDS     := $(CELLS:%=build/gds/%.gds)
+BLOCK_LEFS    := $(CELLS:%=build/lef/%.lef)
+BLOCK_SPICE   := $(CELLS:%=build/extracted/%.spice)
+BLOCK_KIT     := $(KIT_INV:%=build/extracted/%.spice)
+BLOCK_LIBS    := $(CELLS:%=build/lib/tt/%.lib)
+
+# The flow is started through FLOW_MAKE, not $(MAKE), so that make -n prints
+# its line instead of running the flow.
+FLOW_MAKE     := $(MAKE)
+
+$(BLOCK_MAGS): build/mag/%.mag: $(wildcard tcl/*.tcl)
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	mkdir -p build/log
+	$(MAGIC) tcl/build.tcl $* > build/log/draw_$*.log 2>&1 || { cat build/log/draw_$*.log; exit 1; }
+	tail -n 1 build/log/draw_$*.log
+
+build/gds/%.gds build/lef/%.lef: build/mag/%.mag
+	$(MAGIC) tcl/build.tcl -layout $* > build/log/layout_$*.log 2>&1 || { cat build/log/layout_$*.log; exit 1; }
+
+$(BLOCK_SPICE): build/extracted/%.spice: build/gds/%.gds cells/%.cdl
+	signoff extract $(CONFIG) $*
+
+$(BLOCK_KIT) &:
+	signoff extract $(CONFIG) $(KIT_INV)
+
+# one tt session for every cell, as make sim-tt runs it
+$(BLOCK_LIBS) &: $(BLOCK_SPICE) $(BLOCK_KIT) $(wildcard char/*.tcl) $(CELLS:%=lef/%.lef)
+	tclsh char/run.tcl sim tt
+
+block: $(BLOCK_GDS) $(BLOCK_LEFS) $(BLOCK_LIBS)
 	rm -rf build/block && mkdir -p build/block
 	/usr/bin/time -v -o build/block/time.txt \
-	  $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk EG_ROOT=$(CURDIR) EG_CELLS="$(CELLS)" \
+	  $(FLOW_MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk EG_ROOT=$(CURDIR) EG_CELLS="$(CELLS)" \
 	    WORK_HOME=$(BLOCK_WORK) NUM_CORES=$(JOBS) finish > build/block/flow.log 2>&1 \
 	  || { tail -n 40 build/block/flow.log; exit 1; }
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.v build/block/

@@ -14,7 +14,7 @@ export SDC_FILE      = $(EG_ROOT)/block/eg_ring_block.sdc
 # views just built, never the committed ones; make block gives EG_CELLS
 export ADDITIONAL_LEFS = $(foreach cell,$(EG_CELLS),$(EG_ROOT)/build/lef/$(cell).lef)
 export ADDITIONAL_GDS  = $(foreach cell,$(EG_CELLS),$(EG_ROOT)/build/gds/$(cell).gds)
-export ADDITIONAL_LIBS = $(EG_ROOT)/build/lib/egleakmon__tt_025C_1v80.lib
+export ADDITIONAL_LIBS = $(foreach cell,$(EG_CELLS),$(EG_ROOT)/build/lib/tt/$(cell).lib)
 
 # The monitor cells are Y = !A in Liberty. Synthesis and repair must never
 # pick them as inverters.

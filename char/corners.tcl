@@ -33,6 +33,10 @@ proc eg::char::library_name {key} {
     return ${library}__[dict get [corner $key] name]
 }
 
+proc eg::char::cell_library_name {key cell} {
+    return ${cell}__[dict get [corner $key] name]
+}
+
 proc eg::char::reference_library_name {key} {
     variable library
     return ${library}_reference__[dict get [corner $key] name]

@@ -76,8 +76,14 @@ proc simulate {key} {
             puts "wrote $path"
             continue
         }
+
+        # Each cell file gets a library name of its own, because the flow reads
+        # them side by side and OpenSTA warns on every further file of a name
+        # it has already read.
+        set cell_header [eg::char::liberty_header $key $thresholds $generator \
+            [eg::char::cell_library_name $key $cell]]
         eg::char::write_file [file join $root build lib $key $cell.lib] \
-            [join [list {*}$header {*}$lines "\}"] \n]\n
+            [join [list {*}$cell_header {*}$lines "\}"] \n]\n
         lappend cells {*}$lines
     }
     set path [file join $root build lib [eg::char::library_name $key].lib]

@@ -217,11 +217,17 @@ without the shift.
 ================
 
 `make block` runs the flow of OpenROAD-flow-scripts in $FLOW_HOME on sky130hd
-with block/config.mk. Synthesis and the flow read the library's LEF, GDS and
-tt Liberty from build/, as `make views` and `make sim` have just written them,
-never the committed views. The library's cells are on the flow's don't-use
-list, so that Yosys and the resizer never pick a monitor cell as an inverter.
-The power grid (block/pdn.tcl) names the supplies VPWR and VGND.
+with block/config.mk. Synthesis and the flow read each cell's LEF, GDS and tt
+Liberty from build/ (build/lef/CELL.lef, build/gds/CELL.gds and
+build/lib/tt/CELL.lib), never the committed views. `make block` first redraws,
+extracts or characterises whatever of these is missing or older than its
+sources, and every cell is characterised in one tt session. After `make sim`
+or `make check` it runs the flow alone. Each tt Liberty file of a cell has a
+library name of its own (CELL__tt_025C_1v80), because OpenSTA warns on every
+further file of a library name that it has already read. The library's cells
+are on the flow's don't-use list, so that Yosys and the resizer never pick a
+monitor cell as an inverter. The power grid (block/pdn.tcl) names the supplies
+VPWR and VGND.
 
 block/place_ring.tcl runs before global placement. It places S0 to S20 in
 order in the middle row of the core, stepping over the tap cells already

@@ -99,11 +99,12 @@ cores, with a forecast for the first release, are given in the report
 egleakmon CI times, section 2.
 
 `make block` places and routes the ring block (egleakmon ring block
-datasheet, section 2) with the flow
-in `$FLOW_HOME` on sky130hd, reading the LEF, GDS and tt Liberty that `make
-views` and `make sim` wrote under build/, and writes build/block/6_final.odb
-and 6_final.gds, which signoff's routed check judges. The block's testbench
-runs with the unit tests.
+datasheet, section 2) with the flow in `$FLOW_HOME` on sky130hd, reading
+each cell's LEF, GDS and tt Liberty under build/, and writes
+build/block/6_final.odb and 6_final.gds, which signoff's routed check
+judges. On a fresh clone it first draws and extracts the cells and runs the
+tt session of the characteriser. After `make sim` or `make check` it runs
+the flow alone. The block's testbench runs with the unit tests.
 
 `make check` draws the cells and extracts them once with `signoff extract`,
 without the per-cell drc run of `make views`, because its final `signoff
