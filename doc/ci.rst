@@ -187,6 +187,48 @@ against 25 s in the run of Table 6 with four cells. A second run of the same
 job, on commit ef61ce7, which changed documents only, took 1244 s with 16 s
 of abutment, so the fifth cell does not account for it.
 
+2.3 Run with the held-output decks
+----------------------------------
+
+The same job on commit 38f74a3, which split the held-output points of the
+leakage and thermal benches into one ngspice session a cell, added the
+device check of `make second` and made `make block` build its own
+prerequisites, ended with SIGNOFF OPEN and exit 0 after 1005 s. Its steps
+are given in Table 9 and its longest signoff checks in Table 10.
+
+Table 9. Steps with the held-output decks, two cores
+
+=============================== ========
+step                            seconds
+=============================== ========
+cells and views                 11
+unit tests                      130
+sim                             113
+verilog and reference leakage   11
+block                           178
+signoff run                     554
+ratio                           0
+second methods                  6
+=============================== ========
+
+Table 10. Longest signoff checks with the held-output decks, two cores
+
+=========== ========
+check       seconds
+=========== ========
+routed      53
+logic       187
+arcs        268
+spec        266
+faults      284
+=========== ========
+
+A run of the thermal bench at tt took 55 s on one core, against about 70 s
+before, and the leakage bench about 14 s a corner, against 42 s, because
+the held-output points no longer share an operating point with the t_leak
+chains. The block step ran the flow alone, since the sim step had written
+every per-cell tt Liberty file.
+
 3 Forecast for the first release
 ================================
 

@@ -1,103 +1,0 @@
-eg_lkmon_inv_1 stack sizes, k = 2, FO1 ratio and held-output leakage
-* ------------------------------------------------------------------------------
-* sizing_s2.sp        stack sizing candidates, k = 2
-* ------------------------------------------------------------------------------
-
-* Run from build/sizing/CORNER. Sizes are given in 10 nm in the lists and
-* in the result names (pw100_pl15_nw42_nl18: p fingers 1.00 / 0.15, n stack
-* 0.42 / 0.18). Each point is one parse of the deck, an operating point at
-* gmin 1e-18 S and a transient.
-.include corner.spice
-.include sizing_cells.sp
-.option gmin=1e-18
-.param pw = 1.00  pl = 0.15
-.param nw = 0.42  nl = 0.18
-
-* ------------------------------------------------------------------------------
-* supplies and ramp
-* ------------------------------------------------------------------------------
-Vpwr  vpwr 0 {vdd}
-Vgnd  vgnd 0 0
-Vin   ramp 0 pulse(0 {vdd} 1n 100p 100p 4n 10n)
-
-* ------------------------------------------------------------------------------
-* candidate, p stack 2 chains of 2, n stack one chain of 2
-* ------------------------------------------------------------------------------
-Xcand ramp vpwr vgnd cand_mon_s2 pw={pw} pl={pl} nw={nw} nl={nl}
-
-* ------------------------------------------------------------------------------
-* points
-* ------------------------------------------------------------------------------
-* Signs: ngspice counts a source current from its + node through the
-* source, so a current entering the circuit from a supply reads negative.
-* Each current below is turned to the sense of architecture, section 1.1,
-* so that I(VGND) and I(VNB) leaving the output toward ground and I(VPWR)
-* and I(VPB) entering it from the supply are positive. r_dut adds the
-* magnitudes of every port current but the DUT's, gate sources included.
-* The vectors are named ground rather than gnd, because an echo line built
-* from a vector named with gnd printed without the spaces round its =.
-.control
-set num_threads=1
-set prefix = s2
-set pw_list = ( 100 100 100 100 100 100 100 100 100 100 90 )
-set pl_list = ( 15 15 15 15 15 15 15 15 16 17 15 )
-set nw_list = ( 42 46 50 65 42 42 42 42 42 42 42 )
-set nl_list = ( 18 18 18 18 16 17 19 20 18 18 18 )
-
-set index = 1
-while $index <= $#pw_list
-  set pw = $pw_list[$index]
-  set pl = $pl_list[$index]
-  set nw = $nw_list[$index]
-  set nl = $nl_list[$index]
-  alterparam pw = {$pw/100}
-  alterparam pl = {$pl/100}
-  alterparam nw = {$nw/100}
-  alterparam nl = {$nl/100}
-  reset
-  set cand = {$prefix}_pw{$pw}_pl{$pl}_nw{$nw}_nl{$nl}
-
-  op
-  let n_ground = i(v.xcand.vgnd_n)
-  let n_nb     = i(v.xcand.vnb_n)
-  let n_pwr    = -i(v.xcand.vpwr_n)
-  let n_pb     = -i(v.xcand.vpb_n)
-  let n_gate   = abs(i(v.xcand.va_n)) + abs(i(v.xcand.vc1_n)) + abs(i(v.xcand.vc0_n))
-  let p_pwr    = -i(v.xcand.vpwr_p)
-  let p_pb     = -i(v.xcand.vpb_p)
-  let p_ground = i(v.xcand.vgnd_p)
-  let p_nb     = i(v.xcand.vnb_p)
-  let p_gate   = abs(i(v.xcand.va_p)) + abs(i(v.xcand.vc1_p)) + abs(i(v.xcand.vc0_p))
-  let rleak_n = (n_ground + n_nb)/(n_pwr + n_pb)
-  let share_n = n_ground/(n_ground + n_nb - n_pwr - n_pb)
-  let rdut_n  = n_ground/(abs(n_nb) + abs(n_pwr) + abs(n_pb) + n_gate)
-  let rleak_p = (p_pwr + p_pb)/(p_ground + p_nb)
-  let share_p = p_pwr/(p_pwr + p_pb - p_ground - p_nb)
-  let rdut_p  = p_pwr/(abs(p_pb) + abs(p_ground) + abs(p_nb) + p_gate)
-  foreach current n_ground n_nb n_pwr n_pb p_pwr p_pb p_ground p_nb
-    let value = $current*1e15
-    echo "{$cand}_{$current}_fa = $&value"
-  end
-  foreach figure rleak_n rdut_n share_n rleak_p rdut_p share_p
-    let value = $figure
-    echo "{$cand}_{$figure} = $&value"
-  end
-
-  tran 1p 20n
-  let half = 0.5*v(vpwr)[0]
-  meas tran tplh trig v(xcand.y3) val=$&half fall=2 targ v(xcand.y4) val=$&half rise=2
-  meas tran tphl trig v(xcand.y3) val=$&half rise=2 targ v(xcand.y4) val=$&half fall=2
-  let tplh_ps = tplh*1e12
-  let tphl_ps = tphl*1e12
-  let ratio = tplh/tphl
-  echo "{$cand}_tplh_ps = $&tplh_ps"
-  echo "{$cand}_tphl_ps = $&tphl_ps"
-  echo "{$cand}_tp_ratio = $&ratio"
-  destroy all
-  let next = $index + 1
-  set index = "$&next"
-end
-quit
-.endc
-
-.end
