@@ -144,6 +144,10 @@ $(BLOCK_SPICE): build/extracted/%.spice: build/gds/%.gds cells/%.cdl
 $(BLOCK_KIT) &:
 	signoff extract $(CONFIG) $(KIT_INV)
 
+# Each signoff extract empties signoff's own run folder first, so the
+# extractions must never run side by side under make -j.
+.NOTPARALLEL: $(firstword $(BLOCK_LIBS))
+
 # one tt session for every cell, as make sim-tt runs it
 $(BLOCK_LIBS) &: $(BLOCK_SPICE) $(BLOCK_KIT) $(wildcard char/*.tcl) $(CELLS:%=lef/%.lef)
 	tclsh char/run.tcl sim tt
@@ -173,21 +177,43 @@ sizing_temp_tt := 25
 sizing_vdd_ss  := 1.60
 sizing_temp_ss := 100
 
-# candidates of each deck: tp ratio lines and held-output leakage sets
-SIZING_DECKS := sizing_s1 sizing_s2 sizing_s3 sizing_d2 sizing_enable
-sizing_ratios_sizing_s1     := 17
-sizing_leaks_sizing_s1      := 17
-sizing_ratios_sizing_s2     := 11
-sizing_leaks_sizing_s2      := 11
-sizing_ratios_sizing_s3     := 16
-sizing_leaks_sizing_s3      := 16
-sizing_ratios_sizing_d2     := 1
-sizing_leaks_sizing_d2      := 1
+# Stack candidates of each monitor cell in 10 nm, run through one deck:
+# p finger width and length, n stack width and length
+SIZING_STACKS := s1 s2 s3 d2 lvt
+sizing_cand_s1 := cand_mon_s1
+sizing_pw_s1   := 60 60 60 80 80 80 100 100 100 100 100 100 100 100 100 100 100
+sizing_pl_s1   := 15 15 15 15 15 15 15 15 15 16 18 20 25 15 15 15 15
+sizing_nw_s1   := 42 50 65 42 50 65 42 50 65 42 42 42 42 42 42 42 42
+sizing_nl_s1   := 18 18 18 18 18 18 18 18 18 18 18 18 18 15 16 17 20
+sizing_cand_s2 := cand_mon_s2
+sizing_pw_s2   := 100 100 100 100 100 100 100 100 100 100 90
+sizing_pl_s2   := 15 15 15 15 15 15 15 15 16 17 15
+sizing_nw_s2   := 42 46 50 65 42 42 42 42 42 42 42
+sizing_nl_s2   := 18 18 18 18 16 17 19 20 18 18 18
+sizing_cand_s3 := cand_mon_s3
+sizing_pw_s3   := 100 100 100 100 100 100 100 100 100 100 100 100 100 100 80 90
+sizing_pl_s3   := 15 15 15 15 15 15 15 15 15 15 15 15 16 17 15 15
+sizing_nw_s3   := 42 44 46 50 65 42 42 42 42 42 42 44 42 42 42 42
+sizing_nl_s3   := 18 18 18 18 18 15 16 17 19 20 25 19 18 18 18 18
+sizing_cand_d2 := cand_mon_s2_d2
+sizing_pw_d2   := 100
+sizing_pl_d2   := 15
+sizing_nw_d2   := 42
+sizing_nl_d2   := 18
+sizing_cand_lvt := cand_mon_lvt
+sizing_pw_lvt  := 42 50 60 80 100
+sizing_pl_lvt  := 35 35 35 35 35
+sizing_nw_lvt  := 42 42 42 42 42
+sizing_nl_lvt  := 18 18 18 18 18
+
+# candidates of the other decks: tp ratio lines and held-output leakage sets
+SIZING_DECKS := sizing_enable
 sizing_ratios_sizing_enable := 25
 sizing_leaks_sizing_enable  := 0
 
 sizing: $(foreach corner,$(SIZING_CORNERS),build/sizing/$(corner)/sizing.log build/sizing/$(corner)/fo1_schematic.log \
-	  $(foreach deck,$(SIZING_DECKS),build/sizing/$(corner)/$(deck).log))
+	  $(foreach deck,$(SIZING_DECKS),build/sizing/$(corner)/$(deck).log) \
+	  $(foreach stack,$(SIZING_STACKS),build/sizing/$(corner)/sizing_$(stack).log))
 
 build/sizing/%/corner.spice:
 	mkdir -p $(@D)
@@ -216,6 +242,21 @@ build/sizing/%/$(1).log: benches/$(1).sp benches/sizing_cells.sp build/sizing/%/
 	test $$$$(grep -c -E '_rleak_[np] = [0-9]' $$@) -eq $$$$((2 * $(sizing_leaks_$(1))))
 endef
 $(foreach deck,$(SIZING_DECKS),$(eval $(call sizing_deck,$(deck))))
+
+define sizing_stack
+build/sizing/%/sizing_$(1).log: benches/sizing_stack.sp benches/sizing_cells.sp build/sizing/%/corner.spice build/sizing/%/.spiceinit
+	sed -e 's|CELLS_PATH|$$(CURDIR)/benches/sizing_cells.sp|' -e 's/CANDIDATE/$(sizing_cand_$(1))/' \
+	    -e 's/PREFIX/$(1)/' -e 's/PW_LIST/$(sizing_pw_$(1))/' -e 's/PL_LIST/$(sizing_pl_$(1))/' \
+	    -e 's/NW_LIST/$(sizing_nw_$(1))/' -e 's/NL_LIST/$(sizing_nl_$(1))/' \
+	    -e 's/PW_FIRST/$(firstword $(sizing_pw_$(1)))/' -e 's/PL_FIRST/$(firstword $(sizing_pl_$(1)))/' \
+	    -e 's/NW_FIRST/$(firstword $(sizing_nw_$(1)))/' -e 's/NL_FIRST/$(firstword $(sizing_nl_$(1)))/' \
+	    benches/sizing_stack.sp > $$(@D)/sizing_$(1).sp
+	cd $$(@D) && ngspice -b sizing_$(1).sp > sizing_$(1).log 2>&1 || { cat sizing_$(1).log; exit 1; }
+	! grep -i -E 'error|failed' $$@
+	test $$$$(grep -c -E '_tp_ratio = [0-9]' $$@) -eq $(words $(sizing_pw_$(1)))
+	test $$$$(grep -c -E '_rleak_[np] = [0-9]' $$@) -eq $$$$((2 * $(words $(sizing_pw_$(1)))))
+endef
+$(foreach stack,$(SIZING_STACKS),$(eval $(call sizing_stack,$(stack))))
 
 # ------------------------------------------------------------------------------
 # tests and sign-off

@@ -57,6 +57,29 @@ Xfooter  n1 C0 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 .ends
 
 * ------------------------------------------------------------------------------
+* monitor inverter, k = 2, lvt pull-up, drive 1
+* ------------------------------------------------------------------------------
+* As mon_s2 with the pull-up stack in pfet_01v8_lvt. The header stays hvt.
+.subckt mon_lvt A C1 C0 VGND VNB VPB VPWR Y pw=1.00 pl=0.35 nw=0.42 nl=0.18
+Xheader  p1 C1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.00 l=0.15
++ ad={1.00*lc/2} pd={1.00+lc} as={1.00*lc} ps={2*(1.00+lc)}
+Xpu1a    p2 A  p1   VPB sky130_fd_pr__pfet_01v8_lvt w={pw} l={pl}
++ ad={pw*ls/2} pd={pw+ls} as={pw*lc/2} ps={pw+lc}
+Xpu2a    Y  A  p2   VPB sky130_fd_pr__pfet_01v8_lvt w={pw} l={pl}
++ ad={pw*lc/2} pd={pw+lc} as={pw*ls/2} ps={pw+ls}
+Xpu1b    p3 A  p1   VPB sky130_fd_pr__pfet_01v8_lvt w={pw} l={pl}
++ ad={pw*ls/2} pd={pw+ls} as={pw*lc} ps={2*(pw+lc)}
+Xpu2b    Y  A  p3   VPB sky130_fd_pr__pfet_01v8_lvt w={pw} l={pl}
++ ad={pw*lc/2} pd={pw+lc} as={pw*ls/2} ps={pw+ls}
+Xpd2     Y  A  n2   VNB sky130_fd_pr__nfet_01v8 w={nw} l={nl}
++ ad={nw*lc} pd={2*(nw+lc)} as={nw*ls/2} ps={nw+ls}
+Xpd1     n2 A  n1   VNB sky130_fd_pr__nfet_01v8 w={nw} l={nl}
++ ad={nw*ls/2} pd={nw+ls} as={nw*(ls+0.115*(nw<0.645))/2} ps={nw+(ls+0.115*(nw<0.645))}
+Xfooter  n1 C0 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
++ ad={0.65*(ls+0.115*(nw<0.645))/2} pd={0.65+(ls+0.115*(nw<0.645))} as={0.65*lc} ps={2*(0.65+lc)}
+.ends
+
+* ------------------------------------------------------------------------------
 * monitor inverter, k = 3, drive 1
 * ------------------------------------------------------------------------------
 .subckt mon_s3 A C1 C0 VGND VNB VPB VPWR Y pw=1.00 pl=0.15 nw=0.42 nl=0.18
@@ -212,6 +235,34 @@ Vc1_p  c1_p  0 {vdd}
 Vc0_p  c0_p  0 {vdd}
 Vy_p   y_p   0 {vdd/2}
 Xp a_p c1_p c0_p gnd_p nb_p pb_p pwr_p y_p mon_s2 pw={pw} pl={pl} nw={nw} nl={nl}
+.ends
+
+.subckt cand_mon_lvt ramp vpwr vgnd pw=1.00 pl=0.35 nw=0.42 nl=0.18
+X1 ramp vgnd vpwr vgnd vgnd vpwr vpwr y1 mon_lvt pw={pw} pl={pl} nw={nw} nl={nl}
+X2 y1   vgnd vpwr vgnd vgnd vpwr vpwr y2 mon_lvt pw={pw} pl={pl} nw={nw} nl={nl}
+X3 y2   vgnd vpwr vgnd vgnd vpwr vpwr y3 mon_lvt pw={pw} pl={pl} nw={nw} nl={nl}
+X4 y3   vgnd vpwr vgnd vgnd vpwr vpwr y4 mon_lvt pw={pw} pl={pl} nw={nw} nl={nl}
+X5 y4   vgnd vpwr vgnd vgnd vpwr vpwr y5 mon_lvt pw={pw} pl={pl} nw={nw} nl={nl}
+X6 y5   vgnd vpwr vgnd vgnd vpwr vpwr y6 mon_lvt pw={pw} pl={pl} nw={nw} nl={nl}
+X7 y6   vgnd vpwr vgnd vgnd vpwr vpwr y7 mon_lvt pw={pw} pl={pl} nw={nw} nl={nl}
+Vpwr_n pwr_n 0 {vdd}
+Vpb_n  pb_n  0 {vdd}
+Vgnd_n gnd_n 0 0
+Vnb_n  nb_n  0 0
+Va_n   a_n   0 {vdd}
+Vc1_n  c1_n  0 0
+Vc0_n  c0_n  0 0
+Vy_n   y_n   0 {vdd/2}
+Xn a_n c1_n c0_n gnd_n nb_n pb_n pwr_n y_n mon_lvt pw={pw} pl={pl} nw={nw} nl={nl}
+Vpwr_p pwr_p 0 {vdd}
+Vpb_p  pb_p  0 {vdd}
+Vgnd_p gnd_p 0 0
+Vnb_p  nb_p  0 0
+Va_p   a_p   0 0
+Vc1_p  c1_p  0 {vdd}
+Vc0_p  c0_p  0 {vdd}
+Vy_p   y_p   0 {vdd/2}
+Xp a_p c1_p c0_p gnd_p nb_p pb_p pwr_p y_p mon_lvt pw={pw} pl={pl} nw={nw} nl={nl}
 .ends
 
 .subckt cand_mon_s3 ramp vpwr vgnd pw=1.00 pl=0.15 nw=0.42 nl=0.18

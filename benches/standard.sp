@@ -38,6 +38,17 @@ Xk6 eg_lkmon_inv_s1_1_y5  vgnd vpwr vgnd vgnd vpwr vpwr eg_lkmon_inv_s1_1_y6 eg_
 Xk7 eg_lkmon_inv_s1_1_y6  vgnd vpwr vgnd vgnd vpwr vpwr eg_lkmon_inv_s1_1_y7 eg_lkmon_inv_s1_1
 
 * ------------------------------------------------------------------------------
+* eg_lkmon_inv_lvtpu_1, C1 = 0 and C0 = 1
+* ------------------------------------------------------------------------------
+Xv1 ramp                     vgnd vpwr vgnd vgnd vpwr vpwr eg_lkmon_inv_lvtpu_1_y1 eg_lkmon_inv_lvtpu_1
+Xv2 eg_lkmon_inv_lvtpu_1_y1  vgnd vpwr vgnd vgnd vpwr vpwr eg_lkmon_inv_lvtpu_1_y2 eg_lkmon_inv_lvtpu_1
+Xv3 eg_lkmon_inv_lvtpu_1_y2  vgnd vpwr vgnd vgnd vpwr vpwr eg_lkmon_inv_lvtpu_1_y3 eg_lkmon_inv_lvtpu_1
+Xv4 eg_lkmon_inv_lvtpu_1_y3  vgnd vpwr vgnd vgnd vpwr vpwr eg_lkmon_inv_lvtpu_1_y4 eg_lkmon_inv_lvtpu_1
+Xv5 eg_lkmon_inv_lvtpu_1_y4  vgnd vpwr vgnd vgnd vpwr vpwr eg_lkmon_inv_lvtpu_1_y5 eg_lkmon_inv_lvtpu_1
+Xv6 eg_lkmon_inv_lvtpu_1_y5  vgnd vpwr vgnd vgnd vpwr vpwr eg_lkmon_inv_lvtpu_1_y6 eg_lkmon_inv_lvtpu_1
+Xv7 eg_lkmon_inv_lvtpu_1_y6  vgnd vpwr vgnd vgnd vpwr vpwr eg_lkmon_inv_lvtpu_1_y7 eg_lkmon_inv_lvtpu_1
+
+* ------------------------------------------------------------------------------
 * eg_lkmon_inv_s3_1, C1 = 0 and C0 = 1
 * ------------------------------------------------------------------------------
 Xs1 ramp                  vgnd vpwr vgnd vgnd vpwr vpwr eg_lkmon_inv_s3_1_y1 eg_lkmon_inv_s3_1
@@ -104,7 +115,7 @@ tran 1p 20n
 let half = 0.5*v(vpwr)[0]
 let low  = 0.2*v(vpwr)[0]
 let high = 0.8*v(vpwr)[0]
-foreach cell eg_lkmon_inv_s1_1 eg_lkmon_inv_1 eg_lkmon_inv_s3_1 eg_lkmon_inv_2 eg_roen_nand2_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2
+foreach cell eg_lkmon_inv_s1_1 eg_lkmon_inv_1 eg_lkmon_inv_lvtpu_1 eg_lkmon_inv_s3_1 eg_lkmon_inv_2 eg_roen_nand2_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2
   meas tran tplh trig v({$cell}_y3) val=$&half fall=2 targ v({$cell}_y4) val=$&half rise=2
   meas tran tphl trig v({$cell}_y3) val=$&half rise=2 targ v({$cell}_y4) val=$&half fall=2
   meas tran slew_fall trig v({$cell}_y3) val=$&high fall=2 targ v({$cell}_y3) val=$&low fall=2

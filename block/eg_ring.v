@@ -31,20 +31,18 @@ module eg_ring (
     // monitor stages
     // ---------------------------------------------------------------------------
 
-    // Stand-in: S11 is eg_lkmon_inv_1 until eg_lkmon_inv_lvtpu_1 is drawn.
-
-    eg_lkmon_inv_1    stage1  (.A(node[0]), .C1(c1[1]), .C0(c0[1]), .Y(node[1]));
-    eg_lkmon_inv_1    stage2  (.A(node[1]), .C1(c1[2]), .C0(c0[2]), .Y(node[2]));
-    eg_lkmon_inv_1    stage3  (.A(node[2]), .C1(c1[3]), .C0(c0[3]), .Y(node[3]));
-    eg_lkmon_inv_1    stage4  (.A(node[3]), .C1(c1[4]), .C0(c0[4]), .Y(node[4]));
-    eg_lkmon_inv_1    stage5  (.A(node[4]), .C1(c1[5]), .C0(c0[5]), .Y(node[5]));
-    eg_lkmon_inv_1    stage6  (.A(node[5]), .C1(c1[6]), .C0(c0[6]), .Y(node[6]));
-    eg_lkmon_inv_1    stage7  (.A(node[6]), .C1(c1[7]), .C0(c0[7]), .Y(node[7]));
-    eg_lkmon_inv_1    stage8  (.A(node[7]), .C1(c1[8]), .C0(c0[8]), .Y(node[8]));
-    eg_lkmon_inv_s1_1 stage9  (.A(node[8]), .C1(c1[9]), .C0(c0[9]), .Y(node[9]));
-    eg_lkmon_inv_s3_1 stage10 (.A(node[9]), .C1(c1[10]), .C0(c0[10]), .Y(node[10]));
-    eg_lkmon_inv_1    stage11 (.A(node[10]), .C1(c1[11]), .C0(c0[11]), .Y(node[11]));
-    eg_lkmon_inv_2    stage12 (.A(node[11]), .C1(c1[12]), .C0(c0[12]), .Y(node[12]));
+    eg_lkmon_inv_1       stage1  (.A(node[0]), .C1(c1[1]), .C0(c0[1]), .Y(node[1]));
+    eg_lkmon_inv_1       stage2  (.A(node[1]), .C1(c1[2]), .C0(c0[2]), .Y(node[2]));
+    eg_lkmon_inv_1       stage3  (.A(node[2]), .C1(c1[3]), .C0(c0[3]), .Y(node[3]));
+    eg_lkmon_inv_1       stage4  (.A(node[3]), .C1(c1[4]), .C0(c0[4]), .Y(node[4]));
+    eg_lkmon_inv_1       stage5  (.A(node[4]), .C1(c1[5]), .C0(c0[5]), .Y(node[5]));
+    eg_lkmon_inv_1       stage6  (.A(node[5]), .C1(c1[6]), .C0(c0[6]), .Y(node[6]));
+    eg_lkmon_inv_1       stage7  (.A(node[6]), .C1(c1[7]), .C0(c0[7]), .Y(node[7]));
+    eg_lkmon_inv_1       stage8  (.A(node[7]), .C1(c1[8]), .C0(c0[8]), .Y(node[8]));
+    eg_lkmon_inv_s1_1    stage9  (.A(node[8]), .C1(c1[9]), .C0(c0[9]), .Y(node[9]));
+    eg_lkmon_inv_s3_1    stage10 (.A(node[9]), .C1(c1[10]), .C0(c0[10]), .Y(node[10]));
+    eg_lkmon_inv_lvtpu_1 stage11 (.A(node[10]), .C1(c1[11]), .C0(c0[11]), .Y(node[11]));
+    eg_lkmon_inv_2       stage12 (.A(node[11]), .C1(c1[12]), .C0(c0[12]), .Y(node[12]));
 
     // ---------------------------------------------------------------------------
     // stage selects

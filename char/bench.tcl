@@ -14,6 +14,10 @@ namespace eval eg::char {
         s2 {cell eg_lkmon_inv_1    n 5 p 9}
         s3 {cell eg_lkmon_inv_s3_1 n 7 p 13}
     }
+    # cells beside the stacks in the leakage bench only
+    variable held_variants {
+        lvtpu {cell eg_lkmon_inv_lvtpu_1 n 5 p 9}
+    }
     variable held_shift 0.010
     variable thermal_temperatures {-40 -20 0 25 50 75 100 125}
 }
@@ -144,6 +148,7 @@ proc eg::char::line_value {lines name} {
 # r_leak, shares and the sensitivity at the corner's temperature
 proc eg::char::leakage_bench {folder includes vdd celsius} {
     variable held_stacks
+    variable held_variants
     variable held_shift
     variable monitor_ports
     variable inverter_ports
@@ -151,8 +156,8 @@ proc eg::char::leakage_bench {folder includes vdd celsius} {
     set rleak {}
     set dut {}
 
-    # held output of each stack
-    foreach {stack info} $held_stacks {
+    # held output of each stack and variant
+    foreach {stack info} [concat $held_stacks $held_variants] {
         set offsets [expr {$stack eq "s2" ? {"" 0 _vth_up 1 _vth_down -1} : {"" 0}}]
         set points [stack_points $stack [list $celsius] $vdd $offsets 0]
         set judged [held_session $folder $includes [dict get $info cell] $monitor_ports $points $vdd]

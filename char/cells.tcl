@@ -40,6 +40,12 @@ namespace eval eg::char {
             function  !A
             arcs      {{A negative_unate !C1&C0}}
         }
+        eg_lkmon_inv_lvtpu_1 {
+            drive     1
+            output    Y
+            function  !A
+            arcs      {{A negative_unate !C1&C0}}
+        }
     }
 
     # The kit's inverters go through the same sessions as reference cells,

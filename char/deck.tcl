@@ -7,10 +7,11 @@ namespace eval eg::char {
     variable leakage_gmin 1e-15
 
     # settling time after each input ramp: a floor plus this many ns for each
-    # pF of load per unit of drive. eg_lkmon_inv_s3_1 at ss needs 120 to end
-    # within 1% of its rail at the largest load.
+    # pF of load per unit of drive. eg_lkmon_inv_lvtpu_1 at ss ended at 99.0%
+    # of its rail with 120 at the largest load, short of the 1% that the
+    # measures ask.
     variable settle_ns    1.0
-    variable settle_ns_pf 120.0
+    variable settle_ns_pf 160.0
 
     # the transient runs on past the last window, so that a find at its end holds
     variable tail_ns      0.05

@@ -82,7 +82,7 @@ leaves the ring, in mode 00 and in mode 11 alike.
      - eg_lkmon_inv_s3_1
      - stage select
    * - S11
-     - eg_lkmon_inv_1, standing in for eg_lkmon_inv_lvtpu_1
+     - eg_lkmon_inv_lvtpu_1
      - stage select
    * - S12
      - eg_lkmon_inv_2
@@ -141,9 +141,11 @@ never changes the stages of a running measurement. The decoder raises SEL of
 monitor stage i when hom is 1 and i is at most 8, or when idx equals i. An
 unselected stage is held in mode 01, and a selected stage takes m1 m0.
 
-S11 in mode 00 holds its output high, because its lvt pull-up leaks three to
-four orders more than its footer. The ring then stops, and the read-out gives
-done = 0. This is the expected reading of that setting.
+S11 in mode 00 holds its output high, because its lvt pull-up leaks about
+four orders more than its footer (r_leak,n 8.5e-5 at tt and 3.3e-3 at ss,
+egleakmon leakage, section 2.4). The ring then stops, and the read-out gives
+done = 0. This is the expected reading of that setting. In mode 11, S11
+senses its hvt header like eg_lkmon_inv_1.
 
 1.4 Prescaler and counter
 -------------------------

@@ -65,11 +65,13 @@ swing takes the 20% to 80% slew divided by 0.6.
 
 Each point's input starts high, falls once, rises and falls again. Only the
 last two edges are measured, so that the stack nodes start as they do in a
-running ring. Each edge is followed by a settling time of 1 ns plus 120 ns
+running ring. Each edge is followed by a settling time of 1 ns plus 160 ns
 for each pF of load per unit of drive, and the output must end within 1% of
 its rail before the next edge, or the corner stops. With 80 ns the rising
 output of eg_lkmon_inv_s3_1 at ss ended at 1.573 V at slew 0.01 ns and the
-sixth load, short of the 1% bound. The run folder gets the kit's
+sixth load, short of the 1% bound, and with 120 ns that of
+eg_lkmon_inv_lvtpu_1 at ss ended at 1.5839 V at the smallest slew and the
+largest load. The run folder gets the kit's
 ngspice settings (libs.tech/combined/spinit) as its .spiceinit. The transient
 uses Gear integration with trtol 0.15 and a largest time step of one fifth of
 the input slew, from 1 to 20 ps.

@@ -11,7 +11,7 @@ egleakmon leakage
 
 The leakage bench runs under signoff on the extracted netlists of
 eg_lkmon_inv_s1_1, eg_lkmon_inv_1 and eg_lkmon_inv_s3_1 (stack number k = 1,
-2 and 3) and of the kit's sky130_fd_sc_hd__inv_1, at tt_025C_1v80 and
+2 and 3), of eg_lkmon_inv_lvtpu_1 and of the kit's sky130_fd_sc_hd__inv_1, at tt_025C_1v80 and
 ss_100C_1v60. It is a command bench (char/bench.tcl). The held-output points
 run in one ngspice session for each cell, and the t_leak chains and the
 output capacitance in a deck of their own (benches/leakage.sp). gmin is
@@ -383,6 +383,65 @@ will give the delay that the period contains.
 The stretch rows on r_dut and on the sensitivity are missed, except the
 sensitivity of the n sense at tt (0.962 against 0.9). They stand in
 signoff/pending with these values.
+
+2.4 The lvt pull-up
+-------------------
+
+eg_lkmon_inv_lvtpu_1 has the held-output points of k = 2 in the same
+bench. Its figures are given in Table 5a beside those of eg_lkmon_inv_1.
+
+.. list-table:: Table 5a. eg_lkmon_inv_lvtpu_1 beside eg_lkmon_inv_1 (k = 2)
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - figure
+     - n, tt
+     - p, tt
+     - n, ss
+     - p, ss
+   * - r_leak, lvtpu
+     - 8.5e-5
+     - 2.71
+     - 3.3e-3
+     - 1.79
+   * - r_leak, k = 2
+     - 34.2
+     - 4.06
+     - 3.94
+     - 4.35
+   * - r_leak, lvtpu over k = 2
+     - 2.5e-6
+     - 0.67
+     - 8.4e-4
+     - 0.41
+   * - DUT share s, lvtpu
+     - -8.2e-5
+     - 1.18
+     - -9.4e-4
+     - 0.34
+   * - DUT share s, k = 2
+     - 1.00
+     - 0.72
+     - 0.42
+     - 0.080
+   * - r_dut, lvtpu
+     - 8.2e-5
+     - 1.20
+     - 9.3e-4
+     - 0.107
+   * - r_dut, k = 2
+     - 16.7
+     - 0.77
+     - 0.336
+     - 0.053
+
+In the n sense the lvt chains push 534 pA (tt) and 1.31 nA (ss) into the
+output against 44 fA and 1.2 pA of footer current, so the output never
+falls and the share is negative. This is the stopped ring of the block's
+mode 00 setting for S11. In the p sense the header carries the same
+current as in eg_lkmon_inv_1, but the narrower lvt fingers put less p+
+junction on p1, the stack nodes and Y, so the share rises from 0.72 to
+1.18 at tt and from 0.080 to 0.34 at ss.
 
 3 Second methods
 ================

@@ -181,7 +181,7 @@ of the two offsets) and the tt figure near the top of the window.
 ===================================
 
 The k = 2 candidates are given in Table 7 (`make sizing`, deck
-benches/sizing_s2.sp). The p stack is two chains of two in every row.
+benches/sizing_stack.sp with the s2 candidates). The p stack is two chains of two in every row.
 
 Table 7. k = 2, FO1 tp ratio
 
@@ -245,7 +245,7 @@ perfectly centred cell with the same spread. The best row, n stack
 0.42 / 0.19, would gain about 0.005 but lower r_leak,p at tt from 3.91 to
 2.15. The drawn size is therefore kept.
 
-eg_lkmon_inv_2 (deck benches/sizing_d2.sp) reads 1.024 at tt and 0.902 at
+eg_lkmon_inv_2 (the d2 candidate of benches/sizing_stack.sp) reads 1.024 at tt and 0.902 at
 ss, the same as eg_lkmon_inv_1, because the schematic is exactly two copies
 in parallel loaded by the same. Its size is kept. Its leakage figures are
 given in Table 10.
@@ -263,7 +263,7 @@ ss     0.902 3.73    0.35   0.448 4.15    0.053  0.082
 ===================
 
 The k = 3 candidates are given in Table 11 (`make sizing`, deck
-benches/sizing_s3.sp), with the p stack as two chains of three.
+benches/sizing_stack.sp with the s3 candidates), with the p stack as two chains of three.
 
 Table 11. k = 3, FO1 tp ratio
 
@@ -359,7 +359,7 @@ ss     1.38         1.15         1.28         1.22
 ===================
 
 The k = 1 candidates are given in Table 15 (`make sizing`, deck
-benches/sizing_s1.sp), with the p stack as two single devices in parallel.
+benches/sizing_stack.sp with the s1 candidates), with the p stack as two single devices in parallel.
 
 Table 15. k = 1, FO1 tp ratio
 
@@ -617,11 +617,55 @@ eg_roen_nand2_1   1.005    0.964
 The k = 3 cell reads within 0.002 of eg_lkmon_inv_1, where the calibrated
 schematic of Table 2 predicted 1.034 and 0.945.
 
-9 Runs
-======
+9 eg_lkmon_inv_lvtpu_1
+=====================
 
-Every figure in this report comes from the logs of the five sizing decks,
-each run in build/sizing/CORNER by the command of its `sizing` rule in the
+eg_lkmon_inv_lvtpu_1 is eg_lkmon_inv_1 with its two pull-up chains in
+pfet_01v8_lvt at L 0.35 um. The header, the footer and the n stack keep
+their sizes, so only the finger width is chosen. The candidates are given
+in Table 25 (`make sizing`, deck benches/sizing_stack.sp with the lvt
+candidates, subcircuit mon_lvt of benches/sizing_cells.sp).
+
+Table 25. lvt pull-up, FO1 tp ratio
+
+==================== ===== ===== ====== ====== ====== ==========
+p / n (um)           tt    ss    margin tt cal ss cal margin cal
+==================== ===== ===== ====== ====== ====== ==========
+0.42/0.35  0.42/0.18 0.916 0.808 -0.092 0.928  0.856  -0.044
+0.50/0.35  0.42/0.18 0.863 0.756 -0.144 0.875  0.804  -0.096
+0.60/0.35  0.42/0.18 0.812 0.710 -0.190 0.824  0.757  -0.143
+0.80/0.35  0.42/0.18 0.737 0.638 -0.262 0.749  0.686  -0.214
+1.00/0.35  0.42/0.18 0.684 0.589 -0.311 0.696  0.637  -0.263
+==================== ===== ===== ====== ====== ====== ==========
+
+The ratio falls as the fingers widen, because the lvt gates at L 0.35 um
+load the driving stage more than they speed its rising edge. The least
+width that the lvt models bin, 0.42 um, is the best candidate, and it is
+drawn. It misses the window at ss even after the calibration of section 3.
+The extracted cell confirms it under the standard bench, with 0.941 at tt
+and 0.869 at ss, and the row tp_ratio_eg_lkmon_inv_lvtpu_1 stands in
+signoff/pending with these figures. A narrower pull-up would need one
+chain instead of two, which the floor plan does not draw, or a longer
+gate, which the specification does not give.
+
+The held-output figures of the chosen size are given in Table 26. The lvt
+chains outleak the footer by orders of magnitude, so r_leak,n lies far
+below 1, as the design review expected for this cell in mode 00.
+
+Table 26. eg_lkmon_inv_lvtpu_1, schematic held-output figures
+
+====== ===== ======= ====== ====== ======= ====== =====
+corner ratio rleak n rdut n s n    rleak p rdut p s p
+====== ===== ======= ====== ====== ======= ====== =====
+tt     0.916 0.0001  0.0001 -0.000 2.48    1.563  1.436
+ss     0.808 0.0029  0.0009 -0.001 1.06    0.143  4.077
+====== ===== ======= ====== ====== ======= ====== =====
+
+10 Runs
+=======
+
+Every figure in this report comes from the logs of the sizing decks, each
+run in build/sizing/CORNER by the command of its `sizing` rule in the
 Makefile, with ngspice 45, one thread and gmin 1e-18 S. Each run folder build/sizing/CORNER holds the
 corner.spice of Table 5 and the kit's libs.tech/combined/spinit as
 .spiceinit, which sets ngbehavior=hsa as the characteriser and signoff do.
@@ -632,15 +676,23 @@ leakage lines count r_leak,n and r_leak,p.
 
 Table 24. Sizing decks
 
-======================== ================= ========== =========== =============
-deck                     cell              candidates ratio lines leakage lines
-======================== ================= ========== =========== =============
-benches/sizing_s1.sp     eg_lkmon_inv_s1_1 17         17          34
-benches/sizing_s2.sp     eg_lkmon_inv_1    11         11          22
-benches/sizing_s3.sp     eg_lkmon_inv_s3_1 16         16          32
-benches/sizing_d2.sp     eg_lkmon_inv_2    1          1           2
-benches/sizing_enable.sp eg_roen_nand2_1   12         25          0
-======================== ================= ========== =========== =============
+============================= ==================== ========== =========== =============
+deck                          cell                 candidates ratio lines leakage lines
+============================= ==================== ========== =========== =============
+sizing_stack.sp, s1           eg_lkmon_inv_s1_1    17         17          34
+sizing_stack.sp, s2           eg_lkmon_inv_1       11         11          22
+sizing_stack.sp, s3           eg_lkmon_inv_s3_1    16         16          32
+sizing_stack.sp, d2           eg_lkmon_inv_2       1          1           2
+sizing_stack.sp, lvt          eg_lkmon_inv_lvtpu_1 5          5           10
+sizing_enable.sp              eg_roen_nand2_1      12         25          0
+============================= ==================== ========== =========== =============
+
+The monitor candidates run through one deck, benches/sizing_stack.sp.
+make writes a copy of it for each cell into build/sizing/CORNER, with the
+candidate subcircuit and the size lists that the Makefile holds
+(SIZING_STACKS), and runs that copy as sizing_s1.log and so on. The s1, s2,
+s3 and d2 figures of this report equal those of the four decks that it
+replaced.
 
 Each monitor deck also prints the six leakage figures and the eight port
 currents (fA) of every candidate. The tables of this report were made from
@@ -650,7 +702,7 @@ the logs by study/sizing_table.py, whose checks run with
     make -j2 sizing
     python3 study/sizing_table.py build/sizing
 
-10 Open items
+11 Open items
 =============
 
 The following points are open or missed:

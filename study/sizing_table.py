@@ -21,7 +21,7 @@ FIGURES = (
     "p_pwr_fa", "p_pb_fa", "p_ground_fa", "p_nb_fa",
 )
 LINE = re.compile(r"^(\S+?)_(" + "|".join(FIGURES) + r") = (\S+)\s*$")
-SIZE = re.compile(r"^(s\d|d2)_pw(\d+)_pl(\d+)_nw(\d+)_nl(\d+)$")
+SIZE = re.compile(r"^(s\d|d2|lvt)_pw(\d+)_pl(\d+)_nw(\d+)_nl(\d+)$")
 
 
 def parse(text):
@@ -114,7 +114,7 @@ def main(build):
     ss = read_corner(Path(build) / "ss")
     shift = offsets(tt, ss)
     print(f"offset tt {shift['tt']:+.3f}  ss {shift['ss']:+.3f}\n")
-    for prefix in ("s1", "s2", "d2", "s3"):
+    for prefix in ("s1", "s2", "d2", "s3", "lvt"):
         names = [name for name in tt if name.startswith(prefix + "_")
                  and "tp_ratio" in tt[name] and "tp_ratio" in ss.get(name, {})]
         if not names:

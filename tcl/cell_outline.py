@@ -12,6 +12,7 @@ LAYERS = [
     ("nsdm",             93, 44),
     ("psdm",             94, 20),
     ("hvtp",             78, 44),
+    ("lvtn",             125, 44),
     ("areaid.standardc", 81, 4),
     ("prBoundary",       235, 4),
     ("prBoundary",       236, 0),
@@ -43,8 +44,10 @@ def nm(layout, coordinate):
     return value
 
 
-# One line a layer: "box" with the merged box, "none", or "shapes" with the
-# count of merged polygons, the points of the first and the bounding box.
+# One line a layer: "box" with the merged box, "none", "boxes" with the
+# count and the edges of each merged box from left to right, or "shapes"
+# with the count of merged polygons, the points of the first and the
+# bounding box when any of them is not a box.
 def layer_line(layout, cell, name, layer, datatype):
     index = layout.find_layer(layer, datatype)
     region = db.Region()
@@ -58,6 +61,12 @@ def layer_line(layout, cell, name, layer, datatype):
     edges = [str(nm(layout, value)) for value in (bbox.left, bbox.bottom, bbox.right, bbox.top)]
     if len(polygons) == 1 and polygons[0].is_box():
         return " ".join(words + ["box"] + edges)
+    if all(polygon.is_box() for polygon in polygons):
+        words += ["boxes", str(len(polygons))]
+        for polygon in sorted(polygons, key=lambda polygon: polygon.bbox().left):
+            box = polygon.bbox()
+            words += [str(nm(layout, value)) for value in (box.left, box.bottom, box.right, box.top)]
+        return " ".join(words)
     return " ".join(words + ["shapes", str(len(polygons)), str(polygons[0].num_points())] + edges)
 
 

@@ -8,11 +8,12 @@ namespace eval eg {
     # cells and their generator options, eg::draw unless -generator names another
     # --------------------------------------------------------------------------
     variable cells {
-        eg_lkmon_inv_1     {-stack 2 -pullup hvt -drive 1}
-        eg_lkmon_inv_s3_1  {-stack 3 -pullup hvt -drive 1}
-        eg_lkmon_inv_2     {-stack 2 -pullup hvt -drive 2}
-        eg_roen_nand2_1    {-generator roen}
-        eg_lkmon_inv_s1_1  {-stack 1 -pullup hvt -drive 1}
+        eg_lkmon_inv_1        {-stack 2 -pullup hvt -drive 1}
+        eg_lkmon_inv_s3_1     {-stack 3 -pullup hvt -drive 1}
+        eg_lkmon_inv_2        {-stack 2 -pullup hvt -drive 2}
+        eg_roen_nand2_1       {-generator roen}
+        eg_lkmon_inv_s1_1     {-stack 1 -pullup hvt -drive 1}
+        eg_lkmon_inv_lvtpu_1  {-stack 2 -pullup lvt -drive 1}
     }
 
     # --------------------------------------------------------------------------
@@ -22,6 +23,7 @@ namespace eval eg {
         {1 hvt}  {nfet_w 0.42  nfet_l 0.18  pfet_w 1.00  pfet_l 0.15  pfet_fingers 2}
         {2 hvt}  {nfet_w 0.42  nfet_l 0.18  pfet_w 1.00  pfet_l 0.15  pfet_fingers 2}
         {3 hvt}  {nfet_w 0.42  nfet_l 0.18  pfet_w 1.00  pfet_l 0.15  pfet_fingers 2}
+        {2 lvt}  {nfet_w 0.42  nfet_l 0.18  pfet_w 0.42  pfet_l 0.35  pfet_fingers 2}
     }
 }
 

@@ -29,6 +29,10 @@ namespace eval eg::draw {
         diff_space       54
         npc_encl         20
         mcon_offset      29
+        lvt_hvt_gate     148
+        lvtn_grow        36
+        hvtp_lvtn_space  76
+        hvtp_width       76
     }
 
     # --------------------------------------------------------------------------
@@ -101,8 +105,8 @@ proc eg::draw::arguments {cell arguments} {
 
     # A legal argument with no layout yet. It is refused by name so that no
     # cell is drawn with the wrong devices.
-    if {$pullup eq "lvt"} {
-        error "eg::draw $cell: the lvt pull-up has no layout in this generator yet"
+    if {$pullup eq "lvt" && $drive != 1} {
+        error "eg::draw $cell: the lvt pull-up has a floor plan at drive 1 only"
     }
 
     eg::kit::pdk_root
@@ -234,11 +238,11 @@ proc eg::draw::frame {width} {
 # the pull-up gates at their own pitch and slides the pull-down chain right,
 # against the footer. The packed layout is taken only where it saves a site,
 # so a cell that fits the aligned layout keeps it.
-proc eg::draw::plan {stack sizes} {
+proc eg::draw::plan {stack sizes {pullup hvt}} {
     set best {}
     set failures {}
     foreach layout {aligned packed} {
-        if {[catch {single_plan $stack $sizes $layout} candidate]} {
+        if {[catch {single_plan $stack $sizes $layout $pullup} candidate]} {
             lappend failures $candidate
         } elseif {$best eq "" || [dict get $candidate width] < [dict get $best width]} {
             set best $candidate
@@ -250,7 +254,7 @@ proc eg::draw::plan {stack sizes} {
     return $best
 }
 
-proc eg::draw::single_plan {stack sizes layout} {
+proc eg::draw::single_plan {stack sizes layout {pullup hvt}} {
     variable rule
     dict with rule {}
     set steps [device_steps $sizes]
@@ -273,8 +277,22 @@ proc eg::draw::single_plan {stack sizes layout} {
     set pdiff_top    [grid $eg::template::pdiff_top]
     set height       [grid $eg::template::height]
     set site         [grid $eg::template::site_width]
-    set pdiff_bottom   [expr {$pdiff_top - $pfet_w}]
     set header_bottom  [expr {$pdiff_top - $header_w}]
+
+    # An lvt pull-up sits at the foot of the p row, so that its LVTN keeps
+    # the lvtn.9 space to the HVTP of the mirrored row above.
+    if {$pullup eq "lvt"} {
+        set pdiff_bottom [grid $eg::template::pdiff_bottom]
+        set chain_top    [expr {$pdiff_bottom + $pfet_w}]
+        set chain_type   pfetlvt
+        if {$chain_top + $lvtn_grow > $height - $hvtp_lvtn_space} {
+            error "an lvt pull-up of $pfet_w steps brings its LVTN within the lvtn.9 space of the row above"
+        }
+    } else {
+        set pdiff_bottom [expr {$pdiff_top - $pfet_w}]
+        set chain_top    $pdiff_top
+        set chain_type   scpmoshvt
+    }
     set nfet_top       [expr {$ndiff_bottom + $nfet_w}]
     set footer_top     [expr {$ndiff_bottom + $footer_w}]
     set contact_bottom [grid $eg::template::polycont_bottom]
@@ -302,9 +320,13 @@ proc eg::draw::single_plan {stack sizes layout} {
     set c1_pad_right [max $header_right [expr {$c1_contact + $licon + $pc_encl_short}]]
     set p1_x [expr {$header_right + $licon_gate}]
 
-    # first chain, moved right until the A contact clears the C1 pad and p1
+    # first chain, moved right until the A contact clears the C1 pad and p1,
+    # and for an lvt chain the lvtn.9 space from the hvt header
     set first [max [expr {$c1_pad_right + $poly_space}] \
         [expr {$header_right + $header_gap - $p_inset}]]
+    if {$pullup eq "lvt"} {
+        set first [max $first [expr {$header_right + $lvt_hvt_gate - $p_inset}]]
+    }
     while 1 {
         set chain {}
         for {set index 0} {$index < $stack} {incr index} {
@@ -369,18 +391,27 @@ proc eg::draw::single_plan {stack sizes layout} {
     set vgnd_x [expr {$footer_right + $licon_gate}]
     set bottom_end [expr {$footer_right + $contact_end}]
 
-    # cell width
+    # cell width; HVTP keeps a strip of its own width beyond an lvt chain
     set need [max [expr {$bottom_end + $diff_edge}] [expr {$top_end + $diff_edge}] \
         [expr {$c0_contact + $licon + $npc_clear}] \
         [expr {$c0_contact + $licon + $pc_encl_short + $poly_edge}]]
+    if {$pullup eq "lvt"} {
+        set hvtp_cut_left  [expr {[lindex $chain 0] - $lvtn_grow - $hvtp_lvtn_space}]
+        set hvtp_cut_right [expr {$end_right + $lvtn_grow + $hvtp_lvtn_space}]
+        set need [max $need [expr {$hvtp_cut_right + $hvtp_width}]]
+    }
     set width [expr {(($need + $site - 1) / $site) * $site}]
 
     set boxes {}
 
     # diffusion
     if {$header_w > $pfet_w} {
-        lappend boxes [list pdiff $diff_edge $header_bottom [expr {$header_right + $sd_extension}] $pdiff_top]
-        lappend boxes [list pdiff $header_right $pdiff_bottom $top_end $pdiff_top]
+        set wide_right [expr {$header_right + $sd_extension}]
+        if {$pullup eq "lvt"} {
+            set wide_right [max $wide_right [expr {$p1_x + $licon + $diff_licon_end}]]
+        }
+        lappend boxes [list pdiff $diff_edge $header_bottom $wide_right $pdiff_top]
+        lappend boxes [list pdiff $header_right $pdiff_bottom $top_end $chain_top]
     } else {
         lappend boxes [list pdiff $diff_edge $pdiff_bottom $top_end $pdiff_top]
     }
@@ -400,7 +431,7 @@ proc eg::draw::single_plan {stack sizes layout} {
     lappend boxes [list poly [expr {$c1_contact - $pc_encl_short}] $pad_bottom $c1_pad_right $pad_top]
     foreach left [concat $chain $mirror] {
         lappend boxes [list poly $left $pad_top [expr {$left + $pfet_l}] $poly_high]
-        lappend boxes [list scpmoshvt $left $pdiff_bottom [expr {$left + $pfet_l}] $pdiff_top]
+        lappend boxes [list $chain_type $left $pdiff_bottom [expr {$left + $pfet_l}] $chain_top]
     }
     foreach left $pull_down {
         lappend boxes [list poly $left $poly_low [expr {$left + $nfet_l}] $pad_bottom]
@@ -437,10 +468,11 @@ proc eg::draw::single_plan {stack sizes layout} {
     }
     lappend boxes [list locali $x [expr {[lindex $rows 0] - $li_encl}] [expr {$x + $licon}] $vpwr_li_bottom]
 
-    # p1 drains and their link
-    foreach x [list $p1_x $p1_end_x] {
-        set rows [contact_rows [max [expr {$pdiff_bottom + $diff_licon_side}] $above_pad] \
-            [expr {min($pdiff_top - $diff_licon_side, $link_top - $li_encl)}] "a p1 drain"]
+    # p1 drains and their link; the first drain lies on the header's width
+    foreach x [list $p1_x $p1_end_x] low [list [expr {$header_w > $pfet_w ? $header_bottom : $pdiff_bottom}] $pdiff_bottom] \
+            high [list $pdiff_top $chain_top] {
+        set rows [contact_rows [max [expr {$low + $diff_licon_side}] $above_pad] \
+            [expr {min($high - $diff_licon_side, $link_top - $li_encl)}] "a p1 drain"]
         foreach row $rows {
             lappend boxes [list pdiffc $x $row [expr {$x + $licon}] [expr {$row + $licon}]]
         }
@@ -460,7 +492,7 @@ proc eg::draw::single_plan {stack sizes layout} {
 
     # Y drains and the path between them
     set top_rows [contact_rows [expr {$pdiff_bottom + $diff_licon_side}] \
-        [expr {$link_bottom - $li_space - $li_encl}] "the top Y drain"]
+        [expr {min($chain_top - $diff_licon_side, $link_bottom - $li_space - $li_encl)}] "the top Y drain"]
     foreach row $top_rows {
         lappend boxes [list pdiffc $y_x $row [expr {$y_x + $licon}] [expr {$row + $licon}]]
     }
@@ -479,6 +511,12 @@ proc eg::draw::single_plan {stack sizes layout} {
     lassign [frame $width] frame_boxes frame_pins hints
     lappend boxes {*}$frame_boxes
     set pins [dict merge $pins $frame_pins]
+
+    # HVTP cut back round the LVTN of an lvt chain, its cell edges kept
+    if {$pullup eq "lvt"} {
+        lassign [dict get $hints HVTP] left bottom right top
+        dict set hints HVTP [list $left $bottom $hvtp_cut_left $top $hvtp_cut_right $bottom $right $top]
+    }
 
     return [dict create width $width height $height boxes $boxes pins $pins hints $hints]
 }
@@ -888,7 +926,7 @@ proc eg::draw::paint_plan {cell plan {port_list ""}} {
 
     # Diffusion goes first so that the gate types painted last replace the
     # transistors that Magic forms where poly crosses it.
-    set order {ndiff pdiff poly scnmos scpmoshvt ndiffc pdiffc polycont locali viali metal1 nwell pwell}
+    set order {ndiff pdiff poly scnmos scpmoshvt pfetlvt ndiffc pdiffc polycont locali viali metal1 nwell pwell}
     foreach layer $order {
         foreach box [dict get $plan boxes] {
             if {[lindex $box 0] ne $layer} { continue }
@@ -962,7 +1000,7 @@ proc eg::draw {cell args} {
     if {[dict get $options drive] == 2} {
         set plan [eg::draw::plan_double $stack $sizes]
     } else {
-        set plan [eg::draw::plan $stack $sizes]
+        set plan [eg::draw::plan $stack $sizes [dict get $options pullup]]
     }
 
     set folder [file join $eg::root build mag]

@@ -6,6 +6,9 @@ namespace eval eg::template {
     variable script_dir [file dirname [file normalize [info script]]]
     variable grid_nm    5
     variable runner     {}
+
+    # lvtn.9, the space from LVTN to HVTP
+    variable lvtn_hvtp_nm 380
 }
 
 # ------------------------------------------------------------------------------
@@ -362,6 +365,13 @@ proc eg::template::parse_outline {text cells} {
         } elseif {[regexp "^(\\S+) (\\S+) (\[0-9\]+/\[0-9\]+) shapes (\[0-9\]+) (\[0-9\]+) $edges\$" \
                 $line -> cell name layer count points left bottom right top]} {
             set entry [list shapes [list $count $points $left $bottom $right $top]]
+        } elseif {[regexp "^(\\S+) (\\S+) (\[0-9\]+/\[0-9\]+) boxes (\[0-9\]+)((?: -?\[0-9\]+)+)\$" \
+                $line -> cell name layer count numbers]} {
+            set numbers [string trim $numbers]
+            if {[llength $numbers] != 4 * $count || $count < 2} {
+                error "cell_outline.py output line does not parse: $line"
+            }
+            set entry [list boxes [lmap {left bottom right top} $numbers {list $left $bottom $right $top}]]
         } else {
             error "cell_outline.py output line does not parse: $line"
         }
@@ -403,11 +413,24 @@ proc eg::template::outline_differences {boxes cell expected} {
     variable grid_nm
     set differences {}
     set boundaries 0
+    set lvtn {}
+    foreach {key entry} [dict get $boxes $cell] {
+        lassign $key name layer
+        if {$name eq "lvtn"} {
+            set lvtn [list $layer {*}$entry]
+        }
+    }
     foreach {key entry} [dict get $boxes $cell] {
         lassign $key name layer
         lassign $entry kind values
+        if {$name eq "lvtn"} { continue }
         if {![dict exists $expected $name]} {
             error "no template box for $name $layer"
+        }
+        if {$name eq "hvtp" && [llength $lvtn] && [lindex $lvtn 1] ne "none"} {
+            lappend differences {*}[cut_hvtp_differences $cell $layer $entry $lvtn \
+                [dict get $expected hvtp] [lindex [dict get $expected prBoundary] 3]]
+            continue
         }
         switch -- $kind {
             none {
@@ -418,6 +441,10 @@ proc eg::template::outline_differences {boxes cell expected} {
             shapes {
                 lassign $values count points
                 lappend differences "$cell: $name $layer is $count shapes, the first of $points points, not one box"
+                if {$name eq "prBoundary"} { incr boundaries }
+            }
+            boxes {
+                lappend differences "$cell: $name $layer is [llength $values] boxes, not one"
                 if {$name eq "prBoundary"} { incr boundaries }
             }
             box {
@@ -432,6 +459,9 @@ proc eg::template::outline_differences {boxes cell expected} {
             }
         }
     }
+    if {![llength $lvtn]} {
+        error "cell_outline.py output gives no lvtn of $cell"
+    }
     foreach name [dict keys $expected] {
         set listed 0
         foreach key [dict keys [dict get $boxes $cell]] {
@@ -443,6 +473,50 @@ proc eg::template::outline_differences {boxes cell expected} {
     }
     if {!$boundaries} {
         lappend differences "$cell: prBoundary (235/4 or 236/0) is missing"
+    }
+    return $differences
+}
+
+# HVTP of a cell with an lvt pull-up: cut back round its one LVTN box, each
+# piece on the template's rows and the outer edges the template's, so that
+# the cell abuts. LVTN keeps the lvtn.9 space to every piece and to the
+# HVTP of the mirrored row above.
+proc eg::template::cut_hvtp_differences {cell layer entry lvtn want height} {
+    variable lvtn_hvtp_nm
+    lassign $lvtn lvtn_layer lvtn_kind lvtn_box
+    lassign $entry kind values
+    if {$lvtn_kind ne "box"} {
+        return [list "$cell: lvtn $lvtn_layer is not one box"]
+    }
+    switch -- $kind {
+        none    { return [list "$cell: hvtp $layer is missing"] }
+        box     { set pieces [list $values] }
+        boxes   { set pieces $values }
+        default { return [list "$cell: hvtp $layer is not made of boxes"] }
+    }
+    lassign $want want_left want_bottom want_right want_top
+    lassign $lvtn_box lvtn_left lvtn_bottom lvtn_right lvtn_top
+    set differences {}
+    foreach piece $pieces {
+        lassign $piece left bottom right top
+        if {$bottom != $want_bottom || $top != $want_top} {
+            lappend differences "$cell: hvtp $layer piece from [um $left] um to [um $right] um is not on the template's rows"
+        }
+        set gap [expr {max($left - $lvtn_right, $lvtn_left - $right, $bottom - $lvtn_top, $lvtn_bottom - $top)}]
+        if {$gap <= 0} {
+            lappend differences "$cell: lvtn $lvtn_layer overlaps the hvtp piece at [um $left] um"
+        } elseif {$gap < $lvtn_hvtp_nm} {
+            lappend differences "$cell: lvtn $lvtn_layer lies [um $gap] um from the hvtp piece at [um $left] um, under the [um $lvtn_hvtp_nm] um of lvtn.9"
+        }
+    }
+    if {[lindex $pieces 0 0] != $want_left} {
+        lappend differences "$cell: hvtp $layer left edge at [um [lindex $pieces 0 0]] um, the template's at [um $want_left] um"
+    }
+    if {[lindex $pieces end 2] != $want_right} {
+        lappend differences "$cell: hvtp $layer right edge at [um [lindex $pieces end 2]] um, the template's at [um $want_right] um"
+    }
+    if {$height - $lvtn_top < $lvtn_hvtp_nm} {
+        lappend differences "$cell: lvtn $lvtn_layer top edge lies [um [expr {$height - $lvtn_top}]] um under the cell edge, under the [um $lvtn_hvtp_nm] um of lvtn.9 to the row above"
     }
     return $differences
 }

@@ -103,9 +103,9 @@ test draw-1.9 {unknown option is refused} -body {
     list [catch {eg::draw eg_lkmon_inv_1 -stack 2 -pullup hvt -drive 1 -width 3} message] $message [written]
 } -result {1 {eg::draw eg_lkmon_inv_1: unknown option -width; expected -stack, -pullup and -drive} 0}
 
-test draw-1.10 {lvt pull-up, legal but not drawn yet, is refused by name} -body {
-    list [catch {eg::draw eg_lkmon_inv_1 -stack 2 -pullup lvt -drive 1} message] $message [written]
-} -result {1 {eg::draw eg_lkmon_inv_1: the lvt pull-up has no layout in this generator yet} 0}
+test draw-1.10 {lvt pull-up at drive 2, legal but without a floor plan, is refused by name} -body {
+    list [catch {eg::draw eg_lkmon_inv_2 -stack 2 -pullup lvt -drive 2} message] $message [written]
+} -result {1 {eg::draw eg_lkmon_inv_2: the lvt pull-up has a floor plan at drive 1 only} 0}
 
 test draw-1.11 {drive 2 passes the argument check} -body {
     eg::draw::arguments eg_lkmon_inv_2 {-stack 2 -pullup hvt -drive 2}
@@ -319,5 +319,57 @@ test draw-4.2 {the saved cell holds every port in subckt order and the mask hint
     set hints [regexp -all -inline -line {^string MASKHINTS_\S+ .*$} $text]
     list [lmap pair [lsort -integer -index 0 $ports] {lindex $pair 1}] $hints
 } -result {{A C1 C0 VGND VNB VPB VPWR Y} {{string MASKHINTS_NSDM 0 -38 644 203} {string MASKHINTS_PSDM 0 271 644 582} {string MASKHINTS_HVTP 0 250 644 544}}}
+
+# ------------------------------------------------------------------------------
+# lvt pull-up
+# ------------------------------------------------------------------------------
+
+proc lvt_plan {args} {
+    set sizes [dict merge [eg::stack_sizes 2 lvt] {footer_w 0.65 footer_l 0.15 header_w 1.0 header_l 0.15} $args]
+    return [eg::draw::plan 2 $sizes lvt]
+}
+
+proc boxes_of {plan layer} {
+    lmap box [dict get $plan boxes] {
+        expr {[lindex $box 0] eq $layer ? [lrange $box 1 end] : [continue]}
+    }
+}
+
+test draw-4.1 {the lvt plan is ten sites wide with an hvt header, 4 lvt gates and 3 n gates} -body {
+    set plan [lvt_plan]
+    list [dict get $plan width] [count $plan scpmoshvt] [count $plan pfetlvt] [count $plan scnmos]
+} -result {920 1 4 3}
+
+test draw-4.2 {every lvt gate keeps 0.74 um from the hvt header gate} -body {
+    set plan [lvt_plan]
+    set header [lindex [boxes_of $plan scpmoshvt] 0]
+    set nearest [tcl::mathfunc::min {*}[lmap gate [boxes_of $plan pfetlvt] {expr {[lindex $gate 0] - [lindex $header 2]}}]]
+    expr {$nearest >= 148}
+} -result 1
+
+test draw-4.3 {lvt gates sit at the foot of the p row, their LVTN 0.38 um under the cell top} -body {
+    set plan [lvt_plan]
+    set gates [boxes_of $plan pfetlvt]
+    list [lsort -unique [lmap gate $gates {lindex $gate 1}]] \
+        [expr {[dict get $plan height] - ([tcl::mathfunc::max {*}[lmap gate $gates {lindex $gate 3}]] + 36) >= 76}]
+} -result {297 1}
+
+test draw-4.4 {HVTP is cut 0.56 um from the lvt gates and keeps the cell edges} -body {
+    set plan [lvt_plan]
+    set gates [boxes_of $plan pfetlvt]
+    set first [tcl::mathfunc::min {*}[lmap gate $gates {lindex $gate 0}]]
+    set last [tcl::mathfunc::max {*}[lmap gate $gates {lindex $gate 2}]]
+    lassign [dict get $plan hints HVTP] left bottom cut_left top cut_right bottom2 right top2
+    list $left $right [expr {$first - $cut_left}] [expr {$cut_right - $last}] [expr {$right - $cut_right >= 76}] \
+        [list $bottom $top $bottom2 $top2]
+} -result {0 920 112 112 1 {250 544 250 544}}
+
+test draw-4.5 {an lvt finger too wide for the lvtn.9 space to the row above is refused} -body {
+    lvt_plan pfet_w 0.90
+} -returnCodes error -result {an lvt pull-up of 180 steps brings its LVTN within the lvtn.9 space of the row above}
+
+test draw-4.6 {the hvt plans keep one HVTP box over the cell width} -body {
+    llength [dict get [plan_for 2] hints HVTP]
+} -result 4
 
 cleanupTests

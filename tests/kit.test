@@ -113,7 +113,7 @@ test kit-1.6 {every monitor cell's CDL has the DUT and stack devices of its tabl
             C0 $drive [list [list sky130_fd_pr__nfet_01v8 {*}[lmap value [dict get $sizes footer] {format %.3f $value}]]] \
             A  [expr {$stack * $drive * (1 + [dict get $table pfet_fingers])}] \
                [list [list sky130_fd_pr__nfet_01v8 [format %.3f [dict get $table nfet_w]] [format %.3f [dict get $table nfet_l]]] \
-                     [list sky130_fd_pr__pfet_01v8_hvt [format %.3f [dict get $table pfet_w]] [format %.3f [dict get $table pfet_l]]]]]
+                     [list sky130_fd_pr__pfet_01v8_[dict get $options -pullup] [format %.3f [dict get $table pfet_w]] [format %.3f [dict get $table pfet_l]]]]]
         foreach {net count kinds} $expected {
             set gated [gated_by $devices $net]
             if {[llength $gated] != $count || [sizes_of $gated] ne $kinds} {

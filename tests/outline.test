@@ -81,7 +81,7 @@ test outline-1.1 {every built cell has the template's wells, implants and bounda
             [file join $root build gds $cell.gds] [file join $root build lef $cell.lef] $cell]
     }
     set results
-} -result [concat {*}[lmap cell [eg::cell_names] {list $cell 7}]]
+} -result [concat {*}[lmap cell [eg::cell_names] {list $cell 8}]]
 
 test outline-1.2 {the built LEF width is the plan's seven sites} -body {
     eg::template::lef_width $first_lef $first $template
@@ -107,7 +107,7 @@ test outline-1.5 {cell_outline.py under klayout -b -r reads the boxes the chosen
         eg::template::outline_boxes $first_gds $first
     }]
     list [expr {$chosen eq $fallback}] [dict size [dict get $chosen $first]]
-} -result {1 7}
+} -result {1 8}
 
 # ------------------------------------------------------------------------------
 # mutants of the first built cell
@@ -171,7 +171,7 @@ test outline-2.8 {boundaries on both layers that differ fail on the wider one} -
 
 test outline-2.9 {nsdm in two pieces fails} -body {
     differences nsdm_split
-} -result [list "${first}__nsdm_split: nsdm 93/44 is 2 shapes, the first of 4 points, not one box"]
+} -result [list "${first}__nsdm_split: nsdm 93/44 is 2 boxes, not one"]
 
 test outline-2.10 {notched psdm fails} -body {
     differences psdm_notched
@@ -247,6 +247,7 @@ set good_text [join {
     {eg_case nsdm 93/44 box 0 -190 3220 1015}
     {eg_case psdm 94/20 box 0 1355 3220 2910}
     {eg_case hvtp 78/44 box 0 1250 3220 2720}
+    {eg_case lvtn 125/44 none}
     {eg_case areaid.standardc 81/4 box 0 0 3220 2720}
     {eg_case prBoundary 235/4 box 0 0 3220 2720}
     {eg_case prBoundary 236/0 none}
@@ -294,6 +295,77 @@ test outline-4.9 {the template's right edges follow the width} -body {
     list [dict get [eg::template::outline_expected $template 3220] nwell] \
         [dict get [eg::template::outline_expected $template 3680] prBoundary]
 } -result {{-190 1305 3410 2910} {0 0 3680 2720}}
+
+# ------------------------------------------------------------------------------
+# HVTP cut round an lvt pull-up
+# ------------------------------------------------------------------------------
+
+# a 4.6 um cell: LVTN from 1.11 um to 3.57 um, HVTP pieces 0.38 um away
+set lvt_text [join {
+    {eg_case nwell 64/20 box -190 1305 4790 2910}
+    {eg_case nsdm 93/44 box 0 -190 4600 1015}
+    {eg_case psdm 94/20 box 0 1355 4600 2910}
+    {eg_case hvtp 78/44 boxes 2 0 1250 730 2720 3950 1250 4600 2720}
+    {eg_case lvtn 125/44 box 1110 1305 3570 2085}
+    {eg_case areaid.standardc 81/4 box 0 0 4600 2720}
+    {eg_case prBoundary 235/4 box 0 0 4600 2720}
+    {eg_case prBoundary 236/0 none}
+    {end 1}
+} \n]
+
+proc lvt_differences {changes} {
+    global lvt_text template
+    eg::template::outline_differences \
+        [eg::template::parse_outline [string map $changes $lvt_text] eg_case] eg_case \
+        [eg::template::outline_expected $template 4600]
+}
+
+test outline-6.1 {HVTP cut round the LVTN box with the template's outer edges passes} -body {
+    lvt_differences {}
+} -result {}
+
+test outline-6.2 {LVTN 0.375 um from the left or right piece fails, 0.38 um passes} -body {
+    list [lvt_differences {"box 1110 1305" "box 1105 1305"}] \
+        [lvt_differences {"3570 2085" "3575 2085"}] \
+        [lvt_differences {"730 2720" "730 2720"}]
+} -result [list \
+    {{eg_case: lvtn 125/44 lies 0.375 um from the hvtp piece at 0 um, under the 0.38 um of lvtn.9}} \
+    {{eg_case: lvtn 125/44 lies 0.375 um from the hvtp piece at 3.95 um, under the 0.38 um of lvtn.9}} \
+    {}]
+
+test outline-6.3 {LVTN within 0.38 um of the cell's top edge fails} -body {
+    lvt_differences {"1305 3570 2085" "1305 3570 2345"}
+} -result {{eg_case: lvtn 125/44 top edge lies 0.375 um under the cell edge, under the 0.38 um of lvtn.9 to the row above}}
+
+test outline-6.4 {an HVTP piece off the template's rows fails} -body {
+    lvt_differences {"3950 1250 4600 2720" "3950 1255 4600 2720"}
+} -result {{eg_case: hvtp 78/44 piece from 3.95 um to 4.6 um is not on the template's rows}}
+
+test outline-6.5 {HVTP short of the cell's right edge fails} -body {
+    lvt_differences {"3950 1250 4600 2720" "3950 1250 4595 2720"}
+} -result {{eg_case: hvtp 78/44 right edge at 4.595 um, the template's at 4.6 um}}
+
+test outline-6.6 {a cut HVTP without LVTN fails} -body {
+    lvt_differences {"box 1110 1305 3570 2085" "none"}
+} -result {{eg_case: hvtp 78/44 is 2 boxes, not one}}
+
+test outline-6.7 {LVTN over an uncut HVTP fails} -body {
+    lvt_differences {"boxes 2 0 1250 730 2720 3950 1250 4600 2720" "box 0 1250 4600 2720"}
+} -result {{eg_case: lvtn 125/44 overlaps the hvtp piece at 0 um}}
+
+test outline-6.8 {LVTN in two boxes fails} -body {
+    lvt_differences {"lvtn 125/44 box 1110 1305 3570 2085" "lvtn 125/44 boxes 2 1110 1305 1500 2085 2000 1305 3570 2085"}
+} -result {{eg_case: lvtn 125/44 is not one box}}
+
+test outline-6.9 {a boxes line whose count and edges disagree fails} -body {
+    eg::template::parse_outline [string map {"boxes 2 0" "boxes 3 0"} $lvt_text] eg_case
+} -returnCodes error -match glob -result {cell_outline.py output line does not parse: eg_case hvtp 78/44 boxes 3 *}
+
+test outline-6.10 {an output without the lvtn line fails} -body {
+    set text [join [lsearch -all -inline -not [split $lvt_text \n] "* lvtn *"] \n]
+    eg::template::outline_differences [eg::template::parse_outline $text eg_case] eg_case \
+        [eg::template::outline_expected $template 4600]
+} -returnCodes error -result {cell_outline.py output gives no lvtn of eg_case}
 
 # ------------------------------------------------------------------------------
 # outline script failures

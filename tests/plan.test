@@ -71,7 +71,7 @@ test plan-1.3 {every cell and the kit's inverters are extracted before the tt se
     lmap cell [list {*}[eg::cell_names] sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2] {
         expr {[line_of "^signoff extract \\S+ .*\\m$cell\\M"] < $session}
     }
-} -result {1 1 1 1 1 1 1}
+} -result [lrepeat [expr {[llength [eg::cell_names]] + 2}] 1]
 
 test plan-1.4 {the flow comes after the tt session, once} -body {
     list [count $flow] [expr {[line_of $flow] > [line_of $tt_session]}]

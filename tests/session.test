@@ -100,7 +100,7 @@ test session-2.3 {the session's GDS holds the template's wells, implants and bou
         eg::template::check_outline [file join $root build gds $cell.gds] \
             [file join $root build lef $cell.lef] $cell
     }
-} -result {7 7}
+} -result {8 8}
 
 # ------------------------------------------------------------------------------
 # README reader

@@ -26,11 +26,19 @@ wide).
 | eg_lkmon_inv_2 | as eg_lkmon_inv_1 | 2 | 2 | 5.52 x 2.72 | 12 | 15.014 | 3.754 |
 | eg_roen_nand2_1 | Y = !(A & B), B the ring enable | 1 | 1 | 3.68 x 2.72 | 8 | 10.010 | 3.754 |
 | eg_lkmon_inv_s1_1 | as eg_lkmon_inv_1 | 1 | 1 | 2.76 x 2.72 | 6 | 7.507 | 3.754 |
+| eg_lkmon_inv_lvtpu_1 | as eg_lkmon_inv_1, lvt pull-up | 2 | 1 | 4.60 x 2.72 | 10 | 12.512 | 3.754 |
 
 eg_lkmon_inv_2 has two header and two footer fingers of the kit's inv_1
 sizes, four pull-up chains and two pull-down chains. The headers share one
 p1 node, while each footer drives its own pull-down chain through its own
 n1 node, because the footers' C0 bar leaves no li1 track to join the two.
+
+eg_lkmon_inv_lvtpu_1 is eg_lkmon_inv_1 with its pull-up stack in
+pfet_01v8_lvt, two chains of two gates 0.42 um wide at L 0.35 um, while the
+header stays hvt. The lvt gates sit at the foot of the p row and 0.74 um
+from the header gate, and HVTP is cut back 0.38 um from their LVTN, with
+its edges at the cell boundary those of the kit's inv_1. These spaces make
+the cell three sites wider than eg_lkmon_inv_1.
 
 The port order of every monitor inverter is A C1 C0 VGND VNB VPB VPWR Y.
 Liberty describes mode 01 only, with the A to Y arc under when "!C1&C0",
@@ -58,8 +66,14 @@ to 1.1.
 | eg_lkmon_inv_2 | 1.039 | 0.953 | 218.6 / 210.3 |
 | eg_roen_nand2_1 (B high) | 1.005 | 0.964 | 173.1 / 172.2 |
 | eg_lkmon_inv_s1_1 | 1.059 | 0.978 | 94.4 / 89.2 |
+| eg_lkmon_inv_lvtpu_1 | 0.941 | 0.869 (missed) | 247.1 / 262.5 |
 | sky130_fd_sc_hd__inv_1 | 1.442 | 1.336 | 44.5 / 30.9 |
 | sky130_fd_sc_hd__inv_2 | 1.441 | 1.337 | 39.2 / 27.2 |
+
+eg_lkmon_inv_lvtpu_1 misses the window at ss. Its lvt chains are already at
+the models' least width, 0.42 um, and the schematic sizing study (Central
+cells schematic sizing, section 9) found no wider finger closer to the
+window, so the row stands in signoff/pending with its figure.
 
 The leakage bench holds each monitor cell's output at VDD/2 and measures
 r_leak, the DUT's share of the current that moves the output, and t_leak
@@ -163,7 +177,7 @@ eg::draw paints the cell, saves it as build/mag/CELL.mag in the clone and
 leaves it loaded. Its options are -stack (1, 2 or 3), -pullup (hvt or lvt)
 and -drive (1 or 2), and -drive may be left out for drive 1. The cell must
 be in the cell table (tcl/cells.tcl), and a form that has no layout yet
-(the lvt pull-up) is refused with its reason. eg_roen_nand2_1 has its own
+(the lvt pull-up at drive 2) is refused with its reason. eg_roen_nand2_1 has its own
 generator, `eg::roen eg_roen_nand2_1`, which takes no options and draws the
 device sizes held at the top of tcl/roen.tcl. Each generator refuses a cell
 that the table gives to the other. eg::views writes
