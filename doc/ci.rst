@@ -229,6 +229,51 @@ the held-output points no longer share an operating point with the t_leak
 chains. The block step ran the flow alone, since the sim step had written
 every per-cell tt Liberty file.
 
+2.4 Run with eg_lkmon_inv_lvtpu_1
+---------------------------------
+
+The same job on commit 8c007e4, which added eg_lkmon_inv_lvtpu_1 as a sixth
+cell and as S11 of the block, ended with SIGNOFF OPEN and exit 0 after
+1731 s. Its steps are given in Table 11 and its longest signoff checks in
+Table 12.
+
+Table 11. Steps with six cells, two cores
+
+=============================== ========
+step                            seconds
+=============================== ========
+cells and views                 12
+unit tests                      185
+sim                             197
+verilog and reference leakage   15
+block                           206
+signoff run                     1107
+ratio                           0
+second methods                  7
+=============================== ========
+
+Table 12. Longest signoff checks with six cells, two cores
+
+=========== ========
+check       seconds
+=========== ========
+routed      393
+logic       502
+arcs        512
+spec        505
+faults      592
+=========== ========
+
+The signoff step doubled against the run of Table 9. By the times of its
+files, Magic's drc of the routed block took about 390 s here against about
+50 s in the run of 38f74a3, and it holds one of the two cores while the
+other checks run, which stretches them too. The block now holds the lvt
+cell, whose LVTN rules the full drc style applies. That cause was not
+isolated by a run without the cell. The sim step grew by the sixth cell
+and by the longer settling time after each edge (160 ns for each pF
+instead of 120 ns). The run stays within the 60-minute budget with 31
+minutes to spare.
+
 3 Forecast for the first release
 ================================
 
