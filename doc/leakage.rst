@@ -130,7 +130,7 @@ corner on the tree of commit 6d77b25, which gives the same figures as the
 CI runs named in the closing note of the change. The whole bench took
 about 14 s a corner on one core. Every figure is printed again by every CI
 run, under `signoff run`. Every point of both corners is a DC value, with
-its three references within 0.1 mV and its KCL closure within 0.02%.
+its three references within 0.1 mV and its KCL closure within 0.03%.
 
 2.1 Ratios and shares
 ---------------------
