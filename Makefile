@@ -201,10 +201,10 @@ sizing_pl_d2   := 15
 sizing_nw_d2   := 42
 sizing_nl_d2   := 18
 sizing_cand_lvt := cand_mon_lvt
-sizing_pw_lvt  := 42 50 60 80 100
-sizing_pl_lvt  := 35 35 35 35 35
-sizing_nw_lvt  := 42 42 42 42 42
-sizing_nl_lvt  := 18 18 18 18 18
+sizing_pw_lvt  := 42 50 60 80 100 42 42 42 42 42 42 42
+sizing_pl_lvt  := 35 35 35 35 35 35 35 35 35 35 35 35
+sizing_nw_lvt  := 42 42 42 42 42 44 46 48 50 52 55 60
+sizing_nl_lvt  := 18 18 18 18 18 18 18 18 18 18 18 18
 
 # candidates of the other decks: tp ratio lines and held-output leakage sets
 SIZING_DECKS := sizing_enable

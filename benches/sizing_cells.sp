@@ -60,7 +60,7 @@ Xfooter  n1 C0 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 * monitor inverter, k = 2, lvt pull-up, drive 1
 * ------------------------------------------------------------------------------
 * As mon_s2 with the pull-up stack in pfet_01v8_lvt. The header stays hvt.
-.subckt mon_lvt A C1 C0 VGND VNB VPB VPWR Y pw=1.00 pl=0.35 nw=0.42 nl=0.18
+.subckt mon_lvt A C1 C0 VGND VNB VPB VPWR Y pw=1.00 pl=0.35 nw=0.50 nl=0.18
 Xheader  p1 C1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.00 l=0.15
 + ad={1.00*lc/2} pd={1.00+lc} as={1.00*lc} ps={2*(1.00+lc)}
 Xpu1a    p2 A  p1   VPB sky130_fd_pr__pfet_01v8_lvt w={pw} l={pl}
@@ -237,7 +237,7 @@ Vy_p   y_p   0 {vdd/2}
 Xp a_p c1_p c0_p gnd_p nb_p pb_p pwr_p y_p mon_s2 pw={pw} pl={pl} nw={nw} nl={nl}
 .ends
 
-.subckt cand_mon_lvt ramp vpwr vgnd pw=1.00 pl=0.35 nw=0.42 nl=0.18
+.subckt cand_mon_lvt ramp vpwr vgnd pw=1.00 pl=0.35 nw=0.50 nl=0.18
 X1 ramp vgnd vpwr vgnd vgnd vpwr vpwr y1 mon_lvt pw={pw} pl={pl} nw={nw} nl={nl}
 X2 y1   vgnd vpwr vgnd vgnd vpwr vpwr y2 mon_lvt pw={pw} pl={pl} nw={nw} nl={nl}
 X3 y2   vgnd vpwr vgnd vgnd vpwr vpwr y3 mon_lvt pw={pw} pl={pl} nw={nw} nl={nl}

@@ -14,7 +14,8 @@ review found thirteen faults in the plan. Every one was accepted, and the plan
 now carries its fix. A second reading of the plan found three more faults in
 the block (findings 14 to 16), and a review of the change that fixed them
 found three more (findings 17 to 19). A third review of the landed work
-found findings 20 to 29.
+found findings 20 to 29, and a fourth review with a probe of the ring found
+findings 30 to 38.
 
 The figures of the failing cases come from hand calculations and schematic
 ngspice probes at tt and ss, with gmin at 1e-15 S and 1e-18 S, made for the
@@ -607,7 +608,143 @@ eg_stagesel_1 issue widens the count.
 
 
 -------------------------------------------------------------------------------
-5  Not covered here
+5  Findings of the fourth review
+-------------------------------------------------------------------------------
+
+The fourth review read the landed work at commit 2c0f825, ran signoff on
+mutated copies of the cells and the kit's full KLayout deck, and probed the
+extracted cells (findings 30 to 33). One reviewer of the plan for the ring
+and tap benches, working with a ring of the six extracted cells, found
+findings 34 to 38. The findings are given in Table 9.
+
+.. list-table:: Table 9. Findings 30 to 38
+   :header-rows: 1
+   :widths: 4 30 8 58
+
+   * - no.
+     - finding
+     - severity
+     - failing case
+   * - 30
+     - signoff's drc does not judge the extent of HVTP and LVTN
+     - high
+     - Copies of eg_lkmon_inv_lvtpu_1 with LVTN grown by 0.2 um (0.18 um
+       from HVTP) and shrunk by 0.1 um (0.08 um round the lvt gates) pass
+       `signoff run --only drc,lvs,abutment`.
+   * - 31
+     - eg_lkmon_inv_lvtpu_1 misses its window because only its pull-up was
+       sized
+     - medium
+     - tp ratio 0.941 at tt and 0.869 at ss, with the n stack at 0.42 um.
+   * - 32
+     - gmin 1e-18 S puts 11.6% on the p sense at tt 0 C
+     - medium
+     - I(VPB) of the p-sense fixture reads 7.49e-17 A at 1e-18 S and
+       6.68e-17 A at 1e-20 S, against 7.006e-17 A in the header.
+   * - 33
+     - The thermal bench stops at 10 s while the block counts 400 s
+     - high
+     - A 400 s copy of the tt deck crosses in the p sense at -20 C and
+       -40 C, and its t_leak folds below -20 C.
+   * - 34
+     - The hom sum cannot match the homogeneous ring
+     - high
+     - Eight S4 pairs give 1.09 s at tt against a hom period of 0.245 s.
+   * - 35
+     - The hom period is not steady and depends on the time step
+     - high
+     - At ss with a 3.68 us step successive periods read 5.5 to 2.2 ms,
+       against 4.97 ms at 0.5 us.
+   * - 36
+     - T_ring read on S4's output is wrong at ss, and so is a tap count
+       referenced to S12
+     - high
+     - S4's output crosses VDD/2 falling twice a period at ss, so fall 3 to
+       fall 4 reads 0.102 ms against 1.94 ms.
+   * - 37
+     - The hand check of the S4 and S5 pair fails on a correct design
+     - medium
+     - (VDD/2 - VM5) x C / I misses by 2.9 times at tt and 4.9 times at ss.
+   * - 38
+     - The cold p sense runs in the ring, yet the thermal bench prints a
+       stall
+     - high
+     - At tt 0 C the ring runs at 7.45 s with S4 in mode 11, while the bench
+       waits for S4's output, which peaks at 0.827 V.
+
+Findings 30 and 31 are fixed by the repair issue of the fourth review that
+this section lands with. Findings 32, 33 and 38 are carried by the second
+repair issue of the fourth review, on the thermal bench. Findings 34 to 37
+are carried by the issue of the ring and tap benches. The fix of each
+finding and the test or run that shows it are given in Table 10.
+
+.. list-table:: Table 10. Fixes and tests of findings 30 to 38
+   :header-rows: 1
+   :widths: 4 48 48
+
+   * - no.
+     - fix
+     - test or run
+   * - 30
+     - The project's own KLayout deck, drc/implant.py, applies hvtp.3 to
+       hvtp.5 and lvtn.3a, 3b, 4b, 9, 12 and 13 to every cell's GDS and to
+       the routed block's GDS (`make implant`, a step of `make check`).
+       The pending row library:tool:implant_extent names what signoff
+       leaves out.
+     - tests/implant.test: the built cells pass, a planted copy 5 nm past
+       each rule fails with that rule alone, a copy at each limit passes,
+       and a missing GDS or cell and an empty or unreadable report fail;
+       the two copies of the failing case fail lvtn.9 and lvtn.3b, and
+       lvtn.4b; `make implant` on the routed block in CI
+   * - 31
+     - The pull-down stack of eg_lkmon_inv_lvtpu_1 is widened from 0.42 um
+       to 0.50 um, the width that keeps both corners furthest inside the
+       window once the extraction offset is added (Central cells schematic
+       sizing, section 9).
+     - standard bench under `signoff run` at both corners on the redrawn
+       cell, 1.033 at tt and 0.960 at ss
+   * - 32
+     - Each leakage and thermal deck runs at the lowest gmin at which its
+       points are DC values, a decade at least under the limit's level,
+       and prints it.
+     - make second: the printed share against the rail-current change
+       between the bench's gmin and one 1000 times lower, within 20%
+       (thermal bench repair)
+   * - 33
+     - The thermal bench's window is the block's span of 400 s, and the
+       range over which t_leak rises monotonically is printed for each
+       sense and corner.
+     - thermal rows at both corners with every point's t_leak or its stall
+       cause (thermal bench repair)
+   * - 34
+     - The hom sum comes from an open chain S0 to S9 in the hom
+       configuration with the ring's history.
+     - ring_period_error_hom at both corners (ring bench)
+   * - 35
+     - The hom T_ring is the mean of eight periods after the fourth, with
+       the largest step halved until the mean moves by less than 1%.
+     - the bench prints the mean at two steps (ring bench)
+   * - 36
+     - T_ring is timed on the leakage stage's input, S3 for the ring rows
+       and S11 for the tap rows.
+     - ring and tap rows at ss (ring and tap benches)
+   * - 37
+     - S5's input charge Q5 is added to the numerator of the hand check,
+       with a factor of 2 allowed.
+     - the hand check at both corners in make second (ring bench)
+   * - 38
+     - t_leak ends where the next stage's output crosses VDD/2, in the
+       leakage and thermal benches alike.
+     - thermal rows at 0 C and below in the p sense (thermal bench repair)
+
+The fix of finding 31 has a cost that the finding did not name. The off n
+stack at 0.50 um leaks several times more than at 0.42 um, so r_leak,p of
+eg_lkmon_inv_lvtpu_1 at tt falls from 2.71 to 0.415 and S11 in mode 11 no
+longer reaches VDD/2 at tt (Leakage report, section 2.4). At ss r_leak,p is
+1.30. No limit of the specification covers the sensing of this cell.
+
+-------------------------------------------------------------------------------
+6  Not covered here
 -------------------------------------------------------------------------------
 
 This document does not cover the following:

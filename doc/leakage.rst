@@ -388,18 +388,28 @@ signoff/pending with these values.
 -------------------
 
 eg_lkmon_inv_lvtpu_1 has the held-output points of k = 2 in the same
-bench. Its figures are given in Table 5a beside those of eg_lkmon_inv_1.
+bench. Its figures are given in Table 5a beside those of eg_lkmon_inv_1,
+with the cell as first drawn (n stack 0.42 um) beside the balanced one
+(n stack 0.50 um, Central cells schematic sizing, section 9). The 0.50 um
+figures come from `signoff sim signoff/egleakmon.toml leakage` at both
+corners on the extracted cell, and the 0.42 um figures from the leakage
+bench of commit 2c0f825.
 
 .. list-table:: Table 5a. eg_lkmon_inv_lvtpu_1 beside eg_lkmon_inv_1 (k = 2)
    :header-rows: 1
-   :widths: 24 19 19 19 19
+   :widths: 28 18 18 18 18
 
    * - figure
      - n, tt
      - p, tt
      - n, ss
      - p, ss
-   * - r_leak, lvtpu
+   * - r_leak, lvtpu, n stack 0.50 um
+     - 8.5e-5
+     - 0.415
+     - 3.4e-3
+     - 1.30
+   * - r_leak, lvtpu, n stack 0.42 um
      - 8.5e-5
      - 2.71
      - 3.3e-3
@@ -409,12 +419,12 @@ bench. Its figures are given in Table 5a beside those of eg_lkmon_inv_1.
      - 4.06
      - 3.94
      - 4.35
-   * - r_leak, lvtpu over k = 2
-     - 2.5e-6
-     - 0.67
-     - 8.4e-4
-     - 0.41
-   * - DUT share s, lvtpu
+   * - DUT share s, lvtpu, n stack 0.50 um
+     - -8.2e-5
+     - -0.53
+     - -9.4e-4
+     - 0.65
+   * - DUT share s, lvtpu, n stack 0.42 um
      - -8.2e-5
      - 1.18
      - -9.4e-4
@@ -424,7 +434,12 @@ bench. Its figures are given in Table 5a beside those of eg_lkmon_inv_1.
      - 0.72
      - 0.42
      - 0.080
-   * - r_dut, lvtpu
+   * - r_dut, lvtpu, n stack 0.50 um
+     - 8.2e-5
+     - 0.280
+     - 9.3e-4
+     - 0.093
+   * - r_dut, lvtpu, n stack 0.42 um
      - 8.2e-5
      - 1.20
      - 9.3e-4
@@ -438,10 +453,20 @@ bench. Its figures are given in Table 5a beside those of eg_lkmon_inv_1.
 In the n sense the lvt chains push 534 pA (tt) and 1.31 nA (ss) into the
 output against 44 fA and 1.2 pA of footer current, so the output never
 falls and the share is negative. This is the stopped ring of the block's
-mode 00 setting for S11. In the p sense the header carries the same
-current as in eg_lkmon_inv_1, but the narrower lvt fingers put less p+
-junction on p1, the stack nodes and Y, so the share rises from 0.72 to
-1.18 at tt and from 0.080 to 0.34 at ss.
+mode 00 setting for S11, and the wider n stack leaves it unchanged.
+
+In the p sense the header carries the same current as in eg_lkmon_inv_1,
+1.90 fA at tt. The off n stack at 0.50 um draws 5.24 fA from the output to
+VGND at tt, several times its current at 0.42 um, although both widths
+lie in one model bin of nfet_01v8. The output is therefore
+pulled down at VDD/2, r_leak,p falls to 0.415 and the share turns
+negative, so S11 in mode 11 no longer reaches VDD/2 at tt and the ring
+stops there. At ss r_leak,p is still 1.30. The schematic sizing deck shows
+the same trend, with r_leak,p at tt of 2.48 at 0.42 um, 1.00 at 0.46 um and
+0.37 at 0.50 um. A width that keeps r_leak,p above 1 at tt (0.46 um or
+less) puts the ss tp ratio at 0.917 or below by the extraction offset of
+section 9 of the sizing report, within 0.02 of the window's edge or
+outside it.
 
 3 Second methods
 ================

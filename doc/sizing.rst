@@ -621,9 +621,10 @@ schematic of Table 2 predicted 1.034 and 0.945.
 =====================
 
 eg_lkmon_inv_lvtpu_1 is eg_lkmon_inv_1 with its two pull-up chains in
-pfet_01v8_lvt at L 0.35 um. The header, the footer and the n stack keep
-their sizes, so only the finger width is chosen. The candidates are given
-in Table 25 (`make sizing`, deck benches/sizing_stack.sp with the lvt
+pfet_01v8_lvt at L 0.35 um. The header and the footer keep their sizes.
+The specification fixes only the pull-up's device and length, so the lvt
+finger width and the n stack width are chosen. The candidates are given in
+Table 25 (`make sizing`, deck benches/sizing_stack.sp with the lvt
 candidates, subcircuit mon_lvt of benches/sizing_cells.sp).
 
 Table 25. lvt pull-up, FO1 tp ratio
@@ -636,30 +637,48 @@ p / n (um)           tt    ss    margin tt cal ss cal margin cal
 0.60/0.35  0.42/0.18 0.812 0.710 -0.190 0.824  0.757  -0.143
 0.80/0.35  0.42/0.18 0.737 0.638 -0.262 0.749  0.686  -0.214
 1.00/0.35  0.42/0.18 0.684 0.589 -0.311 0.696  0.637  -0.263
+0.42/0.35  0.44/0.18 0.938 0.832 -0.068 0.950  0.880  -0.020
+0.42/0.35  0.46/0.18 0.961 0.857 -0.043 0.973  0.904  0.004
+0.42/0.35  0.48/0.18 0.984 0.883 -0.017 0.996  0.930  0.030
+0.42/0.35  0.50/0.18 1.007 0.909 0.009  1.019  0.957  0.057
+0.42/0.35  0.52/0.18 1.031 0.935 0.035  1.043  0.983  0.057
+0.42/0.35  0.55/0.18 1.067 0.975 0.033  1.079  1.023  0.021
+0.42/0.35  0.60/0.18 1.095 1.039 0.005  1.107  1.087  -0.007
 ==================== ===== ===== ====== ====== ====== ==========
 
 The ratio falls as the fingers widen, because the lvt gates at L 0.35 um
 load the driving stage more than they speed its rising edge. The least
-width that the lvt models bin, 0.42 um, is the best candidate, and it is
-drawn. It misses the window at ss even after the calibration of section 3.
-The extracted cell confirms it under the standard bench, with 0.941 at tt
-and 0.869 at ss, and the row tp_ratio_eg_lkmon_inv_lvtpu_1 stands in
-signoff/pending with these figures. A narrower pull-up would need one
-chain instead of two, which the floor plan does not draw, or a longer
-gate, which the specification does not give.
+width that the lvt models bin, 0.42 um, is therefore kept, and the pull-down
+stack is widened instead. The cell was first drawn with the n stack at
+0.42 um, and its extracted netlist read 0.941 at tt and 0.869 at ss under
+the standard bench, 0.025 and 0.061 above the schematic. These offsets of
+the lvt cell itself, rather than those of eg_lkmon_inv_1 in the cal
+columns, set the choice. With them the n stack at 0.50 um gives about 1.032
+at tt and 0.970 at ss, a margin of 0.068, while 0.48 um and 0.52 um each
+give about 0.044. The cell is drawn at 0.50 um, and
+its extracted netlist reads 1.033 at tt and 0.960 at ss under the standard
+bench (`signoff sim signoff/egleakmon.toml standard` at both corners).
 
-The held-output figures of the chosen size are given in Table 26. The lvt
-chains outleak the footer by orders of magnitude, so r_leak,n lies far
-below 1, as the design review expected for this cell in mode 00.
+The held-output figures of the drawn size and of the first one are given
+in Table 26. The lvt chains outleak the footer by orders of magnitude, so
+r_leak,n lies far below 1, as the design review expected for this cell in
+mode 00. The off n stack leaks more as it widens, by far more than its
+width, although 0.42 um to 0.50 um lies within one model bin of nfet_01v8
+(W 0.42 um to 0.52 um at L 0.18 um). r_leak,p at tt falls from 2.48 at 0.42 um to 1.64 at 0.44 um, 1.00
+at 0.46 um and 0.37 at 0.50 um, so balance at ss costs the p sense at tt.
+The extracted figures are given in the leakage report (Leakage report,
+section 2.4).
 
 Table 26. eg_lkmon_inv_lvtpu_1, schematic held-output figures
 
-====== ===== ======= ====== ====== ======= ====== =====
-corner ratio rleak n rdut n s n    rleak p rdut p s p
-====== ===== ======= ====== ====== ======= ====== =====
-tt     0.916 0.0001  0.0001 -0.000 2.48    1.563  1.436
-ss     0.808 0.0029  0.0009 -0.001 1.06    0.143  4.077
-====== ===== ======= ====== ====== ======= ====== =====
+=========== ====== ===== ======= ====== ======= ======= ====== ======
+n stack     corner ratio rleak n rdut n s n     rleak p rdut p s p
+=========== ====== ===== ======= ====== ======= ======= ====== ======
+0.42 um     tt     0.916 8.5e-5  8.2e-5 -8.2e-5 2.48    1.563  1.436
+0.42 um     ss     0.808 2.9e-3  9.3e-4 -9.4e-4 1.06    0.143  4.077
+0.50 um     tt     1.007 8.5e-5  8.2e-5 -8.2e-5 0.367   0.298  -0.496
+0.50 um     ss     0.909 3.0e-3  9.3e-4 -9.4e-4 0.869   0.127  -1.607
+=========== ====== ===== ======= ====== ======= ======= ====== ======
 
 10 Runs
 =======
@@ -683,7 +702,7 @@ sizing_stack.sp, s1           eg_lkmon_inv_s1_1    17         17          34
 sizing_stack.sp, s2           eg_lkmon_inv_1       11         11          22
 sizing_stack.sp, s3           eg_lkmon_inv_s3_1    16         16          32
 sizing_stack.sp, d2           eg_lkmon_inv_2       1          1           2
-sizing_stack.sp, lvt          eg_lkmon_inv_lvtpu_1 5          5           10
+sizing_stack.sp, lvt          eg_lkmon_inv_lvtpu_1 12         12          24
 sizing_enable.sp              eg_roen_nand2_1      12         25          0
 ============================= ==================== ========== =========== =============
 

@@ -23,7 +23,7 @@ namespace eval eg {
         {1 hvt}  {nfet_w 0.42  nfet_l 0.18  pfet_w 1.00  pfet_l 0.15  pfet_fingers 2}
         {2 hvt}  {nfet_w 0.42  nfet_l 0.18  pfet_w 1.00  pfet_l 0.15  pfet_fingers 2}
         {3 hvt}  {nfet_w 0.42  nfet_l 0.18  pfet_w 1.00  pfet_l 0.15  pfet_fingers 2}
-        {2 lvt}  {nfet_w 0.42  nfet_l 0.18  pfet_w 0.42  pfet_l 0.35  pfet_fingers 2}
+        {2 lvt}  {nfet_w 0.50  nfet_l 0.18  pfet_w 0.42  pfet_l 0.35  pfet_fingers 2}
     }
 }
 

@@ -25,7 +25,7 @@ module eg_lkmon_inv_lvtpu_1 (
     assign Y = (C1 & ~C0) ? 1'bx : ~A;
 
     specify
-        if (!C1 && C0) (A => Y) = (0.246, 0.247);
+        if (!C1 && C0) (A => Y) = (0.250, 0.228);
     endspecify
 
 endmodule

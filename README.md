@@ -35,7 +35,8 @@ n1 node, because the footers' C0 bar leaves no li1 track to join the two.
 
 eg_lkmon_inv_lvtpu_1 is eg_lkmon_inv_1 with its pull-up stack in
 pfet_01v8_lvt, two chains of two gates 0.42 um wide at L 0.35 um, while the
-header stays hvt. The lvt gates sit at the foot of the p row and 0.74 um
+header stays hvt. Its pull-down stack is widened from 0.42 um to 0.50 um to
+balance the lvt pull-up. The lvt gates sit at the foot of the p row and 0.74 um
 from the header gate, and HVTP is cut back 0.38 um from their LVTN, with
 its edges at the cell boundary those of the kit's inv_1. These spaces make
 the cell three sites wider than eg_lkmon_inv_1.
@@ -66,14 +67,14 @@ to 1.1.
 | eg_lkmon_inv_2 | 1.039 | 0.953 | 218.6 / 210.3 |
 | eg_roen_nand2_1 (B high) | 1.005 | 0.964 | 173.1 / 172.2 |
 | eg_lkmon_inv_s1_1 | 1.059 | 0.978 | 94.4 / 89.2 |
-| eg_lkmon_inv_lvtpu_1 | 0.941 | 0.869 (missed) | 247.1 / 262.5 |
+| eg_lkmon_inv_lvtpu_1 | 1.033 | 0.960 | 248.9 / 240.9 |
 | sky130_fd_sc_hd__inv_1 | 1.442 | 1.336 | 44.5 / 30.9 |
 | sky130_fd_sc_hd__inv_2 | 1.441 | 1.337 | 39.2 / 27.2 |
 
-eg_lkmon_inv_lvtpu_1 misses the window at ss. Its lvt chains are already at
-the models' least width, 0.42 um, and the schematic sizing study (Central
-cells schematic sizing, section 9) found no wider finger closer to the
-window, so the row stands in signoff/pending with its figure.
+eg_lkmon_inv_lvtpu_1 reaches the window through its pull-down width
+(Central cells schematic sizing, section 9). The wider n stack leaks more
+in the p sense, so its r_leak,p at tt falls below 1 (Leakage report,
+section 2.4).
 
 The leakage bench holds each monitor cell's output at VDD/2 and measures
 r_leak, the DUT's share of the current that moves the output, and t_leak
