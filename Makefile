@@ -10,7 +10,7 @@ CORNER  := tt ss
 JOBS    := $(shell nproc)
 KIT_INV := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2
 
-.PHONY: all cells views layout extract kit lef sim verilog lib ratio second models hand tail refleak table block unit test check sizing clean
+.PHONY: all cells views layout extract kit lef sim verilog lib ratio second models hand tail refleak table block implant unit test check sizing clean
 .PHONY: $(addprefix sim-,$(CORNER))
 .DELETE_ON_ERROR:
 .PRECIOUS: build/sizing/%/corner.spice build/sizing/%/.spiceinit
@@ -163,6 +163,18 @@ block: $(BLOCK_GDS) $(BLOCK_LEFS) $(BLOCK_LIBS)
 	grep -E 'Elapsed \(wall|Maximum resident' build/block/time.txt
 
 # ------------------------------------------------------------------------------
+# implant rules
+# ------------------------------------------------------------------------------
+
+# The project's own hvtp and lvtn extent rules, which signoff's drc does not
+# judge, on every cell and on the routed block. It reads the GDS that make
+# layout and make block wrote and rebuilds neither, so a missing GDS fails.
+IMPLANT_DESIGNS := $(foreach cell,$(CELLS),build/gds/$(cell).gds $(cell)) build/block/6_final.gds eg_ring_block
+
+implant:
+	tclsh tcl/implant.tcl -dir build/implant $(IMPLANT_DESIGNS)
+
+# ------------------------------------------------------------------------------
 # schematic sizing benches
 # ------------------------------------------------------------------------------
 
@@ -284,6 +296,7 @@ check:
 	$(call step,sim,$(MAKE) -j$(JOBS) $(addprefix sim-,$(CORNER)))
 	$(call step,verilog and reference leakage,$(MAKE) verilog refleak)
 	$(call step,block,$(MAKE) block)
+	$(call step,implant rules,$(MAKE) implant)
 	$(call step,signoff run,signoff run $(CONFIG))
 	$(call step,ratio,tclsh char/run.tcl ratio build/signoff/egleakmon/spec)
 	$(call step,second methods,tclsh char/run.tcl second build/signoff/egleakmon/spec)

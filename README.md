@@ -125,6 +125,30 @@ judges. On a fresh clone it first draws and extracts the cells and runs the
 tt session of the characteriser. After `make sim` or `make check` it runs
 the flow alone. The block's testbench runs with the unit tests.
 
+`make implant` checks the extent of the HVTP and LVTN boxes, which
+signoff's drc does not judge. The kit's manufacturing deck holds hvtp.1,
+hvtp.2, lvtn.1a and lvtn.2 only, and Magic reads both layers into device
+types. The project's own deck, drc/implant.py, is run by tcl/implant.tcl on
+each cell's build/gds/CELL.gds and on build/block/6_final.gds (top cell
+eg_ring_block), and writes one report a design under build/implant/. It
+rebuilds neither GDS, so `make layout` and `make block` must have run, and
+`make check` runs it right after the block step. The rules are those of
+the SkyWater SKY130 periphery rules, sections hvtp and lvtn, and are given
+in the table below. A gate is poly over diff, and a pfet gate is a gate
+over psdm in nwell.
+
+| rule | value | measured as |
+|---|---|---|
+| hvtp.3 | 0.18 um | enclosure of a pfet gate by hvtp, and a pfet gate across an hvtp edge |
+| hvtp.4 | 0.18 um | space from hvtp to a pfet gate outside it |
+| hvtp.5 | 0.265 um2 | area of each merged hvtp polygon |
+| lvtn.3a | 0.18 um | space from lvtn to a gate outside it |
+| lvtn.3b | 0.235 um | projected space from lvtn to the diffusion outline of the s/d of a pfet outside lvtn, and to the S/D edges of that pfet's gate |
+| lvtn.4b | 0.18 um | enclosure of a gate by lvtn, and a gate across an lvtn edge |
+| lvtn.9 | 0.38 um | space from lvtn to hvtp, and any overlap |
+| lvtn.12 | 0.38 um | space from lvtn to nwell inside areaid.ce |
+| lvtn.13 | 0.265 um2 | area of each merged lvtn polygon |
+
 `make check` draws the cells and extracts them once with `signoff extract`,
 without the per-cell drc run of `make views`, because its final `signoff
 run` judges drc for every cell. It compares the standard and enable
