@@ -277,6 +277,47 @@ and by the longer settling time after each edge (160 ns for each pF
 instead of 120 ns). The run stays within the 60-minute budget with 31
 minutes to spare.
 
+2.5 Run with the implant rules
+------------------------------
+
+The same job on commit 37d307e, which added the project's implant deck as a
+step of its own and widened the n stack of eg_lkmon_inv_lvtpu_1, ended
+with SIGNOFF OPEN and exit 0 after 949 s. Its steps are given in Table 13
+and its longest signoff checks in Table 14.
+
+Table 13. Steps with the implant rules, two cores
+
+=============================== ========
+step                            seconds
+=============================== ========
+cells and views                 11
+unit tests                      140
+sim                             132
+verilog and reference leakage   13
+block                           117
+implant rules                   2
+signoff run                     525
+ratio                           0
+second methods                  7
+=============================== ========
+
+Table 14. Longest signoff checks with the implant rules, two cores
+
+=========== ========
+check       seconds
+=========== ========
+routed      139
+logic       180
+spec        242
+arcs        246
+faults      278
+=========== ========
+
+The implant step runs the deck on six cells and on the routed block in
+2 s. The signoff step took half the time of the run of Table 11 with the
+same six cells, which shows how far the checks' times spread between runs
+on this machine.
+
 3 Forecast for the first release
 ================================
 
