@@ -10,7 +10,7 @@ CORNER  := tt ss
 JOBS    := $(shell nproc)
 KIT_INV := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2
 
-.PHONY: all cells views layout extract kit lef sim verilog lib ratio second models hand tail refleak table block implant unit test check sizing clean
+.PHONY: all cells views layout extract kit lef sim verilog lib ratio second models gmin hand tail refleak table block implant unit test check sizing clean
 .PHONY: $(addprefix sim-,$(CORNER))
 .DELETE_ON_ERROR:
 .PRECIOUS: build/sizing/%/corner.spice build/sizing/%/.spiceinit
@@ -92,6 +92,11 @@ second:
 # held-output figures of eg_lkmon_inv_1 at tt 25 C under both model sets
 models:
 	tclsh char/run.tcl models
+
+# held-output DC points of every stack from -40 C to 125 C at gmin 1e-18 S
+# to 1e-25 S, both corners, for the benches' gmin
+gmin:
+	tclsh char/run.tcl gmin
 
 # leakage of the kit's inverter alone at ss against its reference Liberty
 refleak:

@@ -79,7 +79,7 @@ Vout_cp   out_cp   0 pwl(0 {0.20*vdd} 1u {0.20*vdd} 2u {0.30*vdd})
 * step count.
 .control
 set num_threads=1
-option gmin=1e-18 reltol=1e-4
+option gmin=$&bench_gmin reltol=1e-4
 optran 1 1 1 100m 100 0
 set half  = "$&half"
 set shift = "$&shift"
@@ -96,6 +96,7 @@ end
 * ------------------------------------------------------------------------------
 * t_leak from the DC start and with the ring history
 * ------------------------------------------------------------------------------
+* t_leak ends where the load, the next stage of the ring, crosses VDD/2.
 * Run 1 starts from DC and gives the load's crossing. Run 2 repeats it,
 * brings the other level 3 ns after that crossing, as the rest of the ring
 * would, and the slow-edge level 3 ns later. The isolated stack nodes then
@@ -118,10 +119,9 @@ set idle      = 1e3
 set idle_ms   = 1e6
 set senses    = ( n p )
 set others    = ( p n )
-set in_edges  = ( rise fall )
-set out_edges = ( fall rise )
-set out_past  = ( lt gt )
-set load_past = ( gt lt )
+set in_edges   = ( rise fall )
+set load_edges = ( rise fall )
+set load_past  = ( gt lt )
 set points_s2 = ( s2 s2_vth_up s2_vth_down )
 set vths      = ( 0 1 -1 )
 let first_stop = 1n + $span
@@ -132,11 +132,9 @@ while $side <= 2
   set sense     = $senses[$side]
   set other     = $others[$side]
   set in_edge   = $in_edges[$side]
-  set out_edge  = $out_edges[$side]
-  set out_cmp   = $out_past[$side]
+  set load_edge = $load_edges[$side]
   set load_cmp  = $load_past[$side]
   set in_node   = in_{$sense}
-  set out_node  = out_{$sense}
   set load_node = load_{$sense}
 
   * pilot
@@ -149,10 +147,10 @@ while $side <= 2
   alterparam {$sense}_cross_rest = 0
   alterparam {$sense}_vth        = 0
   reset
-  option gmin=1e-18 reltol=1e-4
+  option gmin=$&bench_gmin reltol=1e-4
   optran 1 1 1 100m 100 0
   delete all
-  stop when v($out_node) $out_cmp $half when v($load_node) $load_cmp $half
+  stop when v($load_node) $load_cmp $half
   stop after $points
   tran 1n $first_stop 0 $coarse
   let last = length(time) - 1
@@ -160,7 +158,7 @@ while $side <= 2
   let op_from_tran_tleak_{$sense}_s2 = v(marker)[0] lt 0.5
   print points_pilot_{$sense}_s2 op_from_tran_tleak_{$sense}_s2
   set piloted = 0
-  if v($out_node)[last] $out_cmp $half and v($load_node)[last] $load_cmp $half
+  if v($load_node)[last] $load_cmp $half
     meas tran pilot_cross when v($load_node)=$half cross=1
     let step = pilot_cross/$divisions
     set step = "$&step"
@@ -171,8 +169,8 @@ while $side <= 2
       set limit = "20000 time points"
     end
     foreach tail $points_s2
-      echo "tleak_dc_{$sense}_{$tail} stall: the pilot from the DC start did not cross within $limit"
-      echo "tleak_{$sense}_{$tail} stall: the pilot from the DC start did not cross within $limit"
+      echo "tleak_dc_{$sense}_{$tail} stall: the load did not cross within $limit of the pilot from the DC start"
+      echo "tleak_{$sense}_{$tail} stall: the load did not cross within $limit of the pilot from the DC start"
     end
   end
 
@@ -187,17 +185,17 @@ while $side <= 2
     alterparam {$sense}_cross_rest = 0
     alterparam {$sense}_vth        = $vth
     reset
-    option gmin=1e-18 reltol=1e-4
+    option gmin=$&bench_gmin reltol=1e-4
     optran 1 1 1 100m 100 0
     delete all
-    stop when v($out_node) $out_cmp $half when v($load_node) $load_cmp $half
+    stop when v($load_node) $load_cmp $half
     stop after $points
     tran 1n $first_stop 0 $step
     let last = length(time) - 1
     let points_tleak_dc_{$name} = length(time)
     print points_tleak_dc_{$name}
-    if v($out_node)[last] $out_cmp $half and v($load_node)[last] $load_cmp $half
-      meas tran tleak_dc_{$name} trig v($in_node) val=$half {$in_edge}=1 targ v($out_node) val=$half {$out_edge}=1
+    if v($load_node)[last] $load_cmp $half
+      meas tran tleak_dc_{$name} trig v($in_node) val=$half {$in_edge}=1 targ v($load_node) val=$half {$load_edge}=1
       meas tran load_cross when v($load_node)=$half cross=1
       let cross_ms    = floor(load_cross*1e3)
       let cross_rest  = load_cross - cross_ms*1e-3
@@ -212,29 +210,29 @@ while $side <= 2
       alterparam {$sense}_cross_ms   = $cross_ms
       alterparam {$sense}_cross_rest = $cross_rest
       reset
-      option gmin=1e-18 reltol=1e-4
+      option gmin=$&bench_gmin reltol=1e-4
       optran 1 1 1 100m 100 0
       delete all
-      stop when time gt $watch when v($out_node) $out_cmp $half
+      stop when time gt $watch when v($load_node) $load_cmp $half
       stop after $points
       tran 1n $second_stop 0 $step
       let last = length(time) - 1
       let points_tleak_{$name} = length(time)
       print points_tleak_{$name}
-      if time[last] gt $watch and v($out_node)[last] $out_cmp $half
-        meas tran tleak_{$name} trig v($in_node) val=$half {$in_edge}=2 targ v($out_node) val=$half {$out_edge}=1 td=$watch
+      if time[last] gt $watch and v($load_node)[last] $load_cmp $half
+        meas tran tleak_{$name} trig v($in_node) val=$half {$in_edge}=2 targ v($load_node) val=$half {$load_edge}=1 td=$watch
       else
         if length(time) ge $points
-          echo "tleak_{$name} stall: no crossing within 20000 time points"
+          echo "tleak_{$name} stall: the load did not cross within 20000 time points"
         else
-          echo "tleak_{$name} stall: no crossing within 10 s after the ring history"
+          echo "tleak_{$name} stall: the load did not cross within 10 s after the ring history"
         end
       end
     else
       if length(time) ge $points
-        echo "tleak_dc_{$name} stall: no crossing within 20000 time points"
+        echo "tleak_dc_{$name} stall: the load did not cross within 20000 time points"
       else
-        echo "tleak_dc_{$name} stall: no crossing within 10 s from the DC start"
+        echo "tleak_dc_{$name} stall: the load did not cross within 10 s from the DC start"
       end
       echo "tleak_{$name} stall: no ring history, as the DC start did not cross"
     end

@@ -80,18 +80,18 @@ set labels = ( m40 m20 0 25 50 75 100 125 )
 
 set half   = "$&half"
 
-set span      = 10
-set coarse    = 10m
+set span      = 400
+set coarse    = 25m
 set divisions = 500
 set points    = 20000
+set pilot_points = 40000
 set idle      = 1e3
 set idle_ms   = 1e6
 set senses    = ( n p )
 set others    = ( p n )
-set in_edges  = ( rise fall )
-set out_edges = ( fall rise )
-set out_past  = ( lt gt )
-set load_past = ( gt lt )
+set in_edges   = ( rise fall )
+set load_edges = ( rise fall )
+set load_past  = ( gt lt )
 let first_stop = 1n + $span
 set first_stop = "$&first_stop"
 
@@ -102,7 +102,7 @@ while $sweep <= 8
 
   * output node capacitance, held current subtracted
   reset
-  option gmin=1e-18 reltol=1e-4 temp=$celsius
+  option gmin=$&bench_gmin reltol=1e-4 temp=$celsius
   optran 1 1 1 100m 100 0
   delete all
   tran 1n 2u 0 10n
@@ -116,27 +116,32 @@ while $sweep <= 8
 * ------------------------------------------------------------------------------
 * t_leak from the DC start and with the ring history
 * ------------------------------------------------------------------------------
+* t_leak ends where the load, the next stage of the ring, crosses VDD/2.
+* Near its threshold the load switches before the sensing stage's own
+* output reaches VDD/2, and in the cold p sense that output never does.
 * Run 1 starts from DC and gives the load's crossing. Run 2 repeats it,
 * brings the other level 3 ns after that crossing, as the rest of the ring
 * would, and the slow-edge level 3 ns later. Every run stops at its
-* crossing, 10 s after its last input edge, or after 20000 time points.
-* Run 2 looks for its crossing from 1% of t_leak after the last input
-* edge, because a time handed to stop carries six digits only.
+* crossing, 400 s after its last input edge (the block's count span), or
+* after a count of time points. Run 2 looks for its crossing from 1% of
+* t_leak after the last input edge, because a time handed to stop carries
+* six digits only.
 *
 * The charges on the slow nodes are far below chgtol, so the largest time
-* step sets the accuracy. A pilot run from the DC start with 10 ms steps
-* finds the load's crossing, and runs 1 and 2 take 1/500 of it as their
-* largest step.
+* step sets the accuracy. A pilot run from the DC start with steps of at
+* most 25 ms finds the load's crossing, and runs 1 and 2 take 1/500 of it
+* as their largest step, with 20000 points at most. The pilot may take
+* 40000 points, because the n sense at ss -40 C needs about 10000 points
+* for its first 90 s, where its stack nodes still move, and 12400 for the
+* rest of the window.
   set side = 1
   while $side <= 2
     set sense     = $senses[$side]
     set other     = $others[$side]
     set in_edge   = $in_edges[$side]
-    set out_edge  = $out_edges[$side]
-    set out_cmp   = $out_past[$side]
+    set load_edge = $load_edges[$side]
     set load_cmp  = $load_past[$side]
     set in_node   = in_{$sense}
-    set out_node  = out_{$sense}
     set load_node = load_{$sense}
     set name      = {$sense}_at_{$at}
 
@@ -148,29 +153,32 @@ while $sweep <= 8
     alterparam {$sense}_cross_ms   = $idle_ms
     alterparam {$sense}_cross_rest = 0
     reset
-    option gmin=1e-18 reltol=1e-4 temp=$celsius
+    option gmin=$&bench_gmin reltol=1e-4 temp=$celsius
     optran 1 1 1 100m 100 0
     delete all
-    stop when v($out_node) $out_cmp $half when v($load_node) $load_cmp $half
-    stop after $points
+    stop when v($load_node) $load_cmp $half
+    stop after $pilot_points
     tran 1n $first_stop 0 $coarse
     let last = length(time) - 1
     let points_pilot_{$name} = length(time)
     let op_from_tran_tleak_{$name} = v(marker)[0] lt 0.5
     print points_pilot_{$name} op_from_tran_tleak_{$name}
     set piloted = 0
-    if v($out_node)[last] $out_cmp $half and v($load_node)[last] $load_cmp $half
+    if v($load_node)[last] $load_cmp $half
       meas tran pilot_cross when v($load_node)=$half cross=1
       let step = pilot_cross/$divisions
       set step = "$&step"
       set piloted = 1
     else
       set limit = "$span s"
-      if length(time) ge $points
-        set limit = "$points time points"
+      if length(time) ge $pilot_points
+        set limit = "$pilot_points time points"
       end
-      echo "tleak_dc_{$name} stall: the pilot from the DC start did not cross within $limit"
-      echo "tleak_{$name} stall: the pilot from the DC start did not cross within $limit"
+      let out_end  = v(out_{$sense})[last]
+      let load_end = v($load_node)[last]
+      set ends = "the sensing output at $&out_end V and the load at $&load_end V at the end"
+      echo "tleak_dc_{$name} stall: the load did not cross within $limit from the DC start, $ends"
+      echo "tleak_{$name} stall: the load did not cross within $limit from the DC start, $ends"
     end
 
     * run 1, DC start
@@ -178,21 +186,21 @@ while $sweep <= 8
       alterparam {$sense}_cross_ms   = $idle_ms
       alterparam {$sense}_cross_rest = 0
       reset
-      option gmin=1e-18 reltol=1e-4 temp=$celsius
+      option gmin=$&bench_gmin reltol=1e-4 temp=$celsius
       optran 1 1 1 100m 100 0
       delete all
-      stop when v($out_node) $out_cmp $half when v($load_node) $load_cmp $half
+      stop when v($load_node) $load_cmp $half
       stop after $points
       tran 1n $first_stop 0 $step
       let last = length(time) - 1
       let points_tleak_dc_{$name} = length(time)
       print points_tleak_dc_{$name}
       set crossed = 0
-      if v($out_node)[last] $out_cmp $half and v($load_node)[last] $load_cmp $half
+      if v($load_node)[last] $load_cmp $half
         set crossed = 1
       end
       if $crossed = 1
-        meas tran tleak_dc_{$name} trig v($in_node) val=$half {$in_edge}=1 targ v($out_node) val=$half {$out_edge}=1
+        meas tran tleak_dc_{$name} trig v($in_node) val=$half {$in_edge}=1 targ v($load_node) val=$half {$load_edge}=1
         meas tran load_cross when v($load_node)=$half cross=1
         let cross_ms    = floor(load_cross*1e3)
         let cross_rest  = load_cross - cross_ms*1e-3
@@ -204,9 +212,9 @@ while $sweep <= 8
         set second_stop = "$&second_stop"
       else
         if length(time) ge $points
-          echo "tleak_dc_{$name} stall: no crossing within $points time points"
+          echo "tleak_dc_{$name} stall: the load did not cross within $points time points"
         else
-          echo "tleak_dc_{$name} stall: no crossing within $span s from the DC start"
+          echo "tleak_dc_{$name} stall: the load did not cross within $span s from the DC start"
         end
         echo "tleak_{$name} stall: no ring history, as the DC start did not cross"
       end
@@ -216,22 +224,22 @@ while $sweep <= 8
         alterparam {$sense}_cross_ms   = $cross_ms
         alterparam {$sense}_cross_rest = $cross_rest
         reset
-        option gmin=1e-18 reltol=1e-4 temp=$celsius
+        option gmin=$&bench_gmin reltol=1e-4 temp=$celsius
         optran 1 1 1 100m 100 0
         delete all
-        stop when time gt $watch when v($out_node) $out_cmp $half
+        stop when time gt $watch when v($load_node) $load_cmp $half
         stop after $points
         tran 1n $second_stop 0 $step
         let last = length(time) - 1
         let points_tleak_{$name} = length(time)
         print points_tleak_{$name}
-        if time[last] gt $watch and v($out_node)[last] $out_cmp $half
-          meas tran tleak_{$name} trig v($in_node) val=$half {$in_edge}=2 targ v($out_node) val=$half {$out_edge}=1 td=$watch
+        if time[last] gt $watch and v($load_node)[last] $load_cmp $half
+          meas tran tleak_{$name} trig v($in_node) val=$half {$in_edge}=2 targ v($load_node) val=$half {$load_edge}=1 td=$watch
         else
           if length(time) ge $points
-            echo "tleak_{$name} stall: no crossing within $points time points"
+            echo "tleak_{$name} stall: the load did not cross within $points time points"
           else
-            echo "tleak_{$name} stall: no crossing within $span s after the ring history"
+            echo "tleak_{$name} stall: the load did not cross within $span s after the ring history"
           end
         end
       end

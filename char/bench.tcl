@@ -112,8 +112,10 @@ proc eg::char::figure_name {figure name} {
 # measures stay in the deck's log.
 proc eg::char::chain_lines {folder includes name} {
     variable root
+    variable held_gmin
     set bench [split [read_file [file join $root benches $name.sp]] \n]
-    set text [join [list [lindex $bench 0] {*}$includes {*}[lrange $bench 1 end]] \n]
+    set text [join [list [lindex $bench 0] {*}$includes ".csparam bench_gmin = $held_gmin" \
+        {*}[lrange $bench 1 end]] \n]
     set lines {}
     foreach line [split [run_session $folder $name $text] \n] {
         set line [string trimright $line]
@@ -152,7 +154,8 @@ proc eg::char::leakage_bench {folder includes vdd celsius} {
     variable held_shift
     variable monitor_ports
     variable inverter_ports
-    set lines {}
+    variable held_gmin
+    set lines [list "bench_gmin = $held_gmin"]
     set rleak {}
     set dut {}
 
@@ -256,7 +259,7 @@ proc eg::char::thermal_bench {folder includes vdd} {
     variable held_gmin
     variable monitor_ports
     variable thermal_temperatures
-    set lines {}
+    set lines [list "bench_gmin = $held_gmin"]
 
     foreach {stack info} $held_stacks {
         set points [stack_points $stack $thermal_temperatures $vdd {"" 0} 1]

@@ -41,6 +41,11 @@ namespace eval eg::char {
     # -40 C and 125 C points. An Arrhenius line is curved in T, and both are
     # averages of its slope over the same span.
     variable slope_tolerance 0.20
+
+    # the gmin share that the bench prints against the change of the p-side
+    # rail current when gmin falls 1000 times; 20% catches a factor of 2 or
+    # a wrong junction count
+    variable gmin_tolerance 0.20
 }
 
 # "name = number" lines of a bench run, for the names asked, and the lines
@@ -401,4 +406,31 @@ proc eg::char::slope_check {figures sense} {
     }
     set difference [relative_difference $sense "fitted slope" $fitted "two-point slope" $ends $slope_tolerance]
     return [dict create fitted $fitted ends $ends difference $difference]
+}
+
+# The printed gmin share of one p-sense point against 100 x the change of
+# the current into VPWR and VPB between the bench's gmin and a gmin 1000
+# times lower, over the header's current at the bench's gmin.
+proc eg::char::gmin_check {figures} {
+    variable gmin_tolerance
+    foreach name {printed_pct rail_bench rail_lower dut} {
+        if {![dict exists $figures $name]} {
+            error "no figure $name"
+        }
+        if {![string is double -strict [dict get $figures $name]]} {
+            error "$name is [dict get $figures $name], not a number"
+        }
+    }
+    set printed [dict get $figures printed_pct]
+    set dut [dict get $figures dut]
+    if {$printed <= 0.0 || $dut <= 0.0} {
+        error [format "the printed share %.4g%% and the header current %.4g A must be positive" $printed $dut]
+    }
+    set change [expr {[dict get $figures rail_bench] - [dict get $figures rail_lower]}]
+    set measured [expr {100.0 * $change / $dut}]
+    if {$measured <= 0.0} {
+        error [format "the p-side rail current does not fall with gmin (change %.4g A)" $change]
+    }
+    set difference [relative_difference p "rail-current share" $measured "printed share" $printed $gmin_tolerance]
+    return [dict create printed $printed measured $measured difference $difference]
 }

@@ -3,7 +3,10 @@
 # ------------------------------------------------------------------------------
 
 namespace eval eg::char {
-    variable held_gmin   1e-18
+    # The lowest gmin at which every point that is a DC value at 1e-18 S
+    # stays one at both corners (Leakage report, section 4.2). At 1e-25 S
+    # the p sense at tt 0 C loses its DC value.
+    variable held_gmin   1e-22
     variable held_reltol 1e-4
 
     # A point is a DC value only when its three references agree on every
@@ -84,7 +87,9 @@ proc eg::char::held_deck {title includes cell ports points vdd {probes {}}} {
     }
     lappend lines "Xfix [join [lmap port $ports {held_node $port}]] $cell" ""
 
-    lappend lines ".control" "set num_threads=1"
+    # Twelve digits resolve a rail current's change with gmin, which is
+    # 1e-5 of the current at 1e-22 S.
+    lappend lines ".control" "set num_threads=1" "set numdgt=12"
     foreach point $points {
         set name [dict get $point name]
         set levels [dict get $point levels]

@@ -7,7 +7,7 @@ lappend auto_path $here
 package require egchar
 
 proc usage {} {
-    error "usage: run.tcl sim CORNER | verilog | ratio ?SPEC_FOLDER? | second SPEC_FOLDER | refleak | hand | tail | table | models"
+    error "usage: run.tcl sim CORNER | verilog | ratio ?SPEC_FOLDER? | second SPEC_FOLDER | refleak | hand | tail | table | models | gmin"
 }
 
 proc lef_area {cell} {
@@ -238,6 +238,15 @@ I(VPB) %.5g A, p junction and GIDL %.5g A (%+.2f%%)" \
             [dict get $result i_vpb] [dict get $result bulk] [expr {100.0 * [dict get $result bulk_difference]}]]
     }
 
+    dict set misses gmin_share {}
+    if {[catch {gmin_share $spec} result]} {
+        puts "miss tt 0 C: $result"
+        dict lappend misses gmin_share "tt 0 C"
+    } else {
+        puts [format "pass tt 0 C p sense: gmin share %.4g%% printed, %.4g%% from the rail current (%+.1f%%)" \
+            [dict get $result printed] [dict get $result measured] [expr {100.0 * [dict get $result difference]}]]
+    }
+
     set pending [eg::char::read_file [file join $eg::char::root signoff pending]]
     set problems [eg::char::pending_problems $misses $pending]
     if {[llength $problems]} {
@@ -314,6 +323,118 @@ proc device_currents {} {
             $port [dict get $ground $port] [expr {100.0 * ([dict get $ground $port] / $own - 1.0)}] $own]
     }
     return $result
+}
+
+# The p-sense fixture of eg_lkmon_inv_1 at tt 0 C, at the gmin that the
+# thermal bench printed and at one 1000 times lower. The p-side rails are
+# read at the supply reference, where they sit at 0 V.
+proc gmin_share {spec} {
+    set root $eg::char::root
+    set cell eg_lkmon_inv_1
+    set vdd [dict get [eg::char::corner tt] vdd]
+    set figures [eg::char::bench_figures [eg::char::spec_log $spec thermal tt command.log] \
+        {bench_gmin gmin_pct_p_at_0}]
+    set folder [file join $root build char gmin_share]
+    file delete -force $folder
+    file mkdir $folder
+    file copy [eg::char::spice_init] [file join $folder .spiceinit]
+
+    set netlist [file join $root build extracted $cell.spice]
+    if {![file isfile $netlist]} {
+        error "$netlist not found"
+    }
+    set point [dict create name p_s2_at_0 temp 0 levels [eg::char::monitor_levels p $vdd]]
+    set includes [list ".lib [eg::char::model_library] tt" ".param vdd=$vdd" ".include $netlist"]
+    set bench [dict get $figures bench_gmin]
+    set saved $eg::char::held_gmin
+    set rails {}
+    try {
+        foreach {label gmin} [list bench $bench lower [expr {$bench / 1000.0}]] {
+            set eg::char::held_gmin $gmin
+            set text [eg::char::held_deck "Held output of $cell, p sense, tt 0 C, gmin $gmin" $includes \
+                $cell $eg::char::monitor_ports [list $point] $vdd]
+            set results [eg::char::held_results [eg::char::run_session $folder gmin_$label $text]]
+            if {![dict exists $results p_s2_at_0 supply vectors]} {
+                error "no solve at the supply reference at gmin $gmin"
+            }
+            set vectors [dict get $results p_s2_at_0 supply vectors]
+            foreach name {marker v_vpwr#branch v_vpb#branch} {
+                if {![dict exists $vectors $name]} {
+                    error "no $name at the supply reference at gmin $gmin"
+                }
+            }
+            if {abs([dict get $vectors marker] - 1.0) > $eg::char::held_marker_tolerance} {
+                error "the supply reference at gmin $gmin is no DC solution (marker [dict get $vectors marker] V)"
+            }
+            dict set rails $label [expr {-[dict get $vectors v_vpwr#branch] - [dict get $vectors v_vpb#branch]}]
+            if {$label eq "bench"} {
+                set dut [expr {-[dict get $vectors v_vpwr#branch]}]
+            }
+        }
+    } finally {
+        set eg::char::held_gmin $saved
+    }
+    return [eg::char::gmin_check [dict create printed_pct [dict get $figures gmin_pct_p_at_0] \
+        rail_bench [dict get $rails bench] rail_lower [dict get $rails lower] dut $dut]]
+}
+
+# Held-output points of every stack from -40 C to 125 C at each gmin, at
+# tt and ss, on the extracted cells. A gmin counts when every point that is
+# a DC value at 1e-18 S stays one.
+proc gmin_study {} {
+    set root $eg::char::root
+    source [file join $root char bench.tcl]
+    set gmins {1e-18 1e-19 1e-20 1e-21 1e-22 1e-23 1e-24 1e-25}
+    set saved $eg::char::held_gmin
+    set table {}
+    try {
+        foreach key [eg::char::corner_keys] {
+            set corner [eg::char::corner $key]
+            set vdd [dict get $corner vdd]
+            set includes [list ".lib [eg::char::model_library] [dict get $corner process]" ".param vdd=$vdd"]
+            foreach {stack info} $eg::char::held_stacks {
+                set netlist [file join $root build extracted [dict get $info cell].spice]
+                if {![file isfile $netlist]} {
+                    error "$netlist not found"
+                }
+                lappend includes ".include $netlist"
+            }
+            foreach gmin $gmins {
+                set eg::char::held_gmin $gmin
+                set folder [file join $root build char gmin $key $gmin]
+                file delete -force $folder
+                file mkdir $folder
+                file copy [eg::char::spice_init] [file join $folder .spiceinit]
+                set solved {}
+                foreach {stack info} $eg::char::held_stacks {
+                    set points [eg::char::stack_points $stack $eg::char::thermal_temperatures $vdd {"" 0} 1]
+                    set judged [eg::char::held_session $folder $includes [dict get $info cell] \
+                        $eg::char::monitor_ports $points $vdd]
+                    dict for {name point} $judged {
+                        if {[dict get $point dc]} {
+                            lappend solved $name
+                        }
+                    }
+                }
+                dict set table $key $gmin $solved
+                puts [format "%s gmin %-6s %2d DC points: %s" $key $gmin [llength $solved] [lsort $solved]]
+            }
+            set reference [dict get $table $key 1e-18]
+            foreach gmin $gmins {
+                set lost [lmap name $reference {
+                    expr {$name in [dict get $table $key $gmin] ? [continue] : $name}
+                }]
+                set gained [lmap name [dict get $table $key $gmin] {
+                    expr {$name in $reference ? [continue] : $name}
+                }]
+                puts [format "%s gmin %-6s lost %s, gained %s" $key $gmin \
+                    [expr {[llength $lost] ? [join $lost {, }] : "none"}] \
+                    [expr {[llength $gained] ? [join $gained {, }] : "none"}]]
+            }
+        }
+    } finally {
+        set eg::char::held_gmin $saved
+    }
 }
 
 # Held-output figures of eg_lkmon_inv_1 at tt 25 C under the kit's two
@@ -483,6 +604,7 @@ if {[catch {
         }
         hand    { hand_figures }
         models  { model_sets }
+        gmin    { gmin_study }
         tail    { tail_study }
         table   { report_table }
         default { usage }

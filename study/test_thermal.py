@@ -133,6 +133,148 @@ def test_a_missing_point_fails_the_two_point_slope():
 
 
 # ------------------------------------------------------------------------------
+# monotonic range
+# ------------------------------------------------------------------------------
+
+STALL = "no crossing within 400 s after the ring history"
+
+
+def test_the_range_ends_at_a_fold_whichever_way_the_values_differ():
+    points = straight()
+    points[-20], points[-40] = 33.9, 31.6
+    assert thermal.rising_range(points) == ([-20, 0, 25, 50, 75, 100, 125], -40)
+    lines = thermal.report(run_log(straight(), points))
+    found = figures_of(lines)
+    assert found["tleak_rise_low_p"] == -20
+    assert found["tleak_rise_high_p"] == 125
+    assert ("* tleak_rise_p: ends at -20 C, t_leak at -40 C (31.6 s) is not above "
+            "the value at -20 C (33.9 s)") in lines
+    assert "ln_tleak_slope_p" in found
+
+    points[-20], points[-40] = 31.6, 33.9
+    assert thermal.rising_range(points) == (list(thermal.TEMPERATURES), None)
+    lines = thermal.report(run_log(straight(), points))
+    found = figures_of(lines)
+    assert found["tleak_rise_low_p"] == -40
+    assert found["tleak_rise_high_p"] == 125
+    assert "* tleak_rise_p: ends at -40 C, the coldest sweep point is reached" in lines
+
+
+def test_a_fold_in_the_middle_ends_the_range_there():
+    points = straight()
+    points[50] = points[75] * 0.9
+    assert thermal.rising_range(points) == ([75, 100, 125], 50)
+    points[50] = points[75] * 1.1
+    assert thermal.rising_range(points) == (list(thermal.TEMPERATURES), None)
+
+
+def test_two_equal_adjacent_values_end_the_range():
+    points = straight()
+    points[0] = points[25]
+    assert thermal.rising_range(points) == ([25, 50, 75, 100, 125], 0)
+    lines = thermal.report(run_log(points, straight()))
+    assert figures_of(lines)["tleak_rise_low_n"] == 25
+    assert "* tleak_rise_n: ends at 25 C, t_leak at 0 C (0.1 s) is not above the value at 25 C (0.1 s)" in lines
+
+
+def test_a_stall_in_the_middle_ends_the_range():
+    points = straight()
+    del points[50]
+    lines = thermal.report(run_log(points, straight(), stalls=[f"tleak_n_at_50 stall: {STALL}"]))
+    found = figures_of(lines)
+    assert found["tleak_rise_low_n"] == 75
+    assert found["tleak_rise_high_n"] == 125
+    assert f"* tleak_rise_n: ends at 75 C, there is no t_leak at 50 C ({STALL})" in lines
+    assert found["ln_tleak_slope_rise_n"] == pytest.approx(SLOPE, rel=1e-9)
+    assert found["ln_tleak_r2_rise_n"] == pytest.approx(1.0)
+    assert "ln_tleak_slope_n" not in found
+    assert f"* ln_tleak_slope_n: n sense at 50 C, {STALL}" in lines
+
+
+def test_a_warmest_point_without_t_leak_gives_no_range():
+    points = straight()
+    del points[125]
+    lines = thermal.report(run_log(points, straight(), stalls=[f"tleak_n_at_125 stall: {STALL}"]))
+    found = figures_of(lines)
+    assert not any(name.startswith(("tleak_rise_", "ln_tleak_slope_rise_", "ln_tleak_r2_rise_"))
+                   and name.endswith("_n") for name in found)
+    assert f"* tleak_rise_n: no range, there is no t_leak at 125 C ({STALL})" in lines
+    assert "* ln_tleak_slope_rise_n: the monotonic range holds no point, a fit needs three" in lines
+    assert "* cal_n: no monotonic range, no calibration is read" in lines
+    assert not any(name.startswith("cal_") and "_err_n" in name for name in found)
+    assert found["tleak_rise_low_p"] == -40
+
+
+def test_a_range_of_one_point_prints_no_range():
+    points = straight()
+    points[100] = points[125] * 0.5
+    assert thermal.rising_range(points) == ([125], 100)
+    lines = thermal.report(run_log(points, straight()))
+    found = figures_of(lines)
+    assert "tleak_rise_low_n" not in found
+    assert "tleak_rise_high_n" not in found
+    assert "ln_tleak_slope_rise_n" not in found
+    assert any(line.startswith("* tleak_rise_n: no range, it holds 125 C alone and t_leak at 100 C")
+               for line in lines)
+    assert "* cal_n: no monotonic range, no calibration is read" in lines
+
+
+def test_a_range_of_two_points_prints_the_range_but_no_fit():
+    points = straight()
+    points[75] = points[100] * 0.5
+    lines = thermal.report(run_log(points, straight()))
+    found = figures_of(lines)
+    assert found["tleak_rise_low_n"] == 100
+    assert found["tleak_rise_high_n"] == 125
+    assert "ln_tleak_slope_rise_n" not in found
+    assert "ln_tleak_r2_rise_n" not in found
+    assert "* ln_tleak_slope_rise_n: the monotonic range holds two points, a fit needs three" in lines
+
+
+# The fold at -40 C bends the fit over the sweep, while the fit over the
+# range stays on the line.
+def test_the_slope_over_the_range_leaves_the_fold_out():
+    points = straight()
+    points[-40] = points[-20] * 0.9
+    found = figures_of(thermal.report(run_log(points, straight())))
+    assert found["ln_tleak_slope_rise_n"] == pytest.approx(SLOPE, rel=1e-6)
+    assert found["ln_tleak_r2_rise_n"] == pytest.approx(1.0)
+    assert found["ln_tleak_slope_n"] > SLOPE + 1e-3
+    assert found["ln_tleak_r2_n"] < 0.99
+    assert found["ln_tleak_slope_rise_p"] == pytest.approx(found["ln_tleak_slope_p"], rel=1e-6)
+
+
+def test_the_calibrations_read_the_range_only():
+    points = arrhenius()
+    points[-40] = points[-20] * 0.95
+    lines = thermal.report(run_log(points, arrhenius()))
+    found = figures_of(lines)
+    assert "* cal_n: read on the monotonic range -20 C to 125 C, leaving out -40 C" in lines
+    assert "* cal_p: read on the monotonic range -40 C to 125 C" in lines
+    inside = {key: value for key, value in points.items() if key != -40}
+    for kind in thermal.CALIBRATIONS:
+        assert f"cal_{kind}_err_n_at_m40" not in found
+        assert f"cal_{kind}_err_p_at_m40" in found
+        errors, _ = thermal.calibration_errors(inside, kind)
+        assert found[f"cal_{kind}_err_n_worst"] == pytest.approx(thermal.worst(errors.values()), rel=1e-3, abs=1e-6)
+    assert found["cal_t_err_n_worst"] == pytest.approx(found["cal_t_err_n_at_m20"])
+    assert found["cal_t_err_n_worst"] > found["cal_t_err_p_worst"]
+
+
+def test_a_calibration_point_outside_the_range_is_refused():
+    points = arrhenius()
+    points[50] = points[75] * 0.8
+    lines = thermal.report(run_log(points, arrhenius()))
+    found = figures_of(lines)
+    assert ("* cal_n: read on the monotonic range 75 C to 125 C, "
+            "leaving out -40, -20, 0, 25, 50 C") in lines
+    for kind in thermal.CALIBRATIONS:
+        assert f"* cal_{kind}_err_n: not made, 25 C is outside the monotonic range 75 C to 125 C" in lines
+        assert not any(name.startswith(f"cal_{kind}_err_n") for name in found)
+        assert f"cal_{kind}_err_p_worst" in found
+
+
+# ------------------------------------------------------------------------------
 # calibration
 # ------------------------------------------------------------------------------
 
@@ -176,6 +318,8 @@ def test_the_line_in_t_misses_arrhenius_points_by_the_hand_calculation():
     assert errors[125] == pytest.approx(hot, abs=1e-6)
 
 
+# Without 125 C the n sense has no monotonic range, so the report makes no
+# calibration of it even where calibration_errors alone would.
 @pytest.mark.parametrize("key, failing", [
     (25, ("t", "inv", "quad")),
     (75, ("t", "inv", "quad")),
@@ -196,12 +340,11 @@ def test_a_missing_calibration_point_fails_the_calibrations_that_need_it(key, fa
     found = figures_of(lines)
     for kind in thermal.CALIBRATIONS:
         assert f"cal_{kind}_err_p_worst" in found
+        assert not any(name.startswith(f"cal_{kind}_err_n") for name in found)
         if kind in failing:
             assert f"* cal_{kind}_err_n: no t_leak at {key} C, {cause}" in lines
-            assert not any(name.startswith(f"cal_{kind}_err_n") for name in found)
         else:
-            assert f"cal_{kind}_err_n_worst" in found
-            assert f"cal_{kind}_err_n_at_m40" in found
+            assert f"* cal_{kind}_err_n: not made, the n sense has no monotonic range" in lines
 
 
 def test_the_worst_calibration_error_keeps_its_sign_whichever_is_larger():
@@ -245,12 +388,13 @@ def test_a_discriminant_at_zero_gives_the_vertex_and_just_below_gives_no_root():
     assert thermal.branch_root(1.0, -2.0, 1.0 + 1e-9, 1.0) is None
 
 
+# Through these points the quadratic in 1/T peaks near 10 C at about
+# 1.08 t_leak(25 C), so 0 C is read and -20 C and -40 C are not.
 def test_a_quadratic_without_a_root_on_its_branch_gives_no_estimate():
     points = arrhenius()
-    points[75] = points[25] * math.exp(-1.0)
-    points[125] = points[25] * math.exp(-2.5)
-    points[100] = points[25] * math.exp(-1.7)
-    points[-40] = points[25] * math.exp(1.0)
+    for key, power in ((125, -2.5), (100, -1.7), (75, -1.0), (50, -0.5),
+                       (0, 0.05), (-20, 0.5), (-40, 1.0)):
+        points[key] = points[25] * math.exp(power)
     errors, unread = thermal.calibration_errors(points, "quad")
     assert -40 in unread
     assert 100 in errors
@@ -258,16 +402,18 @@ def test_a_quadratic_without_a_root_on_its_branch_gives_no_estimate():
     lines = thermal.report(run_log(points, arrhenius()))
     found = figures_of(lines)
     assert "cal_quad_err_n_at_m40" not in found
+    assert "cal_quad_err_n_at_0" in found
     assert "cal_quad_err_n_at_100" in found
     assert "cal_quad_err_n_worst" in found
     assert "cal_inv_err_n_at_m40" in found
     assert any(line.startswith("* cal_quad_err_n: no estimate at -40 C") for line in lines)
+    assert "* cal_n: read on the monotonic range -40 C to 125 C" in lines
 
 
 def test_a_quadratic_that_turns_between_its_points_prints_no_figures():
     points = arrhenius()
-    points[75] = points[25] * math.exp(-1.0)
-    points[125] = points[25] * math.exp(-1.1)
+    for key, power in ((125, -2.0), (100, -1.99), (75, -1.98), (50, -1.0)):
+        points[key] = points[25] * math.exp(power)
     with pytest.raises(ValueError, match="turns between its points"):
         thermal.quadratic_in_inverse_t(points)
     lines = thermal.report(run_log(points, arrhenius()))
@@ -283,7 +429,8 @@ def test_a_flat_line_gives_no_calibration():
         with pytest.raises(ValueError):
             thermal.calibration_errors(points, kind)
     lines = thermal.report(run_log(points, arrhenius()))
-    assert "* cal_t_err_n: t_leak is the same at 25 C and 75 C" in lines
+    assert "* cal_t_err_n: not made, 25 C is outside the monotonic range 75 C to 125 C" in lines
+    assert not any(name.startswith("cal_t_err_n") for name in figures_of(lines))
 
 
 # The line in 1/T reaches infinite temperature at t = t0, the Arrhenius
@@ -451,6 +598,58 @@ def test_a_missing_gmin_share_withholds_the_largest():
             "(no operating point) and gmin_tleak_pct_n stalls (no crossing within 10 s)") in lines
 
 
+def test_a_point_with_neither_dc_value_nor_t_leak_does_not_withhold_the_share():
+    points = straight()
+    del points[-40]
+    text = without_dc(run_log(points, straight(), stalls=[f"tleak_n_at_m40 stall: {STALL}"]), "n_s2", -40)
+    text = text.replace("gmin_pct_n_at_m40 = 0.5", "gmin_pct_n_at_m40 no DC value: no operating point").replace(
+        "gmin_tleak_pct_n_at_m40 = 0.5", "gmin_tleak_pct_n_at_m40 stall: no t_leak or no output capacitance")
+    lines = thermal.report(text)
+    assert figures_of(lines)["gmin_share_pct"] == pytest.approx(0.5)
+    assert ("* gmin_share_pct: n sense at -40 C enters no figure, rleak_n_s2 has no DC value "
+            f"(no operating point) and tleak_n stalls ({STALL})") in lines
+    assert not any(line.startswith("* gmin_share_pct: n sense at -40 C has no share") for line in lines)
+
+
+def test_a_point_with_t_leak_or_a_dc_value_but_no_share_withholds_the_share():
+    text = without_dc(run_log(straight(), straight()), "n_s2", -40).replace(
+        "gmin_pct_n_at_m40 = 0.5", "gmin_pct_n_at_m40 no DC value: no operating point").replace(
+        "gmin_tleak_pct_n_at_m40 = 0.5\n", "")
+    lines = thermal.report(text)
+    assert "gmin_share_pct" not in figures_of(lines)
+    assert ("* gmin_share_pct: n sense at -40 C has no share, gmin_pct_n has no DC value "
+            "(no operating point) and gmin_tleak_pct_n is not printed") in lines
+
+    points = straight()
+    del points[0]
+    text = run_log(straight(), points, stalls=[f"tleak_p_at_0 stall: {STALL}"]).replace(
+        "gmin_pct_p_at_0 = 0.5\n", "").replace(
+        "gmin_tleak_pct_p_at_0 = 0.5", "gmin_tleak_pct_p_at_0 stall: no t_leak or no output capacitance")
+    lines = thermal.report(text)
+    assert "gmin_share_pct" not in figures_of(lines)
+    assert any(line.startswith("* gmin_share_pct: p sense at 0 C has no share") for line in lines)
+
+    text = without_dc(run_log(straight(), straight()), "p_s2", 50).replace(
+        "gmin_pct_p_at_50 = 0.5", "gmin_pct_p_at_50 no DC value: no operating point").replace(
+        "gmin_tleak_pct_p_at_50 = 0.5", "gmin_tleak_pct_p_at_50 = 0")
+    lines = thermal.report(text)
+    assert "gmin_share_pct" not in figures_of(lines)
+    assert ("* gmin_share_pct: p sense at 50 C has a share of 0 from the t_leak run, "
+            "the DUT current is not positive") in lines
+
+
+def test_a_run_where_no_point_enters_a_figure_prints_no_share():
+    text = run_log({}, {}, stalls=[f"tleak_{sense}_at_{thermal.label(key)} stall: {STALL}"
+                                   for sense in thermal.SENSES for key in thermal.TEMPERATURES])
+    for sense in thermal.SENSES:
+        for key in thermal.TEMPERATURES:
+            text = without_dc(text, f"{sense}_s2", key)
+    lines = thermal.report(text)
+    assert "gmin_share_pct" not in figures_of(lines)
+    assert "* gmin_share_pct: no point enters a figure" in lines
+    assert sum("enters no figure" in line for line in lines) == 16
+
+
 def test_a_share_that_is_not_positive_withholds_the_largest():
     for value in ("-5.65", "0"):
         text = run_log(straight(), straight()).replace("gmin_pct_p_at_m40 = 0.5", f"gmin_pct_p_at_m40 = {value}")
@@ -502,6 +701,22 @@ def test_a_garbled_figure_fails():
 def test_a_garbled_line_fails(line):
     with pytest.raises(ValueError, match="garbled"):
         thermal.report(run_log(straight(), straight()) + line + "\n")
+
+
+def test_a_garbled_or_missing_t_leak_line_still_fails(tmp_path):
+    points = straight()
+    points[-20], points[-40] = 33.9, 31.6
+    text = run_log(straight(), points)
+    garbled = text.replace("=  3.160000000e+01 targ", "=  31.6 s targ")
+    assert garbled != text
+    with pytest.raises(ValueError, match="garbled"):
+        thermal.report(garbled)
+    with pytest.raises(ValueError, match="garbled"):
+        thermal.report(text + "tleak_n_at_m20 stall:\n")
+    path = tmp_path / "run.log"
+    path.write_text("")
+    with pytest.raises(SystemExit, match="is not printed"):
+        thermal.main([str(path)])
 
 
 def test_a_temperature_outside_the_sweep_fails():

@@ -14,6 +14,7 @@ TEMPERATURES = (-40, -20, 0, 25, 50, 75, 100, 125)
 SENSES       = ("n", "p")
 STACKS       = ("s1", "s2", "s3")
 HELD         = ("rleak", "share", "rdut")
+SHARE_STACK  = "s2"
 KELVIN       = 273.15
 
 LINE_POINTS      = (25, 75)
@@ -113,12 +114,45 @@ def dc_points(figures):
     return table
 
 
+def stall_cause(name, key, stalls):
+    return stalls.get(name, {}).get(key, "no figure and no stall line")
+
+
 def absence(name, key, stalls, no_dc):
     if key in no_dc.get(name, {}):
         return f"{name} has no DC value ({no_dc[name][key]})"
     if key in stalls.get(name, {}):
         return f"{name} stalls ({stalls[name][key]})"
     return f"{name} is not printed"
+
+
+# ------------------------------------------------------------------------------
+# monotonic range
+# ------------------------------------------------------------------------------
+
+def rising_range(points):
+    """Temperatures from the warmest down over which t_leak rises strictly as
+    the temperature falls, and the first one past them (None at the coldest)."""
+    inside = []
+    for key in reversed(TEMPERATURES):
+        if key not in points or (inside and points[key] <= points[inside[-1]]):
+            return sorted(inside), key
+        inside.append(key)
+    return sorted(inside), None
+
+
+def range_end(name, points, stop, stalls):
+    if stop is None:
+        return "the coldest sweep point is reached"
+    if stop not in points:
+        return f"there is no t_leak at {stop} C ({stall_cause(name, stop, stalls)})"
+    warmer = TEMPERATURES[TEMPERATURES.index(stop) + 1]
+    return (f"t_leak at {stop} C ({points[stop]:.6g} s) is not above "
+            f"the value at {warmer} C ({points[warmer]:.6g} s)")
+
+
+def span(inside):
+    return f"{inside[0]} C to {inside[-1]} C"
 
 
 # ------------------------------------------------------------------------------
@@ -287,15 +321,26 @@ def listing(keys):
 # report
 # ------------------------------------------------------------------------------
 
-def share_lines(figures, stalls, no_dc):
+def share_lines(figures, stalls, no_dc, table):
     lines = []
     shares = []
     complete = True
     for sense in SENSES:
         dc_name = f"gmin_pct_{sense}"
         tleak_name = f"gmin_tleak_pct_{sense}"
+        held_name = f"rleak_{sense}_{SHARE_STACK}"
         from_tleak = []
         for key in TEMPERATURES:
+            # A point with neither a DC value nor a t_leak feeds no figure, so
+            # it is named here and does not withhold the largest share.
+            held = key in table[f"{sense}_{SHARE_STACK}"]
+            timed = key in figures.get(f"tleak_{sense}", {})
+            if not (held or timed):
+                lines.append(f"* gmin_share_pct: {sense} sense at {key} C enters no figure, "
+                             f"{absence(held_name, key, stalls, no_dc)} and "
+                             f"{absence(f'tleak_{sense}', key, stalls, no_dc)}")
+                continue
+
             if key in figures.get(dc_name, {}):
                 value, source = figures[dc_name][key], "DC point"
             elif key in figures.get(tleak_name, {}):
@@ -320,45 +365,92 @@ def share_lines(figures, stalls, no_dc):
             lines.append(f"* gmin_share_pct: {sense} sense shares from t_leak at {listing(from_tleak)}")
         else:
             lines.append(f"* gmin_share_pct: {sense} sense shares from DC points only")
-    if complete:
+    if complete and shares:
         lines.insert(0, f"gmin_share_pct = {max(shares):.6g}")
+    elif complete:
+        lines.append("* gmin_share_pct: no point enters a figure")
     return lines
 
 
-def slope_lines(figures, stalls):
+def range_lines(figures, stalls, ranges):
+    lines = []
+    for sense in SENSES:
+        name = f"tleak_{sense}"
+        inside, stop = ranges[sense]
+        reason = range_end(name, figures.get(name, {}), stop, stalls)
+        if not inside:
+            lines.append(f"* tleak_rise_{sense}: no range, {reason}")
+        elif len(inside) < 2:
+            lines.append(f"* tleak_rise_{sense}: no range, it holds {inside[0]} C alone and {reason}")
+        else:
+            lines.append(f"tleak_rise_low_{sense} = {inside[0]}")
+            lines.append(f"tleak_rise_high_{sense} = {inside[-1]}")
+            lines.append(f"* tleak_rise_{sense}: ends at {inside[0]} C, {reason}")
+    return lines
+
+
+def slope_lines(figures, stalls, ranges):
     lines = []
     for sense in SENSES:
         name = f"tleak_{sense}"
         points = figures.get(name, {})
+
+        # whole sweep
         missing = [key for key in TEMPERATURES if key not in points]
         for key in missing:
-            cause = stalls.get(name, {}).get(key, "no figure and no stall line")
-            lines.append(f"* ln_tleak_slope_{sense}: {sense} sense at {key} C, {cause}")
+            lines.append(f"* ln_tleak_slope_{sense}: {sense} sense at {key} C, "
+                         f"{stall_cause(name, key, stalls)}")
         if not missing:
             slope, r2 = line_fit(points)
             ends = two_point_slope(points, TEMPERATURES[0], TEMPERATURES[-1])
             lines.append(f"ln_tleak_slope_{sense} = {slope:.6g}")
             lines.append(f"ln_tleak_r2_{sense} = {r2:.6g}")
             lines.append(f"ln_tleak_slope2_{sense} = {ends:.6g}")
+
+        # monotonic range
+        inside, _ = ranges[sense]
+        if len(inside) >= 3:
+            slope, r2 = line_fit({key: points[key] for key in inside})
+            lines.append(f"ln_tleak_slope_rise_{sense} = {slope:.6g}")
+            lines.append(f"ln_tleak_r2_rise_{sense} = {r2:.6g}")
+        else:
+            held = ("no point", "one point", "two points")[len(inside)]
+            lines.append(f"* ln_tleak_slope_rise_{sense}: the monotonic range holds {held}, "
+                         f"a fit needs three")
     return lines
 
 
-def calibration_lines(figures, stalls):
+def calibration_lines(figures, stalls, ranges):
     lines = []
     for sense in SENSES:
         name = f"tleak_{sense}"
         points = figures.get(name, {})
+        inside, _ = ranges[sense]
+        if len(inside) < 2:
+            inside = []
+            lines.append(f"* cal_{sense}: no monotonic range, no calibration is read")
+        else:
+            outside = [key for key in TEMPERATURES if key not in inside]
+            left_out = f", leaving out {listing(outside)}" if outside else ""
+            lines.append(f"* cal_{sense}: read on the monotonic range {span(inside)}{left_out}")
+
         for kind, (_, keys) in CALIBRATIONS.items():
             title = f"cal_{kind}_err_{sense}"
             missing = [key for key in keys if key not in points]
             for key in missing:
-                cause = stalls.get(name, {}).get(key, "no figure and no stall line")
-                lines.append(f"* {title}: no t_leak at {key} C, {cause}")
-            if missing:
+                lines.append(f"* {title}: no t_leak at {key} C, {stall_cause(name, key, stalls)}")
+            beyond = [key for key in keys if key in points and key not in inside]
+            if beyond and inside:
+                verb = "is" if len(beyond) == 1 else "are"
+                lines.append(f"* {title}: not made, {listing(beyond)} {verb} outside "
+                             f"the monotonic range {span(inside)}")
+            elif beyond:
+                lines.append(f"* {title}: not made, the {sense} sense has no monotonic range")
+            if missing or beyond:
                 continue
 
             try:
-                errors, unread = calibration_errors(points, kind)
+                errors, unread = calibration_errors({key: points[key] for key in inside}, kind)
             except ValueError as error:
                 lines.append(f"* {title}: {error}")
                 continue
@@ -416,17 +508,20 @@ def dc_lines(table):
 
 
 def report(text):
-    """Figure and comment lines of the gmin share, fit, calibrations and crossings."""
+    """Figure and comment lines of the gmin share, monotonic range, fits,
+    calibrations and crossings."""
     figures, stalls, no_dc = parse(text)
     table = dc_points(figures)
     for sense in SENSES:
         for key, value in figures.get(f"tleak_{sense}", {}).items():
             if value <= 0.0:
                 raise ValueError(f"tleak_{sense} at {key} C is not positive")
+    ranges = {sense: rising_range(figures.get(f"tleak_{sense}", {})) for sense in SENSES}
 
-    return (share_lines(figures, stalls, no_dc)
-            + slope_lines(figures, stalls)
-            + calibration_lines(figures, stalls)
+    return (share_lines(figures, stalls, no_dc, table)
+            + range_lines(figures, stalls, ranges)
+            + slope_lines(figures, stalls, ranges)
+            + calibration_lines(figures, stalls, ranges)
             + crossing_lines(figures, no_dc)
             + dc_lines(table))
 

@@ -178,12 +178,12 @@ test held-3.9 {a missing branch current fails} -body {
 # figures
 # ------------------------------------------------------------------------------
 
-# r_leak,n = 41 / 3, s = 40 / 38, r_dut = 40 / 4, gmin = 100 x 5 x 1e-18 x 0.9 / 40e-15
+# r_leak,n = 41 / 3, s = 40 / 38, r_dut = 40 / 4, gmin = 100 x 5 x 1e-22 x 0.9 / 40e-15
 test held-4.1 {n-sense figures from the currents, by hand} -body {
     set point [eg::char::held_point [solved_point n_s2 $nodes $balanced] n_s2 $ports $levels $vdd]
     set figures [eg::char::monitor_figures $point n 5 $vdd]
     lmap name {rleak share rdut gmin_pct i_net} { format %.6g [dict get $figures $name] }
-} -result {13.6667 1.05263 10 0.01125 3.8e-14}
+} -result {13.6667 1.05263 10 1.125e-06 3.8e-14}
 
 # p sense: 3 fA from VPWR, 2 fA from VPB, 0.5 fA into VGND and VNB each, so
 # 4 fA enter the output node; r_leak,p = 5 / 1, s = 3 / 4, r_dut = 3 / 3
@@ -285,6 +285,51 @@ test held-7.1 {the hvt pair has a DC value at 25 C and 0 C and none from -10 C d
         dict get [eg::char::held_point $results [dict get $point name] $pair_ports $pair_levels 1.8] dc
     }
 } -result {1 1 0 0 0}
+
+# ------------------------------------------------------------------------------
+# gmin share against the rail current
+# ------------------------------------------------------------------------------
+
+# p sense at tt 0 C, 1e-22 S and 1e-25 S: the rails take 8.0919e-22 A more
+# at the bench's gmin, 1.155e-3% of the header's 7.00624e-17 A
+set gmin_rails [dict create printed_pct 1.156e-3 rail_bench 1.3688372e-16 \
+    rail_lower [expr {1.3688372e-16 - 8.0919e-22}] dut 7.00624e-17]
+
+proc rail_change {share} {
+    expr {$share / 100.0 * 7.00624e-17}
+}
+
+test held-8.1 {a printed share that the rail current bears out passes} -body {
+    set result [eg::char::gmin_check $gmin_rails]
+    list [format %.4g [dict get $result measured]] [format %.2f [expr {100.0 * [dict get $result difference]}]]
+} -result {0.001155 -0.09}
+
+test held-8.2 {a rail change just past 20% above or below the printed share fails} -body {
+    set outcomes {}
+    foreach factor {1.2001 1.1999 0.7999 0.8001} {
+        set figures [dict replace $gmin_rails rail_lower \
+            [expr {1.3688372e-16 - [rail_change [expr {1.156e-3 * $factor}]]}]]
+        lappend outcomes [catch {eg::char::gmin_check $figures}]
+    }
+    set outcomes
+} -result {1 0 1 0}
+
+test held-8.3 {a share printed twice too large, as with a doubled junction count, fails} -body {
+    eg::char::gmin_check [dict replace $gmin_rails printed_pct 2.312e-3]
+} -returnCodes error -result {p sense: the rail-current share 0.001155 and the printed share 0.002312 differ by -50.0%}
+
+test held-8.4 {a rail current that does not fall with gmin fails} -body {
+    eg::char::gmin_check [dict replace $gmin_rails rail_lower 1.3688372e-16]
+} -returnCodes error -result {the p-side rail current does not fall with gmin (change 0 A)}
+
+test held-8.5 {a missing or garbled figure fails} -body {
+    list [catch {eg::char::gmin_check [dict remove $gmin_rails rail_lower]} one] $one \
+        [catch {eg::char::gmin_check [dict replace $gmin_rails printed_pct 1.2e-3x]} two] $two
+} -result {1 {no figure rail_lower} 1 {printed_pct is 1.2e-3x, not a number}}
+
+test held-8.6 {a share or header current that is not positive fails} -body {
+    eg::char::gmin_check [dict replace $gmin_rails dut -7.00624e-17]
+} -returnCodes error -result {the printed share 0.001156% and the header current -7.006e-17 A must be positive}
 
 # ------------------------------------------------------------------------------
 # entry
