@@ -672,10 +672,9 @@ findings 34 to 38. The findings are given in Table 9.
      - At tt 0 C the ring runs at 7.45 s with S4 in mode 11, while the bench
        waits for S4's output, which peaks at 0.827 V.
 
-Findings 30 and 31 are fixed by the repair issue of the fourth review that
-this section lands with. Findings 32, 33 and 38 are carried by the second
-repair issue of the fourth review, on the thermal bench. Findings 34 to 37
-are carried by the issue of the ring and tap benches. The fix of each
+Findings 30 and 31 are fixed by the first repair issue of the fourth
+review, and findings 32, 33 and 38 by the second, on the thermal bench.
+Findings 34 to 37 are carried by the issue of the ring and tap benches. The fix of each
 finding and the test or run that shows it are given in Table 10.
 
 .. list-table:: Table 10. Fixes and tests of findings 30 to 38
@@ -707,15 +706,18 @@ finding and the test or run that shows it are given in Table 10.
      - Each leakage and thermal deck runs at the lowest gmin at which its
        points are DC values, a decade at least under the limit's level,
        and prints it.
-     - make second: the printed share against the rail-current change
-       between the bench's gmin and one 1000 times lower, within 20%
-       (thermal bench repair)
+     - make gmin, the DC points of every stack at gmin 1e-18 S to 1e-25 S
+       at both corners; make second, the printed share of the p sense at
+       tt 0 C (0.001156%) against the rail-current change between 1e-22 S
+       and 1e-25 S (0.001155%); tests held-8.1 to held-8.6
    * - 33
      - The thermal bench's window is the block's span of 400 s, and the
        range over which t_leak rises monotonically is printed for each
        sense and corner.
-     - thermal rows at both corners with every point's t_leak or its stall
-       cause (thermal bench repair)
+     - thermal rows at both corners: every point crosses within 400 s but
+       the n sense at -40 C, whose output settles above the load's
+       threshold; the monotonic ranges are printed, and the study's tests
+       cover a fold in both orders
    * - 34
      - The hom sum comes from an open chain S0 to S9 in the hom
        configuration with the ring's history.
@@ -735,7 +737,8 @@ finding and the test or run that shows it are given in Table 10.
    * - 38
      - t_leak ends where the next stage's output crosses VDD/2, in the
        leakage and thermal benches alike.
-     - thermal rows at 0 C and below in the p sense (thermal bench repair)
+     - thermal rows at 0 C and below in the p sense, which cross at both
+       corners (7.12 s at tt 0 C)
 
 The fix of finding 31 has a cost that the finding did not name. The off n
 stack at 0.50 um leaks several times more than at 0.42 um, so r_leak,p of

@@ -78,8 +78,11 @@ section 2.4).
 
 The leakage bench holds each monitor cell's output at VDD/2 and measures
 r_leak, the DUT's share of the current that moves the output, and t_leak
-with the ring's history, in both senses at both corners. The thermal bench
-repeats the held-output figures and t_leak from -40 C to 125 C. Both are
+with the ring's history, in both senses at both corners. t_leak ends where
+the next stage of the ring crosses VDD/2. The thermal bench repeats the
+held-output figures and t_leak from -40 C to 125 C, each t_leak within the
+block's count span of 400 s, and gives the range over which t_leak rises
+as the temperature falls. Both run at gmin 1e-22 S and print it. Both are
 command benches (char/bench.tcl): the held-output points run one cell to an
 ngspice session, apart from the t_leak chains, and each current is read at
 the source whose node sits nearest 0 V. A point counts only as a DC value
@@ -173,6 +176,7 @@ to build/lib/reference/CORNER/ only.
     make hand                 # NAND drive current and output capacitance for the hand check
     make second               # second methods of the leakage and thermal benches, on signoff's logs
     make models               # k = 2 held-output figures under libs.tech/combined and libs.tech/ngspice
+    make gmin                 # DC held-output points of every stack at gmin 1e-18 S to 1e-25 S, both corners
 
 Each corner runs three decks in its folder: the arcs at the 49 table
 points, the input pins without an arc at one point, and the leakage of every
