@@ -254,23 +254,32 @@ I(VPB) %.5g A, p junction and GIDL %.5g A (%+.2f%%)" \
     }
 }
 
+# an emptied run folder under build/char with the kit's spinit
+proc fresh_folder {name} {
+    set folder [file join $eg::char::root build char $name]
+    file delete -force $folder
+    file mkdir $folder
+    file copy [eg::char::spice_init] [file join $folder .spiceinit]
+    return $folder
+}
+
+proc extracted_netlist {cell} {
+    set netlist [file join $eg::char::root build extracted $cell.spice]
+    if {![file isfile $netlist]} {
+        error "$netlist not found"
+    }
+    return $netlist
+}
+
 # The p-sense fixture of eg_lkmon_inv_1 at tt 0 C, solved as the leakage
 # bench solves it, with each p device's drain, junction and GIDL currents
 # printed beside the sources. The readings at the ground reference, where
 # VPWR and VPB sit at VDD, are printed for comparison.
 proc device_currents {} {
-    set root $eg::char::root
     set cell eg_lkmon_inv_1
     set vdd [dict get [eg::char::corner tt] vdd]
-    set folder [file join $root build char device_currents]
-    file delete -force $folder
-    file mkdir $folder
-    file copy [eg::char::spice_init] [file join $folder .spiceinit]
-
-    set netlist [file join $root build extracted $cell.spice]
-    if {![file isfile $netlist]} {
-        error "$netlist not found"
-    }
+    set folder [fresh_folder device_currents]
+    set netlist [extracted_netlist $cell]
     set devices [eg::char::p_devices [eg::char::read_file $netlist] $cell]
     set headers [lmap device $devices {
         expr {[dict get $device gate] eq "C1" && "VPWR" in [list [dict get $device drain] [dict get $device source]]
@@ -329,20 +338,12 @@ proc device_currents {} {
 # thermal bench printed and at one 1000 times lower. The p-side rails are
 # read at the supply reference, where they sit at 0 V.
 proc gmin_share {spec} {
-    set root $eg::char::root
     set cell eg_lkmon_inv_1
     set vdd [dict get [eg::char::corner tt] vdd]
     set figures [eg::char::bench_figures [eg::char::spec_log $spec thermal tt command.log] \
         {bench_gmin gmin_pct_p_at_0}]
-    set folder [file join $root build char gmin_share]
-    file delete -force $folder
-    file mkdir $folder
-    file copy [eg::char::spice_init] [file join $folder .spiceinit]
-
-    set netlist [file join $root build extracted $cell.spice]
-    if {![file isfile $netlist]} {
-        error "$netlist not found"
-    }
+    set folder [fresh_folder gmin_share]
+    set netlist [extracted_netlist $cell]
     set point [dict create name p_s2_at_0 temp 0 levels [eg::char::monitor_levels p $vdd]]
     set includes [list ".lib [eg::char::model_library] tt" ".param vdd=$vdd" ".include $netlist"]
     set bench [dict get $figures bench_gmin]
