@@ -15,9 +15,12 @@ eg_lkmon_inv_s1_1, eg_lkmon_inv_1 and eg_lkmon_inv_s3_1 (stack number k = 1,
 ss_100C_1v60. It is a command bench (char/bench.tcl). The held-output points
 run in one ngspice session for each cell, and the t_leak chains and the
 output capacitance in a deck of their own (benches/leakage.sp). gmin is
-1e-18 S and reltol 1e-4 in every analysis, with one thread. Every figure of
-this report uses the kit's libs.tech/combined models, which signoff loads.
-Section 5 sets the k = 2 figures beside those of libs.tech/ngspice.
+1e-22 S and reltol 1e-4 in every analysis, with one thread, and each log
+prints the gmin as bench_gmin. Section 4.2 gives the choice of gmin. The
+held-output decks print 12 digits (numdgt), so that the change of a rail
+current with gmin is resolved. Every figure of this report uses the kit's
+libs.tech/combined models, which signoff loads. Section 5 sets the k = 2
+figures beside those of libs.tech/ngspice.
 
 1.1 Held output
 ---------------
@@ -95,17 +98,48 @@ comparison.
 -------------------------------
 
 t_leak is measured on eg_lkmon_inv_1 driven by a standard-mode copy of
-itself and loaded by another, from the input crossing VDD/2 to the output
-crossing VDD/2. A first run starts from DC and gives the DC-start value and
-the time at which the load's output crosses VDD/2. A second run repeats
-the first edge, returns the input to the other level 3 ns after that
-crossing (the time the rest of the ring takes), and brings the slow-edge
-level again 3 ns later. The input is thus held at the level of the slow
-edge for the whole first leakage edge, and the isolated stack nodes start
-the measured edge where the first one left them, as in a running ring. Each
-run stops at its crossing, 10 s of simulated time after its last input
-edge, or after 20,000 time points. A pilot run from DC with 10 ms steps
-sets the largest step of the two runs to 1/500 of the load's crossing time.
+itself and loaded by another, which stands for the next stage of the ring.
+It runs from the input crossing VDD/2 to the load's output crossing VDD/2.
+The sensing stage's own output is not used as the end, because near its
+threshold the load switches first, and in the cold p sense the sensing
+output never reaches VDD/2 (design review, finding 38). A first run starts
+from DC and gives the DC-start value and the time of the load's crossing.
+A second run repeats the first edge, returns the input to the other level
+3 ns after that crossing (the time the rest of the ring takes), and brings
+the slow-edge level again 3 ns later. The input is thus held at the level
+of the slow edge for the whole first leakage edge, and the isolated stack
+nodes start the measured edge where the first one left them, as in a
+running ring.
+
+Each run stops at the load's crossing, at the end of its window after its
+last input edge, or at its count of time points. A pilot run from DC finds
+the load's crossing, and the two runs take 1/500 of that time as their
+largest step. A point stalls only when the load does not cross within the
+window. The windows and limits of the two benches are given in Table 1b.
+The thermal bench's window is the span that the block counts.
+
+.. list-table:: Table 1b. t_leak windows and step limits
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - limit
+     - leakage bench
+     - thermal bench
+   * - window after the last input edge
+     - 10 s
+     - 400 s
+   * - largest step of the pilot
+     - 10 ms
+     - 25 ms
+   * - time points of the pilot, at most
+     - 20,000
+     - 40,000
+   * - largest step of runs 1 and 2
+     - 1/500 of the pilot's crossing
+     - 1/500 of the pilot's crossing
+   * - time points of runs 1 and 2, at most
+     - 20,000
+     - 20,000
 
 The sensitivity moves C0 (n sense) or C1 (p sense) by 10 mV each way, the
 same as a 10 mV shift of the DUT's threshold. n vT comes from the held DUT
@@ -125,12 +159,13 @@ load's input.
 2 Results
 =========
 
-The figures come from `signoff sim signoff/egleakmon.toml leakage` at each
-corner on the tree of commit 6d77b25, which gives the same figures as the
-CI runs named in the closing note of the change. The whole bench took
-about 14 s a corner on one core. Every figure is printed again by every CI
-run, under `signoff run`. Every point of both corners is a DC value, with
-its three references within 0.1 mV and its KCL closure within 0.03%.
+The figures come from the leakage bench of the `make check` run on commit
+1d9e556 (its `signoff run` step), at both corners. The bench's own time is
+not printed. The first and last files of its run folders are 29 s apart at
+tt and 11 s at ss, while other benches of the same run were active, so
+these are wall times only. Every figure is printed again by every CI run,
+under `signoff run`. Every point of both corners is a DC value, with its
+three references within 0.14 mV and its KCL closure within 0.02%.
 
 2.1 Ratios and shares
 ---------------------
@@ -151,11 +186,11 @@ The held-output ratios and shares are given in Table 2 (tt) and Table 3
      - p, k = 3
    * - r_leak
      - 11.0
-     - 34.2
-     - 44.4
+     - 34.3
+     - 44.5
      - 1.89
-     - 4.06
-     - 4.83
+     - 4.05
+     - 4.82
    * - DUT share s
      - 1.07
      - 1.00
@@ -171,19 +206,19 @@ The held-output ratios and shares are given in Table 2 (tt) and Table 3
      - 0.77
      - 0.70
    * - gmin share (%)
-     - 0.006
-     - 0.010
-     - 0.014
-     - 0.24
-     - 0.43
-     - 0.62
+     - 6.1e-7
+     - 1.0e-6
+     - 1.4e-6
+     - 2.4e-5
+     - 4.3e-5
+     - 6.2e-5
    * - net current (fA)
      - 40.9
      - 44.0
      - 44.5
      - 1.56
-     - 2.64
-     - 3.03
+     - 2.63
+     - 3.02
 
 .. list-table:: Table 3. Held output at ss_100C_1v60
    :header-rows: 1
@@ -218,12 +253,12 @@ The held-output ratios and shares are given in Table 2 (tt) and Table 3
      - 0.053
      - 0.046
    * - gmin share (%)
-     - 0.0002
-     - 0.0003
-     - 0.0005
-     - 0.0015
-     - 0.0027
-     - 0.0039
+     - 2.0e-8
+     - 3.3e-8
+     - 4.6e-8
+     - 1.5e-7
+     - 2.7e-7
+     - 3.9e-7
    * - net current (pA)
      - 2.19
      - 2.90
@@ -233,7 +268,7 @@ The held-output ratios and shares are given in Table 2 (tt) and Table 3
      - 4.11
 
 r_leak grows with k in both senses at both corners, so the four growth rows
-are met: n 3.10 and 1.30, p 2.15 and 1.19 at tt, and n 1.36 and 1.16, p 1.13
+are met: n 3.11 and 1.30, p 2.14 and 1.19 at tt, and n 1.36 and 1.16, p 1.13
 and 1.19 at ss (k = 1 to 2 and k = 2 to 3). A share above 1 means that
 the other currents oppose the DUT, so the output moves by less than the
 DUT's own current.
@@ -264,7 +299,7 @@ before.
      - 0.66
    * - I(VNB)
      - 1.31
-     - 0.623
+     - 0.622
      - 2664
      - 986
    * - I(VPWR)
@@ -273,20 +308,20 @@ before.
      - 84.3
      - 265
    * - I(VPB)
-     - 0.559
-     - 1.608
+     - 0.557
+     - 1.600
      - 904
      - 4027
    * - I(VPWR) read at VDD
-     - 0.764
+     - 0.763
      - 1.897
      - 84.3
      - 265
    * - I(VPB) read at VDD
-     - 0.576
-     - 1.534
-     - 905
-     - 4027
+     - 0.562
+     - 1.527
+     - 904
+     - 4028
    * - kit inv_1 off device
      - 44.0
      - 1.90
@@ -308,13 +343,13 @@ kit's off pfet.
   junction (s = 0.72).
 * p sense at ss: the p junctions carry 4.0 pA to VPB against 0.27 pA of
   header channel, so the sense is junction-limited (s = 0.08).
-* gmin is below 1% of the DUT current everywhere (largest 0.62%, p sense,
-  k = 3, tt).
+* gmin carries at most 6.2e-5% of the DUT current (p sense, k = 3, tt).
 
 At tt the p-side currents read at VDD differ from those read at 0 V by up to
-5% (I(VPB) in both senses), which moved r_leak,n of k = 2 from 31.6 in the
-earlier bench to 34.2. At ss the currents lie a thousand times above the
-floor, and both readings agree to three digits.
+5% (I(VPB) in the p sense, 1% in the n sense). Reading them at 0 V moved
+r_leak,n of k = 2 from 31.6 in an earlier bench to 34.2, and it is 34.3 at
+1e-22 S. At ss the currents lie a thousand times above the floor, and both
+readings agree to three digits.
 
 2.3 t_leak and the sensitivity
 ------------------------------
@@ -331,58 +366,54 @@ t_leak of eg_lkmon_inv_1 and its sensitivity are given in Table 5.
      - n, ss
      - p, ss
    * - t_leak with the ring history
-     - 112.1 ms
-     - 1.571 s
-     - 1.836 ms
-     - 2.489 ms
+     - 135.1 ms
+     - 1.155 s
+     - 1.941 ms
+     - 2.386 ms
    * - t_leak from the DC start
-     - 112.7 ms
-     - 1.544 s
-     - 1.839 ms
-     - 2.026 ms
-   * - load output crossing, from the DC start
      - 135.7 ms
-     - 1.124 s
+     - 1.127 s
      - 1.943 ms
      - 1.923 ms
    * - t_leak, threshold 10 mV up / down
-     - 144.7 / 86.8 ms
-     - 1.818 / 1.333 s
-     - 2.018 / 1.653 ms
-     - 2.540 / 2.428 ms
+     - 174.7 / 104.4 ms
+     - 1.310 / 0.998 s
+     - 2.132 / 1.748 ms
+     - 2.435 / 2.327 ms
    * - n vT of the DUT (mV)
      - 37.6
      - 33.7
      - 46.2
      - 41.8
    * - sensitivity
-     - 0.962
-     - 0.523
-     - 0.462
+     - 0.969
+     - 0.458
+     - 0.459
      - 0.094
    * - time points, second run
-     - 1022
-     - 1311
-     - 922
-     - 1198
+     - 1107
+     - 1124
+     - 945
+     - 1172
 
 Both t_leak rows are met, far inside 10 s. The ring history moves t_leak by
-less than 2% from the DC start, except for the p sense at ss, where it is
-23% longer. The plan expected the DC start to be about 10% short in every
+less than 3% from the DC start, except for the p sense at ss, where it is
+24% longer. The plan expected the DC start to be about 10% short in every
 case. The edge of A couples into Y and the stack nodes. A probe of the two
-runs of the p sense at ss found Y 0.09 V below ground after that edge with
-the history, and 0.08 V above it from the DC start.
+runs of the p sense at ss on commit 6d77b25 found Y 0.09 V below ground
+after that edge with the history, and 0.08 V above it from the DC start.
 
-In the p sense the load switches before the monitor's output reaches
-VDD/2 (1.124 s against 1.544 s at tt), because the output slows as it
-nears VDD/2, where the junction currents that oppose the header grow. In a
-ring the next stage therefore turns the ring before this t_leak, and the
-ring bench, which measures the leakage stage and the next one as a pair,
-will give the delay that the period contains.
+On commit 6d77b25 t_leak ended where the sensing output itself crossed
+VDD/2. In the p sense at tt the load then crossed at 1.124 s from the DC
+start, against 1.544 s for the sensing output. With the load's crossing as
+the end, t_leak with the ring history is 27% shorter in the p sense at tt
+(1.571 s before) and 4% shorter at ss (2.489 ms before). In the n sense it
+is 20% longer at tt (112.1 ms before) and 6% longer at ss (1.836 ms
+before), so there the load crosses after the sensing output passes VDD/2.
 
 The stretch rows on r_dut and on the sensitivity are missed, except the
-sensitivity of the n sense at tt (0.962 against 0.9). They stand in
-signoff/pending with these values.
+sensitivity of the n sense at tt (0.969 against 0.9). They stand in
+signoff/pending.
 
 2.4 The lvt pull-up
 -------------------
@@ -391,9 +422,9 @@ eg_lkmon_inv_lvtpu_1 has the held-output points of k = 2 in the same
 bench. Its figures are given in Table 5a beside those of eg_lkmon_inv_1,
 with the cell as first drawn (n stack 0.42 um) beside the balanced one
 (n stack 0.50 um, Central cells schematic sizing, section 9). The 0.50 um
-figures come from `signoff sim signoff/egleakmon.toml leakage` at both
-corners on the extracted cell, and the 0.42 um figures from the leakage
-bench of commit 2c0f825.
+figures and those of eg_lkmon_inv_1 come from the leakage bench of the
+`make check` run on commit 1d9e556, at gmin 1e-22 S, and the 0.42 um
+figures from the leakage bench of commit 2c0f825, at 1e-18 S.
 
 .. list-table:: Table 5a. eg_lkmon_inv_lvtpu_1 beside eg_lkmon_inv_1 (k = 2)
    :header-rows: 1
@@ -406,7 +437,7 @@ bench of commit 2c0f825.
      - p, ss
    * - r_leak, lvtpu, n stack 0.50 um
      - 8.5e-5
-     - 0.415
+     - 0.413
      - 3.4e-3
      - 1.30
    * - r_leak, lvtpu, n stack 0.42 um
@@ -415,8 +446,8 @@ bench of commit 2c0f825.
      - 3.3e-3
      - 1.79
    * - r_leak, k = 2
-     - 34.2
-     - 4.06
+     - 34.3
+     - 4.05
      - 3.94
      - 4.35
    * - DUT share s, lvtpu, n stack 0.50 um
@@ -436,7 +467,7 @@ bench of commit 2c0f825.
      - 0.080
    * - r_dut, lvtpu, n stack 0.50 um
      - 8.2e-5
-     - 0.280
+     - 0.281
      - 9.3e-4
      - 0.093
    * - r_dut, lvtpu, n stack 0.42 um
@@ -459,7 +490,7 @@ In the p sense the header carries the same current as in eg_lkmon_inv_1,
 1.90 fA at tt. The off n stack at 0.50 um draws 5.24 fA from the output to
 VGND at tt, several times its current at 0.42 um, although both widths
 lie in one model bin of nfet_01v8. The output is therefore
-pulled down at VDD/2, r_leak,p falls to 0.415 and the share turns
+pulled down at VDD/2, r_leak,p falls to 0.413 and the share turns
 negative, so S11 in mode 11 no longer reaches VDD/2 at tt and the ring
 stops there. At ss r_leak,p is still 1.30. The schematic sizing deck shows
 the same trend, with r_leak,p at tt of 2.48 at 0.42 um, 1.00 at 0.46 um and
@@ -473,10 +504,14 @@ outside it.
 
 t_leak is compared with C x (VDD/2) / I, with C the output capacitance of
 section 1.3 and I the held-output net current at VDD/2, within a factor of
-1.5. The sensitivity is compared with the share s within 25%. `make check`
-runs both on the leakage logs of its signoff run (char/run.tcl second). A
-comparison that misses must stand in signoff/pending, and the results are
-given in Table 6.
+1.5. The estimate keeps the swing VDD/2 although t_leak ends at the load's
+crossing (section 1.2) and not where the sensing output reaches VDD/2. The
+sensitivity is compared with the share s within 25%. On the thermal logs,
+the fitted slope of ln(t_leak) over the whole sweep is compared with the
+slope between the -40 C and 125 C points within 20%. `make check` runs the
+three on the logs of its signoff run (char/run.tcl second). A comparison
+that misses must stand in signoff/pending. The results of the `make check`
+run on commit 1d9e556 are given in Table 6.
 
 .. list-table:: Table 6. Second methods, k = 2
    :header-rows: 1
@@ -493,25 +528,38 @@ given in Table 6.
      - 6.30
      - 8.62
    * - C x (VDD/2) / I
-     - 124.4 ms
-     - 2.855 s
+     - 124.5 ms
+     - 2.863 s
      - 1.737 ms
      - 2.085 ms
+   * - t_leak with the ring history
+     - 135.1 ms
+     - 1.155 s
+     - 1.941 ms
+     - 2.386 ms
    * - t_leak over the estimate
-     - 0.90
-     - 0.55, missed
-     - 1.06
-     - 1.19
+     - 1.09
+     - 0.40, missed
+     - 1.12
+     - 1.14
    * - sensitivity against s
-     - -4%
-     - -27%, missed
+     - -3%
+     - -36%, missed
      - +9%
-     - +17%
+     - +18%
+   * - fitted slope against the two-point slope (1/K)
+     - not printed, missed
+     - -0.0681 against -0.0616 (+10.6%)
+     - not printed, missed
+     - -0.0820 against -0.0749 (+9.5%)
 
-Both misses are the p sense at tt. There the net current at VDD/2 is the
-smallest of the swing, because the opposing junction currents grow as the
-output rises, so the estimate at VDD/2 is long, and the sensitivity of the
-whole edge is smaller than the share at its end.
+Two of the misses are the p sense at tt. Its t_leak fell from 1.571 s to
+1.155 s with the load's crossing as the end (section 2.3) while the
+estimate stayed near 2.86 s, so the ratio fell from 0.55 on commit 6d77b25
+to 0.40. The sensitivity is taken over the whole edge and the share s at
+VDD/2 alone, and the two differ most in this sense (0.458 against 0.720).
+The other two misses are the n sense at both corners, where the thermal
+bench prints no fitted slope because the -40 C point stalls (section 4.1).
 
 C was set beside a hand count of the load's gates. In the p sense the
 load's four pull-up devices are on, which gives 4 x 1.00 x 0.15 um of gate,
@@ -545,16 +593,49 @@ results are given in Table 6a.
      - read at VDD
    * - I(VPWR)
      - 7.006e-17
-     - 7.006e-17 (+0.00%)
+     - 7.006e-17 (-0.00%)
      - 6.939e-17 (-1.0%)
    * - I(VPB)
-     - 7.491e-17
-     - 7.491e-17 (+0.00%)
-     - 1.596e-16 (+113%)
+     - 6.681e-17
+     - 6.681e-17 (+0.00%)
+     - 1.804e-16 (+170%)
 
-The bulk current is 5.47e-17 A of junction current from the five p devices
-and 2.02e-17 A of the header's gate-induced drain leakage. Read at VDD, as
-the bench did before, I(VPB) misses it by more than a factor of 2.
+The figures come from the `make check` run on commit 1d9e556, at gmin
+1e-22 S. At 1e-18 S (commit 6d77b25) the bulk current read 7.491e-17 A,
+and the header's drain current the same 7.006e-17 A. `make second` prints
+the bulk current as one sum, so its split into junction and gate-induced
+drain leakage at 1e-22 S is not printed. Read at VDD, as the bench did
+before, I(VPB) misses the bulk current by a factor of 2.7.
+
+3.2 gmin share against the rail current
+---------------------------------------
+
+`make second` also solves the p-sense fixture of eg_lkmon_inv_1 at tt 0 C,
+as in section 3.1, at the gmin that the thermal bench prints (bench_gmin,
+1e-22 S) and at one 1000 times lower (1e-25 S). It reads the current into
+VPWR and VPB at the supply reference. The change of that current between the
+two gmin values, times 100 and over the header's current at the bench's
+gmin, must lie within 20% of the share that the thermal bench prints for
+that point (gmin_pct_p_at_0). Only the supply reference must be a DC
+solution at both gmin values, so the check holds although the point as a
+whole has no DC value at 1e-25 S (Table 8b). The result is given in
+Table 6b.
+
+.. list-table:: Table 6b. gmin share of the p sense at tt 0 C, make check on commit 1d9e556
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - share
+     - value (%)
+     - against the printed share
+   * - printed by the thermal bench
+     - 0.001156
+     - reference
+   * - from the rail current, 1e-22 S against 1e-25 S
+     - 0.001155
+     - -0.1%
+
+The comparison is met.
 
 4 Temperature
 =============
@@ -565,21 +646,30 @@ eg_lkmon_inv_1 with the ring history of section 1.2 (benches/thermal.sp) at
 -40, -20, 0, 25, 50, 75, 100 and 125 C, at the process and supply of each
 corner. The chain deck sets the temperature in the option line after every
 reset, because a reset restores the corner's own temperature. The study
-(study/thermal.py) then fits ln(t_leak) against T, takes the largest gmin
-share, reads the calibrations and the crossings, and lists the
-temperatures with DC points. The figures of this section come from
-`signoff sim signoff/egleakmon.toml thermal` at each corner on commit
-6d77b25. A run of the bench at tt took 55 s on one core.
+(study/thermal.py) then finds the monotonic range of each sense, fits
+ln(t_leak) against T, takes the largest gmin share, reads the calibrations
+and the crossings, and lists the temperatures with DC points. The figures
+of this section come from the thermal bench of the `make check` run on
+commit 1d9e556 (its `signoff run` step), at both corners. The bench's own
+time is not printed. The first and last files of its run folders are 70 s
+apart at tt and 232 s at ss, while other benches of the same run were
+active, so these are wall times only.
 
 4.1 t_leak against temperature
 ------------------------------
 
-t_leak with the ring history is given in Table 7. A stall is a point whose
-edge did not cross within 10 s of simulated time from the DC start. The
-local slopes of the n sense at tt (about -0.093 per K from -20 C to 0 C)
-put its -40 C point near 40 s.
+t_leak with the ring history is given in Table 7. Every point crosses
+within the 400 s window except the n sense at -40 C, which stalls at both
+corners. After 400 s from the DC start its sensing output stands at
+0.867 V (tt) and 0.728 V (ss), below VDD/2, while the load's output stands
+at 0.009 V and 0.023 V, so the load has not switched. The pilot of that
+point took 16,061 time points at tt and 22,606 at ss. The longest crossing
+is 79.0 s (p sense, ss, -20 C). At 0 C and below the t_leak runs of both
+senses start from ngspice's transient fallback and not from a DC solution
+(op_from_tran_tleak is 1 there at both corners), and from 25 C up they
+start from DC.
 
-.. list-table:: Table 7. t_leak of eg_lkmon_inv_1
+.. list-table:: Table 7. t_leak of eg_lkmon_inv_1, make check on commit 1d9e556
    :header-rows: 1
    :widths: 12 22 22 22 22
 
@@ -590,92 +680,240 @@ put its -40 C point near 40 s.
      - p, ss
    * - -40
      - stall
+     - 6.045 s
      - stall
-     - stall
-     - stall
+     - 78.13 s
    * - -20
-     - 5.356 s
-     - stall
-     - stall
-     - stall
+     - 7.560 s
+     - 7.705 s
+     - 30.12 s
+     - 79.01 s
    * - 0
-     - 828.2 ms
-     - stall
-     - 3.138 s
-     - stall
+     - 1.047 s
+     - 7.116 s
+     - 3.971 s
+     - 37.89 s
    * - 25
+     - 135.1 ms
+     - 1.154 s
+     - 442.1 ms
+     - 3.354 s
+   * - 50
+     - 23.74 ms
+     - 117.2 ms
+     - 63.89 ms
+     - 274.5 ms
+   * - 75
+     - 5.242 ms
+     - 12.30 ms
+     - 10.71 ms
+     - 22.40 ms
+   * - 100
+     - 1.356 ms
+     - 1.512 ms
+     - 1.941 ms
+     - 2.386 ms
+   * - 125
+     - 382.7 us
+     - 234.2 us
+     - 375.4 us
+     - 333.2 us
+
+At tt 25 C and ss 100 C the thermal bench's t_leak lies within 0.1% of
+Table 5, whose pilot takes steps of at most 10 ms. The figures of the
+earlier bench at 25 C and 100 C (commit 6d77b25, gmin 1e-18 S, t_leak to
+the sensing output's own crossing, 10 s window) are given in Table 7a
+beside the new ones.
+
+.. list-table:: Table 7a. t_leak at 25 C and 100 C, commit 6d77b25 against commit 1d9e556
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - T and commit
+     - n, tt
+     - p, tt
+     - n, ss
+     - p, ss
+   * - 25 C, 6d77b25
      - 112.1 ms
      - 1.571 s
      - 364.8 ms
      - 4.185 s
-   * - 50
-     - 20.53 ms
+   * - 25 C, 1d9e556
      - 135.1 ms
-     - 54.70 ms
-     - 309.0 ms
-   * - 75
-     - 4.758 ms
-     - 13.26 ms
-     - 9.552 ms
-     - 24.37 ms
-   * - 100
+     - 1.154 s
+     - 442.1 ms
+     - 3.354 s
+   * - 100 C, 6d77b25
      - 1.347 ms
      - 1.519 ms
      - 1.836 ms
      - 2.489 ms
-   * - 125
-     - 415.1 us
-     - 220.3 us
-     - 388.1 us
-     - 324.0 us
+   * - 100 C, 1d9e556
+     - 1.356 ms
+     - 1.512 ms
+     - 1.941 ms
+     - 2.386 ms
 
-Because every sense stalls at -40 C, the bench prints no slope and no r2,
-and the rows ln_tleak_slope_n, ln_tleak_slope_p, ln_tleak_r2_n and
-ln_tleak_r2_p stand in signoff/pending with that cause. A least-squares fit
-over the points that did cross, made by the line_fit function of the post
-script on the logs of the two `signoff sim` runs above, gives the slopes of
-Table 8. They are all negative, as equation 16 of the 2015
-paper has it, and each lies within 1.0% of the slope between its end points.
+At 25 C the n sense is 20% to 21% longer and the p sense 20% to 27%
+shorter, and at 100 C the two move by 6% or less. Of the points that
+stalled within 10 s on commit 6d77b25 (the n sense at -40 C at both
+corners and at -20 C at ss, and the p sense from -40 C to 0 C at both
+corners), every one now crosses but the n sense at -40 C.
 
-.. list-table:: Table 8. Fit over the points that crossed (not a sign-off figure)
+The n sense has no t_leak at -40 C, so the bench prints no whole-sweep
+slope and no r2 for it, and the rows ln_tleak_slope_n and ln_tleak_r2_n
+stand in signoff/pending. The p sense crosses at every temperature. Its
+slope is negative at both corners, as equation 16 of the 2015 paper has it,
+which meets ln_tleak_slope_p, and its r2 misses the stretch row
+ln_tleak_r2_p (at least 0.99), which stands in signoff/pending as well.
+The study also fits each sense over its monotonic range, the temperatures
+from 125 C down over which t_leak rises as the temperature falls. The fits
+are given in Table 8. The bench prints no two-point slope over the range.
+
+.. list-table:: Table 8. Fit of ln(t_leak) against T
    :header-rows: 1
-   :widths: 28 18 18 18 18
+   :widths: 32 17 17 17 17
 
    * - figure
      - n, tt
      - p, tt
      - n, ss
      - p, ss
-   * - points (C)
+   * - whole sweep, slope (1/K)
+     - not printed
+     - -0.0681
+     - not printed
+     - -0.0820
+   * - whole sweep, r2
+     - not printed
+     - 0.946
+     - not printed
+     - 0.974
+   * - two-point slope, -40 C to 125 C (1/K)
+     - not printed
+     - -0.0616
+     - not printed
+     - -0.0749
+   * - monotonic range (C)
      - -20 to 125
-     - 25 to 125
-     - 0 to 125
-     - 25 to 125
-   * - slope (1/K)
-     - -0.0646
-     - -0.0889
-     - -0.0716
-     - -0.0950
-   * - r2
-     - 0.986
-     - 0.998
-     - 0.997
-     - 0.998
+     - -20 to 125
+     - -20 to 125
+     - -20 to 125
+   * - slope over the range (1/K)
+     - -0.0673
+     - -0.0771
+     - -0.0770
+     - -0.0899
+   * - r2 over the range
+     - 0.987
+     - 0.983
+     - 0.995
+     - 0.994
 
-ln(t_leak) is curved in T. The local slope of the n sense at tt runs from
--0.093 per K (-20 C to 0 C) to -0.047 per K (100 C to 125 C). The p sense
-is steeper, so it becomes faster than the n sense between 100 C and 125 C
-at both corners. The ring history lengthens the p sense more as the
-temperature rises (about 11% at tt and 21% to 25% at ss from 75 C up),
-while the n sense moves by 1.3% at most.
+Each range ends at -20 C. Where and why each one ends, as the study prints
+it, is given in Table 8a.
+
+.. list-table:: Table 8a. End of the monotonic ranges
+   :header-rows: 1
+   :widths: 14 86
+
+   * - sense
+     - the range ends at -20 C because
+   * - n, tt
+     - there is no t_leak at -40 C, the load does not cross within 400 s
+       (sensing output at 0.867 V, load at 0.009 V at the end)
+   * - p, tt
+     - t_leak at -40 C (6.045 s) is not above the value at -20 C (7.705 s)
+   * - n, ss
+     - there is no t_leak at -40 C, the load does not cross within 400 s
+       (sensing output at 0.728 V, load at 0.023 V at the end)
+   * - p, ss
+     - t_leak at -40 C (78.13 s) is not above the value at -20 C (79.01 s)
+
+ln(t_leak) is curved in T. From the values of Table 7, the local slope of
+the n sense at tt runs from -0.099 per K (-20 C to 0 C) to -0.051 per K
+(100 C to 125 C). From 25 C up the p sense is steeper, so it becomes faster
+than the n sense between 100 C and 125 C at both corners. Below 25 C the p
+sense flattens. At tt its t_leak rises by 8% from 0 C to -20 C and falls by
+22% from -20 C to -40 C. At ss it rises by a factor of 2.1 from 0 C to
+-20 C and falls by 1% to -40 C. A 400 s copy of the tt deck showed the same
+fold (design review, finding 33), and the bench prints no cause for it. The
+ring history lengthens the p sense by 6% or less at 0 C and below, and by
+10% to 13% (tt) and 20% to 28% (ss) from 75 C up, while the n sense moves
+by 0.8% at most.
 
 4.2 gmin and the cold operating points
 --------------------------------------
 
-The temperatures at which each stack has a DC held-output point are given
-in Table 9a. Every point listed has its three references within 0.7 mV of
-one another on every node (5e-4 mV or less for k = 1) and its KCL closure
-within 0.05%.
+`make gmin` solves the held-output points of every stack from -40 C to
+125 C at gmin 1e-18 S to 1e-25 S, at both corners, on the extracted cells,
+as the thermal bench solves them. The number of DC points (of 48 a corner)
+and the points lost or gained against 1e-18 S are given in Table 8b, from
+the `make gmin` run on commit 1d9e556. A point is named by sense, stack and
+temperature (n_s2_at_0 is the n sense of k = 2 at 0 C).
+
+.. list-table:: Table 8b. DC held-output points against gmin, make gmin on commit 1d9e556
+   :header-rows: 1
+   :widths: 12 12 26 12 38
+
+   * - gmin (S)
+     - DC, tt
+     - lost or gained, tt
+     - DC, ss
+     - lost or gained, ss
+   * - 1e-18
+     - 38
+     - reference
+     - 36
+     - reference
+   * - 1e-19
+     - 39
+     - gained p_s3_at_0
+     - 36
+     - none
+   * - 1e-20
+     - 37
+     - lost n_s2_at_0
+     - 36
+     - none
+   * - 1e-21
+     - 39
+     - gained p_s3_at_0
+     - 36
+     - none
+   * - 1e-22
+     - 39
+     - gained p_s3_at_0
+     - 37
+     - gained p_s2_at_0
+   * - 1e-23
+     - 37
+     - lost n_s2_at_0
+     - 36
+     - none
+   * - 1e-24
+     - 37
+     - lost n_s2_at_0
+     - 37
+     - gained p_s2_at_0
+   * - 1e-25
+     - 36
+     - lost n_s2_at_0 and p_s2_at_0
+     - 36
+     - none
+
+The benches run at 1e-22 S, the lowest gmin at which every point that is a
+DC value at 1e-18 S stays one at both corners. At tt, 1e-23 S and below
+lose n_s2_at_0, and 1e-25 S loses p_s2_at_0 as well. At ss no point is
+lost down to 1e-25 S. The set does not change steadily with gmin, because
+1e-20 S loses n_s2_at_0 at tt while 1e-21 S and 1e-22 S keep it, and
+p_s3_at_0 at tt and p_s2_at_0 at ss come and go from decade to decade.
+
+The temperatures at which each stack has a DC held-output point at
+1e-22 S are given in Table 9a. They match the 1e-22 S row of Table 8b.
+Every point listed has its three references within 0.82 mV of one another
+on every node (4e-5 mV or less for k = 1) and its KCL closure within 0.36%.
 
 .. list-table:: Table 9a. Temperatures with a DC held-output point (C)
    :header-rows: 1
@@ -695,35 +933,38 @@ within 0.05%.
      - 0 to 125
      - 0 to 125
      - 25 to 125
-     - 25 to 125
+     - 0 to 125
    * - k = 3
      - 25 to 125
-     - 25 to 125
+     - 0 to 125
      - 25 to 125
      - 25 to 125
 
-Below these temperatures at least one reference fails: Newton, gmin and
-source stepping do not converge at 1e-18 S, and ngspice's transient
-fallback leaves the marker near 0 V, or the references part by more than
-1 mV (2.7 mV for k = 2 in the p sense at ss 0 C). In the case that was
-probed (k = 2, n sense, tt -40 C) the ground reference fails with the
-nodes of the off pull-up stack near VDD, where the transient leaves p1 at
-1.800066 V, and the supply reference, which puts those nodes near 0 V,
-converges. Two off hvt pfets alone, with 0.9 V across the pair and the
-extracted cell's sizes (tests/cases/hvt_pair.spice), have a DC value at
-25 C and 0 C and none from -10 C down (unit test held-7.1). The more such
-nodes a cell has, the sooner it fails, so k = 1 solves everywhere and
-k = 3 only from 25 C.
+Below these temperatures at least one reference is no DC solution. Newton,
+gmin and source stepping do not converge at 1e-22 S, and ngspice's
+transient fallback leaves the marker near 0 V. Every point without a DC
+value fails for this cause, and none for the node agreement or the KCL
+closure. In the case that was probed on commit 6d77b25 (k = 2, n sense,
+tt -40 C) the ground reference failed with the nodes of the off pull-up
+stack near VDD, where the transient left p1 at 1.800066 V, and the supply
+reference, which puts those nodes near 0 V, converged. At 1e-22 S the same
+point again fails at the ground and output references only. Two off hvt
+pfets alone, with 0.9 V across the pair and the extracted cell's sizes
+(tests/cases/hvt_pair.spice), have a DC value at 25 C and 0 C and none from
+-10 C down (unit test held-7.1, which passed in the same `make check`
+run). Of the cells, k = 1 solves everywhere, k = 2 from 0 C (25 C in the n
+sense at ss) and k = 3 from 25 C (0 C in the p sense at tt).
 
-The gmin share of each point is given in Table 9. Where the point has no DC
-value, the share comes from the t_leak run, with C x VDD/2 / t_leak as the
-DUT current (marked t_leak). A point with neither, where t_leak stalls as
-well, has no share, so the largest share is not known and the bench prints
-no gmin_share_pct at either corner. Of the shares that exist, the p sense
-at tt 0 C exceeds the 10% limit (11.6%). The row thermal_gmin_share stands
-in signoff/pending with these values.
+The gmin share of each point of eg_lkmon_inv_1 is given in Table 9. Where
+the point has no DC value, the share comes from the t_leak run, with
+C x VDD/2 / t_leak as the DUT current (marked t_leak). The n sense at -40 C
+has neither a DC value nor a t_leak at either corner, so it enters no
+figure and does not withhold the largest share. The bench therefore prints
+gmin_share_pct at both corners, 0.00116% at tt and 0.0166% at ss, each from
+the DC point of the p sense at 0 C, against the limit of 10%. At 1e-18 S
+the same point at tt carried 11.6% (design review, finding 32).
 
-.. list-table:: Table 9. gmin share of eg_lkmon_inv_1 (%)
+.. list-table:: Table 9. gmin share of eg_lkmon_inv_1 at 1e-22 S (%)
    :header-rows: 1
    :widths: 12 22 22 22 22
 
@@ -734,29 +975,29 @@ in signoff/pending with these values.
      - p, ss
    * - -40
      - none
+     - 6.5e-5 (t_leak)
      - none
-     - none
-     - none
+     - 9.0e-4 (t_leak)
    * - -20
-     - 0.45 (t_leak)
-     - none
-     - none
-     - none
+     - 6.4e-5 (t_leak)
+     - 8.3e-5 (t_leak)
+     - 2.5e-4 (t_leak)
+     - 9.0e-4 (t_leak)
    * - 0
-     - 0.077
-     - 11.6
-     - 0.26 (t_leak)
-     - none
+     - 7.7e-6
+     - 1.16e-3
+     - 3.3e-5 (t_leak)
+     - 1.66e-2
    * - 25
-     - 0.010
-     - 0.43
-     - 0.036
-     - 5.3
+     - 1.0e-6
+     - 4.3e-5
+     - 3.6e-6
+     - 5.3e-4
    * - 50 to 125
-     - 0.002 or less
-     - 0.026 or less
-     - 0.006 or less
-     - 0.29 or less
+     - 1.9e-7 or less
+     - 2.6e-6 or less
+     - 5.9e-7 or less
+     - 2.9e-5 or less
 
 r_leak,n of k = 2 at -40 C, which the schematic sizing study could not
 compute, has no DC value here either, so library:study:sizing_cold stays
@@ -779,24 +1020,24 @@ without a DC value.
      - r_leak,p
      - s, p sense
    * - -40
-     - 2.27 / - / -
-     - 1.74 / - / -
-     - 12.9 / - / -
+     - 2.30 / - / -
+     - 1.77 / - / -
+     - 20.0 / - / -
      - 0.004 / - / -
    * - -20
-     - 17.9 / - / -
-     - 1.05 / - / -
-     - 1.97 / - / -
-     - 0.22 / - / -
+     - 18.5 / - / -
+     - 1.06 / - / -
+     - 1.78 / - / -
+     - 0.29 / - / -
    * - 0
-     - 30.9 / 69.7 / -
+     - 31.2 / 71.3 / -
      - 1.03 / 1.01 / -
-     - 0.98 / 3.21 / -
-     - -26.7 / 0.70 / -
+     - 0.95 / 3.10 / 4.17
+     - -11.2 / 0.76 / 0.63
    * - 25
-     - 11.0 / 34.2 / 44.4
+     - 11.0 / 34.3 / 44.5
      - 1.07 / 1.00 / 0.99
-     - 1.89 / 4.06 / 4.83
+     - 1.89 / 4.05 / 4.82
      - 1.22 / 0.72 / 0.63
    * - 50
      - 3.94 / 11.5 / 14.8
@@ -805,7 +1046,7 @@ without a DC value.
      - 0.76 / 0.62 / 0.54
    * - 75
      - 1.75 / 4.80 / 6.20
-     - 1.90 / 0.99 / 0.89
+     - 1.90 / 0.98 / 0.89
      - 4.45 / 5.59 / 6.25
      - 0.61 / 0.54 / 0.47
    * - 100
@@ -829,25 +1070,25 @@ without a DC value.
      - r_leak,p
      - s, p sense
    * - -40
-     - 5.51 / - / -
-     - 1.07 / - / -
-     - 5.82 / - / -
-     - 0.001 / - / -
+     - 8.96 / - / -
+     - 1.12 / - / -
+     - 18.7 / - / -
+     - 0.004 / - / -
    * - -20
-     - 44.2 / - / -
-     - 1.00 / - / -
-     - 3.21 / - / -
-     - 0.037 / - / -
+     - 72.2 / - / -
+     - 1.01 / - / -
+     - 2.07 / - / -
+     - 0.125 / - / -
    * - 0
-     - 69.6 / - / -
+     - 75.7 / - / -
      - 0.99 / - / -
-     - 2.14 / - / -
-     - 0.161 / - / -
+     - 2.04 / 2.69 / -
+     - 0.183 / 0.133 / -
    * - 25
-     - 23.3 / 29.6 / 31.0
+     - 23.4 / 29.7 / 31.1
      - 0.96 / 0.93 / 0.91
-     - 2.69 / 3.20 / 3.79
-     - 0.142 / 0.115 / 0.091
+     - 2.69 / 3.19 / 3.78
+     - 0.142 / 0.116 / 0.091
    * - 50
      - 8.74 / 11.2 / 12.1
      - 0.88 / 0.81 / 0.76
@@ -885,20 +1126,21 @@ bench.
      - 75 C / none / none
      - 108 C / 90 C / 82 C
    * - s of the p sense crosses 0.5
-     - 24 C (rising) and 110 C / 90 C / 65 C
+     - 24 C (rising) and 110 C / 90 C / 66 C
      - below 0.5 at every DC point
    * - r_leak,n falls below 2
      - 72 C / 119 C / none
      - none
 
-A share above 1 (k = 1 in the n sense at tt from 50 C) means that the
-pull-up leaks against the footer, and at 100 C its r_leak,n of 1.00 makes
-the net current nearly zero, so the share reads -156. The k = 1 cell
-therefore cannot pull its output below VDD/2 in the n sense at tt from
-about 100 C. In the p sense at tt 0 C its net current is small and flows the
-other way, so the share reads -26.7, and its rising crossing at 24 C comes
-from that point. The junction currents of the output-side diffusions are
-the same at both corners to four digits from 50 C up, so at ss, where the
+A share above 1 (k = 1 in the n sense at tt, 1.24 at 50 C and 1.90 at
+75 C) means that the pull-up leaks against the footer, and at 100 C its
+r_leak,n of 1.00 makes the net current nearly zero, so the share reads
+-156. The k = 1 cell therefore cannot pull its output below VDD/2 in the n
+sense at tt from about 100 C. In the p sense at tt 0 C its net current is
+small and flows the other way (r_leak,p 0.95), so the share reads -11.2,
+and its rising crossing at 24 C comes from that point. The junction
+currents of the output-side diffusions of k = 2 are the same at both
+corners to three digits or better from 50 C up, so at ss, where the
 channel currents are lower, they dominate both senses.
 
 4.4 Calibration
@@ -909,13 +1151,15 @@ without a pass mark. The first is the paper's two-point line of ln(t_leak)
 in T through 25 C and 75 C (equation 16). The second is a two-point line in
 1/T through the same points, with T in kelvin, which is the Arrhenius form
 of the subthreshold current. The third is a fit through 25 C, 75 C and
-125 C, quadratic in 1/T. The temperature errors that each gives at every
-other point that crossed are given in Table 13, where "cal." marks a
-calibration point. The 2015 paper measured -2.1 C to 1.2 C after a
-two-point calibration at 15 C and 65 C for single nMOSFETs in 65 nm
-(Section VII).
+125 C, quadratic in 1/T. Each is read only on the monotonic range of its
+sense (Table 8a), -20 C to 125 C in all four cases, so the -40 C points are
+not read. The n sense has no t_leak there, and the p sense's t_leak at
+-40 C lies below its value at -20 C. The temperature errors at every other
+point of the range are given in Table 13, where "cal." marks a calibration
+point. The 2015 paper measured -2.1 C to 1.2 C after a two-point
+calibration at 15 C and 65 C for single nMOSFETs in 65 nm (Section VII).
 
-.. list-table:: Table 13. Temperature error of the three calibrations, line in T / line in 1/T / quadratic in 1/T (C)
+.. list-table:: Table 13. Temperature error of the three calibrations on the monotonic range, line in T / line in 1/T / quadratic in 1/T (C)
    :header-rows: 1
    :widths: 10 24 22 22 22
 
@@ -924,39 +1168,47 @@ two-point calibration at 15 C and 65 C for single nMOSFETs in 65 nm
      - p, tt
      - n, ss
      - p, ss
+   * - -40
+     - stall, not read
+     - outside the range, not read
+     - stall, not read
+     - outside the range, not read
    * - -20
-     - -16.2 / 0.4 / -1.2
-     - stall
-     - stall
-     - stall
+     - -16.9 / 0.0 / -4.3
+     - 24.1 / 28.1 / 25.5
+     - -11.7 / 3.2 / -11.6
+     - 13.5 / 20.2 / 17.2
    * - 0
-     - -6.7 / 0.2 / -0.5
-     - stall
-     - -4.5 / 1.7 / -2.7
-     - stall
+     - -6.5 / 0.3 / -1.5
+     - 5.0 / 8.8 / 6.3
+     - -4.5 / 1.7 / -3.6
+     - 0.8 / 5.6 / 3.5
    * - 50
-     - 1.9 / -0.1 / 0.1
-     - 0.7 / -1.2 / -0.2
-     - 1.0 / -0.9 / 0.3
-     - 0.3 / -1.6 / -0.8
+     - 1.8 / -0.2 / 0.4
+     - 0.2 / -1.8 / -0.6
+     - 1.0 / -0.9 / 0.5
+     - 0.0 / -1.9 / -1.1
    * - 100
-     - -5.0 / 0.0 / -0.7
-     - -2.3 / 3.7 / 0.4
-     - -2.4 / 3.6 / -0.1
-     - -2.8 / 3.0 / 0.3
+     - -4.2 / 1.1 / -0.5
+     - -1.9 / 4.2 / 0.5
+     - -2.0 / 4.0 / -0.3
+     - -2.6 / 3.2 / 0.5
    * - 125
-     - -11.4 / 1.8 / cal.
-     - -7.1 / 8.5 / cal.
-     - -6.0 / 10.2 / cal.
+     - -9.7 / 4.4 / cal.
+     - -6.4 / 9.7 / cal.
+     - -5.0 / 11.9 / cal.
      - -8.0 / 7.1 / cal.
 
-The n sense at tt, whose DUT share stays near 1, follows the Arrhenius form:
-the line in 1/T stays within 1.8 C from -20 C to 125 C, where the line in T
-misses by up to 16 C. Where the junction share grows with temperature (the
-p sense at both corners and the n sense at ss) both two-point lines miss by
-6 C to 10 C at 125 C, with opposite signs, because two mechanisms with
-different activation energies add. The quadratic in 1/T, which takes the
-125 C point as well, stays within 2.7 C at every point.
+From 50 C to 100 C every calibration lies within 4.3 C in every sense, and
+the quadratic in 1/T within 1.1 C. In the n sense at tt the line in 1/T
+stays within 1.2 C from -20 C to 100 C and reads 4.4 C high at 125 C, while
+the line in T misses by up to 16.9 C (at -20 C). At 125 C both two-point
+lines miss in every sense, with opposite signs, the line in T by -5.0 C to
+-9.7 C and the line in 1/T by 4.4 C to 11.9 C. At -20 C every calibration
+reads the p sense 13 C to 28 C too warm at both corners, because its t_leak
+rises by only 8% (tt) and a factor of 2.1 (ss) from 0 C to -20 C, against a
+factor of 7.2 and 7.6 in the n sense. The n sense at ss reads -20 C about
+12 C too cold under the line in T and the quadratic.
 
 The paper reads its errors over its own measured range, which this
 comparison does not repeat, and it names the sensor's non-linearity as the
@@ -970,8 +1222,8 @@ The kit ships two model sets, libs.tech/combined, which signoff loads and
 every other figure of this report uses, and libs.tech/ngspice. `make models`
 solves the held-output points of eg_lkmon_inv_1 at tt 25 C under each, as
 the leakage bench solves them, on build/extracted. The figures are given in
-Table 14, from a run on commit 6d77b25 (both points are DC values under
-both sets).
+Table 14, from a run on commit 6d77b25 at gmin 1e-18 S (both points are DC
+values under both sets). `make models` was not run again at 1e-22 S.
 
 .. list-table:: Table 14. Held output of eg_lkmon_inv_1 at tt 25 C under both model sets
    :header-rows: 1
