@@ -318,6 +318,48 @@ The implant step runs the deck on six cells and on the routed block in
 same six cells, which shows how far the checks' times spread between runs
 on this machine.
 
+2.6 Run with the thermal repair
+-------------------------------
+
+The same job on commit ae8d576, which moved the leakage and thermal benches
+to gmin 1e-22 S, ended t_leak at the load's crossing and widened the
+thermal window to 400 s, ended with SIGNOFF OPEN and exit 0 after 1117 s.
+Its steps are given in Table 15 and its longest signoff checks in
+Table 16.
+
+Table 15. Steps with the thermal repair, two cores
+
+=============================== ========
+step                            seconds
+=============================== ========
+cells and views                 10
+unit tests                      144
+sim                             144
+verilog and reference leakage   11
+block                           133
+implant rules                   2
+signoff run                     648
+ratio                           0
+second methods                  21
+=============================== ========
+
+Table 16. Longest signoff checks with the thermal repair, two cores
+
+=========== ========
+check       seconds
+=========== ========
+abutment    106
+logic       145
+faults      235
+arcs        241
+spec        412
+=========== ========
+
+By the times of its files, the thermal bench took 86 s at tt and 266 s at
+ss. The ss run holds one core for most of that time, because the pilot of
+the n sense at -40 C runs its whole 400 s window in 22,606 time points
+without a crossing. The second methods grew by the two gmin-share decks.
+
 3 Forecast for the first release
 ================================
 
