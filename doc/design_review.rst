@@ -701,7 +701,7 @@ finding and the test or run that shows it are given in Table 10.
        window once the extraction offset is added (Central cells schematic
        sizing, section 9).
      - standard bench under `signoff run` at both corners on the redrawn
-       cell, 1.033 at tt and 0.960 at ss
+       cell, 1.033 at tt and 0.960 at ss (make check on 37d307e)
    * - 32
      - Each leakage and thermal deck runs at the lowest gmin at which its
        points are DC values, a decade at least under the limit's level,
@@ -742,9 +742,10 @@ finding and the test or run that shows it are given in Table 10.
 
 The fix of finding 31 has a cost that the finding did not name. The off n
 stack at 0.50 um leaks several times more than at 0.42 um, so r_leak,p of
-eg_lkmon_inv_lvtpu_1 at tt falls from 2.71 to 0.415 and S11 in mode 11 no
-longer reaches VDD/2 at tt (Leakage report, section 2.4). At ss r_leak,p is
-1.30. No limit of the specification covers the sensing of this cell.
+eg_lkmon_inv_lvtpu_1 at tt falls from 2.71 to 0.413 and S11 in mode 11 no
+longer reaches VDD/2 at tt. At ss r_leak,p is 1.30 (Leakage report,
+section 2.4, Table 5a). No limit of the specification covers the sensing
+of this cell.
 
 -------------------------------------------------------------------------------
 6  Not covered here

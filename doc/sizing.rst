@@ -657,7 +657,8 @@ columns, set the choice. With them the n stack at 0.50 um gives about 1.032
 at tt and 0.970 at ss, a margin of 0.068, while 0.48 um and 0.52 um each
 give about 0.044. The cell is drawn at 0.50 um, and
 its extracted netlist reads 1.033 at tt and 0.960 at ss under the standard
-bench (`signoff sim signoff/egleakmon.toml standard` at both corners).
+bench (`signoff sim signoff/egleakmon.toml standard` at both corners, and
+the same in the `signoff run` of `make check` on commit 37d307e).
 
 The held-output figures of the drawn size and of the first one are given
 in Table 26. The lvt chains outleak the footer by orders of magnitude, so
