@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# bench.tcl         leakage and thermal command benches
+# bench.tcl         leakage, thermal and hot command benches
 # ------------------------------------------------------------------------------
 
 set here [file dirname [file normalize [info script]]]
@@ -20,6 +20,11 @@ namespace eval eg::char {
     }
     variable held_shift 0.010
     variable thermal_temperatures {-40 -20 0 25 50 75 100 125}
+
+    # sensing cells, processes and supplies of the hot bench
+    variable hot_cells     {eg_lkmon_inv_s1_1 eg_lkmon_inv_1 eg_lkmon_inv_2}
+    variable hot_processes {tt ff}
+    variable hot_supplies  {1v60 1v80 1v95}
 }
 
 proc eg::char::temperature_label {celsius} {
@@ -303,23 +308,139 @@ proc eg::char::thermal_bench {folder includes vdd} {
 }
 
 # ------------------------------------------------------------------------------
+# hot n sense
+# ------------------------------------------------------------------------------
+
+# the hot chains under one process's models
+proc eg::char::hot_deck {netlist process} {
+    variable root
+    variable held_gmin
+    set bench [split [read_file [file join $root benches hot.sp]] \n]
+    return [join [list [lindex $bench 0] ".lib [model_library] $process" ".include $netlist" \
+        ".csparam bench_gmin = $held_gmin" {*}[lrange $bench 1 end]] \n]
+}
+
+# one session a process; returns the path of its log
+proc eg::char::hot_session {folder netlist process} {
+    run_session $folder hot_$process [hot_deck $netlist $process]
+    return [file join $folder hot_$process.log]
+}
+
+# Case lines and the figure of each cell from the session logs, given as
+# process and path. A figure is the longest t_leak of its cell's cases,
+# printed as the log gives it, and a cell with a case that did not cross
+# gets none.
+proc eg::char::hot_figures {logs} {
+    variable hot_cells
+    variable hot_processes
+    variable hot_supplies
+    set values {}
+    set stalls {}
+    foreach process $hot_processes {
+        if {![dict exists $logs $process]} {
+            error "no $process log of the hot chains"
+        }
+        set path [dict get $logs $process]
+
+        # ngspice ends its progress lines with a carriage return, so a printed
+        # line can follow one on the same line
+        foreach line [split [string map {\r \n} [read_file $path]] \n] {
+            set line [string trim $line]
+            if {[regexp {^tleak_(\w+)_at_(\dv\d\d)\s*=\s*(\S*)} $line -> cell supply value]} {
+                if {[string match dc_* $cell]} { continue }
+                if {![string is double -strict $value] || !($value > 0.0 && $value < Inf)} {
+                    error "garbled t_leak in $path: \"$line\""
+                }
+                set key [list $cell $process $supply]
+                if {[dict exists $values $key]} {
+                    error "t_leak of $cell at $process $supply printed twice in $path"
+                }
+                dict set values $key $value
+            } elseif {[regexp {^tleak_(\w+)_at_(\dv\d\d) stall: (.+)$} $line -> cell supply reason]} {
+                dict set stalls [list $cell $process $supply] $reason
+            }
+        }
+    }
+
+    set lines {}
+    foreach cell $hot_cells {
+        set longest ""
+        set stalled {}
+        set missing {}
+        foreach process $hot_processes {
+            foreach supply $hot_supplies {
+                set key [list $cell $process $supply]
+                set name tleak_n_hot_${cell}_${process}_$supply
+                set case "$process [string map {v .} $supply] V"
+                if {[dict exists $values $key] && [dict exists $stalls $key]} {
+                    error "$cell at $case has both a t_leak and a stall"
+                } elseif {[dict exists $values $key]} {
+                    set value [dict get $values $key]
+                    lappend lines "$name = $value"
+                    if {$longest eq "" || $value > $longest} {
+                        set longest $value
+                    }
+                } elseif {[dict exists $stalls $key]} {
+                    lappend lines "$name stall: [dict get $stalls $key]"
+                    lappend stalled $case
+                } else {
+                    lappend lines "$name missing: the $process log has no line for it"
+                    lappend missing $case
+                }
+            }
+        }
+        set causes {}
+        if {[llength $stalled]} {
+            lappend causes "no crossing at [join $stalled {, }]"
+        }
+        if {[llength $missing]} {
+            lappend causes "no line at [join $missing {, }]"
+        }
+        if {[llength $causes]} {
+            lappend lines "tleak_n_hot_$cell fails: [join $causes { and }]"
+        } else {
+            lappend lines "tleak_n_hot_$cell = $longest"
+        }
+    }
+    return $lines
+}
+
+# t_leak of the n sense at 125 C at tt and ff, each at three supplies
+proc eg::char::hot_bench {folder netlist} {
+    variable hot_processes
+    set logs {}
+    foreach process $hot_processes {
+        dict set logs $process [hot_session $folder $netlist $process]
+    }
+    return [hot_figures $logs]
+}
+
+# ------------------------------------------------------------------------------
 # entry
 # ------------------------------------------------------------------------------
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {
-        if {[llength $argv] != 1 || [lindex $argv 0] ni {leakage thermal}} {
-            error "usage: bench.tcl leakage | thermal"
+        if {[llength $argv] != 1 || [lindex $argv 0] ni {leakage thermal hot}} {
+            error "usage: bench.tcl leakage | thermal | hot"
         }
         set folder [eg::char::environment SIGNOFF_DIR]
-        set includes [list ".include [eg::char::environment SIGNOFF_HEADER]" \
-            ".include [eg::char::environment SIGNOFF_NETLIST]"]
-        set vdd [eg::char::environment SIGNOFF_VDD]
         file copy -force [eg::char::spice_init] [file join $folder .spiceinit]
-        if {[lindex $argv 0] eq "leakage"} {
-            set lines [eg::char::leakage_bench $folder $includes $vdd [eg::char::environment SIGNOFF_TEMP]]
+
+        # The hot bench loads the tt and ff models itself and sets its own
+        # temperature and supplies, so it takes the cells but not the
+        # corner's header.
+        if {[lindex $argv 0] eq "hot"} {
+            set lines [eg::char::hot_bench $folder [eg::char::environment SIGNOFF_NETLIST]]
         } else {
-            set lines [eg::char::thermal_bench $folder $includes $vdd]
+            set includes [list ".include [eg::char::environment SIGNOFF_HEADER]" \
+                ".include [eg::char::environment SIGNOFF_NETLIST]"]
+            set vdd [eg::char::environment SIGNOFF_VDD]
+            if {[lindex $argv 0] eq "leakage"} {
+                set lines [eg::char::leakage_bench $folder $includes $vdd [eg::char::environment SIGNOFF_TEMP]]
+            } else {
+                set lines [eg::char::thermal_bench $folder $includes $vdd]
+            }
         }
         puts [join $lines \n]
     } message]} {
