@@ -8,11 +8,11 @@
 .subckt eg_roen_nand2_1 A B VGND VNB VPB VPWR Y
 Xpon1    u1  VGND VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.00 l=0.15
 Xpon2a   u2a VGND u1   VPB sky130_fd_pr__pfet_01v8_hvt w=0.67 l=0.15
-Xpaa     Y   A    u2a  VPB sky130_fd_pr__pfet_01v8_hvt w=0.67 l=0.15
+Xpaa     Y   A    u2a  VPB sky130_fd_pr__pfet_01v8_hvt w=0.67 l=0.16
 Xpon2b   u2b VGND u1   VPB sky130_fd_pr__pfet_01v8_hvt w=0.67 l=0.15
-Xpab     Y   A    u2b  VPB sky130_fd_pr__pfet_01v8_hvt w=0.67 l=0.15
+Xpab     Y   A    u2b  VPB sky130_fd_pr__pfet_01v8_hvt w=0.67 l=0.16
 Xpb      Y   B    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.00 l=0.15
 Xna      Y   A    m1   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.42
-Xnb      m1  B    m2   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.20
+Xnb      m1  B    m2   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.65
 Xnon     m2  VPWR VGND VNB sky130_fd_pr__nfet_01v8     w=0.65 l=0.15
 .ends

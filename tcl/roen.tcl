@@ -10,10 +10,10 @@ namespace eval eg::roen {
     variable sizes {
         pon1  {w 1.00  l 0.15}
         pon2  {w 0.67  l 0.15}
-        pa    {w 0.67  l 0.15}
+        pa    {w 0.67  l 0.16}
         pb    {w 1.00  l 0.15}
         na    {w 0.42  l 0.42}
-        nb    {w 0.42  l 0.20}
+        nb    {w 0.42  l 0.65}
         non   {w 0.65  l 0.15}
     }
 

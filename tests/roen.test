@@ -86,11 +86,11 @@ test roen-1.6 {a table entry naming a generator with no command is refused} -set
 # floor plan
 # ------------------------------------------------------------------------------
 
-test roen-2.1 {plan is eight whole sites wide} -body {
+test roen-2.1 {plan is nine whole sites wide} -body {
     set plan [eg::roen::plan $eg::roen::sizes]
     set site [eg::draw::grid $eg::template::site_width]
     list [dict get $plan width] [expr {[dict get $plan width] % $site}]
-} -result {736 0}
+} -result {828 0}
 
 test roen-2.2 {plan draws six p gates and three n gates} -body {
     set plan [eg::roen::plan $eg::roen::sizes]
@@ -103,7 +103,7 @@ test roen-2.3 {every port of the subckt line has a pin box} -body {
 
 test roen-2.4 {implant hints span the cell width at the template rows} -body {
     dict get [eg::roen::plan $eg::roen::sizes] hints
-} -result {NSDM {0 -38 736 203} PSDM {0 271 736 582} HVTP {0 250 736 544}}
+} -result {NSDM {0 -38 828 203} PSDM {0 271 828 582} HVTP {0 250 828 544}}
 
 test roen-2.5 {gate sizes as drawn, in grid steps, p from the left then n} -body {
     set plan [eg::roen::plan $eg::roen::sizes]
@@ -115,8 +115,8 @@ test roen-2.5 {gate sizes as drawn, in grid steps, p from the left then n} -body
         }
     }
     set sizes
-} -result [concat [lrepeat 2 {scpmoshvt 200 30}] [lrepeat 4 {scpmoshvt 134 30}] \
-    {{scnmos 130 30} {scnmos 84 40} {scnmos 84 84}}]
+} -result [concat [lrepeat 2 {scpmoshvt 200 30}] {{scpmoshvt 134 30}} [lrepeat 2 {scpmoshvt 134 32}] \
+    {{scpmoshvt 134 30} {scnmos 130 30} {scnmos 84 130} {scnmos 84 84}}]
 
 # ------------------------------------------------------------------------------
 # sizes at and past the limits of the row
@@ -207,12 +207,12 @@ test roen-4.1 {eg::roen in Magic saves the cell with every port in subckt order 
     set hints [regexp -all -inline -line {^string MASKHINTS_\S+ .*$} $text]
     list [string match "*saved $path*" $output] \
         [lmap pair [lsort -integer -index 0 $ports] {lindex $pair 1}] $hints
-} -result {1 {A B VGND VNB VPB VPWR Y} {{string MASKHINTS_NSDM 0 -38 736 203} {string MASKHINTS_PSDM 0 271 736 582} {string MASKHINTS_HVTP 0 250 736 544}}}
+} -result {1 {A B VGND VNB VPB VPWR Y} {{string MASKHINTS_NSDM 0 -38 828 203} {string MASKHINTS_PSDM 0 271 828 582} {string MASKHINTS_HVTP 0 250 828 544}}}
 
 test roen-4.2 {the saved cell has the plan's box and the row's LEF properties} -body {
     set text [mag_text [file join $drawn build mag eg_roen_nand2_1.mag]]
     list [regexp -inline -line {^string FIXED_BBOX .*$} $text] \
         [regexp -inline -line {^string LEFsite .*$} $text]
-} -result {{{string FIXED_BBOX 0 0 736 544}} {{string LEFsite unithd}}}
+} -result {{{string FIXED_BBOX 0 0 828 544}} {{string LEFsite unithd}}}
 
 cleanupTests
