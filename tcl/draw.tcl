@@ -153,10 +153,11 @@ proc eg::draw::contact_rows {low high what} {
 # device sizes
 # ------------------------------------------------------------------------------
 
-# Sizes in grid steps, checked against the template rows. The pull-up
-# fingers may be narrower than the header. Both hang from the top of the p
-# row, and the diffusion steps down beside the header.
-proc eg::draw::device_steps {sizes} {
+# Sizes in grid steps, checked against the template rows and the finger
+# counts the calling plan draws. The pull-up fingers may be narrower than
+# the header. Both hang from the top of the p row, and the diffusion steps
+# down beside the header.
+proc eg::draw::device_steps {sizes {drawn 2}} {
     set steps {}
     foreach {name value} $sizes {
         if {$name eq "pfet_fingers"} {
@@ -167,8 +168,9 @@ proc eg::draw::device_steps {sizes} {
     }
     dict with steps {}
 
-    if {$fingers != 2} {
-        error "a pull-up of $fingers fingers has no floor plan; the plan draws two"
+    if {$fingers ni $drawn} {
+        set words [lmap count $drawn {dict get {2 two 4 four} $count}]
+        error "a pull-up of $fingers fingers has no floor plan; the plan draws [join $words { or }]"
     }
     if {$pfet_w > $header_w} {
         error "the pull-up fingers ($pfet_w steps) must be no wider than the header ($header_w steps)"
@@ -184,6 +186,52 @@ proc eg::draw::device_steps {sizes} {
         error "a pfet of [max $header_w $pfet_w] steps does not fit the template's p row"
     }
     return $steps
+}
+
+# ------------------------------------------------------------------------------
+# row levels
+# ------------------------------------------------------------------------------
+
+# Template rows and the heights and spans derived from them, in grid steps.
+# The p1 link runs under the VPWR rail. The low link runs just above the
+# pad row, and a contact over clear_link keeps its li1 off the low link.
+# The npc that Magic grows round a poly contact keeps the kit's npc spacing
+# to the cell edge (npc_clear), because a neighbour's npc may reach its edge.
+proc eg::draw::levels {} {
+    variable rule
+    dict with rule {}
+    set contact_bottom [grid $eg::template::polycont_bottom]
+    set contact_top    [grid $eg::template::polycont_top]
+    set ndiff_bottom   [grid $eg::template::ndiff_bottom]
+    set pdiff_top      [grid $eg::template::pdiff_top]
+    set vgnd_li_top    [grid $eg::template::vgnd_li1_top]
+    set vpwr_li_bottom [grid $eg::template::vpwr_li1_bottom]
+    set pad_top        [expr {$contact_top + $pc_encl_long}]
+    set link_top       [expr {$vpwr_li_bottom - $li_space}]
+    set low_link       [expr {$pad_top + $li_space}]
+    return [dict create \
+        ndiff_bottom   $ndiff_bottom \
+        pdiff_top      $pdiff_top \
+        height         [grid $eg::template::height] \
+        site           [grid $eg::template::site_width] \
+        contact_bottom $contact_bottom \
+        contact_top    $contact_top \
+        pad_bottom     [expr {$contact_bottom - $pc_encl_long}] \
+        pad_top        $pad_top \
+        vgnd_li_top    $vgnd_li_top \
+        vpwr_li_bottom $vpwr_li_bottom \
+        link_top       $link_top \
+        link_bottom    [expr {$link_top - $li_width}] \
+        low_link       $low_link \
+        clear_link     [expr {$low_link + $li_width + $li_space}] \
+        above_pad      [expr {$pad_top + $li_space + $li_encl}] \
+        pin_low        [expr {$vgnd_li_top + $li_space}] \
+        poly_low       [expr {$ndiff_bottom - $poly_endcap}] \
+        poly_high      [expr {$pdiff_top + $poly_endcap}] \
+        contact_end    [expr {$diff_licon_end + $licon + $licon_gate}] \
+        contact_span   [expr {2 * $licon_gate + $licon}] \
+        step_gap       [expr {$sd_extension + $poly_diff}] \
+        npc_clear      [expr {$npc_space + $npc_encl}]]
 }
 
 # ------------------------------------------------------------------------------
@@ -239,20 +287,14 @@ proc eg::draw::frame {width} {
 # drive 1 floor plan
 # ------------------------------------------------------------------------------
 
-# The pull-up is two chains of k gates in parallel, mirrored about the top Y
-# drain: VPWR, header, p1, chain, Y, chain, p1. The pull-down chain sits under
-# the second pull-up chain: Y, k gates, n1, footer, VGND. Both DUT columns
-# stay outside the span of the A columns, so the A strap in the middle row
-# crosses neither. The two p1 drains are joined by li1 along the top of the
-# p row, above the single top Y contact. Boxes are {layer x1 y1 x2 y2} in 5 nm
-# steps.
-#
-# The aligned layout puts every gate on a column of the wider gate length, so
-# that each pull-down gate lies under a pull-up gate. The packed layout sets
-# the pull-up gates at their own pitch and slides the pull-down chain right,
-# against the footer. The packed layout is taken only where it saves a site,
-# so a cell that fits the aligned layout keeps it.
+# A pull-up of two fingers is drawn by the two-chain plan, in the aligned or
+# the packed layout, and one of four fingers by the four-chain plan. Boxes
+# are {layer x1 y1 x2 y2} in 5 nm steps.
 proc eg::draw::plan {stack sizes {pullup hvt}} {
+    if {[dict get [device_steps $sizes {2 4}] fingers] == 4} {
+        return [plan_chains $stack $sizes $pullup]
+    }
+
     set best {}
     set failures {}
     foreach layout {aligned packed} {
@@ -268,6 +310,18 @@ proc eg::draw::plan {stack sizes {pullup hvt}} {
     return $best
 }
 
+# The pull-up is two chains of k gates in parallel, mirrored about the top Y
+# drain: VPWR, header, p1, chain, Y, chain, p1. The pull-down chain sits under
+# the second pull-up chain: Y, k gates, n1, footer, VGND. Both DUT columns
+# stay outside the span of the A columns, so the A strap in the middle row
+# crosses neither. The two p1 drains are joined by li1 along the top of the
+# p row, above the single top Y contact.
+#
+# The aligned layout puts every gate on a column of the wider gate length, so
+# that each pull-down gate lies under a pull-up gate. The packed layout sets
+# the pull-up gates at their own pitch and slides the pull-down chain right,
+# against the footer. The packed layout is taken only where it saves a site,
+# so a cell that fits the aligned layout keeps it.
 proc eg::draw::single_plan {stack sizes layout {pullup hvt}} {
     variable rule
     dict with rule {}
@@ -287,11 +341,9 @@ proc eg::draw::single_plan {stack sizes layout {pullup hvt}} {
     set pitch [expr {$gate_span + $poly_space}]
 
     # rows from the template
-    set ndiff_bottom [grid $eg::template::ndiff_bottom]
-    set pdiff_top    [grid $eg::template::pdiff_top]
-    set height       [grid $eg::template::height]
-    set site         [grid $eg::template::site_width]
-    set header_bottom  [expr {$pdiff_top - $header_w}]
+    set level [levels]
+    dict with level {}
+    set header_bottom [expr {$pdiff_top - $header_w}]
 
     # An lvt pull-up sits at the foot of the p row, so that its LVTN keeps
     # the lvtn.9 space to the HVTP of the mirrored row above.
@@ -307,24 +359,8 @@ proc eg::draw::single_plan {stack sizes layout {pullup hvt}} {
         set chain_top    $pdiff_top
         set chain_type   scpmoshvt
     }
-    set nfet_top       [expr {$ndiff_bottom + $nfet_w}]
-    set footer_top     [expr {$ndiff_bottom + $footer_w}]
-    set contact_bottom [grid $eg::template::polycont_bottom]
-    set contact_top    [grid $eg::template::polycont_top]
-    set pad_bottom     [expr {$contact_bottom - $pc_encl_long}]
-    set pad_top        [expr {$contact_top + $pc_encl_long}]
-    set vgnd_li_top    [grid $eg::template::vgnd_li1_top]
-    set vpwr_li_bottom [grid $eg::template::vpwr_li1_bottom]
-    set contact_end    [expr {$diff_licon_end + $licon + $licon_gate}]
-    set contact_span   [expr {2 * $licon_gate + $licon}]
-    set step_gap       [expr {$sd_extension + $poly_diff}]
-    set link_top       [expr {$vpwr_li_bottom - $li_space}]
-    set link_bottom    [expr {$link_top - $li_width}]
-    set above_pad      [expr {$pad_top + $li_space + $li_encl}]
-
-    # The npc that Magic grows round a poly contact keeps the kit's npc
-    # spacing to the cell edge, because a neighbour's npc may reach its edge.
-    set npc_clear [expr {$npc_space + $npc_encl}]
+    set nfet_top   [expr {$ndiff_bottom + $nfet_w}]
+    set footer_top [expr {$ndiff_bottom + $footer_w}]
 
     # header column and C1 pad
     set header_x [expr {$diff_edge + $contact_end}]
@@ -438,8 +474,6 @@ proc eg::draw::single_plan {stack sizes layout {pullup hvt}} {
     lappend boxes [list ndiff $n_step $ndiff_bottom $bottom_end $footer_top]
 
     # poly and gates
-    set poly_low [expr {$ndiff_bottom - $poly_endcap}]
-    set poly_high [expr {$pdiff_top + $poly_endcap}]
     lappend boxes [list poly $header_x $pad_bottom $header_right $poly_high]
     lappend boxes [list scpmoshvt $header_x $header_bottom $header_right $pdiff_top]
     lappend boxes [list poly [expr {$c1_contact - $pc_encl_short}] $pad_bottom $c1_pad_right $pad_top]
@@ -459,28 +493,17 @@ proc eg::draw::single_plan {stack sizes layout {pullup hvt}} {
         [max $footer_right [expr {$c0_contact + $licon + $pc_encl_short}]] $pad_top]
 
     # poly contacts
-    set pins {}
-    foreach {pin left} [list C1 $c1_contact A $a_contact C0 $c0_contact] {
-        set box [list $left $contact_bottom [expr {$left + $licon}] $contact_top]
-        lappend boxes [list polycont {*}$box]
-        dict set pins $pin $box
-    }
+    lassign [pad_contacts [list C1 $c1_contact A $a_contact C0 $c0_contact]] pad_boxes pins
+    lappend boxes {*}$pad_boxes
 
     # pads on li1
-    set pin_low [expr {$vgnd_li_top + $li_space}]
     lappend boxes [list locali $li_edge $pin_low [expr {$c1_contact + $licon}] $pad_top]
     lappend boxes [list locali $a_contact $pin_low [expr {$a_contact + $licon}] \
         [expr {$link_bottom - $li_space}]]
     lappend boxes [list locali $c0_contact $pad_bottom [expr {$width - $li_edge}] $pad_top]
 
     # VPWR source
-    set rows [contact_rows [max [expr {$header_bottom + $diff_licon_side}] $above_pad] \
-        [expr {$pdiff_top - $diff_licon_side}] "the VPWR source"]
-    set x [expr {$diff_edge + $diff_licon_end}]
-    foreach row $rows {
-        lappend boxes [list pdiffc $x $row [expr {$x + $licon}] [expr {$row + $licon}]]
-    }
-    lappend boxes [list locali $x [expr {[lindex $rows 0] - $li_encl}] [expr {$x + $licon}] $vpwr_li_bottom]
+    lappend boxes {*}[vpwr_source [expr {$diff_edge + $diff_licon_end}] $header_bottom]
 
     # p1 drains and their link; the first drain lies on the header's width
     foreach x [list $p1_x $p1_end_x] low [list [expr {$header_w > $pfet_w ? $header_bottom : $pdiff_bottom}] $pdiff_bottom] \
@@ -533,6 +556,222 @@ proc eg::draw::single_plan {stack sizes layout {pullup hvt}} {
     }
 
     return [dict create width $width height $height boxes $boxes pins $pins hints $hints]
+}
+
+# ------------------------------------------------------------------------------
+# drive 1 floor plan, four chains
+# ------------------------------------------------------------------------------
+
+# The four pull-up chains lie on one p row, neighbours sharing their Y or p1
+# drain: VPWR, header, p1, chain, Y, chain, p1, chain, Y, chain, p1. The n
+# row sits under the right end: Y, k gates, n1, footer, VGND. The footer
+# column keeps the poly space right of the A strap, and the A contact sits
+# under the first chain with its pin running down towards the VGND rail.
+# The three p1 drains are joined along the top of the p row. The Y drains
+# are joined by the low link just above the pad row, which the contacts of
+# the middle and end p1 drains clear.
+proc eg::draw::plan_chains {stack sizes {pullup hvt}} {
+    variable rule
+    dict with rule {}
+    if {$pullup ne "hvt"} {
+        error "the four-chain plan draws an hvt pull-up only, got $pullup"
+    }
+    set steps [device_steps $sizes 4]
+    dict with steps {}
+    set level [levels]
+    dict with level {}
+
+    # p row
+    set items [list {contact vpwr} [list gate header $header_l $header_w] {contact p1a}]
+    foreach chain {1 2 3 4} drain {y1 p1b y2 p1c} {
+        lappend items {*}[chain_items pu$chain $stack $pfet_l $pfet_w] [list contact $drain]
+    }
+    set p_row [lay_row $diff_edge $items]
+    set header_x [lindex [dict get $p_row gates header] 0]
+    set header_right [expr {$header_x + $header_l}]
+    set chain_left [lindex [dict get $p_row gates pu1.1] 0]
+    set chain_right [expr {[lindex [dict get $p_row gates pu1.$stack] 0] + $pfet_l}]
+    set end_right [expr {[lindex [dict get $p_row gates pu4.$stack] 0] + $pfet_l}]
+
+    # C1 pad and the A contact under the first chain
+    set c1_contact [max $npc_clear [expr {$header_right - $pc_encl_short - $licon}]]
+    set c1_pad_right [max $header_right [expr {$c1_contact + $licon + $pc_encl_short}]]
+    set a_contact [max [expr {($chain_left + $chain_right - $licon) / 2}] \
+        [expr {$c1_pad_right + $poly_space + $pc_encl_short}] \
+        [expr {$c1_contact + $licon + $li_space}]]
+
+    # n row, its footer a poly space right of the last pull-up gate
+    set items [list {contact yn}]
+    lappend items {*}[chain_items pd $stack $nfet_l $nfet_w] {node} \
+        [list gate footer $footer_l $footer_w] {contact vgnd}
+    set trial [lay_row 0 $items]
+    set footer_x [expr {$end_right + $poly_space}]
+    set n_row [lay_row [expr {$footer_x - [lindex [dict get $trial gates footer] 0]}] $items]
+    set footer_right [expr {$footer_x + $footer_l}]
+    set c0_contact [max [expr {$end_right + $poly_space + $pc_encl_short}] \
+        [expr {$footer_x + ($footer_l - $licon) / 2}]]
+    set strap_left [expr {min($chain_left, $a_contact - $pc_encl_short,
+        [lindex [dict get $n_row gates pd.1] 0])}]
+    if {$strap_left < $c1_pad_right + $poly_space} {
+        error "the A strap runs into the C1 pad"
+    }
+
+    # cell width
+    set need [max [expr {[dict get $p_row right] + $diff_edge}] \
+        [expr {[dict get $n_row right] + $diff_edge}] \
+        [expr {$c0_contact + $licon + $npc_clear}] \
+        [expr {$c0_contact + $licon + $pc_encl_short + $poly_edge}]]
+    set width [expr {(($need + $site - 1) / $site) * $site}]
+
+    # diffusion
+    set boxes [concat [row_diffusion $p_row pdiff] [row_diffusion $n_row ndiff]]
+
+    # gates; the header and footer reach into the pad row for their pads
+    dict for {name gate} [dict get $p_row gates] {
+        lassign $gate x length size
+        set low [expr {$name eq "header" ? $pad_bottom : $pad_top}]
+        lappend boxes [list poly $x $low [expr {$x + $length}] $poly_high]
+        lappend boxes [list scpmoshvt $x [expr {$pdiff_top - $size}] [expr {$x + $length}] $pdiff_top]
+    }
+    dict for {name gate} [dict get $n_row gates] {
+        lassign $gate x length size
+        set high [expr {$name eq "footer" ? $pad_top : $pad_bottom}]
+        lappend boxes [list poly $x $poly_low [expr {$x + $length}] $high]
+        lappend boxes [list scnmos $x $ndiff_bottom [expr {$x + $length}] [expr {$ndiff_bottom + $size}]]
+    }
+
+    # pads and the A strap in the pad row
+    lappend boxes [list poly [expr {$c1_contact - $pc_encl_short}] $pad_bottom $c1_pad_right $pad_top]
+    lappend boxes [list poly $strap_left $pad_bottom $end_right $pad_top]
+    lappend boxes [list poly [expr {min($footer_x, $c0_contact - $pc_encl_short)}] $pad_bottom \
+        [max $footer_right [expr {$c0_contact + $licon + $pc_encl_short}]] $pad_top]
+
+    # poly contacts
+    lassign [pad_contacts [list C1 $c1_contact A $a_contact C0 $c0_contact]] pad_boxes pins
+    lappend boxes {*}$pad_boxes
+
+    # pads on li1
+    lappend boxes [list locali $li_edge $pin_low [expr {$c1_contact + $licon}] $pad_top]
+    lappend boxes [list locali $a_contact $pin_low [expr {$a_contact + $licon}] $pad_top]
+    lappend boxes [list locali $c0_contact $pad_bottom [expr {$width - $li_edge}] $pad_top]
+
+    # VPWR source
+    lassign [dict get $p_row contacts vpwr] x band
+    lappend boxes {*}[vpwr_source $x [expr {$pdiff_top - $band}]]
+
+    # p1 drains and the link along the top
+    foreach name {p1a p1b p1c} low [list $above_pad [expr {$clear_link + $li_encl}] \
+            [expr {$clear_link + $li_encl}]] {
+        lassign [dict get $p_row contacts $name] x band
+        set rows [contact_rows [max [expr {$pdiff_top - $band + $diff_licon_side}] $low] \
+            [expr {min($pdiff_top - $diff_licon_side, $link_top - $li_encl)}] "the $name drain"]
+        lappend boxes {*}[contacts pdiffc $x $rows]
+        lappend boxes [list locali $x [expr {[lindex $rows 0] - $li_encl}] [expr {$x + $licon}] $link_top]
+    }
+    set p1_left [lindex [dict get $p_row contacts p1a] 0]
+    set p1_right [lindex [dict get $p_row contacts p1c] 0]
+    lappend boxes [list locali $p1_left $link_bottom [expr {$p1_right + $licon}] $link_top]
+
+    # top Y drains, down to the low link
+    foreach name {y1 y2} {
+        lassign [dict get $p_row contacts $name] x band
+        set rows [contact_rows [max [expr {$pdiff_top - $band + $diff_licon_side}] $above_pad] \
+            [expr {min($pdiff_top - $diff_licon_side, $link_bottom - $li_space - $li_encl)}] \
+            "the $name drain"]
+        lappend boxes {*}[contacts pdiffc $x $rows]
+        lappend boxes [list locali $x $low_link [expr {$x + $licon}] [expr {[lindex $rows end] + $licon + $li_encl}]]
+        dict set y_x $name $x
+    }
+
+    # bottom Y drain, up to the low link
+    lassign [dict get $n_row contacts yn] yn_x band
+    if {$yn_x < $a_contact + $licon + $li_space} {
+        error "the bottom Y drain runs into the A pin"
+    }
+    set rows [contact_rows \
+        [max [expr {$ndiff_bottom + $diff_licon_side}] [expr {$vgnd_li_top + $li_space + $li_encl}]] \
+        [expr {$ndiff_bottom + $band - $diff_licon_side}] "the bottom Y drain"]
+    lappend boxes {*}[contacts ndiffc $yn_x $rows]
+    lappend boxes [list locali $yn_x [expr {[lindex $rows 0] - $li_encl}] [expr {$yn_x + $licon}] \
+        [expr {$low_link + $li_width}]]
+    lappend boxes [list locali [expr {min([dict get $y_x y1], $yn_x)}] $low_link \
+        [expr {max([dict get $y_x y2], $yn_x) + $licon}] [expr {$low_link + $li_width}]]
+    dict set pins Y [list $yn_x $contact_bottom [expr {$yn_x + $licon}] $contact_top]
+
+    # VGND source, under the C0 pad
+    lassign [dict get $n_row contacts vgnd] x band
+    set rows [contact_rows [expr {$ndiff_bottom + $diff_licon_side}] \
+        [expr {min($ndiff_bottom + $band - $diff_licon_side, $pad_bottom - $li_space - $li_encl)}] \
+        "the VGND source"]
+    lappend boxes {*}[contacts ndiffc $x $rows]
+    lappend boxes [list locali $x $vgnd_li_top [expr {$x + $licon}] [expr {[lindex $rows end] + $licon + $li_encl}]]
+
+    lassign [frame $width] frame_boxes frame_pins hints
+    lappend boxes {*}$frame_boxes
+    set pins [dict merge $pins $frame_pins]
+
+    return [dict create width $width height $height boxes $boxes pins $pins hints $hints]
+}
+
+# ------------------------------------------------------------------------------
+# shared pieces of the drive 1 plans
+# ------------------------------------------------------------------------------
+
+# contact squares of one column at the given bottoms
+proc eg::draw::contacts {layer x rows} {
+    variable rule
+    set licon [dict get $rule licon]
+    return [lmap row $rows {
+        list $layer $x $row [expr {$x + $licon}] [expr {$row + $licon}]
+    }]
+}
+
+# poly contacts of the pad row and their pin boxes, from pin and left edge
+proc eg::draw::pad_contacts {named} {
+    variable rule
+    set licon [dict get $rule licon]
+    set level [levels]
+    set bottom [dict get $level contact_bottom]
+    set top [dict get $level contact_top]
+    set boxes {}
+    set pins {}
+    foreach {pin left} $named {
+        set box [list $left $bottom [expr {$left + $licon}] $top]
+        lappend boxes [list polycont {*}$box]
+        dict set pins $pin $box
+    }
+    return [list $boxes $pins]
+}
+
+# VPWR source contacts over the pad row, with their li1 up to the rail
+proc eg::draw::vpwr_source {x bottom} {
+    variable rule
+    dict with rule {}
+    set level [levels]
+    dict with level {}
+    set rows [contact_rows [max [expr {$bottom + $diff_licon_side}] $above_pad] \
+        [expr {$pdiff_top - $diff_licon_side}] "the VPWR source"]
+    set boxes [contacts pdiffc $x $rows]
+    lappend boxes [list locali $x [expr {[lindex $rows 0] - $li_encl}] [expr {$x + $licon}] $vpwr_li_bottom]
+    return $boxes
+}
+
+# diffusion of a row from lay_row, p hanging from the top of the p row and n
+# standing on the foot of the n row
+proc eg::draw::row_diffusion {row layer} {
+    set level [levels]
+    set boxes {}
+    foreach piece [dict get $row pieces] {
+        lassign $piece from to size
+        if {$layer eq "pdiff"} {
+            set top [dict get $level pdiff_top]
+            lappend boxes [list pdiff $from [expr {$top - $size}] $to $top]
+        } else {
+            set bottom [dict get $level ndiff_bottom]
+            lappend boxes [list ndiff $from $bottom $to [expr {$bottom + $size}]]
+        }
+    }
+    return $boxes
 }
 
 # ------------------------------------------------------------------------------
