@@ -131,8 +131,11 @@ test draw-2.3 {two contacts need one pitch more} -body {
 # floor plan
 # ------------------------------------------------------------------------------
 
+# two-chain plan: the stack 2 pull-down with two fingers of 1.00 / 0.15
+set two_fingers {pfet_w 1.00 pfet_l 0.15 pfet_fingers 2 footer_w 0.65 footer_l 0.15 header_w 1.0 header_l 0.15}
+
 proc plan_for {stack args} {
-    set sizes [dict merge [eg::stack_sizes 2 hvt] {footer_w 0.65 footer_l 0.15 header_w 1.0 header_l 0.15} $args]
+    set sizes [dict merge [eg::stack_sizes 2 hvt] $::two_fingers $args]
     return [eg::draw::plan $stack $sizes]
 }
 
@@ -165,7 +168,7 @@ test draw-3.4 {implant hints span the cell width at the template rows} -body {
 
 test draw-3.5 {one pull-up finger is refused by the plan} -body {
     plan_for 2 pfet_fingers 1
-} -returnCodes error -result {a pull-up of 1 fingers has no floor plan; the plan draws two}
+} -returnCodes error -result {a pull-up of 1 fingers has no floor plan; the plan draws two or four}
 
 test draw-3.6 {a pfet taller than the p row is refused} -body {
     plan_for 2 pfet_w 1.05 header_w 1.05
@@ -184,13 +187,13 @@ test draw-3.9 {stack gate lengths one grid step apart are refused, two steps apa
 } -result {1 {stack gate lengths 31 and 30 must differ by an even number of grid steps} 644}
 
 test draw-3.10 {stack 3 takes the packed layout, a site narrower than the aligned one} -body {
-    set sizes [dict merge [eg::stack_sizes 3 hvt] {footer_w 0.65 footer_l 0.15 header_w 1.0 header_l 0.15}]
+    set sizes [dict merge [eg::stack_sizes 3 hvt] $two_fingers]
     list [dict get [eg::draw::plan 3 $sizes] width] \
         [dict get [eg::draw::single_plan 3 $sizes aligned] width]
 } -result {736 828}
 
 test draw-3.11 {stack 2 keeps the aligned layout where packing saves no site} -body {
-    set sizes [dict merge [eg::stack_sizes 2 hvt] {footer_w 0.65 footer_l 0.15 header_w 1.0 header_l 0.15}]
+    set sizes [dict merge [eg::stack_sizes 2 hvt] $two_fingers]
     expr {[eg::draw::plan 2 $sizes] eq [eg::draw::single_plan 2 $sizes aligned]}
 } -result 1
 
@@ -266,6 +269,66 @@ test draw-5.8 {an nfet taller than the n row is refused by the drive 2 plan} -bo
 } -returnCodes error -result {an nfet of 132 steps does not fit the template's n row}
 
 # ------------------------------------------------------------------------------
+# four-chain plan
+# ------------------------------------------------------------------------------
+
+proc chains_for {stack args} {
+    set sizes [dict merge [eg::stack_sizes $stack hvt] {footer_w 0.65 footer_l 0.15 header_w 1.0 header_l 0.15} $args]
+    return [eg::draw::plan $stack $sizes]
+}
+
+# left and right edges of the boxes of one layer, by left edge
+proc spans {plan layer} {
+    lsort -integer -index 0 [lmap box [dict get $plan boxes] {
+        expr {[lindex $box 0] eq $layer ? [list [lindex $box 1] [lindex $box 3]] : [continue]}
+    }]
+}
+
+test draw-7.1 {the table stacks take 8, 11 and 15 sites} -body {
+    set site [eg::draw::grid $eg::template::site_width]
+    lmap stack {1 2 3} {
+        set width [dict get [chains_for $stack] width]
+        list $width [expr {$width / $site}] [expr {$width % $site}]
+    }
+} -result {{736 8 0} {1012 11 0} {1380 15 0}}
+
+test draw-7.2 {four chains of k gates beside the header, k gates and the footer in the n row} -body {
+    lmap stack {1 2 3} {
+        set plan [chains_for $stack]
+        list [heights $plan scpmoshvt] [heights $plan scnmos]
+    }
+} -result {{{200 5} {84 1 130 1}} {{180 8 200 1} {84 2 130 1}} {{180 12 200 1} {84 3 130 1}}}
+
+test draw-7.3 {every port of the subckt line has a pin box in the four-chain plan} -body {
+    lsort [dict keys [dict get [chains_for 2] pins]]
+} -result [lsort [lmap {name use class} $eg::draw::ports {set name}]]
+
+test draw-7.4 {the A contact lies under the first chain and the footer a poly space right of the last gate} -body {
+    set plan [chains_for 2]
+    set gates [spans $plan scpmoshvt]
+    lassign [dict get $plan pins A] a_left - a_right
+    lassign [lindex [spans $plan scnmos] end] footer_left
+    list [expr {$a_left >= [lindex $gates 1 0] && $a_right <= [lindex $gates 2 1]}] \
+        [expr {$footer_left - [lindex $gates end 1]}]
+} -result {1 42}
+
+test draw-7.5 {three and five fingers, either side of four, are refused} -body {
+    lmap fingers {3 5} {
+        catch {chains_for 2 pfet_fingers $fingers} message
+        set message
+    }
+} -result {{a pull-up of 3 fingers has no floor plan; the plan draws two or four} {a pull-up of 5 fingers has no floor plan; the plan draws two or four}}
+
+test draw-7.6 {an lvt pull-up of four fingers is refused by name} -body {
+    set sizes [dict merge [eg::stack_sizes 2 lvt] {pfet_fingers 4 footer_w 0.65 footer_l 0.15 header_w 1.0 header_l 0.15}]
+    eg::draw::plan 2 $sizes lvt
+} -returnCodes error -result {the four-chain plan draws an hvt pull-up only, got lvt}
+
+test draw-7.7 {fingers of 0.67 um are drawn in four chains, 0.665 um leave no Y contact} -body {
+    list [dict get [chains_for 2 pfet_w 0.67] width] [catch {chains_for 2 pfet_w 0.665} message] $message
+} -result {1012 1 {no room for a contact on the y1 drain (376 to 409)}}
+
+# ------------------------------------------------------------------------------
 # diffusion rows
 # ------------------------------------------------------------------------------
 
@@ -318,7 +381,7 @@ test draw-4.2 {the saved cell holds every port in subckt order and the mask hint
         {^flabel \S+ .* (\S+)\nport ([0-9]+) } $text] {list $index $name}]
     set hints [regexp -all -inline -line {^string MASKHINTS_\S+ .*$} $text]
     list [lmap pair [lsort -integer -index 0 $ports] {lindex $pair 1}] $hints
-} -result {{A C1 C0 VGND VNB VPB VPWR Y} {{string MASKHINTS_NSDM 0 -38 644 203} {string MASKHINTS_PSDM 0 271 644 582} {string MASKHINTS_HVTP 0 250 644 544}}}
+} -result {{A C1 C0 VGND VNB VPB VPWR Y} {{string MASKHINTS_NSDM 0 -38 1012 203} {string MASKHINTS_PSDM 0 271 1012 582} {string MASKHINTS_HVTP 0 250 1012 544}}}
 
 # ------------------------------------------------------------------------------
 # lvt pull-up

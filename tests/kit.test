@@ -90,13 +90,13 @@ test kit-1.4 {CDL stack devices equal the cell table, with the finger count} -bo
         expr {[string match *pfet* [dict get $device model]] ? $device : [continue]}
     }]
     list [llength $nfets] [llength $pfets] [sizes_of $nfets] [sizes_of $pfets]
-} -result [list 2 4 \
+} -result [list 2 8 \
     [list [list sky130_fd_pr__nfet_01v8 0.420 0.180]] \
-    [list [list sky130_fd_pr__pfet_01v8_hvt 1.000 0.150]]]
+    [list [list sky130_fd_pr__pfet_01v8_hvt 0.900 0.200]]]
 
 test kit-1.5 {cell table stack sizes are the ones the CDL was written with} -body {
     eg::stack_sizes 2 hvt
-} -result {nfet_w 0.42  nfet_l 0.18  pfet_w 1.00  pfet_l 0.15  pfet_fingers 2}
+} -result {nfet_w 0.42  nfet_l 0.18  pfet_w 0.90  pfet_l 0.20  pfet_fingers 4}
 
 test kit-1.6 {every monitor cell's CDL has the DUT and stack devices of its table entry} -body {
     set sizes [eg::kit::dut_sizes]

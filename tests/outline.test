@@ -83,9 +83,9 @@ test outline-1.1 {every built cell has the template's wells, implants and bounda
     set results
 } -result [concat {*}[lmap cell [eg::cell_names] {list $cell 8}]]
 
-test outline-1.2 {the built LEF width is the plan's seven sites} -body {
+test outline-1.2 {the built LEF width is the plan's eleven sites} -body {
     eg::template::lef_width $first_lef $first $template
-} -result 3220
+} -result 5060
 
 test outline-1.3 {a cell whose GDS is missing fails} -body {
     eg::template::check_outline [file join $work missing.gds] $first_lef $first
@@ -175,8 +175,8 @@ test outline-2.9 {nsdm in two pieces fails} -body {
 
 test outline-2.10 {psdm notched at its top right corner fails} -body {
     differences psdm_notched
-} -result [list "${first}__psdm_notched: psdm 94/20 notch from 1.61 um to 3.22 um does not open on the bottom edge" \
-    "${first}__psdm_notched: psdm 94/20 notch from 1.61 um to 3.22 um reaches a side of the cell"]
+} -result [list "${first}__psdm_notched: psdm 94/20 notch from 2.53 um to 5.06 um does not open on the bottom edge" \
+    "${first}__psdm_notched: psdm 94/20 notch from 2.53 um to 5.06 um reaches a side of the cell"]
 
 test outline-2.11 {check_outline stops on a moved box with the difference named} -setup {
     mutant_boxes
