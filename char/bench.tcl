@@ -10,9 +10,9 @@ namespace eval eg::char {
     # stacks of the leakage and thermal benches, and the drains and sources
     # of each sense's own network that sit off the rails (gmin count)
     variable held_stacks {
-        s1 {cell eg_lkmon_inv_s1_1 n 3 p 5}
-        s2 {cell eg_lkmon_inv_1    n 5 p 9}
-        s3 {cell eg_lkmon_inv_s3_1 n 7 p 13}
+        s1 {cell eg_lkmon_inv_s1_1 n 3 p 9}
+        s2 {cell eg_lkmon_inv_1    n 5 p 17}
+        s3 {cell eg_lkmon_inv_s3_1 n 7 p 25}
     }
     # cells beside the stacks in the leakage bench only
     variable held_variants {

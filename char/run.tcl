@@ -476,7 +476,9 @@ proc gmin_study {} {
 # model sets, solved as the leakage bench solves them
 proc model_sets {} {
     set root $eg::char::root
-    set cell eg_lkmon_inv_1
+    source [file join $root char bench.tcl]
+    set stack [dict get $eg::char::held_stacks s2]
+    set cell [dict get $stack cell]
     set vdd [dict get [eg::char::corner tt] vdd]
     set netlist [file join $root build extracted $cell.spice]
     if {![file isfile $netlist]} {
@@ -486,7 +488,6 @@ proc model_sets {} {
     set points [lmap sense {n p} {
         dict create name ${sense}_s2 temp 25 sense $sense levels [eg::char::monitor_levels $sense $vdd]
     }]
-    set junctions {n 5 p 9}
     set names {rleak share rdut dut i_net}
     set rows {}
     foreach set {combined ngspice} {
@@ -507,7 +508,7 @@ proc model_sets {} {
             if {![dict get $judged dc]} {
                 error "$set, $sense sense: no DC value: [join [dict get $judged causes] {; }]"
             }
-            set figures [eg::char::monitor_figures $judged $sense [dict get $junctions $sense] $vdd]
+            set figures [eg::char::monitor_figures $judged $sense [dict get $stack $sense] $vdd]
             foreach name $names {
                 dict set rows $name$sense $set [dict get $figures $name]
             }

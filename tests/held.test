@@ -332,6 +332,42 @@ test held-8.6 {a share or header current that is not positive fails} -body {
 } -returnCodes error -result {the printed share 0.001156% and the header current -7.006e-17 A must be positive}
 
 # ------------------------------------------------------------------------------
+# gmin counts
+# ------------------------------------------------------------------------------
+
+# drains and sources off the rails in a CDL, by the sense of their device
+proc off_rail_terminals {path} {
+    set stream [open $path]
+    set text [read $stream]
+    close $stream
+    set counts {n 0 p 0}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {![string match {[Xx]*} [lindex $words 0]]} { continue }
+        set sense [expr {[string match *pfet* [lindex $words 5]] ? "p" : "n"}]
+        foreach net [list [lindex $words 1] [lindex $words 3]] {
+            if {$net ni {VPWR VGND}} {
+                dict incr counts $sense
+            }
+        }
+    }
+    return $counts
+}
+
+test held-9.1 {the gmin counts are the off-rail drains and sources of each CDL} -body {
+    set wrong {}
+    foreach {stack info} [concat $eg::char::held_stacks $eg::char::held_variants] {
+        set counts [off_rail_terminals [file join $root cells [dict get $info cell].cdl]]
+        foreach sense {n p} {
+            if {[dict get $counts $sense] != [dict get $info $sense]} {
+                lappend wrong "$stack $sense: [dict get $info $sense] listed, [dict get $counts $sense] in the CDL"
+            }
+        }
+    }
+    set wrong
+} -result {}
+
+# ------------------------------------------------------------------------------
 # entry
 # ------------------------------------------------------------------------------
 
