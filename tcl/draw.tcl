@@ -623,22 +623,8 @@ proc eg::draw::plan_chains {stack sizes {pullup hvt}} {
         [expr {$c0_contact + $licon + $pc_encl_short + $poly_edge}]]
     set width [expr {(($need + $site - 1) / $site) * $site}]
 
-    # diffusion
-    set boxes [concat [row_diffusion $p_row pdiff] [row_diffusion $n_row ndiff]]
-
-    # gates; the header and footer reach into the pad row for their pads
-    dict for {name gate} [dict get $p_row gates] {
-        lassign $gate x length size
-        set low [expr {$name eq "header" ? $pad_bottom : $pad_top}]
-        lappend boxes [list poly $x $low [expr {$x + $length}] $poly_high]
-        lappend boxes [list scpmoshvt $x [expr {$pdiff_top - $size}] [expr {$x + $length}] $pdiff_top]
-    }
-    dict for {name gate} [dict get $n_row gates] {
-        lassign $gate x length size
-        set high [expr {$name eq "footer" ? $pad_top : $pad_bottom}]
-        lappend boxes [list poly $x $poly_low [expr {$x + $length}] $high]
-        lappend boxes [list scnmos $x $ndiff_bottom [expr {$x + $length}] [expr {$ndiff_bottom + $size}]]
-    }
+    # diffusion and gates
+    set boxes [concat [row_boxes $p_row p] [row_boxes $n_row n]]
 
     # pads and the A strap in the pad row
     lappend boxes [list poly [expr {$c1_contact - $pc_encl_short}] $pad_bottom $c1_pad_right $pad_top]
@@ -756,19 +742,32 @@ proc eg::draw::vpwr_source {x bottom} {
     return $boxes
 }
 
-# diffusion of a row from lay_row, p hanging from the top of the p row and n
-# standing on the foot of the n row
-proc eg::draw::row_diffusion {row layer} {
+# Diffusion and gates of a row from lay_row, the p row hanging from its top
+# and the n row standing on its foot. Gates reach the pad row, and the DUT
+# gates (header, footer) cross it to carry their own pads.
+proc eg::draw::row_boxes {row side} {
     set level [levels]
+    dict with level {}
     set boxes {}
     foreach piece [dict get $row pieces] {
         lassign $piece from to size
-        if {$layer eq "pdiff"} {
-            set top [dict get $level pdiff_top]
-            lappend boxes [list pdiff $from [expr {$top - $size}] $to $top]
+        if {$side eq "p"} {
+            lappend boxes [list pdiff $from [expr {$pdiff_top - $size}] $to $pdiff_top]
         } else {
-            set bottom [dict get $level ndiff_bottom]
-            lappend boxes [list ndiff $from $bottom $to [expr {$bottom + $size}]]
+            lappend boxes [list ndiff $from $ndiff_bottom $to [expr {$ndiff_bottom + $size}]]
+        }
+    }
+    dict for {name gate} [dict get $row gates] {
+        lassign $gate x length size
+        set right [expr {$x + $length}]
+        if {$side eq "p"} {
+            set low [expr {[string match header* $name] ? $pad_bottom : $pad_top}]
+            lappend boxes [list poly $x $low $right $poly_high]
+            lappend boxes [list scpmoshvt $x [expr {$pdiff_top - $size}] $right $pdiff_top]
+        } else {
+            set high [expr {[string match footer* $name] ? $pad_top : $pad_bottom}]
+            lappend boxes [list poly $x $poly_low $right $high]
+            lappend boxes [list scnmos $x $ndiff_bottom $right [expr {$ndiff_bottom + $size}]]
         }
     }
     return $boxes
