@@ -21,14 +21,21 @@ wide).
 
 | cell | function | k | drive | size (um) | sites | area (um2) | kit inverter area (um2) |
 |---|---|---|---|---|---|---|---|
-| eg_lkmon_inv_1 | Y = !A in modes 01, 00, 11 | 2 | 1 | 3.22 x 2.72 | 7 | 8.758 | 3.754 |
-| eg_lkmon_inv_s3_1 | as eg_lkmon_inv_1 | 3 | 1 | 3.68 x 2.72 | 8 | 10.010 | 3.754 |
+| eg_lkmon_inv_1 | Y = !A in modes 01, 00, 11 | 2 | 1 | 5.06 x 2.72 | 11 | 13.763 | 3.754 |
+| eg_lkmon_inv_s3_1 | as eg_lkmon_inv_1 | 3 | 1 | 6.90 x 2.72 | 15 | 18.768 | 3.754 |
 | eg_lkmon_inv_2 | as eg_lkmon_inv_1 | 2 | 2 | 5.52 x 2.72 | 12 | 15.014 | 3.754 |
 | eg_roen_nand2_1 | Y = !(A & B), B the ring enable | 1 | 1 | 3.68 x 2.72 | 8 | 10.010 | 3.754 |
-| eg_lkmon_inv_s1_1 | as eg_lkmon_inv_1 | 1 | 1 | 2.76 x 2.72 | 6 | 7.507 | 3.754 |
+| eg_lkmon_inv_s1_1 | as eg_lkmon_inv_1 | 1 | 1 | 3.68 x 2.72 | 8 | 10.010 | 3.754 |
 | eg_lkmon_inv_lvtpu_1 | as eg_lkmon_inv_1, lvt pull-up | 2 | 1 | 4.60 x 2.72 | 10 | 12.512 | 3.754 |
 | eg_dlycfg_inv_1 | Y = !A, delay set by D1 D0 | n/a | 1 | 5.52 x 2.72 | 12 | 15.014 | 3.754 |
 | eg_dlycfg_inv_2 | as eg_dlycfg_inv_1 | n/a | 2 | 5.52 x 2.72 | 12 | 15.014 | 3.754 |
+
+The pull-up stack of the hvt monitor cells at drive 1 is four chains of k
+gates at L 0.20 um, 1.00 um wide at k = 1 and 0.90 um at k = 2 and 3. The
+gates were lengthened from 0.15 um for issue 35, in which the off pull-up
+stack leaked more than the footer in mode 00, and the chains were doubled
+to keep the standard-mode tp ratio in its window. The chains share their Y
+and p1 drains on one p row, with the n row under its right end.
 
 eg_lkmon_inv_2 has two header and two footer fingers of the kit's inv_1
 sizes, four pull-up chains and two pull-down chains. The headers share one
@@ -41,7 +48,7 @@ header stays hvt. Its pull-down stack is widened from 0.42 um to 0.50 um to
 balance the lvt pull-up. The lvt gates sit at the foot of the p row and 0.74 um
 from the header gate, and HVTP is cut back 0.38 um from their LVTN, with
 its edges at the cell boundary those of the kit's inv_1. These spaces make
-the cell three sites wider than eg_lkmon_inv_1.
+the cell three sites wider than its two-chain layout in hvt.
 
 The delay-select inverters eg_dlycfg_inv_1 and _2 trim the ring period
 (stages S19 and S20). Each is an inverter with two extra legs, and each leg
@@ -74,8 +81,9 @@ pfets over A's pfet and an always-on nfet under the B nfet, so that it
 tracks a monitor stage from tt to ss. Its gates are tied to the rails
 inside the cell. Liberty gives it an A and a B arc without a when. The
 enable bench places it between eg_lkmon_inv_1 stages, as stage S0 sits in
-the ring, and its A to Y delays lie within 5.1% of the monitor stage
-at tt and 6.5% at ss, against the specification's 10%.
+the ring. Against the four-chain monitor stage its A to Y delays at tt lie
+22.9% from the monitor's, outside the specification's 10%, so the NAND must
+be resized to the slower stage.
 
 The standard-mode figures of the FO1 chain, as the standard bench prints
 them under `signoff run` on the extracted cells in the CI run of commit
