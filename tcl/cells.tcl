@@ -22,9 +22,9 @@ namespace eval eg {
     # stack devices by stack number and pull-up type, W and L in um
     # --------------------------------------------------------------------------
     variable stacks {
-        {1 hvt}  {nfet_w 0.42  nfet_l 0.18  pfet_w 1.00  pfet_l 0.15  pfet_fingers 2}
-        {2 hvt}  {nfet_w 0.42  nfet_l 0.18  pfet_w 1.00  pfet_l 0.15  pfet_fingers 2}
-        {3 hvt}  {nfet_w 0.42  nfet_l 0.18  pfet_w 1.00  pfet_l 0.15  pfet_fingers 2}
+        {1 hvt}  {nfet_w 0.42  nfet_l 0.18  pfet_w 1.00  pfet_l 0.20  pfet_fingers 4}
+        {2 hvt}  {nfet_w 0.42  nfet_l 0.18  pfet_w 0.90  pfet_l 0.20  pfet_fingers 4}
+        {3 hvt}  {nfet_w 0.42  nfet_l 0.18  pfet_w 0.90  pfet_l 0.20  pfet_fingers 4}
         {2 lvt}  {nfet_w 0.50  nfet_l 0.18  pfet_w 0.42  pfet_l 0.35  pfet_fingers 2}
     }
 

@@ -167,8 +167,8 @@ proc eg::draw::device_steps {sizes} {
     }
     dict with steps {}
 
-    if {$fingers != 2} {
-        error "a pull-up of $fingers fingers has no floor plan; the plan draws two"
+    if {$fingers ni {2 4}} {
+        error "a pull-up of $fingers fingers has no floor plan; the plans draw 2 or 4"
     }
     if {$pfet_w > $header_w} {
         error "the pull-up fingers ($pfet_w steps) must be no wider than the header ($header_w steps)"
@@ -273,6 +273,9 @@ proc eg::draw::single_plan {stack sizes layout {pullup hvt}} {
     dict with rule {}
     set steps [device_steps $sizes]
     dict with steps {}
+    if {$fingers != 2} {
+        error "the drive 1 plan draws a pull-up of 2 fingers, not $fingers"
+    }
 
     set wide_gate [max $nfet_l $pfet_l]
     if {$layout eq "aligned"} {
@@ -642,24 +645,30 @@ proc eg::draw::chain_items {name stack length width} {
 # drive 2 floor plan
 # ------------------------------------------------------------------------------
 
-# Twice the devices of drive 1, with every pin still on li1. The two headers
-# share one VPWR source at the left end, and a bar under them carries the C1
-# contact. Their outer drain p1 is joined to the inner one along the bottom
-# of the p row, because the VPWR source blocks the top. The four pull-up
-# chains follow with the p1 drains linked along the top and the two Y drains
-# along the bottom of the p row.
+# Twice the devices of drive 1, with every pin still on li1. One p row holds
+# the two headers at its left end and then 2 x fingers pull-up chains. The
+# headers share a VPWR source, and a bar under them carries the C1 contact.
+# Their outer drain p1 is joined to the inner one along the bottom of the p
+# row, because the VPWR source blocks the top. The other p1 drains are linked
+# along the top and the Y drains along the bottom of the row.
 #
-# The two footers share a VGND source in the middle of the n row and a C0
-# bar above it, each with its own n1 drain and pull-down chain. The C0 bar
-# needs a gap in the p row above it, so the p row is split there and the A
-# strap with it. The two A straps are joined by li1 in the n row, under the
-# C0 contact and over the VGND source, whose li1 encloses the contact at the
-# sides only to leave that track free.
+# The two footers share a VGND source in the middle of the n row, each with
+# its own n1 drain and pull-down chain. The n row sits under a gap in the
+# middle of the pull-up gates, which leaves room for the C0 contact over the
+# VGND source. The A strap is split there, and its halves are joined by li1
+# in the n row, under the C0 contact and over the VGND source, whose li1
+# encloses the contact at the sides only to leave that track free.
+#
+# The C0 bar between the footers is held low, so that the pull-up gates over
+# the footers reach the A strap through a raised poly link above the bar. The
+# gap then needs to clear only the C0 contact. Pull-up fingers too wide for
+# the link widen the gap to clear the whole C0 bar.
 proc eg::draw::plan_double {stack sizes} {
     variable rule
     dict with rule {}
     set steps [device_steps $sizes]
     dict with steps {}
+    set chains [expr {2 * $fingers}]
 
     # rows from the template
     set ndiff_bottom   [grid $eg::template::ndiff_bottom]
@@ -680,40 +689,60 @@ proc eg::draw::plan_double {stack sizes} {
     set poly_high      [expr {$pdiff_top + $poly_endcap}]
     set pin_low        [expr {$vgnd_li_top + $li_space}]
     set npc_clear      [expr {$npc_space + $npc_encl}]
+    set npc_apart      [expr {$licon + 2 * $npc_encl + $npc_space}]
+    set pfet_bottom    [expr {$pdiff_top - $pfet_w}]
+    set footer_top     [expr {$ndiff_bottom + $footer_w}]
 
     set header [list $header_l $header_w]
     set pfet [list $pfet_l $pfet_w]
     set nfet [list $nfet_l $nfet_w]
     set footer [list $footer_l $footer_w]
 
-    # left p island: headers and the first two chains
-    set items [list {contact p1a} [list gate header1 {*}$header] {contact vpwr} \
-        [list gate header2 {*}$header] {contact p1b}]
-    lappend items {*}[chain_items pu1 $stack {*}$pfet] {contact y1}
-    lappend items {*}[chain_items pu2 $stack {*}$pfet] {contact p1c}
-    set left_row [lay_row $diff_edge $items]
+    # C0 bar held low, raised A link above it. The link must reach the top
+    # of the A strap, which would otherwise leave a poly notch between them.
+    set bar_bottom [expr {$footer_top + $poly_diff}]
+    set bar_top [max [expr {$bar_bottom + $poly_width}] [expr {$footer_top + $poly_endcap}]]
+    set raise_bottom [expr {$bar_top + $poly_space}]
+    set raise_top [expr {$raise_bottom + $poly_width}]
+    set raised [expr {$raise_bottom <= $pad_top && $raise_top + $poly_diff <= $pfet_bottom}]
 
-    # footers and C0 bar beside the left chains
-    lassign [dict get $left_row gates pu2.$stack] x length
-    set footer_x [expr {$x + $length + $poly_space}]
-    set items [list {contact yl}]
-    lappend items {*}[chain_items pdl $stack {*}$nfet] {node} \
+    # n row laid from zero, and the span that the gap clears
+    set n_items [list {contact yl}]
+    lappend n_items {*}[chain_items pdl $stack {*}$nfet] {node} \
         [list gate footer1 {*}$footer] {contact vgnd} [list gate footer2 {*}$footer] {node}
-    lappend items {*}[chain_items pdr $stack {*}$nfet] {contact yr}
+    lappend n_items {*}[chain_items pdr $stack {*}$nfet] {contact yr}
+    set n_row [lay_row 0 $n_items]
+    if {$raised} {
+        set clear_left [expr {[lindex [dict get $n_row contacts vgnd] 0] - $pc_encl_short}]
+        set clear_right [expr {$clear_left + $licon + 2 * $pc_encl_short}]
+    } else {
+        set clear_left [lindex [dict get $n_row gates footer1] 0]
+        lassign [dict get $n_row gates footer2] x length
+        set clear_right [expr {$x + $length}]
+    }
+    set gap [max [expr {$clear_right - $clear_left + 2 * $poly_space}] \
+        [expr {2 * ($licon_gate + $licon) + $licon}]]
+
+    # left p row: headers and the first half of the chains
+    set items [list {contact p1a} [list gate header1 {*}$header] {contact vpwr} \
+        [list gate header2 {*}$header]]
+    lappend items {*}[pull_up_items 1 $fingers $stack $pfet]
+    set left_row [lay_row $diff_edge $items]
+    lassign [dict get $left_row gates pu$fingers.$stack] x length
+    set gap_left [expr {$x + $length}]
+    set gap_right [expr {$gap_left + $gap}]
+
+    # n row under the gap, right p row beyond it
+    set n_row [lay_row [expr {$gap_left + ($gap - $clear_right + $clear_left) / 2 - $clear_left}] $n_items]
+    set items [pull_up_items [expr {$fingers + 1}] $chains $stack $pfet]
     set trial [lay_row 0 $items]
-    set n_row [lay_row [expr {$footer_x - [lindex [dict get $trial gates footer1] 0]}] $items]
+    set right_row [lay_row [expr {$gap_right - [lindex [dict get $trial gates pu[expr {$fingers + 1}].1] 0]}] $items]
+    set p_rows [list $left_row $right_row]
+
+    set footer_x [lindex [dict get $n_row gates footer1] 0]
     lassign [dict get $n_row gates footer2] x length
     set bar_right [expr {$x + $length}]
-
-    # right p island: the other two chains
-    set chain3_x [expr {$bar_right + $poly_space}]
-    set items [list {contact p1d}]
-    lappend items {*}[chain_items pu3 $stack {*}$pfet] {contact y2}
-    lappend items {*}[chain_items pu4 $stack {*}$pfet] {contact p1e}
-    set trial [lay_row 0 $items]
-    set right_left [max [expr {$chain3_x - [lindex [dict get $trial gates pu3.1] 0]}] \
-        [expr {[dict get $left_row right] + $diff_space}]]
-    set right_row [lay_row $right_left $items]
+    set c0_contact [lindex [dict get $n_row contacts vgnd] 0]
 
     # cell width
     set need [max [expr {[dict get $right_row right] + $diff_edge}] \
@@ -723,34 +752,49 @@ proc eg::draw::plan_double {stack sizes} {
     set boxes {}
     set pins {}
 
-    # diffusion
-    foreach row [list $left_row $right_row] {
+    # diffusion, the gap filled as one p1 drain
+    foreach row $p_rows {
         foreach piece [dict get $row pieces] {
             lassign $piece from to size
             lappend boxes [list pdiff $from [expr {$pdiff_top - $size}] $to $pdiff_top]
         }
+    }
+    set fill_left [dict get $left_row right]
+    set fill_right [lindex [dict get $right_row pieces] 0 0]
+    if {$fill_right > $fill_left} {
+        lappend boxes [list pdiff $fill_left $pfet_bottom $fill_right $pdiff_top]
     }
     foreach piece [dict get $n_row pieces] {
         lassign $piece from to size
         lappend boxes [list ndiff $from $ndiff_bottom $to [expr {$ndiff_bottom + $size}]]
     }
 
-    # gates
+    # gates; those within the poly spacing of the C0 bar hang from the link
     set a_gates {}
-    foreach row [list $left_row $right_row] {
+    set raised_gates {}
+    foreach row $p_rows {
         dict for {name gate} [dict get $row gates] {
             lassign $gate x length size
-            set low [expr {[string match header* $name] ? $pad_bottom : $pad_top}]
-            lappend boxes [list poly $x $low [expr {$x + $length}] $poly_high]
-            lappend boxes [list scpmoshvt $x [expr {$pdiff_top - $size}] [expr {$x + $length}] $pdiff_top]
-            if {![string match header* $name]} {
-                lappend a_gates $name [list $x [expr {$x + $length}]]
+            set right [expr {$x + $length}]
+            if {[string match header* $name]} {
+                set low $pad_bottom
+            } elseif {$right + $poly_space > $footer_x && $x < $bar_right + $poly_space} {
+                if {!$raised} {
+                    error "pull-up gate $name lies within the poly spacing of the C0 bar"
+                }
+                set low $raise_bottom
+                lappend raised_gates $name [list $x $right]
+            } else {
+                set low $pad_top
+                lappend a_gates $name [list $x $right]
             }
+            lappend boxes [list poly $x $low $right $poly_high]
+            lappend boxes [list scpmoshvt $x [expr {$pdiff_top - $size}] $right $pdiff_top]
         }
     }
     dict for {name gate} [dict get $n_row gates] {
         lassign $gate x length size
-        set high [expr {[string match footer* $name] ? $pad_top : $pad_bottom}]
+        set high [expr {[string match footer* $name] ? $bar_top : $pad_bottom}]
         lappend boxes [list poly $x $poly_low [expr {$x + $length}] $high]
         lappend boxes [list scnmos $x $ndiff_bottom [expr {$x + $length}] [expr {$ndiff_bottom + $size}]]
         if {![string match footer* $name]} {
@@ -768,39 +812,49 @@ proc eg::draw::plan_double {stack sizes} {
     }
     lappend boxes [list poly $header1_x $pad_bottom $c1_right $pad_top]
 
-    # C0 bar over the footers, contact over the VGND source
-    set c0_contact [lindex [dict get $n_row contacts vgnd] 0]
-    lappend boxes [list poly $footer_x $pad_bottom $bar_right $pad_top]
+    # C0 bar between the footers, pad over the VGND source
+    lappend boxes [list poly $footer_x $bar_bottom $bar_right $bar_top]
+    lappend boxes [list poly [expr {$c0_contact - $pc_encl_short}] $pad_bottom \
+        [expr {$c0_contact + $licon + $pc_encl_short}] $pad_top]
 
-    # Y drains: each top drain joined to the bottom drain below it
-    set y_rects {}
-    foreach {top bottom row} [list y1 yl $left_row y2 yr $right_row] {
-        lassign [dict get $row contacts $top] top_x band
-        set top_rows [contact_rows [max [expr {$pdiff_top - $band + $diff_licon_side}] \
-            [expr {$pad_top + $li_space + $li_encl}]] \
-            [expr {min($pdiff_top - $diff_licon_side, $link_bottom - $li_space - $li_encl)}] \
-            "a top Y drain"]
-        lassign [dict get $n_row contacts $bottom] bottom_x band
-        set bottom_rows [contact_rows \
+    # Y drains: every top drain down to the Y link, both bottom drains up to it
+    set y_columns {}
+    foreach row $p_rows {
+        dict for {name contact} [dict get $row contacts] {
+            if {![string match y.* $name]} { continue }
+            lassign $contact x band
+            set rows [contact_rows [max [expr {$pdiff_top - $band + $diff_licon_side}] \
+                [expr {$low_link + $li_encl}]] \
+                [expr {min($pdiff_top - $diff_licon_side, $link_bottom - $li_space - $li_encl)}] \
+                "a top Y drain"]
+            foreach row_y $rows {
+                lappend boxes [list pdiffc $x $row_y [expr {$x + $licon}] [expr {$row_y + $licon}]]
+            }
+            lappend boxes [list locali $x $low_link [expr {$x + $licon}] \
+                [expr {[lindex $rows end] + $licon + $li_encl}]]
+            lappend y_columns $x
+        }
+    }
+    foreach name {yl yr} {
+        lassign [dict get $n_row contacts $name] x band
+        set rows [contact_rows \
             [max [expr {$ndiff_bottom + $diff_licon_side}] [expr {$vgnd_li_top + $li_space + $li_encl}]] \
             [expr {$ndiff_bottom + $band - $diff_licon_side}] "a bottom Y drain"]
-        foreach x [list $top_x $bottom_x] rows [list $top_rows $bottom_rows] \
-                layer {pdiffc ndiffc} {
-            foreach row $rows {
-                lappend boxes [list $layer $x $row [expr {$x + $licon}] [expr {$row + $licon}]]
-            }
+        foreach row_y $rows {
+            lappend boxes [list ndiffc $x $row_y [expr {$x + $licon}] [expr {$row_y + $licon}]]
         }
-        set rect [list [expr {min($top_x, $bottom_x)}] [expr {[lindex $bottom_rows 0] - $li_encl}] \
-            [expr {max($top_x, $bottom_x) + $licon}] [expr {[lindex $top_rows end] + $licon + $li_encl}]]
-        lappend boxes [list locali {*}$rect]
-        lappend y_rects $rect
+        lappend boxes [list locali $x [expr {[lindex $rows 0] - $li_encl}] [expr {$x + $licon}] \
+            [expr {$low_link + $li_width}]]
+        lappend y_columns $x
     }
-    set y1_x [lindex [dict get $left_row contacts y1] 0]
-    set y2_x [lindex [dict get $right_row contacts y2] 0]
-    lappend boxes [list locali $y1_x $low_link [expr {$y2_x + $licon}] [expr {$low_link + $li_width}]]
-    dict set pins Y [list $y1_x $contact_bottom [expr {$y1_x + $licon}] $contact_top]
-    if {[lindex $y_rects 0 0] < $c1_contact + $licon + $li_space} {
-        error "the left Y path runs into the C1 pad"
+    set y_left [tcl::mathfunc::min {*}$y_columns]
+    lappend boxes [list locali $y_left $low_link [expr {[max {*}$y_columns] + $licon}] \
+        [expr {$low_link + $li_width}]]
+    set yl_x [lindex [dict get $n_row contacts yl] 0]
+    set yr_x [lindex [dict get $n_row contacts yr] 0]
+    dict set pins Y [list $yl_x $contact_bottom [expr {$yl_x + $licon}] $contact_top]
+    if {$yl_x < $c1_contact + $licon + $li_space} {
+        error "the left Y drain runs into the C1 pad"
     }
 
     # VGND source, held low so that the A link passes over it
@@ -818,40 +872,60 @@ proc eg::draw::plan_double {stack sizes} {
         error "the A link does not fit between the VGND source and the C0 contact"
     }
 
-    # A contacts, one on each strap, between the Y paths and the C0 contact.
+    # A contacts, one on each strap, between the Y drains and the C0 contact.
     # Their npc keeps the npc spacing to that of the C0 contact, because
     # Magic does not merge npc across a narrower gap.
-    set npc_apart [expr {$licon + 2 * $npc_encl + $npc_space}]
-    set a_left [expr {[lindex $y_rects 0 2] + $li_space}]
-    set a_right [max [expr {$c0_contact + $npc_apart}] [expr {$chain3_x + $pc_encl_short}]]
+    set a_left [expr {$yl_x + $licon + $li_space}]
+    set a_right [max [expr {$c0_contact + $npc_apart}] \
+        [expr {$bar_right + $poly_space + $pc_encl_short}]]
     if {$a_left + $npc_apart > $c0_contact} {
-        error "no room for the left A contact between the Y path and the C0 contact"
+        error "no room for the left A contact between the Y drain and the C0 contact"
     }
-    if {$a_right + $licon + $li_space > [lindex $y_rects 1 0]} {
-        error "no room for the right A contact between the C0 contact and the Y path"
+    if {$a_left < $c1_contact + $npc_apart} {
+        error "the left A contact lies within the npc spacing of the C1 contact"
+    }
+    if {$a_right + $licon + $li_space > $yr_x} {
+        error "no room for the right A contact between the C0 contact and the Y drain"
     }
 
-    # A straps
+    # A straps; the link joins raised gates to the nearest other pull-up gate
     foreach side {left right} contact [list $a_left $a_right] {
         set low [expr {$contact - $pc_encl_short}]
         set high [expr {$contact + $licon + $pc_encl_short}]
+        set nearest {}
         foreach {name span} $a_gates {
             lassign $span x right
-            if {($side eq "left") == ($x < $footer_x)} {
-                set low [expr {min($low, $x)}]
-                set high [max $high $right]
+            if {($side eq "left") != ($x < $footer_x)} { continue }
+            set low [expr {min($low, $x)}]
+            set high [max $high $right]
+            if {[string match pu* $name]} {
+                lappend nearest [expr {$side eq "left" ? $right : $x}]
             }
         }
-        if {$side eq "left" && $high + $poly_space > $footer_x} {
-            error "the left A strap runs into the C0 bar"
-        }
-        if {$side eq "left" && $low < $c1_right + $poly_space} {
-            error "the left A strap runs into the C1 bar"
-        }
-        if {$side eq "right" && $low < $bar_right + $poly_space} {
+        if {$side eq "left"} {
+            if {$high + $poly_space > $footer_x} {
+                error "the left A strap runs into the C0 bar"
+            }
+            if {$low < $c1_right + $poly_space} {
+                error "the left A strap runs into the C1 bar"
+            }
+        } elseif {$low < $bar_right + $poly_space} {
             error "the right A strap runs into the C0 bar"
         }
         lappend boxes [list poly $low $pad_bottom $high $pad_top]
+
+        set ends {}
+        foreach {name span} $raised_gates {
+            if {($side eq "left") == ([lindex $span 0] < $footer_x)} {
+                lappend ends {*}$span
+            }
+        }
+        if {![llength $ends]} { continue }
+        if {![llength $nearest]} {
+            error "the raised $side pull-up gates have no other pull-up gate to join"
+        }
+        lappend ends [expr {$side eq "left" ? [max {*}$nearest] : [tcl::mathfunc::min {*}$nearest]}]
+        lappend boxes [list poly [tcl::mathfunc::min {*}$ends] $raise_bottom [max {*}$ends] $raise_top]
     }
 
     # poly contacts
@@ -880,36 +954,53 @@ proc eg::draw::plan_double {stack sizes} {
     }
     lappend boxes [list locali $x [expr {[lindex $rows 0] - $li_encl}] [expr {$x + $licon}] $vpwr_li_bottom]
 
-    # p1 drains: p1a to p1b low, the rest along the top above the Y link
+    # p1 drains: p1a to p1.0 low, the rest along the top above the Y link
     set p1 {}
-    foreach {name row_plan low} [list \
-            p1a $left_row  $low_link \
-            p1b $left_row  $low_link \
-            p1c $left_row  $clear_link \
-            p1d $right_row $clear_link \
-            p1e $right_row $clear_link] {
-        lassign [dict get $row_plan contacts $name] x band
-        set rows [contact_rows \
-            [max [expr {$pdiff_top - $band + $diff_licon_side}] [expr {$low + $li_encl}]] \
-            [expr {min($pdiff_top - $diff_licon_side, $link_top - $li_encl)}] "the $name drain"]
-        foreach row $rows {
-            lappend boxes [list pdiffc $x $row [expr {$x + $licon}] [expr {$row + $licon}]]
+    foreach row_plan $p_rows {
+        dict for {name contact} [dict get $row_plan contacts] {
+            if {![string match p1* $name]} { continue }
+            lassign $contact x band
+            set header_side [expr {$name in {p1a p1.0}}]
+            set low [expr {$header_side ? $low_link : $clear_link}]
+            set rows [contact_rows \
+                [max [expr {$pdiff_top - $band + $diff_licon_side}] [expr {$low + $li_encl}]] \
+                [expr {min($pdiff_top - $diff_licon_side, $link_top - $li_encl)}] "the $name drain"]
+            foreach row $rows {
+                lappend boxes [list pdiffc $x $row [expr {$x + $licon}] [expr {$row + $licon}]]
+            }
+            set bottom [expr {$header_side ? $low_link : [lindex $rows 0] - $li_encl}]
+            set top [expr {$name eq "p1a" ? [lindex $rows end] + $licon + $li_encl : $link_top}]
+            lappend boxes [list locali $x $bottom [expr {$x + $licon}] $top]
+            lappend p1 $x
         }
-        set bottom [expr {$name in {p1a p1b} ? $low_link : [lindex $rows 0] - $li_encl}]
-        set top [expr {$name eq "p1a" ? [lindex $rows end] + $licon + $li_encl : $link_top}]
-        lappend boxes [list locali $x $bottom [expr {$x + $licon}] $top]
-        dict set p1 $name $x
     }
-    lappend boxes [list locali [dict get $p1 p1a] $low_link [expr {[dict get $p1 p1b] + $licon}] \
-        [expr {$low_link + $li_width}]]
-    lappend boxes [list locali [dict get $p1 p1b] $link_bottom [expr {[dict get $p1 p1e] + $licon}] \
-        $link_top]
+    set p1a_x [lindex [dict get $left_row contacts p1a] 0]
+    set p1_first [lindex [dict get $left_row contacts p1.0] 0]
+    if {$y_left < $p1_first + $licon + $li_space} {
+        error "the Y link runs into the first p1 drain"
+    }
+    lappend boxes [list locali $p1a_x $low_link [expr {$p1_first + $licon}] [expr {$low_link + $li_width}]]
+    lappend boxes [list locali $p1_first $link_bottom [expr {[max {*}$p1] + $licon}] $link_top]
 
     lassign [frame $width] frame_boxes frame_pins hints
     lappend boxes {*}$frame_boxes
     set pins [dict merge $pins $frame_pins]
 
     return [dict create width $width height $height boxes $boxes pins $pins hints $hints]
+}
+
+# Row items of pull-up chains FIRST to LAST, from the drain before the first
+# chain to the drain after the last. The drain after chain k is Y for odd k
+# and p1 for even k, named y.k or p1.k.
+proc eg::draw::pull_up_items {first last stack pfet} {
+    set items {}
+    for {set chain [expr {$first - 1}]} {$chain <= $last} {incr chain} {
+        if {$chain >= $first} {
+            lappend items {*}[chain_items pu$chain $stack {*}$pfet]
+        }
+        lappend items [list contact [expr {$chain % 2 ? "y.$chain" : "p1.$chain"}]]
+    }
+    return $items
 }
 
 # ------------------------------------------------------------------------------

@@ -87,7 +87,7 @@ test draw-1.13 {drive defaults to 1 when -drive is left out} -body {
     eg::draw::arguments eg_lkmon_inv_1 {-stack 2 -pullup hvt}
 } -result {drive 1 stack 2 pullup hvt}
 
-test draw-1.14 {drive 2 given after the default is drawn, twelve sites wide} -body {
+test draw-1.14 {drive 2 given after the default is drawn, twenty sites wide} -body {
     set folder [file join $scratch magic drive2]
     set output [magic_session [list \
         [list lappend auto_path [file join $root tcl]] \
@@ -97,7 +97,7 @@ test draw-1.14 {drive 2 given after the default is drawn, twelve sites wide} -bo
     set saved [file join $folder build mag eg_lkmon_inv_2.mag]
     list [string match {*no layout*} $output] [file isfile $saved] \
         [regexp -inline -line {^string FIXED_BBOX .*$} [mag_text $saved]] [written]
-} -result {0 1 {{string FIXED_BBOX 0 0 1104 544}} 0}
+} -result {0 1 {{string FIXED_BBOX 0 0 1840 544}} 0}
 
 test draw-1.9 {unknown option is refused} -body {
     list [catch {eg::draw eg_lkmon_inv_1 -stack 2 -pullup hvt -drive 1 -width 3} message] $message [written]
@@ -165,7 +165,11 @@ test draw-3.4 {implant hints span the cell width at the template rows} -body {
 
 test draw-3.5 {one pull-up finger is refused by the plan} -body {
     plan_for 2 pfet_fingers 1
-} -returnCodes error -result {a pull-up of 1 fingers has no floor plan; the plan draws two}
+} -returnCodes error -result {a pull-up of 1 fingers has no floor plan; the plans draw 2 or 4}
+
+test draw-3.14 {four pull-up fingers are refused by the drive 1 plan, which draws two} -body {
+    plan_for 2 pfet_fingers 4
+} -returnCodes error -result {the drive 1 plan draws a pull-up of 2 fingers, not 4}
 
 test draw-3.6 {a pfet taller than the p row is refused} -body {
     plan_for 2 pfet_w 1.05 header_w 1.05
@@ -226,15 +230,15 @@ proc double_for {stack args} {
     return [eg::draw::plan_double $stack $sizes]
 }
 
-test draw-5.1 {drive 2 plan is a whole number of sites wide, twelve} -body {
+test draw-5.1 {drive 2 plan is a whole number of sites wide, twenty} -body {
     set width [dict get [double_for 2] width]
     list $width [expr {$width % [eg::draw::grid $eg::template::site_width]}]
-} -result {1104 0}
+} -result {1840 0}
 
-test draw-5.2 {drive 2 plan draws two headers and two footers beside 8 p and 4 n stack gates} -body {
+test draw-5.2 {drive 2 plan draws two headers and two footers beside 16 p and 4 n stack gates} -body {
     set plan [double_for 2 pfet_w 0.80 nfet_w 0.50]
     list [heights $plan scpmoshvt] [heights $plan scnmos]
-} -result {{160 8 200 2} {100 4 130 2}}
+} -result {{160 16 200 2} {100 4 130 2}}
 
 test draw-5.3 {drive 2 plan has one poly contact each for C1 and C0 and two for A} -body {
     set plan [double_for 2]
@@ -243,7 +247,7 @@ test draw-5.3 {drive 2 plan has one poly contact each for C1 and C0 and two for 
     }]
     list [llength $contacts] [dict get $plan pins C1] [dict get $plan pins C0] \
         [expr {[lindex [dict get $plan pins A] 0] in $contacts}]
-} -result {4 {121 215 155 249} {595 215 629 249} 1}
+} -result {4 {121 215 155 249} {969 215 1003 249} 1}
 
 test draw-5.4 {every port of the subckt line has a pin box in the drive 2 plan} -body {
     lsort [dict keys [dict get [double_for 2] pins]]
@@ -251,19 +255,41 @@ test draw-5.4 {every port of the subckt line has a pin box in the drive 2 plan} 
 
 test draw-5.5 {drive 2 implant hints span its width} -body {
     dict get [double_for 2] hints
-} -result {NSDM {0 -38 1104 203} PSDM {0 271 1104 582} HVTP {0 250 1104 544}}
+} -result {NSDM {0 -38 1840 203} PSDM {0 271 1840 582} HVTP {0 250 1840 544}}
 
 test draw-5.6 {pull-up fingers of 0.67 um are drawn at drive 2, 0.665 um leave no Y contact} -body {
     list [dict get [double_for 2 pfet_w 0.67] width] [catch {double_for 2 pfet_w 0.665} message] $message
-} -result {1104 1 {no room for a contact on a top Y drain (376 to 409)}}
+} -result {1840 1 {no room for a contact on a top Y drain (376 to 409)}}
 
 test draw-5.7 {one pull-up finger is refused by the drive 2 plan} -body {
     double_for 2 pfet_fingers 1
-} -returnCodes error -result {a pull-up of 1 fingers has no floor plan; the plan draws two}
+} -returnCodes error -result {a pull-up of 1 fingers has no floor plan; the plans draw 2 or 4}
 
 test draw-5.8 {an nfet taller than the n row is refused by the drive 2 plan} -body {
     double_for 2 nfet_w 0.66
 } -returnCodes error -result {an nfet of 132 steps does not fit the template's n row}
+
+test draw-5.9 {drive 2 plan draws two pull-up chains for every finger} -body {
+    lmap fingers {2 4} {heights [double_for 2 pfet_fingers $fingers] scpmoshvt}
+} -result {{180 8 200 2} {180 16 200 2}}
+
+# poly boxes that start at the raised A link, in grid steps
+proc raised_boxes {plan} {
+    lmap box [dict get $plan boxes] {
+        expr {[lindex $box 0] eq "poly" && [lindex $box 2] == 264 ? [lrange $box 1 end] : [continue]}
+    }
+}
+
+test draw-5.10 {the pull-up gate each side of the C0 contact hangs from a link over the C0 bar} -body {
+    raised_boxes [double_for 2]
+} -result {{877 264 917 523} {1055 264 1095 523} {835 264 917 294} {1055 264 1137 294}}
+
+test draw-5.11 {pull-up fingers of 0.94 um keep the link, 0.945 um widen the gap over the C0 bar} -body {
+    lmap width {0.94 0.945} {
+        set plan [double_for 2 pfet_w $width]
+        list [dict get $plan width] [llength [raised_boxes $plan]]
+    }
+} -result {{1840 4} {1932 0}}
 
 # ------------------------------------------------------------------------------
 # diffusion rows

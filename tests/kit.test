@@ -96,7 +96,7 @@ test kit-1.4 {CDL stack devices equal the cell table, with the finger count} -bo
 
 test kit-1.5 {cell table stack sizes are the ones the CDL was written with} -body {
     eg::stack_sizes 2 hvt
-} -result {nfet_w 0.42  nfet_l 0.18  pfet_w 1.00  pfet_l 0.15  pfet_fingers 2}
+} -result {nfet_w 0.42  nfet_l 0.18  pfet_w 0.90  pfet_l 0.20  pfet_fingers 4}
 
 test kit-1.6 {every monitor cell's CDL has the DUT and stack devices of its table entry} -body {
     set sizes [eg::kit::dut_sizes]
