@@ -23,7 +23,7 @@ wide).
 |---|---|---|---|---|---|---|---|
 | eg_lkmon_inv_1 | Y = !A in modes 01, 00, 11 | 2 | 1 | 3.22 x 2.72 | 7 | 8.758 | 3.754 |
 | eg_lkmon_inv_s3_1 | as eg_lkmon_inv_1 | 3 | 1 | 3.68 x 2.72 | 8 | 10.010 | 3.754 |
-| eg_lkmon_inv_2 | as eg_lkmon_inv_1 | 2 | 2 | 5.52 x 2.72 | 12 | 15.014 | 3.754 |
+| eg_lkmon_inv_2 | as eg_lkmon_inv_1 | 2 | 2 | 9.20 x 2.72 | 20 | 25.024 | 3.754 |
 | eg_roen_nand2_1 | Y = !(A & B), B the ring enable | 1 | 1 | 3.68 x 2.72 | 8 | 10.010 | 3.754 |
 | eg_lkmon_inv_s1_1 | as eg_lkmon_inv_1 | 1 | 1 | 2.76 x 2.72 | 6 | 7.507 | 3.754 |
 | eg_lkmon_inv_lvtpu_1 | as eg_lkmon_inv_1, lvt pull-up | 2 | 1 | 4.60 x 2.72 | 10 | 12.512 | 3.754 |
@@ -31,9 +31,12 @@ wide).
 | eg_dlycfg_inv_2 | as eg_dlycfg_inv_1 | n/a | 2 | 5.52 x 2.72 | 12 | 15.014 | 3.754 |
 
 eg_lkmon_inv_2 has two header and two footer fingers of the kit's inv_1
-sizes, four pull-up chains and two pull-down chains. The headers share one
+sizes, eight pull-up chains and two pull-down chains. The headers share one
 p1 node, while each footer drives its own pull-down chain through its own
 n1 node, because the footers' C0 bar leaves no li1 track to join the two.
+The C0 bar is held below the A strap, so the pull-up gates above the
+footers reach A through a raised poly link, and the pull-up gates leave a
+gap only round the C0 contact.
 
 eg_lkmon_inv_lvtpu_1 is eg_lkmon_inv_1 with its pull-up stack in
 pfet_01v8_lvt, two chains of two gates 0.42 um wide at L 0.35 um, while the
