@@ -262,7 +262,7 @@ test draw-5.6 {pull-up fingers of 0.67 um are drawn at drive 2, 0.665 um leave n
 
 test draw-5.7 {one pull-up finger is refused by the drive 2 plan} -body {
     double_for 2 pfet_fingers 1
-} -returnCodes error -result {a pull-up of 1 fingers has no floor plan; the plans draw 2 or 4}
+} -returnCodes error -result {a pull-up of 1 fingers has no floor plan; the plan draws two or four}
 
 test draw-5.8 {an nfet taller than the n row is refused by the drive 2 plan} -body {
     double_for 2 nfet_w 0.66
