@@ -21,8 +21,8 @@ export ADDITIONAL_LIBS = $(foreach cell,$(EG_CELLS),$(EG_ROOT)/build/lib/tt/$(ce
 export DONT_USE_CELLS = $(EG_CELLS)
 
 # floorplan
-export DIE_AREA    = 0 0 150 150
-export CORE_AREA   = 10 10 140 140
+export DIE_AREA    = 0 0 190 150
+export CORE_AREA   = 10 10 180 140
 export PLACE_DENSITY = 0.45
 
 # ring row, placed and fixed before global placement

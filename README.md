@@ -32,10 +32,10 @@ wide).
 
 The pull-up stack of the hvt monitor cells at drive 1 is four chains of k
 gates at L 0.20 um, 1.00 um wide at k = 1 and 0.90 um at k = 2 and 3. The
-gates were lengthened from 0.15 um for issue 35, in which the off pull-up
-stack leaked more than the footer in mode 00, and the chains were doubled
-to keep the standard-mode tp ratio in its window. The chains share their Y
-and p1 drains on one p row, with the n row under its right end.
+gate length holds the off stack's leakage in mode 00 below the footer's
+up to ff, 125 C, so the n sense crosses in the hot bench, and the four
+chains keep the standard-mode tp ratio in its window. The chains share
+their Y and p1 drains on one p row, with the n row under its right end.
 
 eg_lkmon_inv_2 has two header and two footer fingers of the kit's inv_1
 sizes, eight pull-up chains and two pull-down chains. The headers share one
@@ -84,9 +84,9 @@ pfets over A's pfet and an always-on nfet under the B nfet, so that it
 tracks a monitor stage from tt to ss. Its gates are tied to the rails
 inside the cell. Liberty gives it an A and a B arc without a when. The
 enable bench places it between eg_lkmon_inv_1 stages, as stage S0 sits in
-the ring. Against the four-chain monitor stage its A to Y delays at tt lie
-22.9% from the monitor's, outside the specification's 10%, so the NAND must
-be resized to the slower stage.
+the ring. The A pfets at L 0.16 um and the B nfet at L 0.65 um slow the
+NAND to the four-chain monitor stage, and its A to Y delay error in the
+enable bench is given with the standard-mode figures below.
 
 The standard-mode figures of the FO1 chain, as the standard bench prints
 them under `signoff run` on the extracted cells in the CI run of commit
