@@ -6,11 +6,12 @@ namespace eval eg::char {
     variable start_ns     0.1
     variable leakage_gmin 1e-15
 
-    # settling time after each input ramp: a floor plus this many ns for each
-    # pF of load per unit of drive. eg_lkmon_inv_lvtpu_1 at ss ended at 99.0%
-    # of its rail with 120 at the largest load, short of the 1% that the
-    # measures ask.
-    variable settle_ns    1.0
+    # settling time after each input ramp: a floor for each deck plus this
+    # many ns for each pF of load per unit of drive. eg_lkmon_inv_lvtpu_1 at
+    # ss ended at 99.0% of its rail with 120 at the largest load, and the
+    # four-chain eg_lkmon_inv_s3_1 at ss at 98.9% with a floor of 1 ns at the
+    # lightest load, short of the 1% that the measures ask.
+    variable settle_ns    {"" 2.0 dlycfg 1.0}
     variable settle_ns_pf 160.0
 
     # the transient runs on past the last window, so that a find at its end holds
@@ -98,6 +99,16 @@ proc eg::char::fixture_lines {number fixture description} {
 # points
 # ------------------------------------------------------------------------------
 
+# settling floor in ns of the deck that a cell description runs in
+proc eg::char::settle_floor {description} {
+    variable settle_ns
+    set deck [expr {[dict exists $description deck] ? [dict get $description deck] : ""}]
+    if {![dict exists $settle_ns $deck]} {
+        error "no settling floor for the deck \"$deck\""
+    }
+    return [dict get $settle_ns $deck]
+}
+
 proc eg::char::ramp_ns {slew thresholds edge} {
     set swing [expr {([dict get $thresholds slew_upper_threshold_pct_$edge] \
         - [dict get $thresholds slew_lower_threshold_pct_$edge]) / 100.0}]
@@ -107,15 +118,14 @@ proc eg::char::ramp_ns {slew thresholds edge} {
 # Times of one table point, in ns. The input starts high and falls once
 # before the two measured edges, so that the stack nodes start as they do in
 # a running ring rather than at their DC levels.
-proc eg::char::point_times {slew loads drives thresholds} {
+proc eg::char::point_times {slew loads drives thresholds floor} {
     variable start_ns
-    variable settle_ns
     variable settle_ns_pf
     set heaviest 0.0
     foreach drive $drives {
         set heaviest [expr {max($heaviest, [dict get $loads $drive] / $drive)}]
     }
-    set half [expr {$settle_ns + $settle_ns_pf * $heaviest}]
+    set half [expr {$floor + $settle_ns_pf * $heaviest}]
     set rise [ramp_ns $slew $thresholds rise]
     set fall [ramp_ns $slew $thresholds fall]
     set t0 $start_ns
@@ -228,6 +238,7 @@ proc eg::char::transient_deck {key descriptions indices thresholds kinds points}
     set labels {}
     set measure 0
     set slews [dict get $indices [lindex $drives 0] slews]
+    set floor [settle_floor [lindex $descriptions 0]]
     foreach point $points {
         lassign $point i j
         set slew [lindex $slews $i]
@@ -235,7 +246,7 @@ proc eg::char::transient_deck {key descriptions indices thresholds kinds points}
         foreach drive $drives {
             dict set loads $drive [lindex [dict get $indices $drive loads] $j]
         }
-        set times [point_times $slew $loads $drives $thresholds]
+        set times [point_times $slew $loads $drives $thresholds $floor]
         lappend lines "* point $i $j" "alterparam slew=${slew}n" \
             "alterparam half=[format %.6g [dict get $times half]]n"
         foreach drive $drives {

@@ -79,7 +79,7 @@ proc eg::char::cell_tables {description values indices key thresholds} {
                     }
 
                     set times [point_times [lindex $slews $i] [dict create $drive [lindex $loads $j]] \
-                        $drive $thresholds]
+                        $drive $thresholds [settle_floor $description]]
                     set window [expr {1e-9 * ($input eq "rise" ? [dict get $times t2] - [dict get $times t1] \
                         : [dict get $times stop] - [dict get $times t2])}]
                     set after [dict merge [lindex $states $s] [dict create $related [expr {$input eq "rise"}]]]
