@@ -25,7 +25,7 @@ module eg_lkmon_inv_1 (
     assign Y = (C1 & ~C0) ? 1'bx : ~A;
 
     specify
-        if (!C1 && C0) (A => Y) = (0.207, 0.208);
+        if (!C1 && C0) (A => Y) = (0.347, 0.365);
     endspecify
 
 endmodule

@@ -25,7 +25,7 @@ module eg_lkmon_inv_2 (
     assign Y = (C1 & ~C0) ? 1'bx : ~A;
 
     specify
-        if (!C1 && C0) (A => Y) = (0.207, 0.210);
+        if (!C1 && C0) (A => Y) = (0.355, 0.371);
     endspecify
 
 endmodule

@@ -25,7 +25,7 @@ module eg_lkmon_inv_s1_1 (
     assign Y = (C1 & ~C0) ? 1'bx : ~A;
 
     specify
-        if (!C1 && C0) (A => Y) = (0.094, 0.091);
+        if (!C1 && C0) (A => Y) = (0.162, 0.160);
     endspecify
 
 endmodule

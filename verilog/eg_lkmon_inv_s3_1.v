@@ -25,7 +25,7 @@ module eg_lkmon_inv_s3_1 (
     assign Y = (C1 & ~C0) ? 1'bx : ~A;
 
     specify
-        if (!C1 && C0) (A => Y) = (0.363, 0.374);
+        if (!C1 && C0) (A => Y) = (0.616, 0.667);
     endspecify
 
 endmodule

@@ -21,8 +21,8 @@ module eg_roen_nand2_1 (
     assign Y = ~(A & B);
 
     specify
-        (A => Y) = (0.168, 0.168);
-        (B => Y) = (0.096, 0.114);
+        (A => Y) = (0.205, 0.212);
+        (B => Y) = (0.153, 0.212);
     endspecify
 
 endmodule
