@@ -198,13 +198,14 @@ Xb7 sky130_fd_sc_hd__inv_2_y6   vgnd vgnd vpwr vpwr sky130_fd_sc_hd__inv_2_y7 sk
 * ------------------------------------------------------------------------------
 * Its input y3 falls on the first ramp edge and rises on the second. The
 * vectors are removed after each cell, so that a failed measure cannot
-* print the previous cell's value. The largest step is 2 ps, because the
-* delay-select chains made the deck four times slower at 1 ps. Against
-* 1 ps on the schematics at tt, no delay or ratio moved by more than 0.15%
-* and no input slew by more than 0.6% (the kit's 14 ps falling slew).
+* print the previous cell's value. The largest step is 4 ps, because at
+* 2 ps the deck took half as long again with the four-chain cells. Against 2 ps
+* on the extracted cells at tt, no ratio of a library cell moved by more
+* than 0.06%, no ratio of the kit's inverters by more than 0.36% and no
+* input slew by more than 0.8% (the kit's 19 ps falling slew).
 .control
 set num_threads=1
-tran 2p 20n
+tran 4p 20n
 let half = 0.5*v(vpwr)[0]
 let low  = 0.2*v(vpwr)[0]
 let high = 0.8*v(vpwr)[0]

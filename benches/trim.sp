@@ -108,12 +108,11 @@ Xg11_7 eg_dlycfg_inv_2_d11_y6   vpwr vpwr vgnd vgnd vpwr vpwr eg_dlycfg_inv_2_d1
 * ------------------------------------------------------------------------------
 * char/trim.tcl reads the delay lines and prints the smallest step. The
 * vectors are removed after each chain, so that a failed measure cannot
-* print the previous chain's value. Against a largest step of 1 ps, the
-* 2 ps step moved no step between codes by more than 0.02 points on the
-* schematics at tt.
+* print the previous chain's value. Against a largest step of 2 ps, the
+* 4 ps step moved no delay by more than 0.05% on the extracted cells at tt.
 .control
 set num_threads=1
-tran 2p 20n
+tran 4p 20n
 let half = 0.5*v(vpwr)[0]
 foreach cell eg_dlycfg_inv_1 eg_dlycfg_inv_2
   foreach code d00 d01 d10 d11

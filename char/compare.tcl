@@ -419,6 +419,22 @@ proc eg::char::relative_difference {sense first_name first second_name second to
 
 # Each comparison kind that misses somewhere must have its pending row
 # library:check:KIND, and a kind that holds everywhere must not.
+# Runs a comparison in the caller. One that misses its tolerance (its
+# error says "differ by") is printed and added to the misses of its kind,
+# which must stand in signoff/pending; any other error stops the caller.
+proc eg::char::tolerance_miss {script kind label misses_name} {
+    upvar 1 $misses_name misses
+    if {[catch {uplevel 1 $script} result options]} {
+        if {![string match "*differ by*" $result]} {
+            return -options $options $result
+        }
+        puts "miss $result"
+        dict lappend misses $kind $label
+        return ""
+    }
+    return $result
+}
+
 proc eg::char::pending_problems {misses pending} {
     set problems {}
     dict for {kind missed} $misses {

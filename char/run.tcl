@@ -183,11 +183,14 @@ proc bench_text {name spec} {
     return [eg::char::spec_log $spec $name tt]
 }
 
-# the standard and enable benches against the tt Liberty
+# The standard and enable benches against the tt Liberty. A tp ratio or an
+# enable delay outside its tolerance must stand in signoff/pending as
+# library:check:liberty_ratio or liberty_delay.
 proc compare_ratio {{spec ""}} {
     set library [tt_library]
     set text [bench_text standard $spec]
     set misses {}
+    set tolerance_misses {liberty_ratio {} liberty_delay {}}
     foreach cell [eg::char::cell_names] {
         set entry [eg::char::cell_entry $cell]
         if {[dict exists $entry selects]} {
@@ -198,7 +201,11 @@ proc compare_ratio {{spec ""}} {
             continue
         }
         set names [lmap quantity {tplh_ps tphl_ps in_slew_fall_ps in_slew_rise_ps} {string cat $cell _ $quantity}]
-        set result [eg::char::ratio_check [eg::char::bench_figures $text $names] $library $cell]
+        set result [eg::char::tolerance_miss {eg::char::ratio_check [eg::char::bench_figures $text $names] \
+            $library $cell} liberty_ratio $cell tolerance_misses]
+        if {$result eq ""} {
+            continue
+        }
         puts [format "%s at tt: bench tp ratio %.4f, Liberty %.4f (%+.1f%%); Liberty tpLH %.1f ps, tpHL %.1f ps" \
             $cell [dict get $result bench] [dict get $result liberty] \
             [expr {100.0 * [dict get $result difference]}] [dict get $result tplh_ps] [dict get $result tphl_ps]]
@@ -209,12 +216,20 @@ proc compare_ratio {{spec ""}} {
 
     set text [bench_text enable $spec]
     set names {roen_tplh_ps roen_tphl_ps roen_in_slew_fall_ps roen_in_slew_rise_ps}
-    set result [eg::char::delay_check [eg::char::bench_figures $text $names] $library \
-        eg_roen_nand2_1 eg_lkmon_inv_1]
-    foreach edge {tplh tphl} {
-        set item [dict get $result $edge]
-        puts [format "eg_roen_nand2_1 at tt, enable bench %s: %.1f ps, Liberty %.1f ps (%+.1f%%)" \
-            $edge [dict get $item bench] [dict get $item liberty] [expr {100.0 * [dict get $item difference]}]]
+    set result [eg::char::tolerance_miss {eg::char::delay_check [eg::char::bench_figures $text $names] \
+        $library eg_roen_nand2_1 eg_lkmon_inv_1} liberty_delay eg_roen_nand2_1 tolerance_misses]
+    if {$result ne ""} {
+        foreach edge {tplh tphl} {
+            set item [dict get $result $edge]
+            puts [format "eg_roen_nand2_1 at tt, enable bench %s: %.1f ps, Liberty %.1f ps (%+.1f%%)" \
+                $edge [dict get $item bench] [dict get $item liberty] [expr {100.0 * [dict get $item difference]}]]
+        }
+    }
+
+    set pending [eg::char::read_file [file join $eg::char::root signoff pending]]
+    set problems [eg::char::pending_problems $tolerance_misses $pending]
+    if {[llength $problems]} {
+        error [join $problems "\n"]
     }
 }
 
