@@ -13,54 +13,58 @@ Central cells schematic sizing
 The central cells are the monitor inverters eg_lkmon_inv_s1_1,
 eg_lkmon_inv_1 and eg_lkmon_inv_s3_1 (stack number k = 1, 2 and 3, drive 1),
 eg_lkmon_inv_2 (k = 2, drive 2) and the ring enable NAND eg_roen_nand2_1. The
-topologies are those of architecture, sections 1.1 and 1.2. The stack sizes
-were chosen on schematics at both sign-off corners so that the standard-mode
-tpLH/tpHL ratio in an FO1 chain sits inside 0.9 to 1.1, as near the centre
-as the generator's floor plan and the r_leak growth rows of the leakage
-bench allow. The leakage figures of architecture, section 1.1 are given
-beside each candidate. The chosen sizes are
-given in Table 1.
+topologies are those of architecture, sections 1.1 and 1.2. The drawn sizes
+are given in Table 1.
 
-Table 1. Chosen sizes, W / L in um
+Table 1. Drawn sizes, W / L in um
 
 ================= ================ ============================= ============= =========================
 cell              device           model                         W / L         fingers and series
 ================= ================ ============================= ============= =========================
 eg_lkmon_inv_s1_1 header DUT       sky130_fd_pr__pfet_01v8_hvt   1.00 / 0.15   1
-eg_lkmon_inv_s1_1 pull-up stack    sky130_fd_pr__pfet_01v8_hvt   1.00 / 0.15   2 chains of 1
+eg_lkmon_inv_s1_1 pull-up stack    sky130_fd_pr__pfet_01v8_hvt   1.00 / 0.20   4 chains of 1
 eg_lkmon_inv_s1_1 pull-down stack  sky130_fd_pr__nfet_01v8       0.42 / 0.18   1 chain of 1
 eg_lkmon_inv_s1_1 footer DUT       sky130_fd_pr__nfet_01v8       0.65 / 0.15   1
 eg_lkmon_inv_1    header DUT       sky130_fd_pr__pfet_01v8_hvt   1.00 / 0.15   1
-eg_lkmon_inv_1    pull-up stack    sky130_fd_pr__pfet_01v8_hvt   1.00 / 0.15   2 chains of 2
+eg_lkmon_inv_1    pull-up stack    sky130_fd_pr__pfet_01v8_hvt   0.90 / 0.20   4 chains of 2
 eg_lkmon_inv_1    pull-down stack  sky130_fd_pr__nfet_01v8       0.42 / 0.18   1 chain of 2
 eg_lkmon_inv_1    footer DUT       sky130_fd_pr__nfet_01v8       0.65 / 0.15   1
 eg_lkmon_inv_s3_1 header DUT       sky130_fd_pr__pfet_01v8_hvt   1.00 / 0.15   1
-eg_lkmon_inv_s3_1 pull-up stack    sky130_fd_pr__pfet_01v8_hvt   1.00 / 0.15   2 chains of 3
+eg_lkmon_inv_s3_1 pull-up stack    sky130_fd_pr__pfet_01v8_hvt   0.90 / 0.20   4 chains of 3
 eg_lkmon_inv_s3_1 pull-down stack  sky130_fd_pr__nfet_01v8       0.42 / 0.18   1 chain of 3
 eg_lkmon_inv_s3_1 footer DUT       sky130_fd_pr__nfet_01v8       0.65 / 0.15   1
 eg_lkmon_inv_2    header DUT       sky130_fd_pr__pfet_01v8_hvt   1.00 / 0.15   2 in parallel
-eg_lkmon_inv_2    pull-up stack    sky130_fd_pr__pfet_01v8_hvt   1.00 / 0.15   4 chains of 2
+eg_lkmon_inv_2    pull-up stack    sky130_fd_pr__pfet_01v8_hvt   0.90 / 0.20   8 chains of 2
 eg_lkmon_inv_2    pull-down stack  sky130_fd_pr__nfet_01v8       0.42 / 0.18   2 chains of 2
 eg_lkmon_inv_2    footer DUT       sky130_fd_pr__nfet_01v8       0.65 / 0.15   2 in parallel
 eg_roen_nand2_1   Pon1             sky130_fd_pr__pfet_01v8_hvt   1.00 / 0.15   1
 eg_roen_nand2_1   Pon2             sky130_fd_pr__pfet_01v8_hvt   0.67 / 0.15   2, each in series with PA
-eg_roen_nand2_1   PA               sky130_fd_pr__pfet_01v8_hvt   0.67 / 0.15   2
+eg_roen_nand2_1   PA               sky130_fd_pr__pfet_01v8_hvt   0.67 / 0.16   2
 eg_roen_nand2_1   PB               sky130_fd_pr__pfet_01v8_hvt   1.00 / 0.15   1
 eg_roen_nand2_1   NA               sky130_fd_pr__nfet_01v8       0.42 / 0.42   1
-eg_roen_nand2_1   NB               sky130_fd_pr__nfet_01v8       0.42 / 0.20   1
+eg_roen_nand2_1   NB               sky130_fd_pr__nfet_01v8       0.42 / 0.65   1
 eg_roen_nand2_1   Non              sky130_fd_pr__nfet_01v8       0.65 / 0.15   1
 ================= ================ ============================= ============= =========================
 
-The NAND sizes are those of the drawn cell, chosen on extracted layouts
-(section 8) after the schematic candidates of section 7 had shown the
-direction. eg_lkmon_inv_1 keeps its drawn size. The three drive-1 monitor cells share
-one stack device size, so the cell table needs one stack entry for each k
-with the same widths and lengths. The schematic ratios of the chosen sizes
-are given in Table 2. The calibrated ratio adds the schematic-to-extracted
-offset of eg_lkmon_inv_1 (section 3), and the margin is the smaller distance
-of the two corners inside the window.
+The header, the footer and the n stacks were sized on schematics at both
+sign-off corners so that the standard-mode tpLH/tpHL ratio in an FO1 chain
+sits inside 0.9 to 1.1, as near the centre as the generator's floor plan and
+the r_leak growth rows of the leakage bench allow (sections 2 to 6). The
+leakage figures of architecture, section 1.1 are given beside each
+candidate. That study modelled the p stack as two chains at L 0.15 um, and
+its tables describe those stacks. The hvt pull-up stacks are drawn longer
+and in more chains, as section 1.1 gives. The cell table holds one stack
+entry for each k, with the same n stack in every entry.
 
-Table 2. Chosen sizes, FO1 tp ratio
+The NAND was sized on extracted layouts (section 8) after the schematic
+candidates of section 7 had shown the direction, and its PA and NB lengths
+were then set against the four-chain monitor stage (section 1.1). The
+schematic ratios of the two-chain sizes are given in Table 2. The
+calibrated ratio adds the schematic-to-extracted offset of the two-chain
+eg_lkmon_inv_1 (section 3), and the margin is the smaller distance of the
+two corners inside the window.
+
+Table 2. Two-chain sizes, FO1 tp ratio
 
 ================= ========= ========= ========= ========= ==========
 cell              tt        ss        tt cal    ss cal    margin cal
@@ -73,8 +77,30 @@ eg_lkmon_inv_2    1.024     0.902     1.036     0.950     0.050
 
 For eg_lkmon_inv_1 the calibrated figures are the extracted ones by
 construction. The NAND's floor plan differs from the monitor's, so no
-offset is applied to it. Its drawn size has no schematic row here, and its
-extracted figures are given in section 8.
+offset is applied to it. It has no schematic row here, and its extracted
+layouts are given in section 8.
+
+1.1 Pull-up length and chain count
+----------------------------------
+
+The length of the hvt pull-up gates is set by the n sense at 125 C. In mode
+00 the off pull-up stack leaks into the sensing output against the footer.
+At L 0.15 um that stack leaks more than the footer at ff and 125 C, and for
+k = 1 at tt and 125 C as well, so the output settles between the rails and
+the next stage never switches. At L 0.20 um the off stack leaks far less at
+high temperature. The hot bench of the sign-off judges the crossing for S1,
+S9 and S12 between their ring neighbours, at tt and ff and at 1.60, 1.80
+and 1.95 V.
+
+The longer gates weaken the rising edge in standard mode, and the chain
+count and width restore it for the tp ratio window of 0.9 to 1.1, which the
+standard bench judges on the extracted cells. The drive-1 cells take four
+chains, 1.00 um wide at k = 1 and 0.90 um wide at k = 2 and 3, and
+eg_lkmon_inv_2 takes eight chains of 0.90 um.
+
+The slower monitor stage also sets the NAND's PA at L 0.16 um and NB at
+L 0.65 um, to hold its A to Y delay error in the enable bench within the
+specification's 10%. The NAND is nine sites wide.
 
 2 Benches
 =========
@@ -154,12 +180,12 @@ ss     ss of libs.tech/combined             1.60     100
 3 Calibration
 =============
 
-The drawn and extracted eg_lkmon_inv_1 reads 1.036 at tt and 0.950 at ss on
-the standard bench, second edges (eg_lkmon_inv_1 schematic sizing,
-section 7). The schematic of the same size on these benches is given in
-Table 6.
+The two-chain eg_lkmon_inv_1, drawn and extracted, read 1.036 at tt and
+0.950 at ss on the standard bench, second edges (eg_lkmon_inv_1 schematic
+sizing, section 7). The schematic of the same size on these benches is
+given in Table 6.
 
-Table 6. eg_lkmon_inv_1 as drawn, schematic against extracted
+Table 6. Two-chain eg_lkmon_inv_1, schematic against extracted
 
 ====== ======= ======= ========= ========= ======
 corner tpLH    tpHL    schematic extracted offset
@@ -240,15 +266,15 @@ p / n (um)           ratio rleak n rdut n s n   rleak p rdut p s p
 0.90/0.15  0.42/0.18 0.924 3.74    0.35   0.447 4.04    0.054  0.085
 ==================== ===== ======= ====== ===== ======= ====== =====
 
-The drawn size has a calibrated margin of 0.050, against 0.057 for a
-perfectly centred cell with the same spread. The best row, n stack
-0.42 / 0.19, would gain about 0.005 but lower r_leak,p at tt from 3.91 to
-2.15. The drawn size is therefore kept.
+The first row, the two-chain size of eg_lkmon_inv_1, has a calibrated
+margin of 0.050, against 0.057 for a perfectly centred cell with the same
+spread. The best row, n stack 0.42 / 0.19, would gain about 0.005 but lower
+r_leak,p at tt from 3.91 to 2.15. The n stack 0.42 / 0.18 was therefore kept.
 
 eg_lkmon_inv_2 (the d2 candidate of benches/sizing_stack.sp) reads 1.024 at tt and 0.902 at
 ss, the same as eg_lkmon_inv_1, because the schematic is exactly two copies
-in parallel loaded by the same. Its size is kept. Its leakage figures are
-given in Table 10.
+in parallel loaded by the same. Its n stack was kept. Its leakage figures
+are given in Table 10.
 
 Table 10. eg_lkmon_inv_2, held-output figures
 
@@ -435,11 +461,12 @@ p / n (um)           ratio rleak n rdut n s n   rleak p rdut p s p
 1.00/0.15  0.42/0.20 0.995 2.70    0.39   0.609 2.56    0.061  0.131
 ==================== ===== ======= ====== ===== ======= ====== =====
 
-The chosen size (p 2 x 1.00 / 0.15, n 0.42 / 0.18) has the largest
+The size chosen here (p 2 x 1.00 / 0.15, n 0.42 / 0.18) has the largest
 calibrated margin, 0.040, but it is not centred. Its tt figure lies 0.040
 below the top of the window and its ss figure 0.082 above the bottom.
-Every other size in the floor plan raises the tt ratio, because the p
-fingers are at their widest and shortest and the n device at its narrowest,
+Every other size in the two-chain floor plan raises the tt ratio, because
+the p fingers are at their widest and shortest and the n device at its
+narrowest,
 and the n length of 0.18 gives the weakest pull-down at tt. The n lengths
 0.15, 0.16, 0.17 and 0.20 also drop r_leak,p at tt to 1.01 or less, so the
 p sense of a k = 1 cell would barely move its output or move it the wrong
@@ -452,8 +479,8 @@ r_leak,p 1.77 and 3.24.
 The NAND has the monitor's series count in both networks, but only PA and
 NA switch with A. Pon1, Pon2, NB and Non are always on while the ring runs,
 so their middle nodes stay at the rails, and its A input carries half the
-gate area of an eg_lkmon_inv_1 input. With the provisional sizes it is
-therefore much faster than the monitor stage. The candidates are given in
+gate area of a two-chain eg_lkmon_inv_1 input. With the provisional sizes
+it is therefore much faster than that monitor stage. The candidates are given in
 Table 18 (`make sizing`, deck benches/sizing_enable.sp). Pon1 is 1.00 / 0.15,
 Pon2 and PA are two fingers and every device not in the table keeps its
 provisional size. nand1 is the provisional size.
@@ -593,17 +620,19 @@ v5 reached 0.985 and an error of 2.5% at tt, and v8 1.032 and 8.0%. Their ss
 runs and those of v6 were not read, because the 9-site layouts (v1, v4, v5,
 v6 and v8) fail signoff's drc item with tap and implant errors at the right
 end of the p row (diff/tap.11, nsd.10b, psd.10b, licon.7), where the
-8-site layouts pass. v7 is the drawn cell. It keeps eight sites, its ratio
-lies 0.095 and 0.064 inside the window, and its error is 5.1% at tt and
-6.5% at ss. The provisional layout (two fingers of 1.00 in Pon2 and PA, NA
+8-site layouts pass. v7 was drawn beside the two-chain monitor stage. It
+keeps eight sites, its ratio lies 0.095 and 0.064 inside the window, and
+its error is 5.1% at tt and 6.5% at ss. The drawn NAND is v7 with PA and NB
+lengthened for the four-chain stage (section 1.1). The provisional layout (two fingers of 1.00 in Pon2 and PA, NA
 and NB at 0.42 / 0.18) read 0.948 and 0.876 with errors of 20.6% and 21.1%
 on the same benches.
 
-The other three cells were drawn with the sizes of Table 1. On their
-extracted netlists the standard bench under `signoff run` gives the figures
-of Table 23.
+The two-chain monitor cells were drawn with two pull-up chains of
+1.00 / 0.15 um and the n stacks of Table 1. On their extracted netlists and
+that of v7 the standard bench under `signoff run` gave the figures of
+Table 23.
 
-Table 23. FO1 tp ratio of the drawn cells, extracted
+Table 23. FO1 tp ratio of the two-chain cells and v7, extracted
 
 ================= ======== ========
 cell              tt       ss
@@ -620,8 +649,9 @@ schematic of Table 2 predicted 1.034 and 0.945.
 9 eg_lkmon_inv_lvtpu_1
 =====================
 
-eg_lkmon_inv_lvtpu_1 is eg_lkmon_inv_1 with its two pull-up chains in
-pfet_01v8_lvt at L 0.35 um. The header and the footer keep their sizes.
+eg_lkmon_inv_lvtpu_1 is a k = 2 monitor cell with two pull-up chains of
+two in pfet_01v8_lvt at L 0.35 um. The header and the footer have the sizes
+of the hvt cells.
 The specification fixes only the pull-up's device and length, so the lvt
 finger width and the n stack width are chosen. The candidates are given in
 Table 25 (`make sizing`, deck benches/sizing_stack.sp with the lvt
@@ -652,8 +682,8 @@ width that the lvt models bin, 0.42 um, is therefore kept, and the pull-down
 stack is widened instead. The cell was first drawn with the n stack at
 0.42 um, and its extracted netlist read 0.941 at tt and 0.869 at ss under
 the standard bench, 0.025 and 0.061 above the schematic. These offsets of
-the lvt cell itself, rather than those of eg_lkmon_inv_1 in the cal
-columns, set the choice. With them the n stack at 0.50 um gives about 1.032
+the lvt cell itself, rather than those of the two-chain eg_lkmon_inv_1 in
+the cal columns, set the choice. With them the n stack at 0.50 um gives about 1.032
 at tt and 0.970 at ss, a margin of 0.068, while 0.48 um and 0.52 um each
 give about 0.044. The cell is drawn at 0.50 um, and
 its extracted netlist reads 1.033 at tt and 0.960 at ss under the standard
@@ -823,21 +853,20 @@ The following points are open or missed:
   eg_dlycfg_inv_2 meets it with 0.0005 to spare at ss code 00 (section 10).
 
 - Every figure is from schematics with estimated junction areas and no
-  wiring. The calibration uses one extracted cell, eg_lkmon_inv_1, and
-  assumes that the k = 1 and k = 3 cells and eg_lkmon_inv_2 carry the same
-  offset. The standard bench on their extracted netlists decides.
-- eg_lkmon_inv_s1_1 is not centred (section 6). Its calibrated tt figure
-  is 0.040 inside the window and its ss figure 0.082.
-- eg_lkmon_inv_s3_1 is not at the largest calibrated margin (section 5). The
-  bare schematic reads 0.897 at ss, outside the window, and the choice
-  relies on the calibration.
+  wiring. The calibration uses one extracted cell, the two-chain
+  eg_lkmon_inv_1, and assumes that the k = 1 and k = 3 cells and
+  eg_lkmon_inv_2 carry the same offset. The standard bench on their
+  extracted netlists decides.
+- The sizing decks model two pull-up chains at L 0.15 um, so this report
+  has no schematic figure of the four-chain stacks, and the n stacks of
+  sections 4 to 6 were not chosen again against them.
 - The schematic NAND candidates of section 7 miss either the ratio window
   or the delay limit at tt. The drawn NAND was sized on extracted layouts
   instead (section 8), by a script that is not kept, so those figures
   cannot be made again by a make target.
-- eg::roen draws layouts of nine sites that fail signoff's drc item
-  (section 8). The drawn size keeps eight sites, but any size that widens
-  the NAND needs that fixed first.
+- The nine-site layouts of section 8 failed signoff's drc item at the
+  right end of the p row. The drawn NAND is nine sites wide, and no drc
+  result of it is recorded in this report.
 - r_leak,n at -40 C (design review, finding 8) was not computed. The k = 2
   deck run at tt and -40 C did not converge in its DC operating point at
   gmin 1e-18 S, and the sizing decks have no transient fallback.
@@ -860,14 +889,9 @@ The following points are open or missed:
   probe of architecture, section 1.3 (Table 5). The footer carries 44 fA
   here. The probe's settings (spinit, AS and AD) are not recorded, and the
   cause was not found.
-- The p fingers narrower than 1.00 um in Tables 7, 11 and 15 need a
-  generator change (the header and the fingers are drawn equally wide). No
-  chosen size uses them.
 - eg_lkmon_inv_2 is modelled with twice the junction area of
   eg_lkmon_inv_1, so its schematic ratio equals that of eg_lkmon_inv_1 by
   construction. Its drawn layout will share contacts and differ.
-- eg_lkmon_inv_s1_1 is not drawn, and the cell table has no k = 1 stack
-  entry. The sizes of Table 1 are for that entry.
 - The two older decks of `make sizing` (benches/sizing_inv_1.sp and
   benches/fo1_schematic.sp) were not run again with the kit's spinit.
 - The crossover temperatures, the sensitivity from C0 or C1 moved by 10 mV
