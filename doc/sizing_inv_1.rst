@@ -14,10 +14,13 @@ eg_lkmon_inv_1 is the stack-2 monitor inverter. A header and a footer DUT of
 the sky130_fd_sc_hd__inv_1 sizes sit at the rails, and two A-gated devices are
 stacked in series in each network. In standard mode (C1 = 0, C0 = 1) the cell
 is an inverter, and the specification asks for a tpLH/tpHL ratio from 0.9 to
-1.1 in an FO1 chain at both sign-off corners. The sizes chosen from the
-schematic sweep are given in Table 1.
+1.1 in an FO1 chain at both sign-off corners. This report is the first
+schematic sweep of the cell, with two pull-up chains at L 0.15 um. The drawn
+cell has four pull-up chains of W 0.90 um at L 0.20 um (Central cells
+schematic sizing, section 1.1), and its header, footer and n stack have the
+sizes of Table 1. The sizes chosen in the sweep are given in Table 1.
 
-Table 1. Devices and chosen sizes
+Table 1. Devices and sizes chosen in the sweep
 
 =============== ============================ ============ ======= ===============
 device          model                        W / L (um)   fingers nodes
@@ -28,9 +31,8 @@ pull-down stack sky130_fd_pr__nfet_01v8      0.42 / 0.18  1       Y, n2, n1
 footer DUT      sky130_fd_pr__nfet_01v8      0.65 / 0.15  1       n1, VGND
 =============== ============================ ============ ======= ===============
 
-Each p finger is one series chain of two devices, and the two chains run in
-parallel from p1 to Y with their own middle nodes (p2, p3). The schematic is
-cells/eg_lkmon_inv_1.cdl.
+In the sweep each p finger was one series chain of two devices, and the two
+chains ran in parallel from p1 to Y with their own middle nodes (p2, p3).
 
 2 Choice of size
 ================
@@ -53,9 +55,9 @@ layout rules of the row (p finger at most 1.0 um wide, n finger from 0.42 to
 Only a third p finger reaches the window. Three fingers of 0.80 um give 1.063
 at tt and 0.944 at ss, 0.037 and 0.044 inside the limits. A third finger
 widens the cell again and adds p diffusion on the output and stack nodes,
-whose junction current competes with the DUT in both senses. The drawn
-two-finger cell is seven sites wide, and a third chain with its own Y drain
-would add about two sites. The choice between the two is left to the sizing
+whose junction current competes with the DUT in both senses. The two-finger
+layout of this sweep was seven sites wide, and a third chain with its own Y
+drain would add about two sites. The choice between the two is left to the sizing
 study of the central cells, which weighs the balance against r_leak and the
 DUT share on extracted cells.
 
@@ -217,9 +219,10 @@ one corner, from the repository root, are these::
     cd build/sizing/tt && ngspice -b ../../../benches/fo1_schematic.sp > fo1_schematic.log 2>&1
 
 `make sizing` now also copies the kit's spinit into each run folder as
-.spiceinit (Central cells schematic sizing, section 8), so a new run of
-these two decks no longer reproduces the figures of this report. The
-figures that those settings gave are in section 7.
+.spiceinit (Central cells schematic sizing, section 11), and
+benches/fo1_schematic.sp includes the cell's CDL, which holds the four-chain
+cell, so a new run of these two decks no longer reproduces the figures of
+this report. The figures that the kit's settings gave are in section 7.
 
 The Liberty interpolation was done once with a short numpy script that is
 not kept. The off-current figures of section 3 come from a one-off
@@ -231,12 +234,13 @@ operating-point probe, not from `make sizing`.
 The following was not done:
 
 - Every figure is from schematics without AS, AD or wiring. The standard
-  bench will run on the netlist that `signoff extract` writes and will decide
-  the limit. Until then the row tp_ratio_eg_lkmon_inv_1 stands in
-  signoff/pending.
-- The full sizing study against r_leak on extracted cells comes later. These
-  sizes were chosen for standard-mode balance alone.
-- The sweep did not vary the p stack length or the DUT sizes.
+  bench runs on the netlist that `signoff extract` writes and decides the
+  limit.
+- These sizes were chosen for standard-mode balance alone. The sizing
+  against r_leak is given in Central cells schematic sizing.
+- The sweep did not vary the p stack length or the DUT sizes. The pull-up
+  length of the drawn cell is set in Central cells schematic sizing,
+  section 1.1.
 - The effect of the ss bin edge of the n stack on the leakage benches was not
   studied beyond the single probe of section 3.
 - The schematic ratio of the chosen size at tt (1.129) is above the 1.08 that
