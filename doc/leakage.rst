@@ -55,8 +55,10 @@ cell from VPWR and VPB. The figures of each sense are given in Table 1.
 
 The junction count is the number of drain and source terminals of the
 sense's own network that are not on a rail: 3, 5 and 7 on the n side and
-5, 9 and 13 on the p side for k = 1, 2 and 3. The gate currents (A, C1 and
-C0) read exactly zero, because the models carry no gate tunnelling.
+9, 17 and 25 on the p side for k = 1, 2 and 3, whose pull-ups have four
+chains. eg_lkmon_inv_lvtpu_1, with two chains, counts 5 and 9. The gate
+currents (A, C1 and C0) read exactly zero, because the models carry no gate
+tunnelling.
 
 A branch current of a source whose node sits at 1.8 V is resolved to no
 better than about 1e-16 A, the last bit of the device currents summed at
@@ -562,13 +564,11 @@ The other two misses are the n sense at both corners, where the thermal
 bench prints no fitted slope because the -40 C point stalls (section 4.1).
 
 C was set beside a hand count of the load's gates. In the p sense the
-load's four pull-up devices are on, which gives 4 x 1.00 x 0.15 um of gate,
-about 5 fF at 8.4 fF/um2, and the monitor's drains, stack nodes and wiring
-can make up the other 3.4 fF. In the n sense the load's two on stack nfets
-(0.42 x 0.18 um each) give about 1.3 fF. The rest of the 6.1 fF (the
-overlap of the load's off pfets, the monitor's drains and stack nodes, and
-the wiring) was not counted item by item, so the n sense figure is bounded
-from below only.
+load's eight pull-up devices are on, which gives 8 x 0.90 x 0.20 um of
+gate, about 12 fF at 8.4 fF/um2. In the n sense the load's two on stack
+nfets (0.42 x 0.18 um each) give about 1.3 fF. The monitor's drains and
+stack nodes, the overlap of the load's off devices and the wiring were not
+counted item by item, so each hand figure bounds C from below only.
 
 3.1 p-side currents against the devices
 ---------------------------------------
@@ -949,7 +949,7 @@ tt -40 C) the ground reference failed with the nodes of the off pull-up
 stack near VDD, where the transient left p1 at 1.800066 V, and the supply
 reference, which puts those nodes near 0 V, converged. At 1e-22 S the same
 point again fails at the ground and output references only. Two off hvt
-pfets alone, with 0.9 V across the pair and the extracted cell's sizes
+pfets alone, with 0.9 V across the pair, each W 1.00 um and L 0.15 um
 (tests/cases/hvt_pair.spice), have a DC value at 25 C and 0 C and none from
 -10 C down (unit test held-7.1, which passed in the same `make check`
 run). Of the cells, k = 1 solves everywhere, k = 2 from 0 C (25 C in the n
@@ -1135,13 +1135,17 @@ bench.
 A share above 1 (k = 1 in the n sense at tt, 1.24 at 50 C and 1.90 at
 75 C) means that the pull-up leaks against the footer, and at 100 C its
 r_leak,n of 1.00 makes the net current nearly zero, so the share reads
--156. The k = 1 cell therefore cannot pull its output below VDD/2 in the n
-sense at tt from about 100 C. In the p sense at tt 0 C its net current is
-small and flows the other way (r_leak,p 0.95), so the share reads -11.2,
-and its rising crossing at 24 C comes from that point. The junction
-currents of the output-side diffusions of k = 2 are the same at both
-corners to three digits or better from 50 C up, so at ss, where the
-channel currents are lower, they dominate both senses.
+-156. These points were solved with pull-ups at L 0.15 um, at which the
+k = 1 cell cannot pull its output below VDD/2 in the n sense at tt from
+about 100 C. The pull-ups are drawn at L 0.20 um in four chains to hold
+the off stack below the footer up to 125 C, and the hot bench judges the
+n sense there (Central cells schematic sizing, section 1.1). In the p
+sense at tt 0 C the net current of k = 1 is small and flows the other way
+(r_leak,p 0.95), so the share reads -11.2, and its rising crossing at 24 C
+comes from that point. The junction currents of the output-side
+diffusions of k = 2 are the same at both corners to three digits or better
+from 50 C up, so at ss, where the channel currents are lower, they dominate
+both senses.
 
 4.4 Calibration
 ---------------
