@@ -65,16 +65,19 @@ swing takes the 20% to 80% slew divided by 0.6.
 
 Each point's input starts high, falls once, rises and falls again. Only the
 last two edges are measured, so that the stack nodes start as they do in a
-running ring. Each edge is followed by a settling time of 1 ns plus 160 ns
-for each pF of load per unit of drive, and the output must end within 1% of
-its rail before the next edge, or the corner stops. With 80 ns the rising
-output of eg_lkmon_inv_s3_1 at ss ended at 1.573 V at slew 0.01 ns and the
-sixth load, short of the 1% bound, and with 120 ns that of
+running ring. Each edge is followed by a settling time of a floor plus
+160 ns for each pF of load per unit of drive, and the output must end
+within 1% of its rail before the next edge, or the corner stops. The floor
+is 2.0 ns in the main decks, because at 1.0 ns the four-chain
+eg_lkmon_inv_s3_1 at ss ended short of that bound at the lightest load, and
+1.0 ns in the delay-select decks (section 5.2). With 80 ns per pF the
+rising output of eg_lkmon_inv_s3_1 at ss ended at 1.573 V at slew 0.01 ns
+and the sixth load, short of the 1% bound, and with 120 ns that of
 eg_lkmon_inv_lvtpu_1 at ss ended at 1.5839 V at the smallest slew and the
-largest load. The run folder gets the kit's
-ngspice settings (libs.tech/combined/spinit) as its .spiceinit. The transient
-uses Gear integration with trtol 0.15 and a largest time step of one fifth of
-the input slew, from 1 to 20 ps.
+largest load. The run folder gets the kit's ngspice settings
+(libs.tech/combined/spinit) as its .spiceinit. The transient uses Gear
+integration with trtol 0.15 and a largest time step of one fifth of the
+input slew, from 1 to 20 ps.
 
 The figures are defined in Table 2.
 
@@ -328,7 +331,7 @@ ss_100C_1v60 343.1        345.5        361.0        337.4        6.5
 
 The error is 5.1% at tt and 6.5% at ss, against the specification's 10%.
 The NAND's own chain is 20.6% faster than the monitor's at tt and 19.2% at
-ss, because its A input carries about half the gate area of a monitor
+ss, because its A input carries much less gate area than a monitor
 input. `make ratio`
 also reads the NAND's tt tables at the enable bench's input slews and at the
 Liberty capacitance of eg_lkmon_inv_1's pin A: tpLH 216.9 ps against the
@@ -451,8 +454,9 @@ The following was not done:
 
 - C1 and C0 capacitances are the project's own figures only, and were not
   compared with a second method.
-- The settling rule (1% of the rail) was not tried with a larger floor, so
-  the energy's truncation error is not known beyond that bound.
+- The settling rule (1% of the rail) was not compared with a longer
+  settling time, so the energy's truncation error is not known beyond that
+  bound.
 - eg_lkmon_inv_s3_1 lies 8.8% from its tables on the standard bench, close
   to the 10% that `make ratio` allows, because a real next stage loads its
   falling edge less than the Liberty capacitance does (section 5).
