@@ -274,6 +274,10 @@ are on the flow's don't-use list, so that Yosys and the resizer never pick a
 monitor cell as an inverter. The power grid (block/pdn.tcl) names the supplies
 VPWR and VGND.
 
+The die is 190 x 150 um, and the core is inset by 10 um on every side
+(170 x 130 um), so that S0 to S20 fit in the middle row of the core with
+the tap cells between them.
+
 block/place_ring.tcl runs before global placement. It places S0 to S20 in
 order in the middle row of the core, stepping over the tap cells already
 there, and fixes them. Their nets and the four tap inverters are marked
@@ -295,8 +299,6 @@ commit ea3c04f on two cores.
 
    * - figure
      - value
-   * - die
-     - 150 x 150 um, core 130 x 130 um
    * - cells after synthesis
      - 389, 6073 um2
    * - cells placed, without fill and tap cells
