@@ -52,6 +52,10 @@ it will bring is listed in signoff/pending with its reason.
    * - issue 10
      - Ring block (register, decoder, prescaler, counter, read-out), Icarus
        testbench, routed check, CI order
+   * - issue 35
+     - Hot bench of the n sense at 125 C, hvt pull-ups at L 0.20 um in four
+       chains (eight at drive 2), eg_roen_nand2_1 resized to nine sites,
+       ring block die 190 x 150 um
    * - later
      - Leakage, thermal, ring, tap and trim benches, remaining cells
 
