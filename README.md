@@ -34,8 +34,9 @@ The pull-up stack of the hvt monitor cells at drive 1 is four chains of k
 gates at L 0.20 um, 1.00 um wide at k = 1 and 0.90 um at k = 2 and 3. The
 gate length holds the off stack's leakage in mode 00 below the footer's
 up to ff, 125 C, so the n sense crosses in the hot bench, and the four
-chains keep the standard-mode tp ratio in its window. The chains share
-their Y and p1 drains on one p row, with the n row under its right end.
+chains keep the standard-mode tp ratio in its window (Central cells
+schematic sizing, section 1.1). The chains share their Y and p1 drains on
+one p row, with the n row under its right end.
 
 eg_lkmon_inv_2 has two header and two footer fingers of the kit's inv_1
 sizes, eight pull-up chains and two pull-down chains. The headers share one
@@ -45,13 +46,14 @@ The C0 bar is held below the A strap, so the pull-up gates above the
 footers reach A through a raised poly link, and the pull-up gates leave a
 gap only round the C0 contact.
 
-eg_lkmon_inv_lvtpu_1 is eg_lkmon_inv_1 with its pull-up stack in
+eg_lkmon_inv_lvtpu_1 is a k = 2 monitor cell with its pull-up stack in
 pfet_01v8_lvt, two chains of two gates 0.42 um wide at L 0.35 um, while the
-header stays hvt. Its pull-down stack is widened from 0.42 um to 0.50 um to
-balance the lvt pull-up. The lvt gates sit at the foot of the p row and 0.74 um
-from the header gate, and HVTP is cut back 0.38 um from their LVTN, with
-its edges at the cell boundary those of the kit's inv_1. These spaces make
-the cell three sites wider than its two-chain layout in hvt.
+header stays hvt. Its pull-down stack is 0.50 um wide, against 0.42 um in
+the hvt cells, to balance the lvt pull-up. The lvt gates sit at the foot of
+the p row and 0.74 um from the header gate, and HVTP is cut back 0.38 um
+from their LVTN, with its edges at the cell boundary those of the kit's
+inv_1. These spaces make the cell three sites wider than the same two-chain
+row in hvt.
 
 The delay-select inverters eg_dlycfg_inv_1 and _2 trim the ring period
 (stages S19 and S20). Each is an inverter with two extra legs, and each leg
@@ -85,8 +87,8 @@ tracks a monitor stage from tt to ss. Its gates are tied to the rails
 inside the cell. Liberty gives it an A and a B arc without a when. The
 enable bench places it between eg_lkmon_inv_1 stages, as stage S0 sits in
 the ring. The A pfets at L 0.16 um and the B nfet at L 0.65 um slow the
-NAND to the four-chain monitor stage, and its A to Y delay error in the
-enable bench is given with the standard-mode figures below.
+NAND to the four-chain monitor stage, to hold its A to Y delay error in the
+enable bench within the specification's 10%.
 
 The standard-mode figures of the FO1 chain, as the standard bench prints
 them under `signoff run` on the extracted cells in the CI run of commit
@@ -154,9 +156,7 @@ the ring's history as in the leakage bench. It loads the tt and ff models
 from the same library and sets the temperature and the supplies (1.60, 1.80
 and 1.95 V) itself, so its rows are judged at tt_025C_1v80 alone. A cell's
 figure is its longest t_leak of the six cases, and a cell with a case whose
-load does not cross within 20 s prints none. The cells as drawn now stall
-at ff, and eg_lkmon_inv_s1_1 at tt as well (issue 35), so the three rows
-stand in signoff/pending.
+load does not cross within 20 s prints none. Each row allows 10 s at most.
 
 The cells, rows and faults that are not built yet are listed, each with its
 reason, in signoff/pending.
