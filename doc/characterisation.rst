@@ -45,12 +45,12 @@ process, and both sessions run in parallel.
 
 Table 1. Corners
 
-====== ============= ========================== ======== =======
+====== ============= =========================== ======== =======
 name   library       models (libs.tech/combined) VDD (V)  T (C)
-====== ============= ========================== ======== =======
-tt     tt_025C_1v80  tt                         1.80     25
-ss     ss_100C_1v60  ss                         1.60     100
-====== ============= ========================== ======== =======
+====== ============= =========================== ======== =======
+tt     tt_025C_1v80  tt                          1.80     25
+ss     ss_100C_1v60  ss                          1.60     100
+====== ============= =========================== ======== =======
 
 The tables are 7 by 7. Their input slews and loads are those of the cell_rise
 table of the kit's inverter of the same drive in sky130_fd_sc_hd__tt_025C_1v80

@@ -647,7 +647,7 @@ The k = 3 cell reads within 0.002 of eg_lkmon_inv_1, where the calibrated
 schematic of Table 2 predicted 1.034 and 0.945.
 
 9 eg_lkmon_inv_lvtpu_1
-=====================
+======================
 
 eg_lkmon_inv_lvtpu_1 is a k = 2 monitor cell with two pull-up chains of
 two in pfet_01v8_lvt at L 0.35 um. The header and the footer have the sizes
@@ -712,7 +712,7 @@ n stack     corner ratio rleak n rdut n s n     rleak p rdut p s p
 =========== ====== ===== ======= ====== ======= ======= ====== ======
 
 10 eg_dlycfg_inv_1 and eg_dlycfg_inv_2
-=====================================
+======================================
 
 Each delay-select inverter is a main inverter with two legs beside it. A
 leg is an enable device at the rail in series with an A device at Y, in
