@@ -476,14 +476,14 @@ r_leak,p 1.77 and 3.24.
 7 eg_roen_nand2_1
 =================
 
-The NAND has the monitor's series count in both networks, but only PA and
-NA switch with A. Pon1, Pon2, NB and Non are always on while the ring runs,
-so their middle nodes stay at the rails, and its A input carries half the
-gate area of a two-chain eg_lkmon_inv_1 input. With the provisional sizes
-it is therefore much faster than that monitor stage. The candidates are given in
-Table 18 (`make sizing`, deck benches/sizing_enable.sp). Pon1 is 1.00 / 0.15,
-Pon2 and PA are two fingers and every device not in the table keeps its
-provisional size. nand1 is the provisional size.
+The NAND has the monitor's series count in both networks, but only PA and NA
+switch with A. Pon1, Pon2, NB and Non are always on while the ring runs, so
+their middle nodes stay at the rails, and its A input carries half the gate
+area of a two-chain eg_lkmon_inv_1 input. With the provisional sizes it is
+therefore much faster than that monitor stage. The candidates are given in
+Table 18 (`make sizing`, deck benches/sizing_enable.sp). Pon1 is
+1.00 / 0.15, Pon2 and PA are two fingers and every device not in the table
+keeps its provisional size. nand1 is the provisional size.
 
 Table 18. NAND candidates, W / L in um
 
@@ -619,13 +619,13 @@ v7   1.005    0.964    221.6      199.6      5.1      6.5      345.5      337.4
 v5 reached 0.985 and an error of 2.5% at tt, and v8 1.032 and 8.0%. Their ss
 runs and those of v6 were not read, because the 9-site layouts (v1, v4, v5,
 v6 and v8) fail signoff's drc item with tap and implant errors at the right
-end of the p row (diff/tap.11, nsd.10b, psd.10b, licon.7), where the
-8-site layouts pass. v7 was drawn beside the two-chain monitor stage. It
-keeps eight sites, its ratio lies 0.095 and 0.064 inside the window, and
-its error is 5.1% at tt and 6.5% at ss. The drawn NAND is v7 with PA and NB
-lengthened for the four-chain stage (section 1.1). The provisional layout (two fingers of 1.00 in Pon2 and PA, NA
-and NB at 0.42 / 0.18) read 0.948 and 0.876 with errors of 20.6% and 21.1%
-on the same benches.
+end of the p row (diff/tap.11, nsd.10b, psd.10b, licon.7), where the 8-site
+layouts pass. v7 was drawn beside the two-chain monitor stage. It keeps
+eight sites, its ratio lies 0.095 and 0.064 inside the window, and its error
+is 5.1% at tt and 6.5% at ss. The drawn NAND is v7 with PA and NB lengthened
+for the four-chain stage (section 1.1). The provisional layout (two fingers
+of 1.00 in Pon2 and PA, NA and NB at 0.42 / 0.18) read 0.948 and 0.876 with
+errors of 20.6% and 21.1% on the same benches.
 
 The two-chain monitor cells were drawn with two pull-up chains of
 1.00 / 0.15 um and the n stacks of Table 1. On their extracted netlists and
@@ -677,18 +677,18 @@ p / n (um)           tt    ss    margin tt cal ss cal margin cal
 ==================== ===== ===== ====== ====== ====== ==========
 
 The ratio falls as the fingers widen, because the lvt gates at L 0.35 um
-load the driving stage more than they speed its rising edge. The least
-width that the lvt models bin, 0.42 um, is therefore kept, and the pull-down
-stack is widened instead. The cell was first drawn with the n stack at
-0.42 um, and its extracted netlist read 0.941 at tt and 0.869 at ss under
-the standard bench, 0.025 and 0.061 above the schematic. These offsets of
-the lvt cell itself, rather than those of the two-chain eg_lkmon_inv_1 in
-the cal columns, set the choice. With them the n stack at 0.50 um gives about 1.032
-at tt and 0.970 at ss, a margin of 0.068, while 0.48 um and 0.52 um each
-give about 0.044. The cell is drawn at 0.50 um, and
-its extracted netlist reads 1.033 at tt and 0.960 at ss under the standard
-bench (`signoff sim signoff/egleakmon.toml standard` at both corners, and
-the same in the `signoff run` of `make check` on commit 37d307e).
+load the driving stage more than they speed its rising edge. The least width
+that the lvt models bin, 0.42 um, is therefore kept, and the pull-down stack
+is widened instead. The cell was first drawn with the n stack at 0.42 um,
+and its extracted netlist read 0.941 at tt and 0.869 at ss under the
+standard bench, 0.025 and 0.061 above the schematic. These offsets of the
+lvt cell itself, rather than those of the two-chain eg_lkmon_inv_1 in the
+cal columns, set the choice. With them the n stack at 0.50 um gives about
+1.032 at tt and 0.970 at ss, a margin of 0.068, while 0.48 um and 0.52 um
+each give about 0.044. The cell is drawn at 0.50 um, and its extracted
+netlist reads 1.033 at tt and 0.960 at ss under the standard bench
+(`signoff sim signoff/egleakmon.toml standard` at both corners, and the
+same in the `signoff run` of `make check` on commit 37d307e).
 
 The held-output figures of the drawn size and of the first one are given
 in Table 26. The lvt chains outleak the footer by orders of magnitude, so
