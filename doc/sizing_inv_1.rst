@@ -254,5 +254,6 @@ The following was not done:
   and `signoff` both run with these settings.
 - The first edge of each chain is measured here, from a DC start. On the
   extracted cell the standard bench measures the second edges, where the
-  stack nodes start as they do in a running ring, and reads 1.036 at tt
-  and 0.950 at ss. From the first edge it read 1.105 and 1.010.
+  stack nodes start as they do in a running ring. On the two-chain cell it
+  read 1.036 at tt and 0.950 at ss, and 1.105 and 1.010 from the first
+  edge.
