@@ -291,7 +291,9 @@ unit:
 
 # Each step's wall time goes to build/steps.txt. The standard and enable
 # benches are read at tt, and the leakage and thermal benches at both
-# corners, from signoff's own runs of them rather than run again.
+# corners, from signoff's own runs of them rather than run again. The unit
+# tests and the block's flow each hold one core for most of their time, so
+# they run side by side.
 STEPS := build/steps.txt
 step = @started=$$(date +%s); $(2); status=$$?; \
 	echo "$(1)|$$(( $$(date +%s) - started ))|$$status" >> $(STEPS); exit $$status
@@ -299,10 +301,10 @@ step = @started=$$(date +%s); $(2); status=$$?; \
 check:
 	@mkdir -p build && rm -f $(STEPS)
 	$(call step,cells and views,$(MAKE) extract)
-	$(call step,unit tests,$(MAKE) unit)
 	$(call step,sim,$(MAKE) -j$(JOBS) $(addprefix sim-,$(CORNER)))
-	$(call step,verilog and reference leakage,$(MAKE) verilog refleak)
-	$(call step,block,$(MAKE) block)
+	$(call step,unit tests beside verilog and block,$(MAKE) unit > build/unit.log 2>&1 & tests=$$!; \
+	  $(MAKE) verilog refleak block; flow=$$?; wait $$tests; unit=$$?; cat build/unit.log; \
+	  test $$flow -eq 0 && test $$unit -eq 0)
 	$(call step,implant rules,$(MAKE) implant)
 	$(call step,signoff run,signoff run $(CONFIG))
 	$(call step,ratio,tclsh char/run.tcl ratio build/signoff/egleakmon/spec)
