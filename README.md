@@ -91,24 +91,23 @@ NAND to the four-chain monitor stage, to hold its A to Y delay error in the
 enable bench within the specification's 10%.
 
 The standard-mode figures of the FO1 chain, as the standard bench prints
-them under `signoff run` on the extracted cells in the CI run of commit
-55952d8, are given below with the kit's inverters beside them. The bench
-steps at 2 ps at most and now holds the delay-select chains too, which moved
-the earlier figures by 0.001 at most.
-The specification asks for a tp ratio from 0.9 to 1.1.
+them under `signoff run` on the extracted cells in the make check run of
+commit f99997f, are given below with the kit's inverters beside them. The
+bench steps at 4 ps at most. The specification asks for a tp ratio from 0.9
+to 1.1.
 
 | cell | tp ratio tt_025C_1v80 | tp ratio ss_100C_1v60 | tpLH / tpHL at tt (ps) |
 |---|---|---|---|
-| eg_lkmon_inv_1 | 1.037 | 0.951 | 218.1 / 210.3 |
-| eg_lkmon_inv_s3_1 | 1.037 | 0.948 | 393.9 / 379.8 |
-| eg_lkmon_inv_2 | 1.040 | 0.954 | 218.6 / 210.3 |
-| eg_roen_nand2_1 (B high) | 1.006 | 0.965 | 173.2 / 172.2 |
-| eg_lkmon_inv_s1_1 | 1.059 | 0.979 | 94.4 / 89.1 |
-| eg_lkmon_inv_lvtpu_1 | 1.034 | 0.961 | 248.9 / 240.8 |
-| eg_dlycfg_inv_1, worst code | 1.095 (code 11) | 0.873 (code 00) | 60.1 / 54.9 (code 11) |
-| eg_dlycfg_inv_2, worst code | 1.062 (code 11) | 0.901 (code 00) | 49.5 / 46.6 (code 11) |
-| sky130_fd_sc_hd__inv_1 | 1.443 | 1.336 | 44.5 / 30.9 |
-| sky130_fd_sc_hd__inv_2 | 1.442 | 1.337 | 39.2 / 27.2 |
+| eg_lkmon_inv_1 | 1.045 | 0.959 | 372.6 / 356.6 |
+| eg_lkmon_inv_s3_1 | 1.040 | 0.959 | 675.0 / 649.4 |
+| eg_lkmon_inv_2 | 1.046 | 0.960 | 379.0 / 362.4 |
+| eg_roen_nand2_1 (B high) | 1.022 | 0.969 | 215.5 / 211.0 |
+| eg_lkmon_inv_s1_1 | 1.080 | 0.987 | 166.4 / 154.0 |
+| eg_lkmon_inv_lvtpu_1 | 1.033 | 0.961 | 248.9 / 240.9 |
+| eg_dlycfg_inv_1, worst code | 1.095 (code 11) | 0.873 (code 00) | 60.2 / 54.9 (code 11) |
+| eg_dlycfg_inv_2, worst code | 1.062 (code 11) | 0.900 (code 00) | 49.5 / 46.6 (code 11) |
+| sky130_fd_sc_hd__inv_1 | 1.447 | 1.337 | 44.6 / 30.8 |
+| sky130_fd_sc_hd__inv_2 | 1.447 | 1.338 | 39.3 / 27.2 |
 
 A delay-select inverter is judged by the code whose ratio lies farthest
 from 1. eg_dlycfg_inv_2 lies inside the window at every code. The eight
@@ -121,9 +120,9 @@ given below (delays in ps).
 
 | cell | corner | code 00 | code 01 | code 10 | code 11 | smallest step |
 |---|---|---|---|---|---|---|
-| eg_dlycfg_inv_1 | tt_025C_1v80 | 85.2 | 70.9 | 65.9 | 57.5 | 5.89% (01 to 10) |
-| eg_dlycfg_inv_1 | ss_100C_1v60 | 139.3 | 117.6 | 109.3 | 96.2 | 6.00% (01 to 10) |
-| eg_dlycfg_inv_2 | tt_025C_1v80 | 59.1 | 54.0 | 51.8 | 48.0 | 3.82% (01 to 10) |
+| eg_dlycfg_inv_1 | tt_025C_1v80 | 85.2 | 70.9 | 65.9 | 57.6 | 5.88% (01 to 10) |
+| eg_dlycfg_inv_1 | ss_100C_1v60 | 139.3 | 117.6 | 109.3 | 96.2 | 5.99% (01 to 10) |
+| eg_dlycfg_inv_2 | tt_025C_1v80 | 59.1 | 54.0 | 51.8 | 48.1 | 3.81% (01 to 10) |
 | eg_dlycfg_inv_2 | ss_100C_1v60 | 96.5 | 88.9 | 85.2 | 79.5 | 3.88% (01 to 10) |
 
 Both benches hand their logs to char/trim.tcl (the bench's post script),
@@ -157,6 +156,9 @@ from the same library and sets the temperature and the supplies (1.60, 1.80
 and 1.95 V) itself, so its rows are judged at tt_025C_1v80 alone. A cell's
 figure is its longest t_leak of the six cases, and a cell with a case whose
 load does not cross within 20 s prints none. Each row allows 10 s at most.
+In the make check run of commit f99997f the longest t_leak was 0.955 ms for
+eg_lkmon_inv_s1_1, 0.568 ms for eg_lkmon_inv_1 and 0.358 ms for
+eg_lkmon_inv_2, each with the tt models at 1.95 V.
 
 The cells, rows and faults that are not built yet are listed, each with its
 reason, in signoff/pending.
