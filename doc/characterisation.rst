@@ -24,10 +24,7 @@ Each cell has one fixture for each side state of each arc, one for each input
 pin without an arc, and one for each input state, and every fixture has its
 own supply. A transient of the arc deck simulates every arc fixture of the
 corner at once. The pin and leakage fixtures sit in their own decks, because
-in the arc deck they only slowed every time step. With them, the tt session
-of the four cells had reached 18 of the 49 points after about 13 minutes,
-and without them the whole arc deck took 65 s, both at the earlier settling
-time of section 3. The side states of an arc are those that its when
+in the arc deck they only slowed every time step. The side states of an arc are those that its when
 allows and in which the output follows the related pin. The slowest of them is
 taken at each table point, with its own transition and energy.
 
@@ -70,11 +67,7 @@ running ring. Each edge is followed by a settling time of a floor plus
 within 1% of its rail before the next edge, or the corner stops. The floor
 is 2.0 ns in the main decks, because at 1.0 ns the four-chain
 eg_lkmon_inv_s3_1 at ss ended short of that bound at the lightest load, and
-1.0 ns in the delay-select decks (section 5.2). With 80 ns per pF the
-rising output of eg_lkmon_inv_s3_1 at ss ended at 1.573 V at slew 0.01 ns
-and the sixth load, short of the 1% bound, and with 120 ns that of
-eg_lkmon_inv_lvtpu_1 at ss ended at 1.5839 V at the smallest slew and the
-largest load. The run folder gets the kit's ngspice settings
+1.0 ns in the delay-select decks (section 5.2). The run folder gets the kit's ngspice settings
 (libs.tech/combined/spinit) as its .spiceinit. The transient uses Gear
 integration with trtol 0.15 and a largest time step of one fifth of the
 input slew, from 1 to 20 ps.
@@ -117,8 +110,8 @@ not made with the models under libs.tech/combined, so the reference cells
 are the like-for-like comparison, and the kit's Liberty is given beside them
 for scale.
 
-The figures are given in Table 3. They were printed by `make table` in the
-run of section 6, from the committed lib/, the reference Liberty of that run
+The figures are given in Table 3. They were printed by `make table` on the
+build of section 6, from the committed lib/, the reference Liberty of that run
 and the kit's Liberty at the same corner. The delays are at the first and
 last points of each cell's own table, and the energy at its middle point
 (slew 0.122 ns, load 9.5 fF at drive 1 and 12.9 fF at drive 2), so
@@ -131,18 +124,18 @@ Table 3. Liberty figures
 figure                           inv_1    inv_s3_1 inv_2    nand2_1  ref      ref      kit      kit
                                                                      inv_1    inv_2    inv_1    inv_2
 ================================ ======== ======== ======== ======== ======== ======== ======== ========
-area (um2)                       8.758    10.010   15.014   10.010   3.754    3.754    3.754    3.754
-A capacitance, tt (fF)           6.417    9.029    12.59    3.543    2.422    4.699    2.302    4.459
-A capacitance, ss (fF)           6.291    8.835    12.34    3.482    2.371    4.598    2.240    4.455
-cell_rise, first point, tt (ps)  56.4     77.8     53.7     69.4     24.9     19.3     20.3     17.6
-cell_rise, last point, tt (ps)   3603     4398     3358     4123     2054     1937     1697     1717
-cell_fall, first point, tt (ps)  58.3     84.0     56.5     71.1     13.7     11.2     14.4     11.9
-cell_fall, last point, tt (ps)   2875     3729     2690     3344     1166     1110     1202     1110
-rise_power, tt (fJ)              17.48    24.55    34.47    9.593    6.675    11.66    22.07    32.85
-fall_power, tt (fJ)              -7.199   -11.59   -14.12   0.686    -0.719   -2.887   -16.72   -24.94
-both edges, tt (fJ)              10.28    12.96    20.35    10.28    5.956    8.775    5.345    7.913
-cell leakage, tt (nW)            0.00271  0.00271  0.00541  0.00205  0.00146  0.00292  0.00533  0.00425
-cell leakage, ss (nW)            0.00210  0.00208  0.00418  0.00641  0.00517  0.00679  4.026    4.574
+area (um2)                       13.76    18.77    25.02    11.26    3.754    3.754    3.754    3.754
+A capacitance, tt (fF)           11.84    17.13    23.92    3.619    2.423    4.7      2.302    4.459
+A capacitance, ss (fF)           11.47    16.6     23.17    3.557    2.371    4.598    2.24     4.455
+cell_rise, first point, tt (ps)  79.57    107.9    78.59    73.63    24.9     19.23    20.34    17.56
+cell_rise, last point, tt (ps)   3425     4044     3201     4268     2054     1937     1697     1717
+cell_fall, first point, tt (ps)  91.05    130.8    88.68    95.41    13.71    11.24    14.37    11.94
+cell_fall, last point, tt (ps)   2931     3833     2746     4587     1166     1110     1202     1110
+rise_power, tt (fJ)              34.35    49.69    69.24    10.09    6.679    11.67    22.07    32.85
+fall_power, tt (fJ)              -16.49   -26.77   -34.36   0.5115   -0.7197  -2.888   -16.72   -24.94
+both edges, tt (fJ)              17.86    22.93    34.87    10.6     5.959    8.777    5.345    7.913
+cell leakage, tt (nW)            0.001042 0.001041 0.002087 0.001988 0.00146  0.002917 0.005327 0.004248
+cell leakage, ss (nW)            0.002182 0.002182 0.004363 0.007587 0.005173 0.006791 4.026    4.574
 ================================ ======== ======== ======== ======== ======== ======== ======== ========
 
 The egleakmon cells are named without their eg_lkmon_ or eg_roen_ prefix
@@ -158,15 +151,12 @@ the kit's figure at tt, and at ss 0.0052 nW against 4.03 nW, about 780
 times less. A gap between the library and the kit's Liberty therefore says
 little about the library, and the reference columns are the ones to read.
 
-Set beside the reference inv_1 at tt, eg_lkmon_inv_1 has 2.3 times the
-area and 2.6 times the input capacitance. Its cell_rise is 2.3 and 1.8
-times as long at the first and last points and its cell_fall 4.3 and 2.5
-times, because both networks are stacks behind a DUT. It takes 1.7 times
-the energy of both edges and leaks 1.9 times as much at tt, while at ss it
-leaks 0.41 times as much, because its off network is a stack. The
-thousandfold gap at ss that an earlier revision of this section put down
-to the L 0.18 bin of the stacked nfets lies in fact between the kit's
-Liberty and these models, as the reference inv_1 shows.
+Set beside the reference inv_1 at tt, eg_lkmon_inv_1 has 3.7 times the
+area and 4.9 times the input capacitance. Its cell_rise is 3.2 and 1.7
+times as long at the first and last points and its cell_fall 6.6 and 2.5
+times, because both networks are stacks behind a DUT. It takes 3.0 times
+the energy of both edges. It leaks 0.71 times as much at tt and 0.42 times
+at ss, because its off network is a stack.
 
 The two characterisers share the load's energy between the edges in
 different ways. Here the rising edge carries the whole C V^2 of the load
@@ -207,49 +197,62 @@ library cell (the NAND with B high) and for sky130_fd_sc_hd__inv_1 and
 __inv_2, each stage loaded by the next. The cells are placed by position in
 the .subckt order, so a cell whose ports move leaves standard mode and its
 measure fails. The middle stage is measured on the second period of a 10 ns
-input pulse. On the first period, where the stack nodes start from their DC
-levels, eg_lkmon_inv_1 read 1.105 at tt and 1.010 at ss. The figures under
-`signoff run` on the extracted cells are given in Table 5.
+input pulse, because on the first the stack nodes start from their DC
+levels. The bench steps at 4 ps at most. The figures under `signoff run` on
+the extracted cells, in the make check run of f99997f, are given in Table 5.
 
 Table 5. FO1 chain, extracted cells
 
 ====================== ============ ======= ======= =========
 cell                   corner       tpLH    tpHL    tp ratio
 ====================== ============ ======= ======= =========
-eg_lkmon_inv_1         tt_025C_1v80 218.1   210.3   1.037
-eg_lkmon_inv_s3_1      tt_025C_1v80 393.7   379.8   1.037
-eg_lkmon_inv_2         tt_025C_1v80 218.6   210.3   1.039
-eg_roen_nand2_1        tt_025C_1v80 173.1   172.2   1.005
-sky130_fd_sc_hd__inv_1 tt_025C_1v80 44.5    30.9    1.442
-sky130_fd_sc_hd__inv_2 tt_025C_1v80 39.2    27.2    1.441
-eg_lkmon_inv_1         ss_100C_1v60 343.2   361.0   0.951
-eg_lkmon_inv_s3_1      ss_100C_1v60 623.5   657.6   0.948
-eg_lkmon_inv_2         ss_100C_1v60 344.2   361.0   0.953
-eg_roen_nand2_1        ss_100C_1v60 281.3   291.7   0.964
-sky130_fd_sc_hd__inv_1 ss_100C_1v60 66.0    49.4    1.336
-sky130_fd_sc_hd__inv_2 ss_100C_1v60 57.7    43.2    1.337
+eg_lkmon_inv_1         tt_025C_1v80 372.6   356.6   1.045
+eg_lkmon_inv_s3_1      tt_025C_1v80 675.0   649.4   1.040
+eg_lkmon_inv_2         tt_025C_1v80 379.0   362.4   1.046
+eg_roen_nand2_1        tt_025C_1v80 215.5   211.0   1.022
+eg_lkmon_inv_s1_1      tt_025C_1v80 166.4   154.0   1.080
+eg_lkmon_inv_lvtpu_1   tt_025C_1v80 248.9   240.9   1.033
+sky130_fd_sc_hd__inv_1 tt_025C_1v80 44.6    30.8    1.447
+sky130_fd_sc_hd__inv_2 tt_025C_1v80 39.3    27.2    1.447
+eg_lkmon_inv_1         ss_100C_1v60 575.8   600.5   0.959
+eg_lkmon_inv_s3_1      ss_100C_1v60 1053.9  1098.5  0.959
+eg_lkmon_inv_2         ss_100C_1v60 586.1   610.7   0.960
+eg_roen_nand2_1        ss_100C_1v60 354.9   366.2   0.969
+eg_lkmon_inv_s1_1      ss_100C_1v60 250.7   254.0   0.987
+eg_lkmon_inv_lvtpu_1   ss_100C_1v60 392.6   408.6   0.961
+sky130_fd_sc_hd__inv_1 ss_100C_1v60 66.1    49.4    1.337
+sky130_fd_sc_hd__inv_2 ss_100C_1v60 57.7    43.2    1.338
 ====================== ============ ======= ======= =========
 
-Delays are in ps. Every library cell lies inside the specification's 0.9 to
-1.1 at both corners, the nearest 0.048 from a limit (eg_lkmon_inv_s3_1 at
-ss).
+Delays are in ps. Every monitor cell and the NAND lie inside the
+specification's 0.9 to 1.1 at both corners, the nearest 0.020 from a limit
+(eg_lkmon_inv_s1_1 at tt). The delay-select inverters are given in
+section 5.2.
 
 `make ratio` runs the same bench at tt with ngspice alone and reads the tt
 Liberty of each library cell at the bench's measured input slews and at the
 Liberty capacitance of its pin A. `make check` makes the same comparison on
-the tt log of signoff's own run of the bench, so the bench is not run twice. The results are given in Table 6.
+the tt log of signoff's own run of the bench, so the bench is not run twice.
+The check allows 10%, and a cell past it is printed as a miss without its
+Liberty delays. The results of the ratio step on the logs of the make check
+run of f99997f are given in Table 6.
 
 Table 6. Standard bench against the tt Liberty
 
-================= ============ ============ ============ ============
-cell              bench ratio  Liberty      difference   Liberty tpLH
-                               ratio                     / tpHL (ps)
-================= ============ ============ ============ ============
-eg_lkmon_inv_1    1.0369       0.9801       +5.8%        204.8 / 209.0
-eg_lkmon_inv_s3_1 1.0366       0.9526       +8.8%        359.1 / 376.9
-eg_lkmon_inv_2    1.0393       0.9770       +6.4%        205.5 / 210.4
-eg_roen_nand2_1   1.0053       1.0195       -1.4%        170.5 / 167.3
-================= ============ ============ ============ ============
+==================== ============ ============ ============ ============
+cell                 bench ratio  Liberty      difference   Liberty tpLH
+                                  ratio                     / tpHL (ps)
+==================== ============ ============ ============ ============
+eg_lkmon_inv_1       1.0449       0.9260       +12.8%       miss
+eg_lkmon_inv_s3_1    1.0395       0.8866       +17.2%       miss
+eg_lkmon_inv_2       1.0457       0.9318       +12.2%       miss
+eg_roen_nand2_1      1.0215       0.9611       +6.3%        204.2 / 212.5
+eg_lkmon_inv_s1_1    1.0805       0.9996       +8.1%        160.4 / 160.4
+eg_lkmon_inv_lvtpu_1 1.0335       1.0765       -4.0%        254.5 / 236.5
+==================== ============ ============ ============ ============
+
+eg_lkmon_inv_1, eg_lkmon_inv_s3_1 and eg_lkmon_inv_2 miss the tolerance,
+and the misses stand in signoff/pending as library:check:liberty_ratio.
 
 The chain's ratio lies above the tables', and benches/tail.sp shows why.
 It drives stage 3 of an FO1 chain of each cell in three ways: by stage 2 of
@@ -257,9 +260,9 @@ the chain with stage 4 as its load, as in the standard bench; by a straight
 ramp with the 20% to 80% times of stage 2's edges and the same stage 4 as
 its load; and by that ramp with a capacitor of the Liberty's pin A
 capacitance as its load, as in the characteriser. `make tail` runs it at tt
-and reads the tables at the chain's slews. Its largest time step is 5 ps,
-against 1 ps in the standard bench, so its chain delays lie within 1.9 ps
-of Table 5's. The results of the run of section 6 are given in Table 7.
+and reads the tables at the chain's slews. The results of `make tail` on
+commit 18337ca, which holds the same cells and Liberty as f99997f, are given
+in Table 7.
 
 Table 7. One chain stage at tt, driven and loaded three ways
 
@@ -268,46 +271,43 @@ cell              tpLH chain,  tpHL chain,  ratio chain, chain over   load share
                   ramp, lumped ramp, lumped ramp, lumped tables
                   (ps)         (ps)
 ================= ============ ============ ============ ============ ============ ============
-eg_lkmon_inv_1    217.2        210.5        1.0318       +5.3%        +8.2%        -2.9%
-                  199.4        187.6        1.0631
-                  206.0        209.7        0.9821
-eg_lkmon_inv_s3_1 391.8        380.2        1.0305       +8.4%        +9.6%        -1.6%
-                  353.6        337.7        1.0470
-                  360.1        376.8        0.9555
-eg_lkmon_inv_2    217.8        210.5        1.0344       +5.9%        +8.3%        -2.9%
-                  199.7        187.5        1.0648
-                  206.1        209.7        0.9828
-eg_roen_nand2_1   173.1        172.2        1.0051       -1.6%        +0.0%        -1.2%
-                  158.6        155.9        1.0175
-                  170.0        167.1        1.0174
+eg_lkmon_inv_1    371.1        357.0        1.0395       +12.4%       +15.4%       -2.6%
+                  340.8        319.5        1.0667
+                  340.3        368.2        0.9244
+eg_lkmon_inv_s3_1 670.8        650.3        1.0315       +16.8%       +17.1%       -0.4%
+                  603.5        582.8        1.0355
+                  595.5        673.4        0.8843
+eg_lkmon_inv_2    377.4        362.8        1.0402       +11.8%       +15.0%       -2.5%
+                  346.0        324.5        1.0665
+                  347.2        374.4        0.9273
+eg_roen_nand2_1   215.4        211.0        1.0210       +6.3%        +2.9%        +3.5%
+                  191.1        193.7        0.9861
+                  202.8        211.5        0.9587
 ================= ============ ============ ============ ============ ============ ============
 
-The stage with the lumped load lies within 0.8% of the tables on both edges
+The stage with the lumped load lies within 0.7% of the tables on both edges
 of every cell, so the tables hold for the load that they assume. The step
 from the lumped load to the real next stage is what lifts the ratio. The
 next stage has drawn only part of its full-swing input charge when the
-driving stage crosses 50%, and less on the driving stage's falling edge
-(tpHL 10.5% shorter than with the lumped load for eg_lkmon_inv_1) than on
-its rising edge (3.2% shorter). The driving stage's edges work the other
-way, because they end slowly. Stage 2's falling edge of eg_lkmon_inv_1 takes
-627 ps from 20% of VDD to 10 mV, where the ramp takes 42 ps, and that of
-eg_lkmon_inv_s3_1 takes 1119 ps. Driven by the chain, stage 3 is slower on
-both edges than driven by the ramp, by 12% on tpHL and 9% on tpLH for
-eg_lkmon_inv_1, so the chain's drive lowers the ratio by 1.2% to 2.9%. The
-NAND's next stage switches a single device in each network and loads both
-edges alike.
+driving stage crosses 50%, and for eg_lkmon_inv_1 this shortens the driving
+stage's falling edge (tpHL 13.2% shorter than with the lumped load) while
+its rising edge stays within 0.2%. The driving stage's edges work the other
+way, because they end slowly. Stage 2's falling edge of eg_lkmon_inv_1
+takes 1145 ps from 20% of VDD to 10 mV, where the ramp takes 70 ps, and
+that of eg_lkmon_inv_s3_1 takes 2059 ps. Driven by the chain, stage 3 is
+slower on both edges than driven by the ramp, by 12% on tpHL and 9% on tpLH
+for eg_lkmon_inv_1, so the chain's drive lowers the ratio of the monitor
+cells by 0.4% to 2.6%. For the NAND it raises the ratio by 3.5%.
 
-An earlier revision of this section put the gap down to the tail alone, from
-a probe that was not kept. The bench shows that the tail lowers the ratio
-and that the load raises it. The bench's tail share is the effect of the
-chain's whole edges against the ramp, of which the slow end of the falling
-edge is one part. eg_lkmon_inv_s3_1 lies 8.4% above its tables in this bench
-and 8.8% in `make ratio`, against the 10% that `make ratio` allows, because
-its load share is the largest (+9.6%) and its tail share the smallest of the
-monitor cells (-1.6%). With cell_rise and cell_fall exchanged the Liberty
-ratio of eg_lkmon_inv_1 is 0.788 (+31%), and with the two input slews
-exchanged it is 1.269 (-18%), both of which the unit tests show to be
-caught.
+The bench therefore puts the gap on the chain's load. The load share is
++15.4%, +17.1% and +15.0% for eg_lkmon_inv_1, eg_lkmon_inv_s3_1 and
+eg_lkmon_inv_2, and the tail share takes back 2.6%, 0.4% and 2.5% of it.
+The tail share is the effect of the chain's whole edges against the ramp,
+of which the slow end of the falling edge is one part. eg_lkmon_inv_s3_1
+lies furthest from its tables, 16.8% in this bench and 17.2% in the ratio
+step, because its load share is the largest and its tail share the
+smallest. The unit tests show that a Liberty with cell_rise and cell_fall
+exchanged, or with the two input slews exchanged, is caught.
 
 5.1 Enable bench
 ----------------
@@ -317,7 +317,7 @@ chain of eg_lkmon_inv_1, where it sits between monitor stages as stage S0
 does in the ring, and compares its A to Y delays with stage 4 of the plain
 chain. roen_delay_error_pct is the larger of the two edge errors. The
 NAND's own FO1 chain is printed beside it. The figures under `signoff run`
-are given in Table 8.
+in the make check run of f99997f are given in Table 8.
 
 Table 8. Enable bench, extracted cells
 
@@ -325,35 +325,33 @@ Table 8. Enable bench, extracted cells
 corner       monitor      NAND         monitor      NAND         error (%)
              tpLH (ps)    tpLH (ps)    tpHL (ps)    tpHL (ps)
 ============ ============ ============ ============ ============ ============
-tt_025C_1v80 218.1        221.6        210.3        199.6        5.1
-ss_100C_1v60 343.1        345.5        361.0        337.4        6.5
+tt_025C_1v80 372.2        370.6        356.8        351.2        1.6
+ss_100C_1v60 575.5        561.5        600.6        603.4        2.4
 ============ ============ ============ ============ ============ ============
 
-The error is 5.1% at tt and 6.5% at ss, against the specification's 10%.
-The NAND's own chain is 20.6% faster than the monitor's at tt and 19.2% at
-ss, because its A input carries much less gate area than a monitor
-input. `make ratio`
-also reads the NAND's tt tables at the enable bench's input slews and at the
-Liberty capacitance of eg_lkmon_inv_1's pin A: tpLH 216.9 ps against the
-bench's 221.6 ps (+2.2%) and tpHL 203.3 ps against 199.6 ps (-1.8%). The
-check allows 25%, and its unit tests catch a delay twice or half as long.
+The error is 1.6% at tt and 2.4% at ss, against the specification's 10%.
+The NAND's own chain is 42.1% faster than the monitor's at tt and 39.0% at
+ss, because its A input carries much less gate area than a monitor input.
+The ratio step also reads the NAND's tt tables at the enable bench's input
+slews and at the Liberty capacitance of eg_lkmon_inv_1's pin A: tpLH
+349.1 ps against the bench's 370.6 ps (+6.2%) and tpHL 396.8 ps against
+351.2 ps (-11.5%). The check allows 25%, and its unit tests catch a delay
+twice or half as long.
 
 One delay was also set against a first-order estimate, whose arithmetic was
-evaluated once outside the project's scripts. `make hand` gives, at tt, the
-pull-down current with A and B high as 61.36 uA with Y at 1.8 V and 57.04 uA
-at 0.9 V, the pull-up current with A low as 48.45 uA at 0 V and 44.58 uA at
-0.9 V, and the small-signal capacitance of Y at 0.9 V as 2.16 fF and 2.30 fF
-in the two states. With the 6.418 fF of eg_lkmon_inv_1's pin A as the load,
-a step input would give tpHL = (6.418 + 2.158) fF x 0.9 V / 59.20 uA = 130.4
-ps and tpLH = (6.418 + 2.296) fF x 0.9 V / 46.51 uA = 168.6 ps. The ramp
-input is added by the usual first-order approximation tp = sqrt(tstep^2 +
-(tr/2)^2), with tr the 10% to 90% time of the bench's input (177.2 ps rising
-and 135.4 ps falling). This gives 157.6 ps and 181.7 ps, against the bench's
-199.6 ps and 221.6 ps, ratios of 1.27 and 1.22. The estimate leaves out the
-charge of the NAND's inner nodes and the coupling from A to Y, both of which
-slow the bench. A bench error of a factor of 2 would show as a ratio near
-2.5 or 0.6. A swapped edge would not show, because the two edges of the NAND
-differ by 11% in the bench and by 15% in the estimate.
+evaluated once outside the project's scripts. `make hand`, run on the build
+of section 6, gives at tt the pull-down current with A and B high as
+41.69 uA with Y at 1.8 V and 39.20 uA at 0.9 V, the pull-up current with A
+low as 46.77 uA at 0 V and 43.41 uA at 0.9 V, and the small-signal
+capacitance of Y at 0.9 V as 2.38 fF and 2.25 fF in the two states. With the
+11.84 fF of eg_lkmon_inv_1's pin A as the load, a step input would give
+tpHL = (11.84 + 2.38) fF x 0.9 V / 40.44 uA = 316.6 ps and
+tpLH = (11.84 + 2.25) fF x 0.9 V / 45.09 uA = 281.3 ps, against the bench's
+351.2 ps and 370.6 ps, ratios of 1.11 and 1.32. The estimate leaves out the
+input ramp, the charge of the NAND's inner nodes and the coupling from A to
+Y, all of which slow the bench. A bench error of a factor of 2 would show
+as a ratio near 2.5 or 0.6. A swapped edge would not show, because the
+estimate puts tpLH 11% below tpHL where the bench puts it 5.5% above.
 
 5.2 Delay-select inverters
 --------------------------
@@ -364,11 +362,12 @@ capacitance and no arc. Their fixtures sit in three decks of their own
 (char_dlycfg, pins_dlycfg and leakage_dlycfg), after those of the other
 cells, because fixtures that share a deck share its time steps and
 operating point and would move the figures of the cells already there. The
-arc deck of the two cells took 212.7 s at tt and 221.4 s at ss in
-`make check` on commit eee2520 (six cores), against about 130 s for the
-arc deck of the six other cells and the two references. The A capacitance
-of the Liberty is that of code 00, the slowest state, and the other codes
-lie within 0.8% of it (7.168 fF to 7.225 fF for eg_dlycfg_inv_1 at tt).
+arc deck of the two cells took 344.8 s at tt and 333.4 s at ss in the make
+check run of f99997f, against 334.3 s and 303.4 s for the arc deck of the
+six other cells and the two references. The A capacitance of the Liberty
+is that of code 00, the slowest state, and the other codes lie within 1.0%
+of it (7.168 fF to 7.225 fF for eg_dlycfg_inv_1 at tt and 7.015 fF to
+7.083 fF at ss).
 
 The standard bench runs a chain of each cell at every code. Its figures in
 the same run are given in Table 9.
@@ -381,29 +380,24 @@ cell            corner       code tpLH    tpHL    tp ratio
 eg_dlycfg_inv_1 tt_025C_1v80 00   81.3    89.1    0.912
 eg_dlycfg_inv_1 tt_025C_1v80 01   71.0    70.9    1.002
 eg_dlycfg_inv_1 tt_025C_1v80 10   66.3    65.5    1.013
-eg_dlycfg_inv_1 tt_025C_1v80 11   60.1    54.9    1.095
+eg_dlycfg_inv_1 tt_025C_1v80 11   60.2    54.9    1.095
 eg_dlycfg_inv_1 ss_100C_1v60 00   129.8   148.7   0.873
 eg_dlycfg_inv_1 ss_100C_1v60 01   113.5   121.7   0.933
-eg_dlycfg_inv_1 ss_100C_1v60 10   106.2   112.3   0.945
+eg_dlycfg_inv_1 ss_100C_1v60 10   106.2   112.4   0.945
 eg_dlycfg_inv_1 ss_100C_1v60 11   96.3    96.2    1.001
-eg_dlycfg_inv_2 tt_025C_1v80 00   57.4    60.8    0.945
+eg_dlycfg_inv_2 tt_025C_1v80 00   57.5    60.8    0.945
 eg_dlycfg_inv_2 tt_025C_1v80 01   54.1    54.0    1.002
 eg_dlycfg_inv_2 tt_025C_1v80 10   52.0    51.6    1.008
 eg_dlycfg_inv_2 tt_025C_1v80 11   49.5    46.6    1.062
-eg_dlycfg_inv_2 ss_100C_1v60 00   91.4    101.5   0.901
+eg_dlycfg_inv_2 ss_100C_1v60 00   91.4    101.6   0.900
 eg_dlycfg_inv_2 ss_100C_1v60 01   86.1    91.8    0.938
-eg_dlycfg_inv_2 ss_100C_1v60 10   82.8    87.6    0.946
+eg_dlycfg_inv_2 ss_100C_1v60 10   82.8    87.6    0.945
 eg_dlycfg_inv_2 ss_100C_1v60 11   78.8    80.2    0.982
 =============== ============ ==== ======= ======= =========
 
 Delays are in ps. The ratio rises with the code at both corners. Code 00 of
 eg_dlycfg_inv_1 falls outside the window at ss and code 11 lies 0.005 inside
-it at tt. A chain of the same extracted cell measured on the first edges
-after the operating point, rather than on the second period, read 0.953
-(tt) and 0.912 (ss) at code 00 and 1.095 and 1.001 at code 11. That points
-to the inner nodes of the disabled legs, which float and keep the charge of
-earlier edges, since at code 11 no leg is disabled. The first-edge chain
-was a scratch deck outside the project and was not kept.
+it at tt.
 
 `make ratio` sets each code's mean of tpLH and tpHL against the arc of that
 code at the bench's input slews and the Liberty capacitance of A, which is
@@ -416,36 +410,43 @@ Table 10. Delay-select chain against the tt Liberty
 cell            code bench mean Liberty mean difference
                      (ps)       (ps)
 =============== ==== ========== ============ ==========
-eg_dlycfg_inv_1 00   85.2       82.7         +3.0%
-eg_dlycfg_inv_1 01   70.9       68.7         +3.1%
+eg_dlycfg_inv_1 00   85.2       82.8         +3.0%
+eg_dlycfg_inv_1 01   70.9       68.8         +3.1%
 eg_dlycfg_inv_1 10   65.9       64.2         +2.6%
-eg_dlycfg_inv_1 11   57.5       55.9         +2.9%
+eg_dlycfg_inv_1 11   57.6       56.0         +2.9%
 eg_dlycfg_inv_2 00   59.1       57.8         +2.3%
-eg_dlycfg_inv_2 01   54.0       52.7         +2.6%
-eg_dlycfg_inv_2 10   51.8       50.6         +2.2%
-eg_dlycfg_inv_2 11   48.0       46.8         +2.5%
+eg_dlycfg_inv_2 01   54.0       52.7         +2.5%
+eg_dlycfg_inv_2 10   51.8       50.7         +2.2%
+eg_dlycfg_inv_2 11   48.1       46.9         +2.5%
 =============== ==== ========== ============ ==========
 
 6 Runs
 ======
 
-The figures of sections 4 and 5 come from the CI run that the report
-egleakmon CI times describes in section 2 (commit ae754da, two cores): the
-committed Liberty, which `make check` rebuilds and signoff's rebuilt check
-compares, the reference Liberty and `make refleak` of that run, `signoff run signoff/egleakmon.toml` and the
-ratio step. `make table` and `make tail` were run after it on the same
-build, and `make hand` at tt in an earlier revision. The tt session took
-132.4 s for the 49 transients of the arc deck and the ss session 138.1 s,
-with the two reference cells in both, against 125.6 s and 124.2 s without
-them in an earlier two-core run.
+The figures of sections 4 and 5 come from the make check run of commit
+f99997f on branch merge-trial, on six cores: the committed Liberty, which
+`make check` rebuilds and signoff's rebuilt check compares, the reference
+Liberty and `make refleak` of that run, and `signoff run
+signoff/egleakmon.toml`. The ratio step was run on the tt logs of that
+signoff run. `make table` and `make hand` were run after it on the same
+build, and `make tail` on commit 18337ca, which holds the same cells and
+Liberty. The tt session took 334.3 s for the 49 transients of the arc deck
+and the ss session 303.4 s, with the two reference cells in both.
+
+The delay-select entries of both corner libraries are byte-identical to
+those of the Liberty that this run replaced, while those of the monitor
+cells and the NAND changed.
 
 signoff's arcs check, run in the same job, compares each table at a grid
 point and at a sharp bend with its own ngspice run, within 5% or 2 ps,
 together with the A capacitance (and B for the NAND), three leakage states
-and the energy. It passed at both corners for the four cells. It did not
-simulate the capacitance of C1 and C0, because no input sequence within the
-legal set "!C1 & C0" moves them, and it does not judge the reference cells,
-which are not in the library.
+and the energy. It passed 231 of its 232 items. The leakage of
+eg_lkmon_inv_2 at tt in state !A&!C1&C0 failed, with 0.01295 pW in the
+Liberty against 0.008197 pW from signoff at gmin 1e-15 S (6.493 pW at its
+configured gmin), so the run ended with SIGNOFF FAIL. The arcs check did
+not simulate the capacitance of C1 and C0, because no input sequence within
+the legal set "!C1 & C0" moves them, and it does not judge the reference
+cells, which are not in the library.
 
 7 Open items
 ============
@@ -457,9 +458,13 @@ The following was not done:
 - The settling rule (1% of the rail) was not compared with a longer
   settling time, so the energy's truncation error is not known beyond that
   bound.
-- eg_lkmon_inv_s3_1 lies 8.8% from its tables on the standard bench, close
-  to the 10% that `make ratio` allows, because a real next stage loads its
-  falling edge less than the Liberty capacitance does (section 5).
+- eg_lkmon_inv_1, eg_lkmon_inv_s3_1 and eg_lkmon_inv_2 lie 12.8%, 17.2%
+  and 12.2% from their tables on the standard bench, past the 10% that the
+  ratio step allows, because a real next stage loads the output more than
+  the Liberty capacitance does (section 5). The misses stand in
+  signoff/pending as library:check:liberty_ratio.
+- The leakage arc of eg_lkmon_inv_2 at tt in state !A&!C1&C0 misses
+  signoff's arcs check (section 6), and the cause is not established.
 - The tail bench runs at tt only.
 - The C1 and C0 capacitances of eg_lkmon_inv_s3_1 and eg_lkmon_inv_2 were
   not compared with a hand figure. The unit test does so for
