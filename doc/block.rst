@@ -100,8 +100,8 @@ leaves the ring, in mode 00 and in mode 11 alike.
 S19 and S20 trim the ring period. D0 enables the weight-1 leg of each and D1
 the weight-2 leg, and the period falls as the code rises. The delay of each
 code is given in Table 2a, as the mean of tpLH and tpHL of the cell in an
-FO1 chain of itself (the trim bench under `signoff run` of `make check` on
-commit eee2520). In the ring S19 drives S20 and S20 drives S0 and the tap,
+FO1 chain of itself (the trim bench under `signoff run` in the make check
+run of commit f99997f). In the ring S19 drives S20 and S20 drives S0 and the tap,
 so their loads differ from the chain's, and the Liberty arc of each code
 gives the delay at the routed load.
 
@@ -120,7 +120,7 @@ gives the delay at the routed load.
      - 85.2
      - 70.9
      - 65.9
-     - 57.5
+     - 57.6
    * - S19
      - ss_100C_1v60
      - 139.3
@@ -132,7 +132,7 @@ gives the delay at the routed load.
      - 59.1
      - 54.0
      - 51.8
-     - 48.0
+     - 48.1
    * - S20
      - ss_100C_1v60
      - 96.5
@@ -218,10 +218,10 @@ to within one REF cycle over 2^div periods. A measurement takes about
 85.9 s.
 
 Each phase of the divided output must last at least two REF cycles, or the
-synchroniser aliases and a wrong count reads as valid. In standard mode div
-must therefore be 4 or more at every corner, since 16 ring periods of about
-4 ns at ff_n40C_1v95 last 64 ns against 40 ns. The ring period of each corner
-will be given here when the ring bench lands.
+synchroniser aliases and a wrong count reads as valid. At 50 MHz, 2^div
+ring periods must therefore last 40 ns or more at the fastest corner. No
+ring bench has measured the ring period yet, so the smallest div is not
+given here.
 
 1.5 Read-out
 ------------
@@ -290,8 +290,9 @@ and the tap (4 ns) as asynchronous clocks and disable timing from A to Y of
 S0 to break the ring's loop. CAP, RST_N and RO_EN are static while the
 clocks that read them run.
 
-The figures of the block are given in Table 4. They come from the CI run of
-commit ea3c04f on two cores.
+The figures of the block are given in Table 4. They come from the flow's
+reports and signoff's routed check in the make check run of commit f99997f,
+with the flow on two cores.
 
 .. list-table:: Table 4. Block figures
    :header-rows: 1
@@ -300,23 +301,23 @@ commit ea3c04f on two cores.
    * - figure
      - value
    * - cells after synthesis
-     - 389, 6073 um2
+     - 408, 6361 um2
    * - cells placed, without fill and tap cells
-     - 421, of which 152 are flip-flops or latches and 24 clock buffers
+     - 438, of which 156 are flip-flops or latches and 24 clock buffers
        and inverters
-   * - area of those cells and the 220 tap cells
-     - 6909 um2, 42% of the core
+   * - area of those cells and the 294 tap cells
+     - 7233 um2, 33% of the core
    * - instances with fill and tap cells
-     - 2140
-   * - ring row, read back from the final database
-     - S0 to S20 in order in the row at y = 73.44 um, from x = 41.4 um to
-       112.24 um, with tap cells between some stages
+     - 2781
    * - worst setup slack at tt, by the flow's own timing report
-     - 3.40 ns (signoff does not check the block's timing)
+     - 3.39 ns (signoff does not check the block's timing)
+   * - signoff's routed check
+     - drc by Magic and KLayout without violation, lvs with 7887 devices
+       matched
 
 The plan estimated about 1,800 um2 of cells. The 32-bit counter, the
 34-bit capture and read-out registers and the 15-bit register with its copy
-make up most of the 4109 um2 of sequential cells.
+make up most of the 4169 um2 of sequential cells.
 
 The flow's wall time and peak memory are given in the report egleakmon CI
 times, with the CI run that made them.
@@ -332,7 +333,8 @@ takes a leakage time for its slow edge, so that the tap carries a 2.6 ns
 pulse once a period. A count passes when it lies within one REF cycle of
 2^div x T / T_REF. The cases and their readings are given in Table 5. They
 come from `tclsh tests/all.tcl block` on the tree that was committed with the
-block, and the same file runs with the unit tests of every CI run.
+block, and the same file runs with the unit tests of every CI run. In the
+make check run of commit f99997f all 14 cases passed.
 
 .. list-table:: Table 5. Testbench cases
    :header-rows: 1
