@@ -161,13 +161,11 @@ load's input.
 2 Results
 =========
 
-The figures come from the leakage bench of the `make check` run on commit
-1d9e556 (its `signoff run` step), at both corners. The bench's own time is
-not printed. The first and last files of its run folders are 29 s apart at
-tt and 11 s at ss, while other benches of the same run were active, so
-these are wall times only. Every figure is printed again by every CI run,
-under `signoff run`. Every point of both corners is a DC value, with its
-three references within 0.14 mV and its KCL closure within 0.02%.
+The figures come from the leakage bench of the `make check` run of commit
+f99997f (its `signoff run` step), at both corners. That run was made on
+six cores outside CI. Every CI run prints every figure again, under
+`signoff run`. Every point of both corners is a DC value, with its three
+references within 0.11 mV and its KCL closure within 0.014%.
 
 2.1 Ratios and shares
 ---------------------
@@ -175,7 +173,7 @@ three references within 0.14 mV and its KCL closure within 0.02%.
 The held-output ratios and shares are given in Table 2 (tt) and Table 3
 (ss).
 
-.. list-table:: Table 2. Held output at tt_025C_1v80
+.. list-table:: Table 2. Held output at tt_025C_1v80, make check run of f99997f
    :header-rows: 1
    :widths: 16 14 14 14 14 14 14
 
@@ -187,42 +185,42 @@ The held-output ratios and shares are given in Table 2 (tt) and Table 3
      - p, k = 2
      - p, k = 3
    * - r_leak
-     - 11.0
-     - 34.3
-     - 44.5
-     - 1.89
-     - 4.05
-     - 4.82
+     - 34.2
+     - 49.1
+     - 50.6
+     - 2.04
+     - 5.03
+     - 6.42
    * - DUT share s
-     - 1.07
-     - 1.00
+     - 1.01
      - 0.99
-     - 1.22
-     - 0.72
-     - 0.63
+     - 0.98
+     - 1.04
+     - 0.55
+     - 0.44
    * - r_dut
-     - 8.58
-     - 16.7
-     - 16.9
-     - 0.60
-     - 0.77
-     - 0.70
+     - 18.7
+     - 19.7
+     - 17.8
+     - 0.55
+     - 0.57
+     - 0.48
    * - gmin share (%)
      - 6.1e-7
      - 1.0e-6
      - 1.4e-6
-     - 2.4e-5
      - 4.3e-5
-     - 6.2e-5
+     - 8.1e-5
+     - 1.2e-4
    * - net current (fA)
-     - 40.9
-     - 44.0
-     - 44.5
-     - 1.56
-     - 2.63
-     - 3.02
+     - 43.7
+     - 44.4
+     - 44.7
+     - 1.82
+     - 3.48
+     - 4.29
 
-.. list-table:: Table 3. Held output at ss_100C_1v60
+.. list-table:: Table 3. Held output at ss_100C_1v60, make check run of f99997f
    :header-rows: 1
    :widths: 16 14 14 14 14 14 14
 
@@ -234,44 +232,44 @@ The held-output ratios and shares are given in Table 2 (tt) and Table 3
      - p, k = 2
      - p, k = 3
    * - r_leak
-     - 2.89
-     - 3.94
-     - 4.57
-     - 3.86
-     - 4.35
-     - 5.17
+     - 2.29
+     - 2.74
+     - 3.12
+     - 4.52
+     - 6.54
+     - 8.44
    * - DUT share s
-     - 0.56
-     - 0.42
-     - 0.35
-     - 0.094
-     - 0.080
-     - 0.064
+     - 0.65
+     - 0.50
+     - 0.41
+     - 0.076
+     - 0.049
+     - 0.036
    * - r_dut
-     - 0.374
-     - 0.336
-     - 0.294
-     - 0.058
-     - 0.053
-     - 0.046
+     - 0.342
+     - 0.300
+     - 0.265
+     - 0.051
+     - 0.037
+     - 0.029
    * - gmin share (%)
      - 2.0e-8
      - 3.3e-8
      - 4.6e-8
-     - 1.5e-7
      - 2.7e-7
-     - 3.9e-7
+     - 5.1e-7
+     - 7.5e-7
    * - net current (pA)
-     - 2.19
-     - 2.90
-     - 3.46
-     - 2.82
-     - 3.31
-     - 4.11
+     - 1.88
+     - 2.47
+     - 3.01
+     - 3.48
+     - 5.46
+     - 7.34
 
 r_leak grows with k in both senses at both corners, so the four growth rows
-are met: n 3.11 and 1.30, p 2.14 and 1.19 at tt, and n 1.36 and 1.16, p 1.13
-and 1.19 at ss (k = 1 to 2 and k = 2 to 3). A share above 1 means that
+are met: n 1.43 and 1.03, p 2.47 and 1.28 at tt, and n 1.20 and 1.14, p 1.44
+and 1.29 at ss (k = 1 to 2 and k = 2 to 3). A share above 1 means that
 the other currents oppose the DUT, so the output moves by less than the
 DUT's own current.
 
@@ -282,10 +280,9 @@ The per-terminal currents of eg_lkmon_inv_1 and the kit's inverter are
 given in Table 4. For the kit's inverter the off device's current is
 listed (A = 0 for the nfet, A = 1 for the pfet), with the output at VDD/2.
 The rows read at VDD give the p-side currents as the ground reference reads
-them, where VPWR and VPB sit at VDD, which is how the bench read them
-before.
+them, where VPWR and VPB sit at VDD.
 
-.. list-table:: Table 4. Per-terminal currents, k = 2 (fA)
+.. list-table:: Table 4. Per-terminal currents, k = 2, make check run of f99997f (fA)
    :header-rows: 1
    :widths: 28 18 18 18 18
 
@@ -305,25 +302,25 @@ before.
      - 2664
      - 986
    * - I(VPWR)
-     - 0.763
+     - 0.165
      - 1.897
-     - 84.3
+     - 12.1
      - 265
    * - I(VPB)
-     - 0.557
-     - 1.600
-     - 904
-     - 4027
+     - 0.757
+     - 2.445
+     - 1407
+     - 6183
    * - I(VPWR) read at VDD
-     - 0.763
-     - 1.897
-     - 84.3
+     - 0.160
+     - 1.898
+     - 12.1
      - 265
    * - I(VPB) read at VDD
-     - 0.562
-     - 1.527
-     - 904
-     - 4028
+     - 0.520
+     - 2.560
+     - 1407
+     - 6183
    * - kit inv_1 off device
      - 44.0
      - 1.90
@@ -334,31 +331,30 @@ The DUTs are the kit's inv_1 devices at the same bias, so the footer and
 the kit's off nfet carry the same current, and so do the header and the
 kit's off pfet.
 
-* n sense at tt: the footer's channel makes the discharge (s = 1.00), and
-  the junction and pull-up currents are each under 3% of it. The sense is
-  channel-limited.
+* n sense at tt: the footer's channel makes the discharge (s = 0.99), and
+  the junction and pull-up currents are each 3% of it or less. The sense
+  is channel-limited.
 * n sense at ss: the junctions of the output-side n diffusions carry
-  2.7 pA to VNB against 1.2 pA of footer channel, so the sense is
-  junction-limited (s = 0.42) although r_leak is 3.9.
-* p sense at tt: the header carries 1.9 fA and the p junctions 1.6 fA, and
-  0.86 fA flows the other way. The sense is shared between channel and
-  junction (s = 0.72).
-* p sense at ss: the p junctions carry 4.0 pA to VPB against 0.27 pA of
-  header channel, so the sense is junction-limited (s = 0.08).
-* gmin carries at most 6.2e-5% of the DUT current (p sense, k = 3, tt).
+  2.66 pA to VNB against 1.23 pA of footer channel, so the sense is
+  junction-limited (s = 0.50) although r_leak is 2.7.
+* p sense at tt: the header carries 1.90 fA and the p junctions 2.44 fA,
+  and 0.86 fA flows the other way. The sense is shared between channel and
+  junction (s = 0.55).
+* p sense at ss: the p junctions carry 6.2 pA to VPB against 0.27 pA of
+  header channel, so the sense is junction-limited (s = 0.05).
+* gmin carries at most 1.2e-4% of the DUT current (p sense, k = 3, tt).
 
-At tt the p-side currents read at VDD differ from those read at 0 V by up to
-5% (I(VPB) in the p sense, 1% in the n sense). Reading them at 0 V moved
-r_leak,n of k = 2 from 31.6 in an earlier bench to 34.2, and it is 34.3 at
-1e-22 S. At ss the currents lie a thousand times above the floor, and both
-readings agree to three digits.
+At tt the p-side currents read at VDD differ from those read at 0 V by up
+to 5.6% in the p sense. In the n sense, where I(VPWR) and I(VPB) are below
+1 fA, they differ by up to 31% (I(VPB) of k = 2). At ss the currents lie a
+thousand times above the floor, and both readings agree within 0.4%.
 
 2.3 t_leak and the sensitivity
 ------------------------------
 
 t_leak of eg_lkmon_inv_1 and its sensitivity are given in Table 5.
 
-.. list-table:: Table 5. t_leak and sensitivity, k = 2
+.. list-table:: Table 5. t_leak and sensitivity, k = 2, make check run of f99997f
    :header-rows: 1
    :widths: 36 16 16 16 16
 
@@ -368,53 +364,42 @@ t_leak of eg_lkmon_inv_1 and its sensitivity are given in Table 5.
      - n, ss
      - p, ss
    * - t_leak with the ring history
-     - 135.1 ms
-     - 1.155 s
-     - 1.941 ms
-     - 2.386 ms
+     - 217.5 ms
+     - 1.698 s
+     - 3.538 ms
+     - 2.632 ms
    * - t_leak from the DC start
-     - 135.7 ms
-     - 1.127 s
-     - 1.943 ms
-     - 1.923 ms
+     - 218.3 ms
+     - 1.615 s
+     - 3.543 ms
+     - 2.145 ms
    * - t_leak, threshold 10 mV up / down
-     - 174.7 / 104.4 ms
-     - 1.310 / 0.998 s
-     - 2.132 / 1.748 ms
-     - 2.435 / 2.327 ms
+     - 280.6 / 168.4 ms
+     - 1.843 / 1.533 s
+     - 3.948 / 3.138 ms
+     - 2.664 / 2.592 ms
    * - n vT of the DUT (mV)
      - 37.6
      - 33.7
      - 46.2
      - 41.8
    * - sensitivity
-     - 0.969
-     - 0.458
-     - 0.459
-     - 0.094
+     - 0.960
+     - 0.310
+     - 0.530
+     - 0.057
    * - time points, second run
-     - 1107
-     - 1124
-     - 945
-     - 1172
+     - 1113
+     - 1138
+     - 953
+     - 1304
 
 Both t_leak rows are met, far inside 10 s. The ring history moves t_leak by
-less than 3% from the DC start, except for the p sense at ss, where it is
-24% longer. The plan expected the DC start to be about 10% short in every
-case. The edge of A couples into Y and the stack nodes. A probe of the two
-runs of the p sense at ss on commit 6d77b25 found Y 0.09 V below ground
-after that edge with the history, and 0.08 V above it from the DC start.
-
-On commit 6d77b25 t_leak ended where the sensing output itself crossed
-VDD/2. In the p sense at tt the load then crossed at 1.124 s from the DC
-start, against 1.544 s for the sensing output. With the load's crossing as
-the end, t_leak with the ring history is 27% shorter in the p sense at tt
-(1.571 s before) and 4% shorter at ss (2.489 ms before). In the n sense it
-is 20% longer at tt (112.1 ms before) and 6% longer at ss (1.836 ms
-before), so there the load crosses after the sensing output passes VDD/2.
+less than 6% from the DC start, except for the p sense at ss, where it is
+23% longer.
 
 The stretch rows on r_dut and on the sensitivity are missed, except the
-sensitivity of the n sense at tt (0.969 against 0.9). They stand in
+sensitivity of the n sense at tt (0.960 against 0.9). They stand in
 signoff/pending.
 
 2.4 The lvt pull-up
@@ -425,8 +410,8 @@ bench. Its figures are given in Table 5a beside those of eg_lkmon_inv_1,
 with the cell as first drawn (n stack 0.42 um) beside the balanced one
 (n stack 0.50 um, Central cells schematic sizing, section 9). The 0.50 um
 figures and those of eg_lkmon_inv_1 come from the leakage bench of the
-`make check` run on commit 1d9e556, at gmin 1e-22 S, and the 0.42 um
-figures from the leakage bench of commit 2c0f825, at 1e-18 S.
+`make check` run of f99997f, at gmin 1e-22 S, and the 0.42 um figures from
+the leakage bench of commit 2c0f825, at 1e-18 S.
 
 .. list-table:: Table 5a. eg_lkmon_inv_lvtpu_1 beside eg_lkmon_inv_1 (k = 2)
    :header-rows: 1
@@ -448,10 +433,10 @@ figures from the leakage bench of commit 2c0f825, at 1e-18 S.
      - 3.3e-3
      - 1.79
    * - r_leak, k = 2
-     - 34.3
-     - 4.05
-     - 3.94
-     - 4.35
+     - 49.1
+     - 5.03
+     - 2.74
+     - 6.54
    * - DUT share s, lvtpu, n stack 0.50 um
      - -8.2e-5
      - -0.53
@@ -463,10 +448,10 @@ figures from the leakage bench of commit 2c0f825, at 1e-18 S.
      - -9.4e-4
      - 0.34
    * - DUT share s, k = 2
-     - 1.00
-     - 0.72
-     - 0.42
-     - 0.080
+     - 0.99
+     - 0.55
+     - 0.50
+     - 0.049
    * - r_dut, lvtpu, n stack 0.50 um
      - 8.2e-5
      - 0.281
@@ -478,10 +463,10 @@ figures from the leakage bench of commit 2c0f825, at 1e-18 S.
      - 9.3e-4
      - 0.107
    * - r_dut, k = 2
-     - 16.7
-     - 0.77
-     - 0.336
-     - 0.053
+     - 19.7
+     - 0.57
+     - 0.300
+     - 0.037
 
 In the n sense the lvt chains push 534 pA (tt) and 1.31 nA (ss) into the
 output against 44 fA and 1.2 pA of footer current, so the output never
@@ -513,9 +498,9 @@ the fitted slope of ln(t_leak) over the whole sweep is compared with the
 slope between the -40 C and 125 C points within 20%. `make check` runs the
 three on the logs of its signoff run (char/run.tcl second). A comparison
 that misses must stand in signoff/pending. The results of the `make check`
-run on commit 1d9e556 are given in Table 6.
+run of f99997f are given in Table 6.
 
-.. list-table:: Table 6. Second methods, k = 2
+.. list-table:: Table 6. Second methods, k = 2, make check run of f99997f
    :header-rows: 1
    :widths: 36 16 16 16 16
 
@@ -525,50 +510,51 @@ run on commit 1d9e556 are given in Table 6.
      - n, ss
      - p, ss
    * - C (fF)
-     - 6.08
-     - 8.38
-     - 6.30
-     - 8.62
+     - 10.04
+     - 16.39
+     - 10.28
+     - 16.04
    * - C x (VDD/2) / I
-     - 124.5 ms
-     - 2.863 s
-     - 1.737 ms
-     - 2.085 ms
+     - 203.7 ms
+     - 4.24 s
+     - 3.329 ms
+     - 2.350 ms
    * - t_leak with the ring history
-     - 135.1 ms
-     - 1.155 s
-     - 1.941 ms
-     - 2.386 ms
+     - 217.5 ms
+     - 1.698 s
+     - 3.538 ms
+     - 2.632 ms
    * - t_leak over the estimate
-     - 1.09
+     - 1.07
      - 0.40, missed
+     - 1.06
      - 1.12
-     - 1.14
    * - sensitivity against s
-     - -3%
-     - -36%, missed
-     - +9%
-     - +18%
+     - -3.2%
+     - -43.2%, missed
+     - +6.8%
+     - +18.0%
    * - fitted slope against the two-point slope (1/K)
      - not printed, missed
-     - -0.0681 against -0.0616 (+10.6%)
+     - -0.0692 against -0.0631 (+9.8%)
      - not printed, missed
-     - -0.0820 against -0.0749 (+9.5%)
+     - -0.0840 against -0.0756 (+11.0%)
 
-Two of the misses are the p sense at tt. Its t_leak fell from 1.571 s to
-1.155 s with the load's crossing as the end (section 2.3) while the
-estimate stayed near 2.86 s, so the ratio fell from 0.55 on commit 6d77b25
-to 0.40. The sensitivity is taken over the whole edge and the share s at
-VDD/2 alone, and the two differ most in this sense (0.458 against 0.720).
-The other two misses are the n sense at both corners, where the thermal
-bench prints no fitted slope because the -40 C point stalls (section 4.1).
+Two of the misses are the p sense at tt. Its t_leak of 1.698 s is 0.40
+times the estimate of 4.24 s. The sensitivity is taken over the whole edge
+and the share s at VDD/2 alone, and the two differ most in this sense
+(0.310 against 0.545). The other two misses are the n sense at both
+corners, where the thermal bench prints no fitted slope because the -40 C
+point stalls (section 4.1).
 
-C was set beside a hand count of the load's gates. In the p sense the
+C is set beside a hand count of the load's gates. In the p sense the
 load's eight pull-up devices are on, which gives 8 x 0.90 x 0.20 um of
-gate, about 12 fF at 8.4 fF/um2. In the n sense the load's two on stack
-nfets (0.42 x 0.18 um each) give about 1.3 fF. The monitor's drains and
-stack nodes, the overlap of the load's off devices and the wiring were not
-counted item by item, so each hand figure bounds C from below only.
+gate, about 12 fF at 8.4 fF/um2, against the 16.4 fF (tt) and 16.0 fF (ss)
+of Table 6. In the n sense the load's two on stack nfets (0.42 x 0.18 um
+each) give about 1.3 fF, against 10.0 fF and 10.3 fF. The monitor's drains
+and stack nodes, the overlap of the load's off devices and the wiring were
+not counted item by item, so each hand figure bounds C from below only, and
+both measured values lie above it.
 
 3.1 p-side currents against the devices
 ---------------------------------------
@@ -577,13 +563,14 @@ counted item by item, so each hand figure bounds C from below only.
 a deck of the project's own on build/extracted, at the three references of
 section 1.1, and prints each p device's drain, junction and gate-induced
 drain leakage currents beside the sources. At 0 C the floor at a VDD node
-is large against these currents, whereas at 25 C it is 0.012% of the
+is large against these currents, whereas at 25 C it is a small part of the
 header current and a check there could not fail. I(VPWR) must lie within
 2% of the header's drain current, and I(VPB) within 2% of the p devices'
 bulk current, -(ibd + ibs) + igidl + igisl summed over every p device. The
-results are given in Table 6a.
+results of the `make check` run of f99997f, at gmin 1e-22 S, are given in
+Table 6a.
 
-.. list-table:: Table 6a. p-sense fixture of eg_lkmon_inv_1 at tt 0 C (A)
+.. list-table:: Table 6a. p-sense fixture of eg_lkmon_inv_1 at tt 0 C, make check run of f99997f (A)
    :header-rows: 1
    :widths: 28 24 24 24
 
@@ -593,19 +580,17 @@ results are given in Table 6a.
      - read at VDD
    * - I(VPWR)
      - 7.006e-17
-     - 7.006e-17 (-0.00%)
+     - 7.006e-17 (+0.00%)
      - 6.939e-17 (-1.0%)
    * - I(VPB)
-     - 6.681e-17
-     - 6.681e-17 (+0.00%)
-     - 1.804e-16 (+170%)
+     - 9.175e-17
+     - 9.175e-17 (+0.00%)
+     - -3.053e-16 (-433%)
 
-The figures come from the `make check` run on commit 1d9e556, at gmin
-1e-22 S. At 1e-18 S (commit 6d77b25) the bulk current read 7.491e-17 A,
-and the header's drain current the same 7.006e-17 A. `make second` prints
-the bulk current as one sum, so its split into junction and gate-induced
-drain leakage at 1e-22 S is not printed. Read at VDD, as the bench did
-before, I(VPB) misses the bulk current by a factor of 2.7.
+Both currents read at 0 V are met. `make second` prints the bulk current as
+one sum, so its split into junction and gate-induced drain leakage is not
+printed. Read at VDD, as the ground reference reads it, I(VPB) has the
+wrong sign and is 3.3 times the bulk current in size.
 
 3.2 gmin share against the rail current
 ---------------------------------------
@@ -618,10 +603,9 @@ two gmin values, times 100 and over the header's current at the bench's
 gmin, must lie within 20% of the share that the thermal bench prints for
 that point (gmin_pct_p_at_0). Only the supply reference must be a DC
 solution at both gmin values, so the check holds although the point as a
-whole has no DC value at 1e-25 S (Table 8b). The result is given in
-Table 6b.
+whole need not be a DC value at 1e-25 S. The result is given in Table 6b.
 
-.. list-table:: Table 6b. gmin share of the p sense at tt 0 C, make check on commit 1d9e556
+.. list-table:: Table 6b. gmin share of the p sense at tt 0 C, make check run of f99997f
    :header-rows: 1
    :widths: 50 25 25
 
@@ -629,10 +613,10 @@ Table 6b.
      - value (%)
      - against the printed share
    * - printed by the thermal bench
-     - 0.001156
+     - 0.002184
      - reference
    * - from the rail current, 1e-22 S against 1e-25 S
-     - 0.001155
+     - 0.002182
      - -0.1%
 
 The comparison is met.
@@ -649,11 +633,9 @@ reset, because a reset restores the corner's own temperature. The study
 (study/thermal.py) then finds the monotonic range of each sense, fits
 ln(t_leak) against T, takes the largest gmin share, reads the calibrations
 and the crossings, and lists the temperatures with DC points. The figures
-of this section come from the thermal bench of the `make check` run on
-commit 1d9e556 (its `signoff run` step), at both corners. The bench's own
-time is not printed. The first and last files of its run folders are 70 s
-apart at tt and 232 s at ss, while other benches of the same run were
-active, so these are wall times only.
+of this section come from the thermal bench of the `make check` run of
+commit f99997f (its `signoff run` step), at both corners, unless a table
+names another run.
 
 4.1 t_leak against temperature
 ------------------------------
@@ -661,15 +643,15 @@ active, so these are wall times only.
 t_leak with the ring history is given in Table 7. Every point crosses
 within the 400 s window except the n sense at -40 C, which stalls at both
 corners. After 400 s from the DC start its sensing output stands at
-0.867 V (tt) and 0.728 V (ss), below VDD/2, while the load's output stands
-at 0.009 V and 0.023 V, so the load has not switched. The pilot of that
-point took 16,061 time points at tt and 22,606 at ss. The longest crossing
-is 79.0 s (p sense, ss, -20 C). At 0 C and below the t_leak runs of both
-senses start from ngspice's transient fallback and not from a DC solution
-(op_from_tran_tleak is 1 there at both corners), and from 25 C up they
-start from DC.
+0.806 V (tt) and 0.796 V (ss), below VDD/2, while the load's output stands
+at 0.121 V and 0.0008 V, so the load has not switched. The pilot of that
+point took 16,062 time points at tt and 16,060 at ss. The longest crossing
+is 149.3 s (p sense, ss, -20 C). The t_leak runs of both senses start from
+ngspice's transient fallback and not from a DC solution (op_from_tran_tleak
+is 1) at 0 C and below at tt and at 25 C and below at ss, and from DC at
+the higher temperatures.
 
-.. list-table:: Table 7. t_leak of eg_lkmon_inv_1, make check on commit 1d9e556
+.. list-table:: Table 7. t_leak of eg_lkmon_inv_1, make check run of f99997f
    :header-rows: 1
    :widths: 12 22 22 22 22
 
@@ -680,86 +662,47 @@ start from DC.
      - p, ss
    * - -40
      - stall
-     - 6.045 s
+     - 10.21 s
      - stall
-     - 78.13 s
+     - 97.43 s
    * - -20
-     - 7.560 s
-     - 7.705 s
-     - 30.12 s
-     - 79.01 s
+     - 11.53 s
+     - 11.63 s
+     - 50.00 s
+     - 149.3 s
    * - 0
-     - 1.047 s
-     - 7.116 s
-     - 3.971 s
-     - 37.89 s
+     - 1.680 s
+     - 10.12 s
+     - 6.264 s
+     - 45.66 s
    * - 25
-     - 135.1 ms
-     - 1.154 s
-     - 442.1 ms
-     - 3.354 s
+     - 217.5 ms
+     - 1.698 s
+     - 704.6 ms
+     - 4.337 s
    * - 50
-     - 23.74 ms
-     - 117.2 ms
-     - 63.89 ms
-     - 274.5 ms
+     - 37.88 ms
+     - 177.3 ms
+     - 104.1 ms
+     - 312.4 ms
    * - 75
-     - 5.242 ms
-     - 12.30 ms
-     - 10.71 ms
-     - 22.40 ms
+     - 8.195 ms
+     - 17.34 ms
+     - 18.26 ms
+     - 24.54 ms
    * - 100
-     - 1.356 ms
-     - 1.512 ms
-     - 1.941 ms
-     - 2.386 ms
+     - 2.051 ms
+     - 2.046 ms
+     - 3.538 ms
+     - 2.632 ms
    * - 125
-     - 382.7 us
-     - 234.2 us
-     - 375.4 us
-     - 333.2 us
+     - 558.4 us
+     - 309.3 us
+     - 738.3 us
+     - 370.8 us
 
-At tt 25 C and ss 100 C the thermal bench's t_leak lies within 0.1% of
-Table 5, whose pilot takes steps of at most 10 ms. The figures of the
-earlier bench at 25 C and 100 C (commit 6d77b25, gmin 1e-18 S, t_leak to
-the sensing output's own crossing, 10 s window) are given in Table 7a
-beside the new ones.
-
-.. list-table:: Table 7a. t_leak at 25 C and 100 C, commit 6d77b25 against commit 1d9e556
-   :header-rows: 1
-   :widths: 24 19 19 19 19
-
-   * - T and commit
-     - n, tt
-     - p, tt
-     - n, ss
-     - p, ss
-   * - 25 C, 6d77b25
-     - 112.1 ms
-     - 1.571 s
-     - 364.8 ms
-     - 4.185 s
-   * - 25 C, 1d9e556
-     - 135.1 ms
-     - 1.154 s
-     - 442.1 ms
-     - 3.354 s
-   * - 100 C, 6d77b25
-     - 1.347 ms
-     - 1.519 ms
-     - 1.836 ms
-     - 2.489 ms
-   * - 100 C, 1d9e556
-     - 1.356 ms
-     - 1.512 ms
-     - 1.941 ms
-     - 2.386 ms
-
-At 25 C the n sense is 20% to 21% longer and the p sense 20% to 27%
-shorter, and at 100 C the two move by 6% or less. Of the points that
-stalled within 10 s on commit 6d77b25 (the n sense at -40 C at both
-corners and at -20 C at ss, and the p sense from -40 C to 0 C at both
-corners), every one now crosses but the n sense at -40 C.
+At tt 25 C and ss 100 C the thermal bench's t_leak lies within 0.01% of
+Table 5, whose pilot takes steps of at most 10 ms.
 
 The n sense has no t_leak at -40 C, so the bench prints no whole-sweep
 slope and no r2 for it, and the rows ln_tleak_slope_n and ln_tleak_r2_n
@@ -771,7 +714,7 @@ The study also fits each sense over its monotonic range, the temperatures
 from 125 C down over which t_leak rises as the temperature falls. The fits
 are given in Table 8. The bench prints no two-point slope over the range.
 
-.. list-table:: Table 8. Fit of ln(t_leak) against T
+.. list-table:: Table 8. Fit of ln(t_leak) against T, make check run of f99997f
    :header-rows: 1
    :widths: 32 17 17 17 17
 
@@ -782,39 +725,39 @@ are given in Table 8. The bench prints no two-point slope over the range.
      - p, ss
    * - whole sweep, slope (1/K)
      - not printed
-     - -0.0681
+     - -0.0692
      - not printed
-     - -0.0820
+     - -0.0840
    * - whole sweep, r2
      - not printed
-     - 0.946
+     - 0.950
      - not printed
-     - 0.974
+     - 0.973
    * - two-point slope, -40 C to 125 C (1/K)
      - not printed
-     - -0.0616
+     - -0.0631
      - not printed
-     - -0.0749
+     - -0.0756
    * - monotonic range (C)
      - -20 to 125
      - -20 to 125
      - -20 to 125
      - -20 to 125
    * - slope over the range (1/K)
-     - -0.0673
-     - -0.0771
-     - -0.0770
-     - -0.0899
+     - -0.0677
+     - -0.0779
+     - -0.0757
+     - -0.0927
    * - r2 over the range
-     - 0.987
+     - 0.989
      - 0.983
-     - 0.995
-     - 0.994
+     - 0.993
+     - 0.997
 
 Each range ends at -20 C. Where and why each one ends, as the study prints
 it, is given in Table 8a.
 
-.. list-table:: Table 8a. End of the monotonic ranges
+.. list-table:: Table 8a. End of the monotonic ranges, make check run of f99997f
    :header-rows: 1
    :widths: 14 86
 
@@ -822,38 +765,40 @@ it, is given in Table 8a.
      - the range ends at -20 C because
    * - n, tt
      - there is no t_leak at -40 C, the load does not cross within 400 s
-       (sensing output at 0.867 V, load at 0.009 V at the end)
+       (sensing output at 0.806 V, load at 0.121 V at the end)
    * - p, tt
-     - t_leak at -40 C (6.045 s) is not above the value at -20 C (7.705 s)
+     - t_leak at -40 C (10.21 s) is not above the value at -20 C (11.63 s)
    * - n, ss
      - there is no t_leak at -40 C, the load does not cross within 400 s
-       (sensing output at 0.728 V, load at 0.023 V at the end)
+       (sensing output at 0.796 V, load at 0.0008 V at the end)
    * - p, ss
-     - t_leak at -40 C (78.13 s) is not above the value at -20 C (79.01 s)
+     - t_leak at -40 C (97.43 s) is not above the value at -20 C (149.3 s)
 
 ln(t_leak) is curved in T. From the values of Table 7, the local slope of
-the n sense at tt runs from -0.099 per K (-20 C to 0 C) to -0.051 per K
+the n sense at tt runs from -0.096 per K (-20 C to 0 C) to -0.052 per K
 (100 C to 125 C). From 25 C up the p sense is steeper, so it becomes faster
-than the n sense between 100 C and 125 C at both corners. Below 25 C the p
-sense flattens. At tt its t_leak rises by 8% from 0 C to -20 C and falls by
-22% from -20 C to -40 C. At ss it rises by a factor of 2.1 from 0 C to
--20 C and falls by 1% to -40 C. A 400 s copy of the tt deck showed the same
-fold (design review, finding 33), and the bench prints no cause for it. The
-ring history lengthens the p sense by 6% or less at 0 C and below, and by
-10% to 13% (tt) and 20% to 28% (ss) from 75 C up, while the n sense moves
-by 0.8% at most.
+than the n sense between 75 C and 100 C at both corners (at tt the two lie
+within 0.3% at 100 C). Below 25 C the p sense flattens. At tt its t_leak
+rises by 15% from 0 C to -20 C and falls by 12% from -20 C to -40 C. At ss
+it rises by a factor of 3.3 from 0 C to -20 C and falls by 35% to -40 C.
+The bench prints no cause for this fold. The ring history lengthens the
+p sense by 2% to 5% (tt) and 6% to 11% (ss) at 0 C and below, and by 10% to
+16% (tt) and 19% to 28% (ss) from 50 C up, while the n sense moves by 1.0%
+at most.
 
 4.2 gmin and the cold operating points
 --------------------------------------
 
 `make gmin` solves the held-output points of every stack from -40 C to
 125 C at gmin 1e-18 S to 1e-25 S, at both corners, on the extracted cells,
-as the thermal bench solves them. The number of DC points (of 48 a corner)
-and the points lost or gained against 1e-18 S are given in Table 8b, from
-the `make gmin` run on commit 1d9e556. A point is named by sense, stack and
-temperature (n_s2_at_0 is the n sense of k = 2 at 0 C).
+as the thermal bench solves them. It has not been run on the four-chain
+cells. The number of DC points (of 48 a corner) and the points lost or
+gained against 1e-18 S are given in Table 8b, from the `make gmin` run on
+commit 1d9e556, whose cells had two-chain pull-ups at L 0.15 um. A point is
+named by sense, stack and temperature (n_s2_at_0 is the n sense of k = 2
+at 0 C).
 
-.. list-table:: Table 8b. DC held-output points against gmin, make gmin on commit 1d9e556
+.. list-table:: Table 8b. DC held-output points against gmin, two-chain cells, make gmin on commit 1d9e556
    :header-rows: 1
    :widths: 12 12 26 12 38
 
@@ -903,19 +848,21 @@ temperature (n_s2_at_0 is the n sense of k = 2 at 0 C).
      - 36
      - none
 
-The benches run at 1e-22 S, the lowest gmin at which every point that is a
-DC value at 1e-18 S stays one at both corners. At tt, 1e-23 S and below
-lose n_s2_at_0, and 1e-25 S loses p_s2_at_0 as well. At ss no point is
-lost down to 1e-25 S. The set does not change steadily with gmin, because
-1e-20 S loses n_s2_at_0 at tt while 1e-21 S and 1e-22 S keep it, and
-p_s3_at_0 at tt and p_s2_at_0 at ss come and go from decade to decade.
+
+On those cells 1e-22 S was the lowest gmin at which every point that was a
+DC value at 1e-18 S stayed one at both corners, and the benches run at
+1e-22 S. At tt, 1e-23 S and below lost n_s2_at_0, and 1e-25 S lost
+p_s2_at_0 as well. At ss no point was lost down to 1e-25 S. The set did not
+change steadily with gmin, because 1e-20 S lost n_s2_at_0 at tt while
+1e-21 S and 1e-22 S kept it, and p_s3_at_0 at tt and p_s2_at_0 at ss came
+and went from decade to decade.
 
 The temperatures at which each stack has a DC held-output point at
-1e-22 S are given in Table 9a. They match the 1e-22 S row of Table 8b.
-Every point listed has its three references within 0.82 mV of one another
-on every node (4e-5 mV or less for k = 1) and its KCL closure within 0.36%.
+1e-22 S are given in Table 9a. Every point listed has its three references
+within 0.78 mV of one another on every node (3e-5 mV or less for k = 1) and
+its KCL closure within 0.25%.
 
-.. list-table:: Table 9a. Temperatures with a DC held-output point (C)
+.. list-table:: Table 9a. Temperatures with a DC held-output point, make check run of f99997f (C)
    :header-rows: 1
    :widths: 16 21 21 21 21
 
@@ -930,41 +877,37 @@ on every node (4e-5 mV or less for k = 1) and its KCL closure within 0.36%.
      - -40 to 125
      - -40 to 125
    * - k = 2
-     - 0 to 125
-     - 0 to 125
      - 25 to 125
      - 0 to 125
+     - 25 to 125
+     - 25 to 125
    * - k = 3
      - 25 to 125
-     - 0 to 125
+     - 25 to 125
      - 25 to 125
      - 25 to 125
 
-Below these temperatures at least one reference is no DC solution. Newton,
-gmin and source stepping do not converge at 1e-22 S, and ngspice's
-transient fallback leaves the marker near 0 V. Every point without a DC
-value fails for this cause, and none for the node agreement or the KCL
-closure. In the case that was probed on commit 6d77b25 (k = 2, n sense,
-tt -40 C) the ground reference failed with the nodes of the off pull-up
-stack near VDD, where the transient left p1 at 1.800066 V, and the supply
-reference, which puts those nodes near 0 V, converged. At 1e-22 S the same
-point again fails at the ground and output references only. Two off hvt
-pfets alone, with 0.9 V across the pair, each W 1.00 um and L 0.15 um
-(tests/cases/hvt_pair.spice), have a DC value at 25 C and 0 C and none from
--10 C down (unit test held-7.1, which passed in the same `make check`
-run). Of the cells, k = 1 solves everywhere, k = 2 from 0 C (25 C in the n
-sense at ss) and k = 3 from 25 C (0 C in the p sense at tt).
+Below these temperatures at least one reference is no DC solution, except
+for the p sense of k = 2 at -20 C (tt) and at 0 C (ss), whose references
+disagree by 11.11 mV and 1.14 mV at the stack node n2. Newton, gmin and
+source stepping do not converge at 1e-22 S there, and ngspice's transient
+fallback leaves the marker near 0 V. Two off hvt pfets alone, with 0.9 V
+across the pair, each W 1.00 um and L 0.15 um (tests/cases/hvt_pair.spice),
+have a DC value at 25 C and 0 C and none from -10 C down (unit test
+held-7.1, in held.test, whose 43 tests passed in the `make check` run of
+f99997f). Of the cells, k = 1 solves everywhere, and k = 2 and k = 3 from
+25 C (k = 2 from 0 C in the p sense at tt).
 
 The gmin share of each point of eg_lkmon_inv_1 is given in Table 9. Where
 the point has no DC value, the share comes from the t_leak run, with
 C x VDD/2 / t_leak as the DUT current (marked t_leak). The n sense at -40 C
 has neither a DC value nor a t_leak at either corner, so it enters no
 figure and does not withhold the largest share. The bench therefore prints
-gmin_share_pct at both corners, 0.00116% at tt and 0.0166% at ss, each from
-the DC point of the p sense at 0 C, against the limit of 10%. At 1e-18 S
-the same point at tt carried 11.6% (design review, finding 32).
+gmin_share_pct at both corners, 0.00218% at tt from the DC point of the
+p sense at 0 C and 0.00166% at ss from the t_leak of the p sense at -20 C,
+against the limit of 10%.
 
-.. list-table:: Table 9. gmin share of eg_lkmon_inv_1 at 1e-22 S (%)
+.. list-table:: Table 9. gmin share of eg_lkmon_inv_1 at 1e-22 S, make check run of f99997f (%)
    :header-rows: 1
    :widths: 12 22 22 22 22
 
@@ -975,29 +918,29 @@ the same point at tt carried 11.6% (design review, finding 32).
      - p, ss
    * - -40
      - none
-     - 6.5e-5 (t_leak)
+     - 1.1e-4 (t_leak)
      - none
-     - 9.0e-4 (t_leak)
+     - 1.09e-3 (t_leak)
    * - -20
-     - 6.4e-5 (t_leak)
-     - 8.3e-5 (t_leak)
+     - 5.8e-5 (t_leak)
+     - 1.2e-4 (t_leak)
      - 2.5e-4 (t_leak)
-     - 9.0e-4 (t_leak)
+     - 1.66e-3 (t_leak)
    * - 0
-     - 7.7e-6
-     - 1.16e-3
-     - 3.3e-5 (t_leak)
-     - 1.66e-2
+     - 8.5e-6 (t_leak)
+     - 2.18e-3
+     - 3.2e-5 (t_leak)
+     - 5.0e-4 (t_leak)
    * - 25
      - 1.0e-6
-     - 4.3e-5
+     - 8.1e-5
      - 3.6e-6
-     - 5.3e-4
+     - 1.0e-3
    * - 50 to 125
      - 1.9e-7 or less
-     - 2.6e-6 or less
+     - 5.0e-6 or less
      - 5.9e-7 or less
-     - 2.9e-5 or less
+     - 5.4e-5 or less
 
 r_leak,n of k = 2 at -40 C, which the schematic sizing study could not
 compute, has no DC value here either, so library:study:sizing_cold stays
@@ -1010,7 +953,7 @@ The held-output figures on the DC points of Table 9a are given in Table 10
 (tt) and Table 11 (ss), each cell as k = 1 / 2 / 3. A dash is a point
 without a DC value.
 
-.. list-table:: Table 10. Held output against temperature at tt, k = 1 / 2 / 3
+.. list-table:: Table 10. Held output against temperature at tt, k = 1 / 2 / 3, make check run of f99997f
    :header-rows: 1
    :widths: 12 22 22 22 22
 
@@ -1020,47 +963,47 @@ without a DC value.
      - r_leak,p
      - s, p sense
    * - -40
-     - 2.30 / - / -
-     - 1.77 / - / -
+     - 27.2 / - / -
+     - 1.04 / - / -
      - 20.0 / - / -
      - 0.004 / - / -
    * - -20
-     - 18.5 / - / -
-     - 1.06 / - / -
-     - 1.78 / - / -
-     - 0.29 / - / -
+     - 159 / - / -
+     - 1.00 / - / -
+     - 1.80 / - / -
+     - 0.28 / - / -
    * - 0
-     - 31.2 / 71.3 / -
-     - 1.03 / 1.01 / -
-     - 0.95 / 3.10 / 4.17
-     - -11.2 / 0.76 / 0.63
+     - 116 / - / -
+     - 1.00 / - / -
+     - 1.01 / 3.66 / -
+     - 49.5 / 0.60 / -
    * - 25
-     - 11.0 / 34.3 / 44.5
-     - 1.07 / 1.00 / 0.99
-     - 1.89 / 4.05 / 4.82
-     - 1.22 / 0.72 / 0.63
+     - 34.2 / 49.1 / 50.6
+     - 1.01 / 0.99 / 0.98
+     - 2.04 / 5.03 / 6.42
+     - 1.04 / 0.55 / 0.44
    * - 50
-     - 3.94 / 11.5 / 14.8
-     - 1.24 / 1.00 / 0.96
-     - 3.26 / 4.99 / 5.63
-     - 0.76 / 0.62 / 0.54
+     - 11.7 / 15.8 / 16.3
+     - 1.01 / 0.97 / 0.95
+     - 3.55 / 6.34 / 7.70
+     - 0.67 / 0.46 / 0.38
    * - 75
-     - 1.75 / 4.80 / 6.20
-     - 1.90 / 0.98 / 0.89
-     - 4.45 / 5.59 / 6.25
-     - 0.61 / 0.54 / 0.47
+     - 4.94 / 6.41 / 6.77
+     - 1.02 / 0.92 / 0.88
+     - 4.89 / 7.26 / 8.76
+     - 0.54 / 0.40 / 0.32
    * - 100
-     - 1.00 / 2.61 / 3.42
-     - -156 / 0.95 / 0.76
-     - 5.22 / 5.99 / 6.72
-     - 0.53 / 0.47 / 0.41
+     - 2.62 / 3.38 / 3.69
+     - 1.03 / 0.83 / 0.74
+     - 5.77 / 7.93 / 9.63
+     - 0.47 / 0.34 / 0.27
    * - 125
-     - 0.72 / 1.81 / 2.41
-     - -1.10 / 0.85 / 0.58
-     - 5.62 / 6.24 / 7.05
-     - 0.46 / 0.42 / 0.36
+     - 1.74 / 2.26 / 2.55
+     - 1.02 / 0.68 / 0.56
+     - 6.27 / 8.41 / 10.3
+     - 0.41 / 0.30 / 0.24
 
-.. list-table:: Table 11. Held output against temperature at ss, k = 1 / 2 / 3
+.. list-table:: Table 11. Held output against temperature at ss, k = 1 / 2 / 3, make check run of f99997f
    :header-rows: 1
    :widths: 12 22 22 22 22
 
@@ -1070,52 +1013,52 @@ without a DC value.
      - r_leak,p
      - s, p sense
    * - -40
-     - 8.96 / - / -
-     - 1.12 / - / -
-     - 18.7 / - / -
+     - 219 / - / -
+     - 1.00 / - / -
+     - 18.8 / - / -
      - 0.004 / - / -
    * - -20
-     - 72.2 / - / -
-     - 1.01 / - / -
-     - 2.07 / - / -
-     - 0.125 / - / -
+     - 224 / - / -
+     - 1.00 / - / -
+     - 2.30 / - / -
+     - 0.103 / - / -
    * - 0
-     - 75.7 / - / -
+     - 70.5 / - / -
      - 0.99 / - / -
-     - 2.04 / 2.69 / -
-     - 0.183 / 0.133 / -
+     - 2.38 / - / -
+     - 0.139 / - / -
    * - 25
-     - 23.4 / 29.7 / 31.1
-     - 0.96 / 0.93 / 0.91
-     - 2.69 / 3.19 / 3.78
-     - 0.142 / 0.116 / 0.091
+     - 19.6 / 21.5 / 22.0
+     - 0.96 / 0.94 / 0.92
+     - 3.14 / 4.76 / 6.13
+     - 0.112 / 0.067 / 0.049
    * - 50
-     - 8.74 / 11.2 / 12.1
-     - 0.88 / 0.81 / 0.76
-     - 3.19 / 3.65 / 4.32
-     - 0.120 / 0.101 / 0.081
+     - 7.19 / 8.03 / 8.46
+     - 0.91 / 0.84 / 0.79
+     - 3.73 / 5.45 / 7.03
+     - 0.096 / 0.060 / 0.044
    * - 75
-     - 4.40 / 5.82 / 6.52
-     - 0.74 / 0.63 / 0.56
-     - 3.56 / 4.03 / 4.78
-     - 0.106 / 0.090 / 0.072
+     - 3.55 / 4.11 / 4.51
+     - 0.80 / 0.68 / 0.61
+     - 4.17 / 6.04 / 7.79
+     - 0.085 / 0.054 / 0.040
    * - 100
-     - 2.89 / 3.94 / 4.57
-     - 0.56 / 0.42 / 0.35
-     - 3.86 / 4.35 / 5.17
-     - 0.094 / 0.080 / 0.064
+     - 2.29 / 2.74 / 3.12
+     - 0.65 / 0.50 / 0.41
+     - 4.52 / 6.54 / 8.44
+     - 0.076 / 0.049 / 0.036
    * - 125
-     - 2.30 / 3.18 / 3.77
-     - 0.38 / 0.26 / 0.21
-     - 4.10 / 4.63 / 5.50
-     - 0.084 / 0.072 / 0.058
+     - 1.77 / 2.18 / 2.55
+     - 0.49 / 0.33 / 0.25
+     - 4.82 / 6.97 / 9.00
+     - 0.068 / 0.044 / 0.033
 
 The crossing temperatures that the study reads on these points are given
 in Table 12. Each series is read only over its own DC points, so k = 2 and
 k = 3 start at 0 C or 25 C. r_dut follows the shares and is printed by the
 bench.
 
-.. list-table:: Table 12. Crossing temperatures on the DC points, k = 1 / 2 / 3
+.. list-table:: Table 12. Crossing temperatures on the DC points, k = 1 / 2 / 3, make check run of f99997f
    :header-rows: 1
    :widths: 40 30 30
 
@@ -1123,29 +1066,26 @@ bench.
      - tt
      - ss
    * - s of the n sense falls below 0.5
-     - 75 C / none / none
-     - 108 C / 90 C / 82 C
+     - none / none / none
+     - 124 C / 100 C / 88 C
    * - s of the p sense crosses 0.5
-     - 24 C (rising) and 110 C / 90 C / 66 C
+     - -20 C (rising) and 89 C / 38 C / none
      - below 0.5 at every DC point
    * - r_leak,n falls below 2
-     - 72 C / 119 C / none
-     - none
+     - 118 C / none / none
+     - 114 C / none / none
 
-A share above 1 (k = 1 in the n sense at tt, 1.24 at 50 C and 1.90 at
-75 C) means that the pull-up leaks against the footer, and at 100 C its
-r_leak,n of 1.00 makes the net current nearly zero, so the share reads
--156. These points were solved with pull-ups at L 0.15 um, at which the
-k = 1 cell cannot pull its output below VDD/2 in the n sense at tt from
-about 100 C. The pull-ups are drawn at L 0.20 um in four chains to hold
-the off stack below the footer up to 125 C, and the hot bench judges the
-n sense there (Central cells schematic sizing, section 1.1). In the p
-sense at tt 0 C the net current of k = 1 is small and flows the other way
-(r_leak,p 0.95), so the share reads -11.2, and its rising crossing at 24 C
-comes from that point. The junction currents of the output-side
-diffusions of k = 2 are the same at both corners to three digits or better
-from 50 C up, so at ss, where the channel currents are lower, they dominate
-both senses.
+In the n sense at tt the share of k = 1 stays between 1.00 and 1.04 from
+-40 C to 125 C, so its off pull-up leaks slightly against the footer at
+every temperature, while its r_leak,n falls below 2 at 118 C. The
+pull-ups are drawn at L 0.20 um in four chains to hold the off stack below
+the footer up to 125 C, and the hot bench of section 4.5 judges the n sense
+there (Central cells schematic sizing, section 1.1). In the p sense at tt
+0 C the net current of k = 1 is small (r_leak,p 1.01), so the share reads
+49.5, and its rising crossing at -20 C comes from that point. The junction
+currents of the output-side diffusions of k = 2 are the same at both
+corners to three digits or better from 50 C up, so at ss, where the channel
+currents are lower, they dominate both senses.
 
 4.4 Calibration
 ---------------
@@ -1163,7 +1103,7 @@ point of the range are given in Table 13, where "cal." marks a calibration
 point. The 2015 paper measured -2.1 C to 1.2 C after a two-point
 calibration at 15 C and 65 C for single nMOSFETs in 65 nm (Section VII).
 
-.. list-table:: Table 13. Temperature error of the three calibrations on the monotonic range, line in T / line in 1/T / quadratic in 1/T (C)
+.. list-table:: Table 13. Temperature error of the three calibrations on the monotonic range, line in T / line in 1/T / quadratic in 1/T, make check run of f99997f (C)
    :header-rows: 1
    :widths: 10 24 22 22 22
 
@@ -1178,45 +1118,92 @@ calibration at 15 C and 65 C for single nMOSFETs in 65 nm (Section VII).
      - stall, not read
      - outside the range, not read
    * - -20
-     - -16.9 / 0.0 / -4.3
-     - 24.1 / 28.1 / 25.5
-     - -11.7 / 3.2 / -11.6
-     - 13.5 / 20.2 / 17.2
+     - -15.6 / 0.8 / -4.6
+     - 24.0 / 28.1 / 25.3
+     - -13.3 / 2.2 / -9.6
+     - 10.8 / 18.3 / 16.2
    * - 0
-     - -6.5 / 0.3 / -1.5
-     - 5.0 / 8.8 / 6.3
-     - -4.5 / 1.7 / -3.6
-     - 0.8 / 5.6 / 3.5
+     - -6.2 / 0.5 / -1.7
+     - 5.5 / 9.2 / 6.7
+     - -4.9 / 1.4 / -3.0
+     - 2.3 / 6.7 / 5.4
    * - 50
-     - 1.8 / -0.2 / 0.4
-     - 0.2 / -1.8 / -0.6
-     - 1.0 / -0.9 / 0.5
-     - 0.0 / -1.9 / -1.1
+     - 1.7 / -0.3 / 0.4
+     - -0.4 / -2.3 / -1.1
+     - 1.2 / -0.8 / 0.5
+     - 0.4 / -1.5 / -0.9
    * - 100
-     - -4.2 / 1.1 / -0.5
-     - -1.9 / 4.2 / 0.5
-     - -2.0 / 4.0 / -0.3
-     - -2.6 / 3.2 / 0.5
+     - -3.9 / 1.6 / -0.4
+     - -1.7 / 4.5 / 0.6
+     - -2.5 / 3.4 / -0.3
+     - -3.4 / 2.2 / 0.4
    * - 125
-     - -9.7 / 4.4 / cal.
-     - -6.4 / 9.7 / cal.
-     - -5.0 / 11.9 / cal.
-     - -8.0 / 7.1 / cal.
+     - -9.0 / 5.5 / cal.
+     - -6.1 / 10.2 / cal.
+     - -6.1 / 10.1 / cal.
+     - -9.5 / 4.7 / cal.
 
-From 50 C to 100 C every calibration lies within 4.3 C in every sense, and
+From 50 C to 100 C every calibration lies within 4.5 C in every sense, and
 the quadratic in 1/T within 1.1 C. In the n sense at tt the line in 1/T
-stays within 1.2 C from -20 C to 100 C and reads 4.4 C high at 125 C, while
-the line in T misses by up to 16.9 C (at -20 C). At 125 C both two-point
-lines miss in every sense, with opposite signs, the line in T by -5.0 C to
--9.7 C and the line in 1/T by 4.4 C to 11.9 C. At -20 C every calibration
-reads the p sense 13 C to 28 C too warm at both corners, because its t_leak
-rises by only 8% (tt) and a factor of 2.1 (ss) from 0 C to -20 C, against a
-factor of 7.2 and 7.6 in the n sense. The n sense at ss reads -20 C about
-12 C too cold under the line in T and the quadratic.
+stays within 1.6 C from -20 C to 100 C and reads 5.5 C high at 125 C, while
+the line in T misses by up to 15.6 C (at -20 C). At 125 C both two-point
+lines miss in every sense, with opposite signs, the line in T by -6.1 C to
+-9.5 C and the line in 1/T by 4.7 C to 10.2 C. At -20 C every calibration
+reads the p sense 11 C to 28 C too warm at both corners, because its t_leak
+rises by only 15% (tt) and a factor of 3.3 (ss) from 0 C to -20 C, against
+a factor of 6.9 and 8.0 in the n sense. The n sense at ss reads -20 C
+10 C to 13 C too cold under the line in T and the quadratic.
 
 The paper reads its errors over its own measured range, which this
 comparison does not repeat, and it names the sensor's non-linearity as the
 cause of its systematic error.
+
+4.5 The n sense at 125 C
+------------------------
+
+The hot bench (benches/hot.sp) runs the n-sense t_leak with the ring
+history of section 1.2 at 125 C for eg_lkmon_inv_s1_1, eg_lkmon_inv_1 and
+eg_lkmon_inv_2, each in mode 00 between its ring neighbours. char/bench.tcl
+runs the deck once under the tt models and once under the ff models, each
+at 1.60, 1.80 and 1.95 V. The longest t_leak of each cell over the six
+cases must be at most 10 s. The 18 cases of the `make check` run of
+f99997f are given in Table 14a.
+
+.. list-table:: Table 14a. n-sense t_leak at 125 C, make check run of f99997f (ms)
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - cell
+     - tt 1.60 V
+     - tt 1.80 V
+     - tt 1.95 V
+     - ff 1.60 V
+     - ff 1.80 V
+     - ff 1.95 V
+   * - eg_lkmon_inv_s1_1
+     - 0.9315
+     - 0.9520
+     - 0.9545
+     - 0.4262
+     - 0.4063
+     - 0.3897
+   * - eg_lkmon_inv_1
+     - 0.5367
+     - 0.5585
+     - 0.5681
+     - 0.2369
+     - 0.2328
+     - 0.2281
+   * - eg_lkmon_inv_2
+     - 0.3386
+     - 0.3520
+     - 0.3579
+     - 0.1484
+     - 0.1458
+     - 0.1428
+
+Every case crosses, and the longest of each cell lies at tt 1.95 V
+(0.955 ms, 0.568 ms and 0.358 ms), far inside 10 s.
 
 
 5 Model sets
@@ -1227,9 +1214,11 @@ every other figure of this report uses, and libs.tech/ngspice. `make models`
 solves the held-output points of eg_lkmon_inv_1 at tt 25 C under each, as
 the leakage bench solves them, on build/extracted. The figures are given in
 Table 14, from a run on commit 6d77b25 at gmin 1e-18 S (both points are DC
-values under both sets). `make models` was not run again at 1e-22 S.
+values under both sets). They are of the two-chain eg_lkmon_inv_1 of that
+commit, with pull-ups at L 0.15 um, and `make models` has not been run on
+the four-chain cell or at 1e-22 S.
 
-.. list-table:: Table 14. Held output of eg_lkmon_inv_1 at tt 25 C under both model sets
+.. list-table:: Table 14. Held output of the two-chain eg_lkmon_inv_1 at tt 25 C under both model sets, commit 6d77b25
    :header-rows: 1
    :widths: 34 22 22 22
 
