@@ -646,6 +646,25 @@ eg_roen_nand2_1   1.005    0.964
 The k = 3 cell reads within 0.002 of eg_lkmon_inv_1, where the calibrated
 schematic of Table 2 predicted 1.034 and 0.945.
 
+The drawn cells, with four-chain pull-ups at L 0.20 um (eight chains in
+eg_lkmon_inv_2) and the lengthened NAND, read the figures of Table 23a on
+the standard bench in the `make check` run of commit f99997f. Every ratio
+lies inside the window of 0.9 to 1.1. The NAND's delay error in the enable
+bench of the same run is 1.56% at tt and 2.43% at ss, against 10%.
+
+Table 23a. FO1 tp ratio of the drawn cells, make check run of f99997f
+
+==================== ======== ========
+cell                 tt       ss
+==================== ======== ========
+eg_lkmon_inv_s1_1    1.080    0.987
+eg_lkmon_inv_1       1.045    0.959
+eg_lkmon_inv_s3_1    1.040    0.959
+eg_lkmon_inv_2       1.046    0.960
+eg_lkmon_inv_lvtpu_1 1.033    0.961
+eg_roen_nand2_1      1.022    0.969
+==================== ======== ========
+
 9 eg_lkmon_inv_lvtpu_1
 ======================
 
@@ -686,9 +705,8 @@ lvt cell itself, rather than those of the two-chain eg_lkmon_inv_1 in the
 cal columns, set the choice. With them the n stack at 0.50 um gives about
 1.032 at tt and 0.970 at ss, a margin of 0.068, while 0.48 um and 0.52 um
 each give about 0.044. The cell is drawn at 0.50 um, and its extracted
-netlist reads 1.033 at tt and 0.960 at ss under the standard bench
-(`signoff sim signoff/egleakmon.toml standard` at both corners, and the
-same in the `signoff run` of `make check` on commit 37d307e).
+netlist reads 1.033 at tt and 0.961 at ss under the standard bench in the
+`make check` run of commit f99997f (Table 23a).
 
 The held-output figures of the drawn size and of the first one are given
 in Table 26. The lvt chains outleak the footer by orders of magnitude, so
@@ -856,7 +874,7 @@ The following points are open or missed:
   wiring. The calibration uses one extracted cell, the two-chain
   eg_lkmon_inv_1, and assumes that the k = 1 and k = 3 cells and
   eg_lkmon_inv_2 carry the same offset. The standard bench on their
-  extracted netlists decides.
+  extracted netlists decides (Table 23a).
 - The sizing decks model two pull-up chains at L 0.15 um, so this report
   has no schematic figure of the four-chain stacks, and the n stacks of
   sections 4 to 6 were not chosen again against them.
