@@ -1167,9 +1167,9 @@ eg_lkmon_inv_2, each in mode 00 between its ring neighbours. char/bench.tcl
 runs the deck once under the tt models and once under the ff models, each
 at 1.60, 1.80 and 1.95 V. The longest t_leak of each cell over the six
 cases must be at most 10 s. The 18 cases of the `make check` run of
-f99997f are given in Table 14a.
+f99997f are given in Table 13a.
 
-.. list-table:: Table 14a. n-sense t_leak at 125 C, make check run of f99997f (ms)
+.. list-table:: Table 13a. n-sense t_leak at 125 C, make check run of f99997f (ms)
    :header-rows: 1
    :widths: 22 13 13 13 13 13 13
 
