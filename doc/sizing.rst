@@ -883,8 +883,8 @@ The following points are open or missed:
   instead (section 8), by a script that is not kept, so those figures
   cannot be made again by a make target.
 - The nine-site layouts of section 8 failed signoff's drc item at the
-  right end of the p row. The drawn NAND is nine sites wide, and no drc
-  result of it is recorded in this report.
+  right end of the p row. The drawn nine-site NAND passed signoff's drc,
+  lvs and abutment items in the make check run of f99997f.
 - r_leak,n at -40 C (design review, finding 8) was not computed. The k = 2
   deck run at tt and -40 C did not converge in its DC operating point at
   gmin 1e-18 S, and the sizing decks have no transient fallback.
