@@ -27,12 +27,12 @@ step                            work
 cells and views                 every cell drawn, its GDS and LEF written,
                                 and one `signoff extract` of every cell and
                                 of the kit's inv_1 and inv_2
-unit tests                      tests/all.tcl and the pytest checks of study/
 sim                             one ngspice session a corner, in parallel
-verilog and reference leakage   Verilog from the tt Liberty, and `make
-                                refleak`
-block                           `make block`, the ring block placed and
-                                routed by the flow in $FLOW_HOME
+unit tests beside verilog and   tests/all.tcl and the pytest checks of
+block                           study/, run beside Verilog from the tt
+                                Liberty, `make refleak` and `make block`,
+                                the ring block placed and routed by the
+                                flow in $FLOW_HOME
 implant rules                   `make implant`, the project's hvtp, lvtn
                                 and licon.9 rules on every cell and on the
                                 routed block
@@ -41,8 +41,10 @@ ratio                           the standard and enable benches against the
                                 tt Liberty, read from signoff's tt logs
 =============================== ===========================================
 
-The block step routes the ring block after the central cells are
-characterised, because the flow reads their tt Liberty.
+The block is routed after the central cells are characterised, because the
+flow reads their tt Liberty. The unit tests and the flow each hold one core
+for most of their time, so they run side by side, and the unit tests'
+output is printed when both have ended.
 
 2 Measured run
 ==============
@@ -400,6 +402,48 @@ The corner sessions grew by the three delay-select decks, whose arc deck
 alone takes about 210 s a corner. By the times of its files the standard
 bench took 396 s at tt and 435 s at ss, and the trim bench 164 s and 198 s.
 The faults check runs the standard bench again for the swapped-port fault. The run leaves about 19 minutes of the budget.
+
+2.8 Run with the four-chain cells
+---------------------------------
+
+The same job on commit f99997f, which draws the hvt monitor cells with four
+pull-up chains at L 0.20 um (eight in eg_lkmon_inv_2), adds the hot bench,
+steps the standard and trim benches at 4 ps and runs the unit tests beside
+the block's flow, ended with SIGNOFF OPEN and exit 0 after 3222 s. Its
+steps are given in Table 19 and its longest signoff checks in Table 20.
+
+Table 19. Steps with the four-chain cells, two cores
+
+=================================== ========
+step                                seconds
+=================================== ========
+cells and views                     23
+sim                                 638
+unit tests beside verilog and block 353
+implant rules                       5
+signoff run                         2165
+ratio                               1
+second methods                      34
+=================================== ========
+
+Table 20. Longest signoff checks with the four-chain cells, two cores
+
+=========== ========
+check       seconds
+=========== ========
+abutment    333
+routed      360
+logic       362
+faults      819
+arcs        1291
+spec        1344
+=========== ========
+
+The arc deck of the main cells took 272 s at tt and 268 s at ss, with
+the four- and eight-chain cells and a settling floor of 2 ns. By the
+times of its files the standard bench took 306 s at tt and 336 s at ss,
+the trim bench 207 s at each corner and the hot bench 67 s. The run leaves
+about 6 minutes of the budget.
 
 3 Forecast for the first release
 ================================
