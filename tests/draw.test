@@ -87,7 +87,7 @@ test draw-1.13 {drive defaults to 1 when -drive is left out} -body {
     eg::draw::arguments eg_lkmon_inv_1 {-stack 2 -pullup hvt}
 } -result {drive 1 stack 2 pullup hvt}
 
-test draw-1.14 {drive 2 given after the default is drawn, twelve sites wide} -body {
+test draw-1.14 {drive 2 given after the default is drawn, twenty sites wide} -body {
     set folder [file join $scratch magic drive2]
     set output [magic_session [list \
         [list lappend auto_path [file join $root tcl]] \
@@ -97,7 +97,7 @@ test draw-1.14 {drive 2 given after the default is drawn, twelve sites wide} -bo
     set saved [file join $folder build mag eg_lkmon_inv_2.mag]
     list [string match {*no layout*} $output] [file isfile $saved] \
         [regexp -inline -line {^string FIXED_BBOX .*$} [mag_text $saved]] [written]
-} -result {0 1 {{string FIXED_BBOX 0 0 1104 544}} 0}
+} -result {0 1 {{string FIXED_BBOX 0 0 1840 544}} 0}
 
 test draw-1.9 {unknown option is refused} -body {
     list [catch {eg::draw eg_lkmon_inv_1 -stack 2 -pullup hvt -drive 1 -width 3} message] $message [written]
@@ -131,8 +131,11 @@ test draw-2.3 {two contacts need one pitch more} -body {
 # floor plan
 # ------------------------------------------------------------------------------
 
+# two-chain plan: the stack 2 pull-down with two fingers of 1.00 / 0.15
+set two_fingers {pfet_w 1.00 pfet_l 0.15 pfet_fingers 2 footer_w 0.65 footer_l 0.15 header_w 1.0 header_l 0.15}
+
 proc plan_for {stack args} {
-    set sizes [dict merge [eg::stack_sizes 2 hvt] {footer_w 0.65 footer_l 0.15 header_w 1.0 header_l 0.15} $args]
+    set sizes [dict merge [eg::stack_sizes 2 hvt] $::two_fingers $args]
     return [eg::draw::plan $stack $sizes]
 }
 
@@ -165,7 +168,7 @@ test draw-3.4 {implant hints span the cell width at the template rows} -body {
 
 test draw-3.5 {one pull-up finger is refused by the plan} -body {
     plan_for 2 pfet_fingers 1
-} -returnCodes error -result {a pull-up of 1 fingers has no floor plan; the plan draws two}
+} -returnCodes error -result {a pull-up of 1 fingers has no floor plan; the plan draws two or four}
 
 test draw-3.6 {a pfet taller than the p row is refused} -body {
     plan_for 2 pfet_w 1.05 header_w 1.05
@@ -184,13 +187,13 @@ test draw-3.9 {stack gate lengths one grid step apart are refused, two steps apa
 } -result {1 {stack gate lengths 31 and 30 must differ by an even number of grid steps} 644}
 
 test draw-3.10 {stack 3 takes the packed layout, a site narrower than the aligned one} -body {
-    set sizes [dict merge [eg::stack_sizes 3 hvt] {footer_w 0.65 footer_l 0.15 header_w 1.0 header_l 0.15}]
+    set sizes [dict merge [eg::stack_sizes 3 hvt] $two_fingers]
     list [dict get [eg::draw::plan 3 $sizes] width] \
         [dict get [eg::draw::single_plan 3 $sizes aligned] width]
 } -result {736 828}
 
 test draw-3.11 {stack 2 keeps the aligned layout where packing saves no site} -body {
-    set sizes [dict merge [eg::stack_sizes 2 hvt] {footer_w 0.65 footer_l 0.15 header_w 1.0 header_l 0.15}]
+    set sizes [dict merge [eg::stack_sizes 2 hvt] $two_fingers]
     expr {[eg::draw::plan 2 $sizes] eq [eg::draw::single_plan 2 $sizes aligned]}
 } -result 1
 
@@ -226,15 +229,15 @@ proc double_for {stack args} {
     return [eg::draw::plan_double $stack $sizes]
 }
 
-test draw-5.1 {drive 2 plan is a whole number of sites wide, twelve} -body {
+test draw-5.1 {drive 2 plan is a whole number of sites wide, twenty} -body {
     set width [dict get [double_for 2] width]
     list $width [expr {$width % [eg::draw::grid $eg::template::site_width]}]
-} -result {1104 0}
+} -result {1840 0}
 
-test draw-5.2 {drive 2 plan draws two headers and two footers beside 8 p and 4 n stack gates} -body {
+test draw-5.2 {drive 2 plan draws two headers and two footers beside 16 p and 4 n stack gates} -body {
     set plan [double_for 2 pfet_w 0.80 nfet_w 0.50]
     list [heights $plan scpmoshvt] [heights $plan scnmos]
-} -result {{160 8 200 2} {100 4 130 2}}
+} -result {{160 16 200 2} {100 4 130 2}}
 
 test draw-5.3 {drive 2 plan has one poly contact each for C1 and C0 and two for A} -body {
     set plan [double_for 2]
@@ -243,7 +246,7 @@ test draw-5.3 {drive 2 plan has one poly contact each for C1 and C0 and two for 
     }]
     list [llength $contacts] [dict get $plan pins C1] [dict get $plan pins C0] \
         [expr {[lindex [dict get $plan pins A] 0] in $contacts}]
-} -result {4 {121 215 155 249} {595 215 629 249} 1}
+} -result {4 {121 215 155 249} {969 215 1003 249} 1}
 
 test draw-5.4 {every port of the subckt line has a pin box in the drive 2 plan} -body {
     lsort [dict keys [dict get [double_for 2] pins]]
@@ -251,19 +254,101 @@ test draw-5.4 {every port of the subckt line has a pin box in the drive 2 plan} 
 
 test draw-5.5 {drive 2 implant hints span its width} -body {
     dict get [double_for 2] hints
-} -result {NSDM {0 -38 1104 203} PSDM {0 271 1104 582} HVTP {0 250 1104 544}}
+} -result {NSDM {0 -38 1840 203} PSDM {0 271 1840 582} HVTP {0 250 1840 544}}
 
 test draw-5.6 {pull-up fingers of 0.67 um are drawn at drive 2, 0.665 um leave no Y contact} -body {
     list [dict get [double_for 2 pfet_w 0.67] width] [catch {double_for 2 pfet_w 0.665} message] $message
-} -result {1104 1 {no room for a contact on a top Y drain (376 to 409)}}
+} -result {1840 1 {no room for a contact on a top Y drain (376 to 409)}}
 
 test draw-5.7 {one pull-up finger is refused by the drive 2 plan} -body {
     double_for 2 pfet_fingers 1
-} -returnCodes error -result {a pull-up of 1 fingers has no floor plan; the plan draws two}
+} -returnCodes error -result {a pull-up of 1 fingers has no floor plan; the plan draws two or four}
 
 test draw-5.8 {an nfet taller than the n row is refused by the drive 2 plan} -body {
     double_for 2 nfet_w 0.66
 } -returnCodes error -result {an nfet of 132 steps does not fit the template's n row}
+
+test draw-5.9 {drive 2 plan draws two pull-up chains for every finger} -body {
+    lmap fingers {2 4} {heights [double_for 2 pfet_fingers $fingers] scpmoshvt}
+} -result {{180 8 200 2} {180 16 200 2}}
+
+# poly boxes that start at the raised A link, in grid steps
+proc raised_boxes {plan} {
+    lmap box [dict get $plan boxes] {
+        expr {[lindex $box 0] eq "poly" && [lindex $box 2] == 264 ? [lrange $box 1 end] : [continue]}
+    }
+}
+
+test draw-5.10 {the pull-up gate each side of the C0 contact hangs from a link over the C0 bar} -body {
+    raised_boxes [double_for 2]
+} -result {{877 264 917 523} {1055 264 1095 523} {835 264 917 294} {1055 264 1137 294}}
+
+test draw-5.11 {pull-up fingers of 0.94 um keep the link, 0.945 um widen the gap over the C0 bar} -body {
+    lmap width {0.94 0.945} {
+        set plan [double_for 2 pfet_w $width]
+        list [dict get $plan width] [llength [raised_boxes $plan]]
+    }
+} -result {{1840 4} {1932 0}}
+
+# ------------------------------------------------------------------------------
+# four-chain plan
+# ------------------------------------------------------------------------------
+
+proc chains_for {stack args} {
+    set sizes [dict merge [eg::stack_sizes $stack hvt] {footer_w 0.65 footer_l 0.15 header_w 1.0 header_l 0.15} $args]
+    return [eg::draw::plan $stack $sizes]
+}
+
+# left and right edges of the boxes of one layer, by left edge
+proc spans {plan layer} {
+    lsort -integer -index 0 [lmap box [dict get $plan boxes] {
+        expr {[lindex $box 0] eq $layer ? [list [lindex $box 1] [lindex $box 3]] : [continue]}
+    }]
+}
+
+test draw-7.1 {the table stacks take 8, 11 and 15 sites} -body {
+    set site [eg::draw::grid $eg::template::site_width]
+    lmap stack {1 2 3} {
+        set width [dict get [chains_for $stack] width]
+        list $width [expr {$width / $site}] [expr {$width % $site}]
+    }
+} -result {{736 8 0} {1012 11 0} {1380 15 0}}
+
+test draw-7.2 {four chains of k gates beside the header, k gates and the footer in the n row} -body {
+    lmap stack {1 2 3} {
+        set plan [chains_for $stack]
+        list [heights $plan scpmoshvt] [heights $plan scnmos]
+    }
+} -result {{{200 5} {84 1 130 1}} {{180 8 200 1} {84 2 130 1}} {{180 12 200 1} {84 3 130 1}}}
+
+test draw-7.3 {every port of the subckt line has a pin box in the four-chain plan} -body {
+    lsort [dict keys [dict get [chains_for 2] pins]]
+} -result [lsort [lmap {name use class} $eg::draw::ports {set name}]]
+
+test draw-7.4 {the A contact lies under the first chain and the footer a poly space right of the last gate} -body {
+    set plan [chains_for 2]
+    set gates [spans $plan scpmoshvt]
+    lassign [dict get $plan pins A] a_left - a_right
+    lassign [lindex [spans $plan scnmos] end] footer_left
+    list [expr {$a_left >= [lindex $gates 1 0] && $a_right <= [lindex $gates 2 1]}] \
+        [expr {$footer_left - [lindex $gates end 1]}]
+} -result {1 42}
+
+test draw-7.5 {three and five fingers, either side of four, are refused} -body {
+    lmap fingers {3 5} {
+        catch {chains_for 2 pfet_fingers $fingers} message
+        set message
+    }
+} -result {{a pull-up of 3 fingers has no floor plan; the plan draws two or four} {a pull-up of 5 fingers has no floor plan; the plan draws two or four}}
+
+test draw-7.6 {an lvt pull-up of four fingers is refused by name} -body {
+    set sizes [dict merge [eg::stack_sizes 2 lvt] {pfet_fingers 4 footer_w 0.65 footer_l 0.15 header_w 1.0 header_l 0.15}]
+    eg::draw::plan 2 $sizes lvt
+} -returnCodes error -result {the four-chain plan draws an hvt pull-up only, got lvt}
+
+test draw-7.7 {fingers of 0.67 um are drawn in four chains, 0.665 um leave no Y contact} -body {
+    list [dict get [chains_for 2 pfet_w 0.67] width] [catch {chains_for 2 pfet_w 0.665} message] $message
+} -result {1012 1 {no room for a contact on the y1 drain (376 to 409)}}
 
 # ------------------------------------------------------------------------------
 # diffusion rows
@@ -318,7 +403,7 @@ test draw-4.2 {the saved cell holds every port in subckt order and the mask hint
         {^flabel \S+ .* (\S+)\nport ([0-9]+) } $text] {list $index $name}]
     set hints [regexp -all -inline -line {^string MASKHINTS_\S+ .*$} $text]
     list [lmap pair [lsort -integer -index 0 $ports] {lindex $pair 1}] $hints
-} -result {{A C1 C0 VGND VNB VPB VPWR Y} {{string MASKHINTS_NSDM 0 -38 644 203} {string MASKHINTS_PSDM 0 271 644 582} {string MASKHINTS_HVTP 0 250 644 544}}}
+} -result {{A C1 C0 VGND VNB VPB VPWR Y} {{string MASKHINTS_NSDM 0 -38 1012 203} {string MASKHINTS_PSDM 0 271 1012 582} {string MASKHINTS_HVTP 0 250 1012 544}}}
 
 # ------------------------------------------------------------------------------
 # lvt pull-up

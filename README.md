@@ -21,27 +21,39 @@ wide).
 
 | cell | function | k | drive | size (um) | sites | area (um2) | kit inverter area (um2) |
 |---|---|---|---|---|---|---|---|
-| eg_lkmon_inv_1 | Y = !A in modes 01, 00, 11 | 2 | 1 | 3.22 x 2.72 | 7 | 8.758 | 3.754 |
-| eg_lkmon_inv_s3_1 | as eg_lkmon_inv_1 | 3 | 1 | 3.68 x 2.72 | 8 | 10.010 | 3.754 |
-| eg_lkmon_inv_2 | as eg_lkmon_inv_1 | 2 | 2 | 5.52 x 2.72 | 12 | 15.014 | 3.754 |
-| eg_roen_nand2_1 | Y = !(A & B), B the ring enable | 1 | 1 | 3.68 x 2.72 | 8 | 10.010 | 3.754 |
-| eg_lkmon_inv_s1_1 | as eg_lkmon_inv_1 | 1 | 1 | 2.76 x 2.72 | 6 | 7.507 | 3.754 |
+| eg_lkmon_inv_1 | Y = !A in modes 01, 00, 11 | 2 | 1 | 5.06 x 2.72 | 11 | 13.763 | 3.754 |
+| eg_lkmon_inv_s3_1 | as eg_lkmon_inv_1 | 3 | 1 | 6.90 x 2.72 | 15 | 18.768 | 3.754 |
+| eg_lkmon_inv_2 | as eg_lkmon_inv_1 | 2 | 2 | 9.20 x 2.72 | 20 | 25.024 | 3.754 |
+| eg_roen_nand2_1 | Y = !(A & B), B the ring enable | 1 | 1 | 4.14 x 2.72 | 9 | 11.261 | 3.754 |
+| eg_lkmon_inv_s1_1 | as eg_lkmon_inv_1 | 1 | 1 | 3.68 x 2.72 | 8 | 10.010 | 3.754 |
 | eg_lkmon_inv_lvtpu_1 | as eg_lkmon_inv_1, lvt pull-up | 2 | 1 | 4.60 x 2.72 | 10 | 12.512 | 3.754 |
 | eg_dlycfg_inv_1 | Y = !A, delay set by D1 D0 | n/a | 1 | 5.52 x 2.72 | 12 | 15.014 | 3.754 |
 | eg_dlycfg_inv_2 | as eg_dlycfg_inv_1 | n/a | 2 | 5.52 x 2.72 | 12 | 15.014 | 3.754 |
 
+The pull-up stack of the hvt monitor cells at drive 1 is four chains of k
+gates at L 0.20 um, 1.00 um wide at k = 1 and 0.90 um at k = 2 and 3. The
+gate length holds the off stack's leakage in mode 00 below the footer's
+up to ff, 125 C, so the n sense crosses in the hot bench, and the four
+chains keep the standard-mode tp ratio in its window (Central cells
+schematic sizing, section 1.1). The chains share their Y and p1 drains on
+one p row, with the n row under its right end.
+
 eg_lkmon_inv_2 has two header and two footer fingers of the kit's inv_1
-sizes, four pull-up chains and two pull-down chains. The headers share one
+sizes, eight pull-up chains and two pull-down chains. The headers share one
 p1 node, while each footer drives its own pull-down chain through its own
 n1 node, because the footers' C0 bar leaves no li1 track to join the two.
+The C0 bar is held below the A strap, so the pull-up gates above the
+footers reach A through a raised poly link, and the pull-up gates leave a
+gap only round the C0 contact.
 
-eg_lkmon_inv_lvtpu_1 is eg_lkmon_inv_1 with its pull-up stack in
+eg_lkmon_inv_lvtpu_1 is a k = 2 monitor cell with its pull-up stack in
 pfet_01v8_lvt, two chains of two gates 0.42 um wide at L 0.35 um, while the
-header stays hvt. Its pull-down stack is widened from 0.42 um to 0.50 um to
-balance the lvt pull-up. The lvt gates sit at the foot of the p row and 0.74 um
-from the header gate, and HVTP is cut back 0.38 um from their LVTN, with
-its edges at the cell boundary those of the kit's inv_1. These spaces make
-the cell three sites wider than eg_lkmon_inv_1.
+header stays hvt. Its pull-down stack is 0.50 um wide, against 0.42 um in
+the hvt cells, to balance the lvt pull-up. The lvt gates sit at the foot of
+the p row and 0.74 um from the header gate, and HVTP is cut back 0.38 um
+from their LVTN, with its edges at the cell boundary those of the kit's
+inv_1. These spaces make the cell three sites wider than the same two-chain
+row in hvt.
 
 The delay-select inverters eg_dlycfg_inv_1 and _2 trim the ring period
 (stages S19 and S20). Each is an inverter with two extra legs, and each leg
@@ -74,28 +86,28 @@ pfets over A's pfet and an always-on nfet under the B nfet, so that it
 tracks a monitor stage from tt to ss. Its gates are tied to the rails
 inside the cell. Liberty gives it an A and a B arc without a when. The
 enable bench places it between eg_lkmon_inv_1 stages, as stage S0 sits in
-the ring, and its A to Y delays lie within 5.1% of the monitor stage
-at tt and 6.5% at ss, against the specification's 10%.
+the ring. The A pfets at L 0.16 um and the B nfet at L 0.65 um slow the
+NAND to the four-chain monitor stage, to hold its A to Y delay error in the
+enable bench within the specification's 10%.
 
 The standard-mode figures of the FO1 chain, as the standard bench prints
-them under `signoff run` on the extracted cells in the CI run of commit
-55952d8, are given below with the kit's inverters beside them. The bench
-steps at 2 ps at most and now holds the delay-select chains too, which moved
-the earlier figures by 0.001 at most.
-The specification asks for a tp ratio from 0.9 to 1.1.
+them under `signoff run` on the extracted cells in the make check run of
+commit f99997f, are given below with the kit's inverters beside them. The
+bench steps at 4 ps at most. The specification asks for a tp ratio from 0.9
+to 1.1.
 
 | cell | tp ratio tt_025C_1v80 | tp ratio ss_100C_1v60 | tpLH / tpHL at tt (ps) |
 |---|---|---|---|
-| eg_lkmon_inv_1 | 1.037 | 0.951 | 218.1 / 210.3 |
-| eg_lkmon_inv_s3_1 | 1.037 | 0.948 | 393.9 / 379.8 |
-| eg_lkmon_inv_2 | 1.040 | 0.954 | 218.6 / 210.3 |
-| eg_roen_nand2_1 (B high) | 1.006 | 0.965 | 173.2 / 172.2 |
-| eg_lkmon_inv_s1_1 | 1.059 | 0.979 | 94.4 / 89.1 |
-| eg_lkmon_inv_lvtpu_1 | 1.034 | 0.961 | 248.9 / 240.8 |
-| eg_dlycfg_inv_1, worst code | 1.095 (code 11) | 0.873 (code 00) | 60.1 / 54.9 (code 11) |
-| eg_dlycfg_inv_2, worst code | 1.062 (code 11) | 0.901 (code 00) | 49.5 / 46.6 (code 11) |
-| sky130_fd_sc_hd__inv_1 | 1.443 | 1.336 | 44.5 / 30.9 |
-| sky130_fd_sc_hd__inv_2 | 1.442 | 1.337 | 39.2 / 27.2 |
+| eg_lkmon_inv_1 | 1.045 | 0.959 | 372.6 / 356.6 |
+| eg_lkmon_inv_s3_1 | 1.040 | 0.959 | 675.0 / 649.4 |
+| eg_lkmon_inv_2 | 1.046 | 0.960 | 379.0 / 362.4 |
+| eg_roen_nand2_1 (B high) | 1.022 | 0.969 | 215.5 / 211.0 |
+| eg_lkmon_inv_s1_1 | 1.080 | 0.987 | 166.4 / 154.0 |
+| eg_lkmon_inv_lvtpu_1 | 1.033 | 0.961 | 248.9 / 240.9 |
+| eg_dlycfg_inv_1, worst code | 1.095 (code 11) | 0.873 (code 00) | 60.2 / 54.9 (code 11) |
+| eg_dlycfg_inv_2, worst code | 1.062 (code 11) | 0.900 (code 00) | 49.5 / 46.6 (code 11) |
+| sky130_fd_sc_hd__inv_1 | 1.447 | 1.337 | 44.6 / 30.8 |
+| sky130_fd_sc_hd__inv_2 | 1.447 | 1.338 | 39.3 / 27.2 |
 
 A delay-select inverter is judged by the code whose ratio lies farthest
 from 1. eg_dlycfg_inv_2 lies inside the window at every code. The eight
@@ -108,9 +120,9 @@ given below (delays in ps).
 
 | cell | corner | code 00 | code 01 | code 10 | code 11 | smallest step |
 |---|---|---|---|---|---|---|
-| eg_dlycfg_inv_1 | tt_025C_1v80 | 85.2 | 70.9 | 65.9 | 57.5 | 5.89% (01 to 10) |
-| eg_dlycfg_inv_1 | ss_100C_1v60 | 139.3 | 117.6 | 109.3 | 96.2 | 6.00% (01 to 10) |
-| eg_dlycfg_inv_2 | tt_025C_1v80 | 59.1 | 54.0 | 51.8 | 48.0 | 3.82% (01 to 10) |
+| eg_dlycfg_inv_1 | tt_025C_1v80 | 85.2 | 70.9 | 65.9 | 57.6 | 5.88% (01 to 10) |
+| eg_dlycfg_inv_1 | ss_100C_1v60 | 139.3 | 117.6 | 109.3 | 96.2 | 5.99% (01 to 10) |
+| eg_dlycfg_inv_2 | tt_025C_1v80 | 59.1 | 54.0 | 51.8 | 48.1 | 3.81% (01 to 10) |
 | eg_dlycfg_inv_2 | ss_100C_1v60 | 96.5 | 88.9 | 85.2 | 79.5 | 3.88% (01 to 10) |
 
 Both benches hand their logs to char/trim.tcl (the bench's post script),
@@ -135,6 +147,18 @@ the source whose node sits nearest 0 V. A point counts only as a DC value
 when its three references agree within 1 mV and its currents close KCL
 within 1%. Every figure uses the kit's libs.tech/combined models, which
 signoff loads. The figures are given in the report egleakmon leakage.
+
+The hot bench measures t_leak of the n sense at 125 C for
+eg_lkmon_inv_s1_1, eg_lkmon_inv_1 and eg_lkmon_inv_2 (S9, S1 and S12), each
+in mode 00 between the driver and load that it has in the ring block, with
+the ring's history as in the leakage bench. It loads the tt and ff models
+from the same library and sets the temperature and the supplies (1.60, 1.80
+and 1.95 V) itself, so its rows are judged at tt_025C_1v80 alone. A cell's
+figure is its longest t_leak of the six cases, and a cell with a case whose
+load does not cross within 20 s prints none. Each row allows 10 s at most.
+In the make check run of commit f99997f the longest t_leak was 0.955 ms for
+eg_lkmon_inv_s1_1, 0.568 ms for eg_lkmon_inv_1 and 0.358 ms for
+eg_lkmon_inv_2, each with the tt models at 1.95 V.
 
 The cells, rows and faults that are not built yet are listed, each with its
 reason, in signoff/pending.
@@ -303,8 +327,8 @@ boundary.
 |---|---|
 | tcl/ | the eg Tcl package: row template, layout generators, cell table, views |
 | cells/ | hand-written CDL schematics and Verilog model bodies |
-| char/ | the characteriser: deck writer, measure reader, Liberty and Verilog writers, and the leakage and thermal command benches |
-| benches/ | ngspice benches: standard and enable (signoff), the t_leak chains of the leakage and thermal benches, schematic sizing decks, the hand-check, tail and kit leakage decks |
+| char/ | the characteriser: deck writer, measure reader, Liberty and Verilog writers, and the leakage, thermal and hot command benches |
+| benches/ | ngspice benches: standard and enable (signoff), the t_leak chains of the leakage, thermal and hot benches, schematic sizing decks, the hand-check, tail and kit leakage decks |
 | study/ | numpy scripts of the sizing runs and of the temperature study, with their pytest checks |
 | lef/ | committed LEF abstracts, generated by eg::views |
 | lib/ | committed corner Liberty, generated by char/run.tcl |
