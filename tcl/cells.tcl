@@ -19,13 +19,14 @@ namespace eval eg {
     }
 
     # --------------------------------------------------------------------------
-    # stack devices by stack number and pull-up type, W and L in um
+    # stack devices by stack number and pull-up type, W and L in um; the
+    # bottom n device, beside the footer, takes nfet_bottom_w where given
     # --------------------------------------------------------------------------
     variable stacks {
         {1 hvt}  {nfet_w 0.42  nfet_l 0.18  pfet_w 1.00  pfet_l 0.20  pfet_fingers 4}
         {2 hvt}  {nfet_w 0.42  nfet_l 0.18  pfet_w 0.90  pfet_l 0.20  pfet_fingers 4}
         {3 hvt}  {nfet_w 0.42  nfet_l 0.18  pfet_w 0.90  pfet_l 0.20  pfet_fingers 4}
-        {2 lvt}  {nfet_w 0.50  nfet_l 0.18  pfet_w 0.42  pfet_l 0.35  pfet_fingers 2}
+        {2 lvt}  {nfet_w 0.42  nfet_l 0.18  nfet_bottom_w 0.65  pfet_w 0.42  pfet_l 0.35  pfet_fingers 2}
     }
 
     # --------------------------------------------------------------------------

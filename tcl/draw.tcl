@@ -179,8 +179,15 @@ proc eg::draw::device_steps {sizes {drawn 2}} {
     if {($wide_gate - $nfet_l) % 2 || ($wide_gate - $pfet_l) % 2} {
         error "stack gate lengths $nfet_l and $pfet_l must differ by an even number of grid steps"
     }
-    if {[grid $eg::template::ndiff_bottom] + [max $footer_w $nfet_w] > [grid $eg::template::ndiff_top]} {
-        error "an nfet of [max $footer_w $nfet_w] steps does not fit the template's n row"
+    if {![info exists nfet_bottom_w]} {
+        dict set steps nfet_bottom_w $nfet_w
+        set nfet_bottom_w $nfet_w
+    } elseif {$nfet_bottom_w < $nfet_w} {
+        error "the bottom n stack device ($nfet_bottom_w steps) must be no narrower than the others ($nfet_w steps)"
+    }
+    set widest [max $footer_w $nfet_w $nfet_bottom_w]
+    if {[grid $eg::template::ndiff_bottom] + $widest > [grid $eg::template::ndiff_top]} {
+        error "an nfet of $widest steps does not fit the template's n row"
     }
     if {[grid $eg::template::pdiff_top] - [max $header_w $pfet_w] < [grid $eg::template::pdiff_bottom]} {
         error "a pfet of [max $header_w $pfet_w] steps does not fit the template's p row"
@@ -360,6 +367,7 @@ proc eg::draw::single_plan {stack sizes layout {pullup hvt}} {
         set chain_type   scpmoshvt
     }
     set nfet_top   [expr {$ndiff_bottom + $nfet_w}]
+    set bottom_top [expr {$ndiff_bottom + $nfet_bottom_w}]
     set footer_top [expr {$ndiff_bottom + $footer_w}]
 
     # header column and C1 pad
@@ -406,21 +414,34 @@ proc eg::draw::single_plan {stack sizes layout {pullup hvt}} {
     set end_right [expr {[lindex $mirror end] + $pfet_l}]
     set p1_end_x [expr {$end_right + $licon_gate}]
     set top_end [expr {$end_right + $contact_end}]
-    set n_gap [expr {$footer_w == $nfet_w ? $poly_space : $step_gap}]
+    set n_gap [expr {$footer_w == $nfet_bottom_w ? $poly_space : $step_gap}]
 
-    # pull-down chain, under the second chain or against the footer
-    set n_pitch [expr {$layout eq "aligned" ? $pitch : $nfet_l + $poly_space}]
+    # pull-down chain, under the second chain or against the footer; a wider
+    # bottom device leaves a diffusion step before it
+    if {$stack == 1 && $nfet_bottom_w != $nfet_w} {
+        error "a stack of one gate has no bottom device of its own width"
+    }
+    set bottom_gap [expr {$nfet_bottom_w == $nfet_w ? $poly_space : $step_gap}]
+    set gaps {}
+    for {set index 1} {$index < $stack} {incr index} {
+        lappend gaps [expr {$index == $stack - 1 ? $bottom_gap : $poly_space}]
+    }
     if {$layout eq "aligned"} {
         set bottom_left [expr {$second_first + $n_inset}]
+        if {$stack > 1 && $pitch - $nfet_l < [max {*}$gaps]} {
+            error "the aligned pull-down gates are closer than the diffusion step needs"
+        }
+        set gaps [lrepeat [llength $gaps] [expr {$pitch - $nfet_l}]]
     } else {
-        set n_length [expr {$stack * $nfet_l + ($stack - 1) * $poly_space}]
+        set n_length [expr {$stack * $nfet_l}]
+        foreach gap $gaps { incr n_length $gap }
         set bottom_left [max \
             [expr {$a_contact + 2 * $licon + $li_space + $licon_gate}] \
             [expr {$end_right + $poly_space - $n_gap - $n_length}]]
     }
-    set pull_down {}
-    for {set index 0} {$index < $stack} {incr index} {
-        lappend pull_down [expr {$bottom_left + $index * $n_pitch}]
+    set pull_down [list $bottom_left]
+    foreach gap $gaps {
+        lappend pull_down [expr {[lindex $pull_down end] + $nfet_l + $gap}]
     }
     set y_bottom_x [expr {$bottom_left - $licon_gate - $licon}]
     set bottom_start [expr {$bottom_left - $contact_end}]
@@ -465,12 +486,19 @@ proc eg::draw::single_plan {stack sizes layout {pullup hvt}} {
     } else {
         lappend boxes [list pdiff $diff_edge $pdiff_bottom $top_end $pdiff_top]
     }
-    if {$footer_w > $nfet_w} {
+    set bottom_gate [lindex $pull_down end]
+    set stack_step [expr {$bottom_gate - $sd_extension}]
+    if {$footer_w > $nfet_bottom_w} {
         set n_step [expr {$footer_x - $sd_extension}]
     } else {
         set n_step [expr {$bottom_right + $sd_extension}]
     }
-    lappend boxes [list ndiff $bottom_start $ndiff_bottom $n_step $nfet_top]
+    if {$nfet_bottom_w > $nfet_w} {
+        lappend boxes [list ndiff $bottom_start $ndiff_bottom $stack_step $nfet_top]
+        lappend boxes [list ndiff $stack_step $ndiff_bottom $n_step $bottom_top]
+    } else {
+        lappend boxes [list ndiff $bottom_start $ndiff_bottom $n_step $nfet_top]
+    }
     lappend boxes [list ndiff $n_step $ndiff_bottom $bottom_end $footer_top]
 
     # poly and gates
@@ -482,8 +510,9 @@ proc eg::draw::single_plan {stack sizes layout {pullup hvt}} {
         lappend boxes [list $chain_type $left $pdiff_bottom [expr {$left + $pfet_l}] $chain_top]
     }
     foreach left $pull_down {
+        set top [expr {$left == $bottom_gate ? $bottom_top : $nfet_top}]
         lappend boxes [list poly $left $poly_low [expr {$left + $nfet_l}] $pad_bottom]
-        lappend boxes [list scnmos $left $ndiff_bottom [expr {$left + $nfet_l}] $nfet_top]
+        lappend boxes [list scnmos $left $ndiff_bottom [expr {$left + $nfet_l}] $top]
     }
     lappend boxes [list poly [expr {min($first, $a_contact - $pc_encl_short)}] $pad_bottom \
         $strap_right $pad_top]
@@ -578,6 +607,9 @@ proc eg::draw::plan_chains {stack sizes {pullup hvt}} {
     }
     set steps [device_steps $sizes 4]
     dict with steps {}
+    if {$nfet_bottom_w != $nfet_w} {
+        error "the four-chain plan draws an n stack of one width"
+    }
     set level [levels]
     dict with level {}
 
@@ -903,6 +935,9 @@ proc eg::draw::plan_double {stack sizes} {
     dict with rule {}
     set steps [device_steps $sizes {2 4}]
     dict with steps {}
+    if {$nfet_bottom_w != $nfet_w} {
+        error "the drive 2 plan draws an n stack of one width"
+    }
     set chains [expr {2 * $fingers}]
 
     # rows from the template

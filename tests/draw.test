@@ -457,4 +457,32 @@ test draw-4.6 {the hvt plans keep one HVTP box over the cell width} -body {
     llength [dict get [plan_for 2] hints HVTP]
 } -result 4
 
+test draw-4.7 {the lvt plan draws the bottom n gate 0.65 um wide and steps the diffusion 0.25 um before it} -body {
+    set plan [lvt_plan]
+    set gates [lsort -integer -index 0 [boxes_of $plan scnmos]]
+    lassign $gates top bottom footer
+    set pieces [lmap box [boxes_of $plan ndiff] {expr {[lindex $box 3] - [lindex $box 1]}}]
+    set step [lindex [lsort -integer -index 0 [boxes_of $plan ndiff]] 1 0]
+    list [heights $plan scnmos] $pieces [expr {[lindex $bottom 0] - $step}] \
+        [expr {$step - [lindex $top 2] >= 15}]
+} -result {{84 1 130 2} {84 130 130} 50 1}
+
+test draw-4.8 {the packed lvt plan leaves exactly 0.325 um between the top and the wider bottom n gate} -body {
+    set sizes [dict merge [eg::stack_sizes 2 lvt] {footer_w 0.65 footer_l 0.15 header_w 1.0 header_l 0.15}]
+    set gates [lsort -integer -index 0 [boxes_of [eg::draw::single_plan 2 $sizes packed lvt] scnmos]]
+    expr {[lindex $gates 1 0] - [lindex $gates 0 2]}
+} -result 65
+
+test draw-4.9 {a bottom n device narrower than the others or taller than the n row is refused} -body {
+    list [catch {lvt_plan nfet_bottom_w 0.40} narrow] $narrow [catch {lvt_plan nfet_bottom_w 0.66} tall] $tall
+} -result {1 {the bottom n stack device (80 steps) must be no narrower than the others (84 steps)} 1 {an nfet of 132 steps does not fit the template's n row}}
+
+test draw-4.10 {the four-chain, drive 2 and one-gate plans refuse a bottom n device of its own width} -body {
+    set four [catch {eg::draw::plan_chains 2 [dict merge [eg::stack_sizes 2 hvt] \
+        {footer_w 0.65 footer_l 0.15 header_w 1.0 header_l 0.15 nfet_bottom_w 0.65}]} message_four]
+    set double [catch {double_for 2 nfet_bottom_w 0.65} message_double]
+    set one [catch {plan_for 1 nfet_bottom_w 0.65} message_one]
+    list $four $message_four $double $message_double $one $message_one
+} -result {1 {the four-chain plan draws an n stack of one width} 1 {the drive 2 plan draws an n stack of one width} 1 {a stack of one gate has no bottom device of its own width}}
+
 cleanupTests

@@ -30,7 +30,7 @@ proc cdl_devices {path} {
         if {![regexp {^w=([0-9.]+)$} $width -> w] || ![regexp {^l=([0-9.]+)$} $length -> l]} {
             error "$path: no w= and l= in: $line"
         }
-        lappend devices [dict create name $name gate $gate model $model w $w l $l]
+        lappend devices [dict create name $name drain $drain gate $gate source $source model $model w $w l $l]
     }
     return $devices
 }
@@ -108,12 +108,16 @@ test kit-1.6 {every monitor cell's CDL has the DUT and stack devices of its tabl
         set drive [dict get $options -drive]
         set table [eg::stack_sizes $stack [dict get $options -pullup]]
         set devices [cdl_devices [file join $root cells $cell.cdl]]
+        set nfets [list [list sky130_fd_pr__nfet_01v8 [format %.3f [dict get $table nfet_w]] [format %.3f [dict get $table nfet_l]]]]
+        if {[dict exists $table nfet_bottom_w]} {
+            lappend nfets [list sky130_fd_pr__nfet_01v8 [format %.3f [dict get $table nfet_bottom_w]] [format %.3f [dict get $table nfet_l]]]
+        }
         set expected [list \
             C1 $drive [list [list sky130_fd_pr__pfet_01v8_hvt {*}[lmap value [dict get $sizes header] {format %.3f $value}]]] \
             C0 $drive [list [list sky130_fd_pr__nfet_01v8 {*}[lmap value [dict get $sizes footer] {format %.3f $value}]]] \
             A  [expr {$stack * $drive * (1 + [dict get $table pfet_fingers])}] \
-               [list [list sky130_fd_pr__nfet_01v8 [format %.3f [dict get $table nfet_w]] [format %.3f [dict get $table nfet_l]]] \
-                     [list sky130_fd_pr__pfet_01v8_[dict get $options -pullup] [format %.3f [dict get $table pfet_w]] [format %.3f [dict get $table pfet_l]]]]]
+               [lsort -unique [list {*}$nfets \
+                     [list sky130_fd_pr__pfet_01v8_[dict get $options -pullup] [format %.3f [dict get $table pfet_w]] [format %.3f [dict get $table pfet_l]]]]]]
         foreach {net count kinds} $expected {
             set gated [gated_by $devices $net]
             if {[llength $gated] != $count || [sizes_of $gated] ne $kinds} {
@@ -126,6 +130,26 @@ test kit-1.6 {every monitor cell's CDL has the DUT and stack devices of its tabl
 
 # The delay-select cells name each device after its group (Xsel0p, Xen1n,
 # Xmainb and so on), so the CDL is read group by group.
+# The n device at Y and the one beside the footer are told apart by their
+# nets, so a CDL with the two widths swapped fails.
+test kit-1.8 {the lvt cell's CDL has the table's n width at Y and its bottom width beside the footer} -body {
+    set table [eg::stack_sizes 2 lvt]
+    set devices [cdl_devices [file join $root cells eg_lkmon_inv_lvtpu_1.cdl]]
+    set footer [lindex [gated_by $devices C0] 0]
+    set footer_nets [list [dict get $footer drain] [dict get $footer source]]
+    set found {}
+    foreach device [gated_by $devices A] {
+        if {![string match *nfet* [dict get $device model]]} { continue }
+        set nets [list [dict get $device drain] [dict get $device source]]
+        if {"Y" in $nets} {
+            lappend found at_y [dict get $device w]
+        } elseif {[llength [lmap net $nets {expr {$net in $footer_nets ? $net : [continue]}}]]} {
+            lappend found bottom [dict get $device w]
+        }
+    }
+    list [lsort -stride 2 $found] [dict get $table nfet_w] [dict get $table nfet_bottom_w]
+} -result {{at_y 0.42 bottom 0.65} 0.42 0.65}
+
 test kit-1.7 {every delay-select cell's CDL has the devices of its table entry} -body {
     set checked 0
     set wrong {}
