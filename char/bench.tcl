@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# bench.tcl         leakage, thermal and hot command benches
+# bench.tcl         leakage, thermal, hot and lvtpu command benches
 # ------------------------------------------------------------------------------
 
 set here [file dirname [file normalize [info script]]]
@@ -25,6 +25,9 @@ namespace eval eg::char {
     variable hot_cells     {eg_lkmon_inv_s1_1 eg_lkmon_inv_1 eg_lkmon_inv_2}
     variable hot_processes {tt ff}
     variable hot_supplies  {1v60 1v80 1v95}
+
+    # DC vectors of the lvtpu bench, as mode C1 C0 and input A
+    variable lvtpu_vectors {m00_a0 m00_a1 m11_a0 m11_a1}
 }
 
 proc eg::char::temperature_label {celsius} {
@@ -416,13 +419,217 @@ proc eg::char::hot_bench {folder netlist} {
 }
 
 # ------------------------------------------------------------------------------
+# lvtpu p sense and sensing-mode logic
+# ------------------------------------------------------------------------------
+
+proc eg::char::lvtpu_deck {includes} {
+    variable root
+    variable held_gmin
+    set bench [split [read_file [file join $root benches lvtpu.sp]] \n]
+    return [join [list [lindex $bench 0] {*}$includes ".csparam bench_gmin = $held_gmin" \
+        {*}[lrange $bench 1 end]] \n]
+}
+
+# t_leak lines of the chain from the session log
+proc eg::char::lvtpu_chain {path} {
+    set values {}
+    set stall ""
+    foreach line [split [string map {\r \n} [read_file $path]] \n] {
+        set line [string trim $line]
+        if {[regexp {^(tleak(?:_dc)?_p_lvtpu)\s*=\s*(\S*)} $line -> name value]} {
+            if {![string is double -strict $value] || !($value > 0.0 && $value < Inf)} {
+                error "garbled t_leak in $path: \"$line\""
+            }
+            if {[dict exists $values $name]} {
+                error "$name printed twice in $path"
+            }
+            dict set values $name $value
+        } elseif {[regexp {^tleak_p_lvtpu stall: (.+)$} $line -> reason]} {
+            if {$stall ne ""} {
+                error "tleak_p_lvtpu stalls twice in $path"
+            }
+            set stall $reason
+        }
+    }
+
+    set lines {}
+    if {[dict exists $values tleak_dc_p_lvtpu]} {
+        lappend lines "tleak_dc_p_lvtpu = [dict get $values tleak_dc_p_lvtpu]"
+    }
+    if {[dict exists $values tleak_p_lvtpu] && $stall ne ""} {
+        error "tleak_p_lvtpu has both a t_leak and a stall in $path"
+    } elseif {[dict exists $values tleak_p_lvtpu]} {
+        lappend lines "tleak_p_lvtpu = [dict get $values tleak_p_lvtpu]"
+    } elseif {$stall ne ""} {
+        lappend lines "tleak_p_lvtpu stall: $stall"
+    } else {
+        lappend lines "tleak_p_lvtpu fails: the log has no line for it"
+    }
+    return $lines
+}
+
+# Output and marker of each DC vector from the session log, by vector
+proc eg::char::lvtpu_points {path} {
+    set points {}
+    set open ""
+    set number 0
+
+    # ngspice ends its progress lines with a carriage return, so a printed
+    # line can follow one on the same line
+    foreach text [split [read_file $path] \n] {
+        incr number
+        foreach line [split $text \r] {
+            set line [string trim $line]
+            if {[regexp {^dc begin (\S+)$} $line -> vector]} {
+                if {$open ne ""} {
+                    error "DC vector $open has no end (line $number of $path)"
+                }
+                if {[dict exists $points $vector]} {
+                    error "DC vector $vector is solved twice (line $number of $path)"
+                }
+                set open $vector
+                dict set points $vector {}
+            } elseif {[regexp {^dc end (\S+)$} $line -> vector]} {
+                if {$open ne $vector} {
+                    error "DC vector $vector ends without its begin (line $number of $path)"
+                }
+                set open ""
+            } elseif {$open ne "" && [regexp {^(dc_y|marker)\s*=\s*(\S*)$} $line -> vector value]} {
+                if {![string is double -strict $value]} {
+                    error "garbled $vector at DC vector $open (line $number of $path: $line)"
+                }
+                if {[dict exists $points $open $vector]} {
+                    error "$vector printed twice at DC vector $open (line $number of $path)"
+                }
+                dict set points $open $vector [expr {double($value)}]
+            }
+        }
+    }
+    if {$open ne ""} {
+        error "DC vector $open has no end in $path; the session stopped"
+    }
+    return $points
+}
+
+# Y of each vector as the Verilog testbench prints it, by vector
+proc eg::char::lvtpu_model {path} {
+    set values {}
+    set number 0
+    foreach line [split [read_file $path] \n] {
+        incr number
+        set line [string trim $line]
+        if {![string match "lvtpu *" $line]} { continue }
+        if {![regexp {^lvtpu m([01][01]) a([01]) Y ([01xz])$} $line -> mode input value]} {
+            error "garbled model line $number of $path: \"$line\""
+        }
+        set vector m${mode}_a$input
+        if {[dict exists $values $vector]} {
+            error "model vector $vector printed twice in $path"
+        }
+        dict set values $vector $value
+    }
+    return $values
+}
+
+# DC output, the cell's level against the model at each vector, and the
+# count of vectors where they differ. An output exactly at VDD/2 has no
+# level.
+proc eg::char::lvtpu_logic {points model vdd} {
+    variable lvtpu_vectors
+    variable held_marker_tolerance
+    set lines {}
+    set levels {}
+    set causes {}
+    foreach vector $lvtpu_vectors {
+        set name y_lvtpu_$vector
+        set level ""
+        set why ""
+        if {![dict exists $points $vector]} {
+            set why "the log has no solve for it"
+        } elseif {![dict exists $points $vector dc_y] || ![dict exists $points $vector marker]} {
+            set why "no operating point"
+        } elseif {abs([dict get $points $vector marker] - 1.0) > $held_marker_tolerance} {
+            set why [format "no DC solution (marker %.6g V)" [dict get $points $vector marker]]
+        } else {
+            set output [dict get $points $vector dc_y]
+            lappend lines [format "%s = %.6e" $name $output]
+            if {$output > $vdd / 2.0} {
+                set level 1
+            } elseif {$output < $vdd / 2.0} {
+                set level 0
+            }
+        }
+        if {$why ne ""} {
+            lappend lines "$name no DC value: $why"
+            lappend causes "no DC value at $vector"
+        } elseif {$level eq ""} {
+            lappend causes "Y at VDD/2 at $vector"
+        }
+        dict set levels $vector $level
+    }
+
+    set differ 0
+    foreach vector $lvtpu_vectors {
+        set level [dict get $levels $vector]
+        set value [expr {[dict exists $model $vector] ? [dict get $model $vector] : ""}]
+        if {$value eq ""} {
+            lappend causes "no model line at $vector"
+        } elseif {$value ni {0 1}} {
+            lappend causes "model $value at $vector"
+        }
+        if {$level eq "" || $value ni {0 1}} {
+            set verdict undecided
+        } elseif {$level == $value} {
+            set verdict match
+        } else {
+            set verdict mismatch
+            incr differ
+        }
+        lappend lines [format "logic_lvtpu_%s: cell %s, model %s, %s" $vector \
+            [expr {$level eq "" ? "none" : $level}] [expr {$value eq "" ? "none" : $value}] $verdict]
+    }
+    if {[llength $causes]} {
+        lappend lines "logic_mismatch_lvtpu fails: [join $causes {, }]"
+    } else {
+        lappend lines "logic_mismatch_lvtpu = $differ"
+    }
+    return $lines
+}
+
+# The library's model of the cell under the vector testbench; returns the
+# path of the simulator's output
+proc eg::char::lvtpu_model_run {folder} {
+    variable root
+    set binary [file join $folder lvtpu_logic]
+    set path [file join $folder lvtpu_logic.txt]
+    if {[catch {exec iverilog -g2012 -o $binary [file join $root benches lvtpu_logic.v] \
+            [file join $root verilog eg_lkmon_inv_lvtpu_1.v] 2>@1} message]} {
+        error "iverilog failed on the lvtpu testbench: $message"
+    }
+    if {[catch {exec vvp -n $binary 2>@1} output]} {
+        error "vvp failed on the lvtpu testbench: $output"
+    }
+    write_file $path $output\n
+    return $path
+}
+
+# t_leak of the p sense of S11 in mode 11, and its DC output against its
+# model in modes 00 and 11, at the corner
+proc eg::char::lvtpu_bench {folder includes vdd} {
+    set model [lvtpu_model [lvtpu_model_run $folder]]
+    run_session $folder lvtpu [lvtpu_deck $includes]
+    set log [file join $folder lvtpu.log]
+    return [list {*}[lvtpu_logic [lvtpu_points $log] $model $vdd] {*}[lvtpu_chain $log]]
+}
+
+# ------------------------------------------------------------------------------
 # entry
 # ------------------------------------------------------------------------------
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {
-        if {[llength $argv] != 1 || [lindex $argv 0] ni {leakage thermal hot}} {
-            error "usage: bench.tcl leakage | thermal | hot"
+        if {[llength $argv] != 1 || [lindex $argv 0] ni {leakage thermal hot lvtpu}} {
+            error "usage: bench.tcl leakage | thermal | hot | lvtpu"
         }
         set folder [eg::char::environment SIGNOFF_DIR]
         file copy -force [eg::char::spice_init] [file join $folder .spiceinit]
@@ -436,10 +643,16 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             set includes [list ".include [eg::char::environment SIGNOFF_HEADER]" \
                 ".include [eg::char::environment SIGNOFF_NETLIST]"]
             set vdd [eg::char::environment SIGNOFF_VDD]
-            if {[lindex $argv 0] eq "leakage"} {
-                set lines [eg::char::leakage_bench $folder $includes $vdd [eg::char::environment SIGNOFF_TEMP]]
-            } else {
-                set lines [eg::char::thermal_bench $folder $includes $vdd]
+            switch -- [lindex $argv 0] {
+                leakage {
+                    set lines [eg::char::leakage_bench $folder $includes $vdd [eg::char::environment SIGNOFF_TEMP]]
+                }
+                thermal {
+                    set lines [eg::char::thermal_bench $folder $includes $vdd]
+                }
+                lvtpu {
+                    set lines [eg::char::lvtpu_bench $folder $includes $vdd]
+                }
             }
         }
         puts [join $lines \n]
