@@ -67,21 +67,36 @@ set modes [join {
     {mode 11 A 1 Y 0}
 } \n]
 
-test model-1.4 {every monitor body in the cell table keeps the mode table} -setup {
+# The lvt cell holds Y high in mode 00, because its off lvt pull-up
+# outleaks the footer.
+set lvt_modes [string map {{mode 00 A 1 Y 0} {mode 00 A 1 Y 1}} $modes]
+
+test model-1.4 {every monitor body in the cell table keeps its mode table} -setup {
     lappend auto_path [file join $root tcl]
     package require eg
 } -body {
     set wrong {}
     foreach cell [eg::cell_names] {
         if {[eg::cell_generator $cell] ne "draw"} { continue }
+        set expected [expr {[dict get [eg::cell_arguments $cell] -pullup] eq "lvt" ? $lvt_modes : $modes}]
         set output [simulate -model [file join $root cells $cell.v] -DCELL=$cell]
         set lines [join [regexp -all -inline -line {^mode \S+ A \S+ Y \S+$} $output] \n]
-        if {$lines ne $modes} {
+        if {$lines ne $expected} {
             lappend wrong $cell
         }
     }
     set wrong
 } -result {}
+
+test model-1.6 {the lvt cell's body and generated model give Y 1 in mode 00 at either A} -body {
+    set found {}
+    foreach model [list [file join $root cells eg_lkmon_inv_lvtpu_1.v] \
+            [file join $root verilog eg_lkmon_inv_lvtpu_1.v]] {
+        set output [simulate -model $model -DCELL=eg_lkmon_inv_lvtpu_1 -gspecify]
+        lappend found [join [regexp -all -inline -line {^mode 00 A \S+ Y \S+$} $output] \n]
+    }
+    set found
+} -result [list "mode 00 A 0 Y 1\nmode 00 A 1 Y 1" "mode 00 A 0 Y 1\nmode 00 A 1 Y 1"]
 
 test model-1.5 {a body that lacks the cell's module fails to compile} -body {
     simulate -model [file join $root cells eg_lkmon_inv_1.v] -DCELL=eg_lkmon_inv_2
