@@ -195,7 +195,8 @@ sizing_vdd_ss  := 1.60
 sizing_temp_ss := 100
 
 # Stack candidates of each monitor cell in 10 nm, run through one deck:
-# p finger width and length, n stack width and length
+# p finger width and length, n stack width and length, and for lvt the
+# width of the n device beside the footer
 SIZING_STACKS := s1 s2 s3 d2 lvt
 sizing_cand_s1 := cand_mon_s1
 sizing_pw_s1   := 60 60 60 80 80 80 100 100 100 100 100 100 100 100 100 100 100
@@ -218,10 +219,11 @@ sizing_pl_d2   := 15
 sizing_nw_d2   := 42
 sizing_nl_d2   := 18
 sizing_cand_lvt := cand_mon_lvt
-sizing_pw_lvt  := 42 50 60 80 100 42 42 42 42 42 42 42
-sizing_pl_lvt  := 35 35 35 35 35 35 35 35 35 35 35 35
-sizing_nw_lvt  := 42 42 42 42 42 44 46 48 50 52 55 60
-sizing_nl_lvt  := 18 18 18 18 18 18 18 18 18 18 18 18
+sizing_pw_lvt  := 42 50 60 80 100 42 42 42 42 42 42 42 42 42 42 42 42
+sizing_pl_lvt  := 35 35 35 35 35 35 35 35 35 35 35 35 35 35 35 35 35
+sizing_nw_lvt  := 42 42 42 42 42 44 46 48 50 52 55 60 42 42 42 42 44
+sizing_nl_lvt  := 18 18 18 18 18 18 18 18 18 18 18 18 18 18 18 18 18
+sizing_nb_lvt  := 42 42 42 42 42 44 46 48 50 52 55 60 50 55 60 65 65
 
 # candidates of the other decks: tp ratio lines and held-output leakage sets
 SIZING_DECKS := sizing_enable sizing_dlycfg
@@ -267,8 +269,10 @@ build/sizing/%/sizing_$(1).log: benches/sizing_stack.sp benches/sizing_cells.sp 
 	sed -e 's|CELLS_PATH|$$(CURDIR)/benches/sizing_cells.sp|' -e 's/CANDIDATE/$(sizing_cand_$(1))/' \
 	    -e 's/PREFIX/$(1)/' -e 's/PW_LIST/$(sizing_pw_$(1))/' -e 's/PL_LIST/$(sizing_pl_$(1))/' \
 	    -e 's/NW_LIST/$(sizing_nw_$(1))/' -e 's/NL_LIST/$(sizing_nl_$(1))/' \
+	    -e 's/NB_LIST/$(or $(sizing_nb_$(1)),$(sizing_nw_$(1)))/' \
 	    -e 's/PW_FIRST/$(firstword $(sizing_pw_$(1)))/' -e 's/PL_FIRST/$(firstword $(sizing_pl_$(1)))/' \
 	    -e 's/NW_FIRST/$(firstword $(sizing_nw_$(1)))/' -e 's/NL_FIRST/$(firstword $(sizing_nl_$(1)))/' \
+	    -e 's/NB_FIRST/$(firstword $(or $(sizing_nb_$(1)),$(sizing_nw_$(1))))/' \
 	    benches/sizing_stack.sp > $$(@D)/sizing_$(1).sp
 	cd $$(@D) && ngspice -b sizing_$(1).sp > sizing_$(1).log 2>&1 || { cat sizing_$(1).log; exit 1; }
 	! grep -i -E 'error|failed' $$@

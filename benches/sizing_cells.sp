@@ -59,8 +59,9 @@ Xfooter  n1 C0 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 * ------------------------------------------------------------------------------
 * monitor inverter, k = 2, lvt pull-up, drive 1
 * ------------------------------------------------------------------------------
-* As mon_s2 with the pull-up stack in pfet_01v8_lvt. The header stays hvt.
-.subckt mon_lvt A C1 C0 VGND VNB VPB VPWR Y pw=1.00 pl=0.35 nw=0.50 nl=0.18
+* As mon_s2 with the pull-up stack in pfet_01v8_lvt. The header stays hvt,
+* and nb is the width of the n device beside the footer.
+.subckt mon_lvt A C1 C0 VGND VNB VPB VPWR Y pw=1.00 pl=0.35 nw=0.50 nl=0.18 nb=0.50
 Xheader  p1 C1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.00 l=0.15
 + ad={1.00*lc/2} pd={1.00+lc} as={1.00*lc} ps={2*(1.00+lc)}
 Xpu1a    p2 A  p1   VPB sky130_fd_pr__pfet_01v8_lvt w={pw} l={pl}
@@ -72,11 +73,11 @@ Xpu1b    p3 A  p1   VPB sky130_fd_pr__pfet_01v8_lvt w={pw} l={pl}
 Xpu2b    Y  A  p3   VPB sky130_fd_pr__pfet_01v8_lvt w={pw} l={pl}
 + ad={pw*lc/2} pd={pw+lc} as={pw*ls/2} ps={pw+ls}
 Xpd2     Y  A  n2   VNB sky130_fd_pr__nfet_01v8 w={nw} l={nl}
-+ ad={nw*lc} pd={2*(nw+lc)} as={nw*ls/2} ps={nw+ls}
-Xpd1     n2 A  n1   VNB sky130_fd_pr__nfet_01v8 w={nw} l={nl}
-+ ad={nw*ls/2} pd={nw+ls} as={nw*(ls+0.115*(nw<0.645))/2} ps={nw+(ls+0.115*(nw<0.645))}
++ ad={nw*lc} pd={2*(nw+lc)} as={nw*(ls+0.115*(nb>nw))/2} ps={nw+ls+0.115*(nb>nw)}
+Xpd1     n2 A  n1   VNB sky130_fd_pr__nfet_01v8 w={nb} l={nl}
++ ad={nb*(ls+0.115*(nb>nw))/2} pd={nb+ls+0.115*(nb>nw)} as={nb*(ls+0.115*(nb<0.645))/2} ps={nb+(ls+0.115*(nb<0.645))}
 Xfooter  n1 C0 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-+ ad={0.65*(ls+0.115*(nw<0.645))/2} pd={0.65+(ls+0.115*(nw<0.645))} as={0.65*lc} ps={2*(0.65+lc)}
++ ad={0.65*(ls+0.115*(nb<0.645))/2} pd={0.65+(ls+0.115*(nb<0.645))} as={0.65*lc} ps={2*(0.65+lc)}
 .ends
 
 * ------------------------------------------------------------------------------
@@ -181,7 +182,7 @@ Xnon     m2 VPWR VGND VNB sky130_fd_pr__nfet_01v8 w={wnon} l={lnon}
 * source, one in the n sense (C1 C0 = 0 0, A = 1) and one in the p sense
 * (C1 C0 = 1 1, A = 0).
 
-.subckt cand_mon_s1 ramp vpwr vgnd pw=1.00 pl=0.15 nw=0.42 nl=0.18
+.subckt cand_mon_s1 ramp vpwr vgnd pw=1.00 pl=0.15 nw=0.42 nl=0.18 nb=0.42
 X1 ramp vgnd vpwr vgnd vgnd vpwr vpwr y1 mon_s1 pw={pw} pl={pl} nw={nw} nl={nl}
 X2 y1   vgnd vpwr vgnd vgnd vpwr vpwr y2 mon_s1 pw={pw} pl={pl} nw={nw} nl={nl}
 X3 y2   vgnd vpwr vgnd vgnd vpwr vpwr y3 mon_s1 pw={pw} pl={pl} nw={nw} nl={nl}
@@ -209,7 +210,7 @@ Vy_p   y_p   0 {vdd/2}
 Xp a_p c1_p c0_p gnd_p nb_p pb_p pwr_p y_p mon_s1 pw={pw} pl={pl} nw={nw} nl={nl}
 .ends
 
-.subckt cand_mon_s2 ramp vpwr vgnd pw=1.00 pl=0.15 nw=0.42 nl=0.18
+.subckt cand_mon_s2 ramp vpwr vgnd pw=1.00 pl=0.15 nw=0.42 nl=0.18 nb=0.42
 X1 ramp vgnd vpwr vgnd vgnd vpwr vpwr y1 mon_s2 pw={pw} pl={pl} nw={nw} nl={nl}
 X2 y1   vgnd vpwr vgnd vgnd vpwr vpwr y2 mon_s2 pw={pw} pl={pl} nw={nw} nl={nl}
 X3 y2   vgnd vpwr vgnd vgnd vpwr vpwr y3 mon_s2 pw={pw} pl={pl} nw={nw} nl={nl}
@@ -237,14 +238,14 @@ Vy_p   y_p   0 {vdd/2}
 Xp a_p c1_p c0_p gnd_p nb_p pb_p pwr_p y_p mon_s2 pw={pw} pl={pl} nw={nw} nl={nl}
 .ends
 
-.subckt cand_mon_lvt ramp vpwr vgnd pw=1.00 pl=0.35 nw=0.50 nl=0.18
-X1 ramp vgnd vpwr vgnd vgnd vpwr vpwr y1 mon_lvt pw={pw} pl={pl} nw={nw} nl={nl}
-X2 y1   vgnd vpwr vgnd vgnd vpwr vpwr y2 mon_lvt pw={pw} pl={pl} nw={nw} nl={nl}
-X3 y2   vgnd vpwr vgnd vgnd vpwr vpwr y3 mon_lvt pw={pw} pl={pl} nw={nw} nl={nl}
-X4 y3   vgnd vpwr vgnd vgnd vpwr vpwr y4 mon_lvt pw={pw} pl={pl} nw={nw} nl={nl}
-X5 y4   vgnd vpwr vgnd vgnd vpwr vpwr y5 mon_lvt pw={pw} pl={pl} nw={nw} nl={nl}
-X6 y5   vgnd vpwr vgnd vgnd vpwr vpwr y6 mon_lvt pw={pw} pl={pl} nw={nw} nl={nl}
-X7 y6   vgnd vpwr vgnd vgnd vpwr vpwr y7 mon_lvt pw={pw} pl={pl} nw={nw} nl={nl}
+.subckt cand_mon_lvt ramp vpwr vgnd pw=1.00 pl=0.35 nw=0.50 nl=0.18 nb=0.50
+X1 ramp vgnd vpwr vgnd vgnd vpwr vpwr y1 mon_lvt pw={pw} pl={pl} nw={nw} nl={nl} nb={nb}
+X2 y1   vgnd vpwr vgnd vgnd vpwr vpwr y2 mon_lvt pw={pw} pl={pl} nw={nw} nl={nl} nb={nb}
+X3 y2   vgnd vpwr vgnd vgnd vpwr vpwr y3 mon_lvt pw={pw} pl={pl} nw={nw} nl={nl} nb={nb}
+X4 y3   vgnd vpwr vgnd vgnd vpwr vpwr y4 mon_lvt pw={pw} pl={pl} nw={nw} nl={nl} nb={nb}
+X5 y4   vgnd vpwr vgnd vgnd vpwr vpwr y5 mon_lvt pw={pw} pl={pl} nw={nw} nl={nl} nb={nb}
+X6 y5   vgnd vpwr vgnd vgnd vpwr vpwr y6 mon_lvt pw={pw} pl={pl} nw={nw} nl={nl} nb={nb}
+X7 y6   vgnd vpwr vgnd vgnd vpwr vpwr y7 mon_lvt pw={pw} pl={pl} nw={nw} nl={nl} nb={nb}
 Vpwr_n pwr_n 0 {vdd}
 Vpb_n  pb_n  0 {vdd}
 Vgnd_n gnd_n 0 0
@@ -253,7 +254,7 @@ Va_n   a_n   0 {vdd}
 Vc1_n  c1_n  0 0
 Vc0_n  c0_n  0 0
 Vy_n   y_n   0 {vdd/2}
-Xn a_n c1_n c0_n gnd_n nb_n pb_n pwr_n y_n mon_lvt pw={pw} pl={pl} nw={nw} nl={nl}
+Xn a_n c1_n c0_n gnd_n nb_n pb_n pwr_n y_n mon_lvt pw={pw} pl={pl} nw={nw} nl={nl} nb={nb}
 Vpwr_p pwr_p 0 {vdd}
 Vpb_p  pb_p  0 {vdd}
 Vgnd_p gnd_p 0 0
@@ -262,10 +263,10 @@ Va_p   a_p   0 0
 Vc1_p  c1_p  0 {vdd}
 Vc0_p  c0_p  0 {vdd}
 Vy_p   y_p   0 {vdd/2}
-Xp a_p c1_p c0_p gnd_p nb_p pb_p pwr_p y_p mon_lvt pw={pw} pl={pl} nw={nw} nl={nl}
+Xp a_p c1_p c0_p gnd_p nb_p pb_p pwr_p y_p mon_lvt pw={pw} pl={pl} nw={nw} nl={nl} nb={nb}
 .ends
 
-.subckt cand_mon_s3 ramp vpwr vgnd pw=1.00 pl=0.15 nw=0.42 nl=0.18
+.subckt cand_mon_s3 ramp vpwr vgnd pw=1.00 pl=0.15 nw=0.42 nl=0.18 nb=0.42
 X1 ramp vgnd vpwr vgnd vgnd vpwr vpwr y1 mon_s3 pw={pw} pl={pl} nw={nw} nl={nl}
 X2 y1   vgnd vpwr vgnd vgnd vpwr vpwr y2 mon_s3 pw={pw} pl={pl} nw={nw} nl={nl}
 X3 y2   vgnd vpwr vgnd vgnd vpwr vpwr y3 mon_s3 pw={pw} pl={pl} nw={nw} nl={nl}
@@ -293,7 +294,7 @@ Vy_p   y_p   0 {vdd/2}
 Xp a_p c1_p c0_p gnd_p nb_p pb_p pwr_p y_p mon_s3 pw={pw} pl={pl} nw={nw} nl={nl}
 .ends
 
-.subckt cand_mon_s2_d2 ramp vpwr vgnd pw=1.00 pl=0.15 nw=0.42 nl=0.18
+.subckt cand_mon_s2_d2 ramp vpwr vgnd pw=1.00 pl=0.15 nw=0.42 nl=0.18 nb=0.42
 X1 ramp vgnd vpwr vgnd vgnd vpwr vpwr y1 mon_s2_d2 pw={pw} pl={pl} nw={nw} nl={nl}
 X2 y1   vgnd vpwr vgnd vgnd vpwr vpwr y2 mon_s2_d2 pw={pw} pl={pl} nw={nw} nl={nl}
 X3 y2   vgnd vpwr vgnd vgnd vpwr vpwr y3 mon_s2_d2 pw={pw} pl={pl} nw={nw} nl={nl}

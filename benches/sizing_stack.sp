@@ -4,10 +4,13 @@ Monitor stack sizes, FO1 ratio and held-output leakage
 * ------------------------------------------------------------------------------
 
 * make copies this deck into build/sizing/CORNER with the words CANDIDATE,
-* PREFIX, CELLS_PATH, the size lists (PW_LIST, PL_LIST, NW_LIST, NL_LIST)
-* and their first entries (PW_FIRST and so on) set for one cell. Sizes are
-* given in 10 nm in the lists and in the result names (pw100_pl15_nw42_nl18:
-* p fingers 1.00 / 0.15, n stack 0.42 / 0.18). Each point is one parse of
+* PREFIX, CELLS_PATH, the size lists (PW_LIST, PL_LIST, NW_LIST, NL_LIST,
+* NB_LIST) and their first entries (PW_FIRST and so on) set for one cell.
+* Sizes are given in 10 nm in the lists and in the result names
+* (pw100_pl15_nw42_nl18: p fingers 1.00 / 0.15, n stack 0.42 / 0.18). NB is
+* the width of the n device beside the footer, which only the lvt cell
+* takes apart from the stack's, and a name carries it (_nb65) where it
+* differs. Each point is one parse of
 * the deck, an operating point at gmin 1e-18 S and a transient. The first
 * parse takes the first candidate, because the lvt models have no bin
 * below L 0.35.
@@ -15,7 +18,7 @@ Monitor stack sizes, FO1 ratio and held-output leakage
 .include CELLS_PATH
 .option gmin=1e-18
 .param pw = {PW_FIRST/100}  pl = {PL_FIRST/100}
-.param nw = {NW_FIRST/100}  nl = {NL_FIRST/100}
+.param nw = {NW_FIRST/100}  nl = {NL_FIRST/100}  nb = {NB_FIRST/100}
 
 * ------------------------------------------------------------------------------
 * supplies and ramp
@@ -27,7 +30,7 @@ Vin   ramp 0 pulse(0 {vdd} 1n 100p 100p 4n 10n)
 * ------------------------------------------------------------------------------
 * candidate
 * ------------------------------------------------------------------------------
-Xcand ramp vpwr vgnd CANDIDATE pw={pw} pl={pl} nw={nw} nl={nl}
+Xcand ramp vpwr vgnd CANDIDATE pw={pw} pl={pl} nw={nw} nl={nl} nb={nb}
 
 * ------------------------------------------------------------------------------
 * points
@@ -47,6 +50,7 @@ set pw_list = ( PW_LIST )
 set pl_list = ( PL_LIST )
 set nw_list = ( NW_LIST )
 set nl_list = ( NL_LIST )
+set nb_list = ( NB_LIST )
 
 set index = 1
 while $index <= $#pw_list
@@ -54,12 +58,17 @@ while $index <= $#pw_list
   set pl = $pl_list[$index]
   set nw = $nw_list[$index]
   set nl = $nl_list[$index]
+  set nb = $nb_list[$index]
   alterparam pw = {$pw/100}
   alterparam pl = {$pl/100}
   alterparam nw = {$nw/100}
   alterparam nl = {$nl/100}
+  alterparam nb = {$nb/100}
   reset
   set cand = {$prefix}_pw{$pw}_pl{$pl}_nw{$nw}_nl{$nl}
+  if $nb ne $nw
+    set cand = {$cand}_nb{$nb}
+  end
 
   op
   let n_ground = i(v.xcand.vgnd_n)
