@@ -56,6 +56,10 @@ it will bring is listed in signoff/pending with its reason.
      - Hot bench of the n sense at 125 C, hvt pull-ups at L 0.20 um in four
        chains (eight at drive 2), eg_roen_nand2_1 resized to nine sites,
        ring block die 190 x 150 um
+   * - issue 36
+     - lvtpu bench of S11's p sense between its ring neighbours and of its
+       DC levels against its Verilog model, eg_lkmon_inv_lvtpu_1 n stack
+       0.42 um at Y and 0.65 um beside the footer, model high in mode 00
    * - later
      - Leakage, thermal, ring, tap and trim benches, remaining cells
 
@@ -700,12 +704,11 @@ finding and the test or run that shows it are given in Table 10.
        the two copies of the failing case fail lvtn.9 and lvtn.3b, and
        lvtn.4b; `make implant` on the routed block in CI
    * - 31
-     - The pull-down stack of eg_lkmon_inv_lvtpu_1 is widened from 0.42 um
-       to 0.50 um, the width that keeps both corners furthest inside the
-       window once the extraction offset is added (Central cells schematic
-       sizing, section 9).
-     - standard bench under `signoff run` at both corners on the redrawn
-       cell, 1.033 at tt and 0.960 at ss (make check on 37d307e)
+     - The n device of eg_lkmon_inv_lvtpu_1 beside the footer is widened
+       from 0.42 um to 0.65 um, while the one at Y keeps 0.42 um, where the
+       off stack leaks least (Central cells schematic sizing, section 9).
+     - standard bench under `signoff sim` at both corners on the cell of
+       commit b76c42b, 1.013 at tt and 0.939 at ss
    * - 32
      - Each leakage and thermal deck runs at the lowest gmin at which its
        points are DC values, a decade at least under the limit's level,
@@ -744,12 +747,14 @@ finding and the test or run that shows it are given in Table 10.
      - thermal rows at 0 C and below in the p sense, which cross at both
        corners (7.12 s at tt 0 C)
 
-The fix of finding 31 has a cost that the finding did not name. The off n
-stack at 0.50 um leaks several times more than at 0.42 um, so r_leak,p of
-eg_lkmon_inv_lvtpu_1 at tt falls from 2.71 to 0.413 and S11 in mode 11 no
-longer reaches VDD/2 at tt. At ss r_leak,p is 1.30 (Leakage report,
-section 2.4, Table 5a). No limit of the specification covers the sensing
-of this cell.
+The fix of finding 31 must also keep the p sense of eg_lkmon_inv_lvtpu_1,
+which no limit of the specification covers. A uniform n stack wide enough
+for the window leaks more than the header at tt, so only the device beside
+the footer is widened. r_leak,p is then 1.61 at tt and 1.79 at ss (Leakage
+report, section 2.4, Table 5a). The rows tleak_p_eg_lkmon_inv_lvtpu_1 and
+logic_sense_eg_lkmon_inv_lvtpu_1 of the lvtpu bench judge S11 in mode 11
+between its ring neighbours, and the cell's DC levels in modes 00 and 11
+against its Verilog model.
 
 -------------------------------------------------------------------------------
 6  Not covered here
