@@ -19,13 +19,14 @@ module eg_lkmon_inv_lvtpu_1 (
     output Y
 );
 
-    // In the leakage modes 00 and 11 the output still switches once the
-    // slow edge crosses the next stage's threshold, so only mode 10, where
-    // header and footer are both off, leaves Y undriven.
-    assign Y = (C1 & ~C0) ? 1'bx : ~A;
+    // In mode 11 the output still switches once the slow edge crosses the
+    // next stage's threshold. In mode 00 the off lvt pull-up outleaks the
+    // footer, so Y stays high at either level of A. Mode 10, where header
+    // and footer are both off, leaves Y undriven.
+    assign Y = (C1 & ~C0) ? 1'bx : (~C1 & ~C0) ? 1'b1 : ~A;
 
     specify
-        if (!C1 && C0) (A => Y) = (0.250, 0.228);
+        if (!C1 && C0) (A => Y) = (0.248, 0.230);
     endspecify
 
 endmodule
