@@ -21,7 +21,7 @@ FIGURES = (
     "p_pwr_fa", "p_pb_fa", "p_ground_fa", "p_nb_fa",
 )
 LINE = re.compile(r"^(\S+?)_(" + "|".join(FIGURES) + r") = (\S+)\s*$")
-SIZE = re.compile(r"^(s\d|d2|lvt)_pw(\d+)_pl(\d+)_nw(\d+)_nl(\d+)$")
+SIZE = re.compile(r"^(s\d|d2|lvt)_pw(\d+)_pl(\d+)_nw(\d+)_nl(\d+)(?:_nb(\d+))?$")
 
 
 def parse(text):
@@ -46,8 +46,11 @@ def size_label(name):
     match = SIZE.match(name)
     if not match:
         return name
-    pw, pl, nw, nl = (int(value) / 100 for value in match.groups()[1:])
-    return f"{pw:.2f}/{pl:.2f}  {nw:.2f}/{nl:.2f}"
+    pw, pl, nw, nl = (int(value) / 100 for value in match.groups()[1:5])
+    label = f"{pw:.2f}/{pl:.2f}  {nw:.2f}/{nl:.2f}"
+    if match.group(6):
+        label += f" {int(match.group(6)) / 100:.2f}"
+    return label
 
 
 def margin(ratios):

@@ -49,3 +49,5 @@ def test_offsets_read_the_drawn_size():
 def test_size_label():
     assert sizing_table.size_label("s3_pw90_pl15_nw42_nl18") == "0.90/0.15  0.42/0.18"
     assert sizing_table.size_label("lvt_pw42_pl35_nw42_nl18") == "0.42/0.35  0.42/0.18"
+    assert sizing_table.size_label("lvt_pw42_pl35_nw42_nl18_nb65") == "0.42/0.35  0.42/0.18 0.65"
+    assert sizing_table.size_label("lvt_pw42_pl35_nw42_nl18_nb") == "lvt_pw42_pl35_nw42_nl18_nb"
