@@ -200,6 +200,9 @@ measure fails. The middle stage is measured on the second period of a 10 ns
 input pulse, because on the first the stack nodes start from their DC
 levels. The bench steps at 4 ps at most. The figures under `signoff run` on
 the extracted cells, in the make check run of f99997f, are given in Table 5.
+The rows of eg_lkmon_inv_lvtpu_1 come from `signoff sim
+signoff/egleakmon.toml standard` on the cells of commit b76c42b, in which
+every other cell reads as in the make check run.
 
 Table 5. FO1 chain, extracted cells
 
@@ -211,7 +214,7 @@ eg_lkmon_inv_s3_1      tt_025C_1v80 675.0   649.4   1.040
 eg_lkmon_inv_2         tt_025C_1v80 379.0   362.4   1.046
 eg_roen_nand2_1        tt_025C_1v80 215.5   211.0   1.022
 eg_lkmon_inv_s1_1      tt_025C_1v80 166.4   154.0   1.080
-eg_lkmon_inv_lvtpu_1   tt_025C_1v80 248.9   240.9   1.033
+eg_lkmon_inv_lvtpu_1   tt_025C_1v80 247.2   244.0   1.013
 sky130_fd_sc_hd__inv_1 tt_025C_1v80 44.6    30.8    1.447
 sky130_fd_sc_hd__inv_2 tt_025C_1v80 39.3    27.2    1.447
 eg_lkmon_inv_1         ss_100C_1v60 575.8   600.5   0.959
@@ -219,7 +222,7 @@ eg_lkmon_inv_s3_1      ss_100C_1v60 1053.9  1098.5  0.959
 eg_lkmon_inv_2         ss_100C_1v60 586.1   610.7   0.960
 eg_roen_nand2_1        ss_100C_1v60 354.9   366.2   0.969
 eg_lkmon_inv_s1_1      ss_100C_1v60 250.7   254.0   0.987
-eg_lkmon_inv_lvtpu_1   ss_100C_1v60 392.6   408.6   0.961
+eg_lkmon_inv_lvtpu_1   ss_100C_1v60 389.6   415.1   0.939
 sky130_fd_sc_hd__inv_1 ss_100C_1v60 66.1    49.4    1.337
 sky130_fd_sc_hd__inv_2 ss_100C_1v60 57.7    43.2    1.338
 ====================== ============ ======= ======= =========

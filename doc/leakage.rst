@@ -162,9 +162,10 @@ load's input.
 =========
 
 The figures come from the leakage bench of the `make check` run of commit
-f99997f (its `signoff run` step), at both corners. That run was made on
-six cores outside CI. Every CI run prints every figure again, under
-`signoff run`. Every point of both corners is a DC value, with its three
+f99997f (its `signoff run` step), at both corners, apart from those of
+eg_lkmon_inv_lvtpu_1 (section 2.4). That run was made on six cores
+outside CI. Every CI run prints every figure again, under `signoff run`.
+Every point of both corners is a DC value, with its three
 references within 0.11 mV and its KCL closure within 0.014%.
 
 2.1 Ratios and shares
@@ -406,12 +407,12 @@ signoff/pending.
 -------------------
 
 eg_lkmon_inv_lvtpu_1 has the held-output points of k = 2 in the same
-bench. Its figures are given in Table 5a beside those of eg_lkmon_inv_1,
-with the cell as first drawn (n stack 0.42 um) beside the balanced one
-(n stack 0.50 um, Central cells schematic sizing, section 9). The 0.50 um
-figures and those of eg_lkmon_inv_1 come from the leakage bench of the
-`make check` run of f99997f, at gmin 1e-22 S, and the 0.42 um figures from
-the leakage bench of commit 2c0f825, at 1e-18 S.
+bench, with its n stack 0.42 um wide at Y and 0.65 um wide beside the
+footer (Central cells schematic sizing, section 9). Its figures are given
+in Table 5a beside those of eg_lkmon_inv_1. They come from `signoff sim
+signoff/egleakmon.toml leakage` on the cells of commit b76c42b, at gmin
+1e-22 S, which gives the figures of eg_lkmon_inv_1 of the make check run of
+f99997f again.
 
 .. list-table:: Table 5a. eg_lkmon_inv_lvtpu_1 beside eg_lkmon_inv_1 (k = 2)
    :header-rows: 1
@@ -422,29 +423,19 @@ the leakage bench of commit 2c0f825, at 1e-18 S.
      - p, tt
      - n, ss
      - p, ss
-   * - r_leak, lvtpu, n stack 0.50 um
+   * - r_leak, lvtpu
      - 8.5e-5
-     - 0.413
+     - 1.61
      - 3.4e-3
-     - 1.30
-   * - r_leak, lvtpu, n stack 0.42 um
-     - 8.5e-5
-     - 2.71
-     - 3.3e-3
      - 1.79
    * - r_leak, k = 2
      - 49.1
      - 5.03
      - 2.74
      - 6.54
-   * - DUT share s, lvtpu, n stack 0.50 um
+   * - DUT share s, lvtpu
      - -8.2e-5
-     - -0.53
-     - -9.4e-4
-     - 0.65
-   * - DUT share s, lvtpu, n stack 0.42 um
-     - -8.2e-5
-     - 1.18
+     - 1.97
      - -9.4e-4
      - 0.34
    * - DUT share s, k = 2
@@ -452,16 +443,11 @@ the leakage bench of commit 2c0f825, at 1e-18 S.
      - 0.55
      - 0.50
      - 0.049
-   * - r_dut, lvtpu, n stack 0.50 um
+   * - r_dut, lvtpu
      - 8.2e-5
-     - 0.281
+     - 0.860
      - 9.3e-4
-     - 0.093
-   * - r_dut, lvtpu, n stack 0.42 um
-     - 8.2e-5
-     - 1.20
-     - 9.3e-4
-     - 0.107
+     - 0.106
    * - r_dut, k = 2
      - 19.7
      - 0.57
@@ -469,22 +455,47 @@ the leakage bench of commit 2c0f825, at 1e-18 S.
      - 0.037
 
 In the n sense the lvt chains push 534 pA (tt) and 1.31 nA (ss) into the
-output against 44 fA and 1.2 pA of footer current, so the output never
+output against 44 fA and 1.23 pA of footer current, so the output never
 falls and the share is negative. This is the stopped ring of the block's
-mode 00 setting for S11, and the wider n stack leaves it unchanged.
+mode 00 setting for S11.
 
 In the p sense the header carries the same current as in eg_lkmon_inv_1,
-1.90 fA at tt. The off n stack at 0.50 um draws 5.24 fA from the output to
-VGND at tt, several times its current at 0.42 um, although both widths
-lie in one model bin of nfet_01v8. The output is therefore
-pulled down at VDD/2, r_leak,p falls to 0.413 and the share turns
-negative, so S11 in mode 11 no longer reaches VDD/2 at tt and the ring
-stops there. At ss r_leak,p is still 1.30. The schematic sizing deck shows
-the same trend, with r_leak,p at tt of 2.48 at 0.42 um, 1.00 at 0.46 um and
-0.37 at 0.50 um. A width that keeps r_leak,p above 1 at tt (0.46 um or
-less) puts the ss tp ratio at 0.917 or below by the extraction offset of
-section 9 of the sizing report, within 0.02 of the window's edge or
-outside it.
+1.90 fA at tt. The off n stack draws 1.03 fA from the output to VGND and
+the n junctions 0.54 fA to VNB, while the p junctions add 0.64 fA from VPB,
+so a net 0.96 fA charges the output. The n side opposes the header, so the
+share is above 1. At ss the p junctions carry 1.50 pA from VPB and the n
+junctions 0.98 pA to VNB, against 0.27 pA of header channel and 11 fA of n
+stack, so the sense is junction-limited (s = 0.34).
+
+The lvtpu bench runs S11 in mode 11 between S10 (eg_lkmon_inv_s3_1) and
+S12 (eg_lkmon_inv_2), with the ring history of section 1.2, and solves the
+cell's output at DC in modes 00 and 11 against its Verilog model. Its row
+tleak_p_eg_lkmon_inv_lvtpu_1 allows the specification's 10 s, and
+logic_sense_eg_lkmon_inv_lvtpu_1 allows no vector at which cell and model
+differ. The figures of `signoff sim signoff/egleakmon.toml lvtpu` on the
+cells of commit b76c42b are given in Table 5b.
+
+.. list-table:: Table 5b. lvtpu bench, S11 between its ring neighbours
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - figure
+     - tt
+     - ss
+   * - t_leak, mode 11, with the ring history
+     - 5.59 s
+     - 28.5 ms
+   * - Y at DC, mode 11, A = 0
+     - 1.21 V
+     - 1.56 V
+   * - Y at DC, mode 00, A = 0 / A = 1
+     - 1.80 / 1.80 V
+     - 1.60 / 1.60 V
+
+S11 senses in mode 11 at both corners. At tt t_leak from the DC start is
+5.58 s, and the DC output in mode 11 settles above VDD/2. In mode 00 the
+output stays at VDD for either level of A, and the cell's Verilog model
+gives Y = 1 there.
 
 3 Second methods
 ================

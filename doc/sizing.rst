@@ -648,11 +648,15 @@ schematic of Table 2 predicted 1.034 and 0.945.
 
 The drawn cells, with four-chain pull-ups at L 0.20 um (eight chains in
 eg_lkmon_inv_2) and the lengthened NAND, read the figures of Table 23a on
-the standard bench in the `make check` run of commit f99997f. Every ratio
-lies inside the window of 0.9 to 1.1. The NAND's delay error in the enable
-bench of the same run is 1.56% at tt and 2.43% at ss, against 10%.
+the standard bench in the `make check` run of commit f99997f, apart from
+eg_lkmon_inv_lvtpu_1. That cell, with the n stack of section 9, reads its
+row under `signoff sim signoff/egleakmon.toml standard` on the cells of
+commit b76c42b, in which every other cell reads as in the make check run.
+Every ratio lies inside the window of 0.9 to 1.1. The NAND's delay error in
+the enable bench of the make check run is 1.56% at tt and 2.43% at ss,
+against 10%.
 
-Table 23a. FO1 tp ratio of the drawn cells, make check run of f99997f
+Table 23a. FO1 tp ratio of the drawn cells, extracted
 
 ==================== ======== ========
 cell                 tt       ss
@@ -661,7 +665,7 @@ eg_lkmon_inv_s1_1    1.080    0.987
 eg_lkmon_inv_1       1.045    0.959
 eg_lkmon_inv_s3_1    1.040    0.959
 eg_lkmon_inv_2       1.046    0.960
-eg_lkmon_inv_lvtpu_1 1.033    0.961
+eg_lkmon_inv_lvtpu_1 1.013    0.939
 eg_roen_nand2_1      1.022    0.969
 ==================== ======== ========
 
@@ -670,64 +674,83 @@ eg_roen_nand2_1      1.022    0.969
 
 eg_lkmon_inv_lvtpu_1 is a k = 2 monitor cell with two pull-up chains of
 two in pfet_01v8_lvt at L 0.35 um. The header and the footer have the sizes
-of the hvt cells.
-The specification fixes only the pull-up's device and length, so the lvt
-finger width and the n stack width are chosen. The candidates are given in
-Table 25 (`make sizing`, deck benches/sizing_stack.sp with the lvt
-candidates, subcircuit mon_lvt of benches/sizing_cells.sp).
+of the hvt cells. The specification fixes only the pull-up's device and
+length, so the lvt finger width and the n stack are chosen. The cell is
+drawn with lvt fingers of 0.42 um and an n stack at L 0.18 um whose device
+at Y (Xpd2) is 0.42 um wide and whose device beside the footer (Xpd1) is
+0.65 um wide.
 
-Table 25. lvt pull-up, FO1 tp ratio
+The candidates come from the lvt decks of `make sizing`
+(build/sizing/CORNER/sizing_lvt.log) on commit da29cdc, which run
+benches/sizing_stack.sp on subcircuit mon_lvt of benches/sizing_cells.sp.
+mon_lvt takes the width of the n device beside the footer as parameter nb,
+and a candidate whose nb differs from the stack width carries it in its
+name (_nb65). The candidates with a uniform n stack are given in Table 25.
 
-==================== ===== ===== ====== ====== ====== ==========
-p / n (um)           tt    ss    margin tt cal ss cal margin cal
-==================== ===== ===== ====== ====== ====== ==========
-0.42/0.35  0.42/0.18 0.916 0.808 -0.092 0.928  0.856  -0.044
-0.50/0.35  0.42/0.18 0.863 0.756 -0.144 0.875  0.804  -0.096
-0.60/0.35  0.42/0.18 0.812 0.710 -0.190 0.824  0.757  -0.143
-0.80/0.35  0.42/0.18 0.737 0.638 -0.262 0.749  0.686  -0.214
-1.00/0.35  0.42/0.18 0.684 0.589 -0.311 0.696  0.637  -0.263
-0.42/0.35  0.44/0.18 0.938 0.832 -0.068 0.950  0.880  -0.020
-0.42/0.35  0.46/0.18 0.961 0.857 -0.043 0.973  0.904  0.004
-0.42/0.35  0.48/0.18 0.984 0.883 -0.017 0.996  0.930  0.030
-0.42/0.35  0.50/0.18 1.007 0.909 0.009  1.019  0.957  0.057
-0.42/0.35  0.52/0.18 1.031 0.935 0.035  1.043  0.983  0.057
-0.42/0.35  0.55/0.18 1.067 0.975 0.033  1.079  1.023  0.021
-0.42/0.35  0.60/0.18 1.095 1.039 0.005  1.107  1.087  -0.007
-==================== ===== ===== ====== ====== ====== ==========
+Table 25. lvt pull-up with a uniform n stack, FO1 tp ratio
+
+==================== ===== ===== ======
+p / n (um)           tt    ss    margin
+==================== ===== ===== ======
+0.42/0.35  0.42/0.18 0.916 0.808 -0.092
+0.50/0.35  0.42/0.18 0.863 0.756 -0.144
+0.60/0.35  0.42/0.18 0.812 0.710 -0.190
+0.80/0.35  0.42/0.18 0.737 0.638 -0.262
+1.00/0.35  0.42/0.18 0.684 0.589 -0.311
+0.42/0.35  0.44/0.18 0.938 0.832 -0.068
+0.42/0.35  0.46/0.18 0.961 0.857 -0.043
+0.42/0.35  0.48/0.18 0.984 0.883 -0.017
+0.42/0.35  0.50/0.18 1.007 0.909 0.009
+0.42/0.35  0.52/0.18 1.031 0.935 0.035
+0.42/0.35  0.55/0.18 1.067 0.975 0.033
+0.42/0.35  0.60/0.18 1.095 1.039 0.005
+==================== ===== ===== ======
 
 The ratio falls as the fingers widen, because the lvt gates at L 0.35 um
 load the driving stage more than they speed its rising edge. The least width
-that the lvt models bin, 0.42 um, is therefore kept, and the pull-down stack
-is widened instead. The cell was first drawn with the n stack at 0.42 um,
-and its extracted netlist read 0.941 at tt and 0.869 at ss under the
-standard bench, 0.025 and 0.061 above the schematic. These offsets of the
-lvt cell itself, rather than those of the two-chain eg_lkmon_inv_1 in the
-cal columns, set the choice. With them the n stack at 0.50 um gives about
-1.032 at tt and 0.970 at ss, a margin of 0.068, while 0.48 um and 0.52 um
-each give about 0.044. The cell is drawn at 0.50 um, and its extracted
-netlist reads 1.033 at tt and 0.961 at ss under the standard bench in the
-`make check` run of commit f99997f (Table 23a).
+that the lvt models bin, 0.42 um, is therefore kept, and the pull-down is
+strengthened instead. A uniform n stack costs the p sense, because the
+off stack leaks more as its device at Y widens, by far more than its width,
+although 0.42 um to 0.50 um lies within one model bin of nfet_01v8 (W
+0.42 um to 0.52 um at L 0.18 um). In the nfet_01v8 models the off stack
+leaks least with 0.42 um at Y, and widening only the device beside the
+footer keeps its leakage near that of the 0.42 um stack while it still
+lifts the pull-down. The n stacks at a pull-up of 0.42 / 0.35 um are given
+with their r_leak,p in Table 26.
 
-The held-output figures of the drawn size and of the first one are given
-in Table 26. The lvt chains outleak the footer by orders of magnitude, so
-r_leak,n lies far below 1, as the design review expected for this cell in
-mode 00. The off n stack leaks more as it widens, by far more than its
-width, although 0.42 um to 0.50 um lies within one model bin of nfet_01v8
-(W 0.42 um to 0.52 um at L 0.18 um). r_leak,p at tt falls from 2.48 at 0.42 um to 1.64 at 0.44 um, 1.00
-at 0.46 um and 0.37 at 0.50 um, so balance at ss costs the p sense at tt.
-The extracted figures are given in the leakage report (Leakage report,
-section 2.4).
+Table 26. eg_lkmon_inv_lvtpu_1, n device at Y / beside the footer, L 0.18 um
 
-Table 26. eg_lkmon_inv_lvtpu_1, schematic held-output figures
+=========== ======== ======== =========== ===========
+n (um)      ratio tt ratio ss rleak p tt  rleak p ss
+=========== ======== ======== =========== ===========
+0.42 / 0.42 0.916    0.808    2.48        1.06
+0.44 / 0.44 0.938    0.832    1.64        1.03
+0.46 / 0.46 0.961    0.857    0.998       0.987
+0.48 / 0.48 0.984    0.883    0.599       0.934
+0.50 / 0.50 1.007    0.909    0.367       0.869
+0.42 / 0.50 0.953    0.851    1.43        1.06
+0.42 / 0.55 0.968    0.868    1.31        1.06
+0.42 / 0.60 0.979    0.880    1.34        1.06
+0.42 / 0.65 0.987    0.887    1.39        1.06
+0.44 / 0.65 1.004    0.903    0.798       1.03
+=========== ======== ======== =========== ===========
 
-=========== ====== ===== ======= ====== ======= ======= ====== ======
-n stack     corner ratio rleak n rdut n s n     rleak p rdut p s p
-=========== ====== ===== ======= ====== ======= ======= ====== ======
-0.42 um     tt     0.916 8.5e-5  8.2e-5 -8.2e-5 2.48    1.563  1.436
-0.42 um     ss     0.808 2.9e-3  9.3e-4 -9.4e-4 1.06    0.143  4.077
-0.50 um     tt     1.007 8.5e-5  8.2e-5 -8.2e-5 0.367   0.298  -0.496
-0.50 um     ss     0.909 3.0e-3  9.3e-4 -9.4e-4 0.869   0.127  -1.607
-=========== ====== ===== ======= ====== ======= ======= ====== ======
+r_leak,n is 8.5e-5 at tt and 2.9e-3 to 3.2e-3 at ss for every candidate,
+because the lvt chains outleak the footer by orders of magnitude in mode 00
+(design review, finding 2). A uniform stack that keeps r_leak,p above 1 at
+tt (0.44 um or less) leaves the ss ratio at 0.832 or below. The template's
+n row holds 0.65 um at most. With the bottom device at that width, 0.44 um
+at Y instead of 0.42 um lifts the ratio by 0.017 (tt) and 0.016 (ss) but
+puts r_leak,p at tt at 0.798. Of the candidates with r_leak,p above 1 at
+both corners, 0.42 / 0.65 um has the highest ratio, and it is the one
+drawn.
+
+Its extracted netlist reads 1.013 at tt and 0.939 at ss under the standard
+bench (Table 23a), 0.026 and 0.052 above the schematic, so the nearest
+limit of the window lies 0.039 away, at ss. Its extracted r_leak,p is 1.61
+at tt and 1.79 at ss (Leakage report, section 2.4). It lies above the
+schematic's 1.39 and 1.06, because the drawn junctions differ from the
+deck's estimates.
 
 10 eg_dlycfg_inv_1 and eg_dlycfg_inv_2
 ======================================
@@ -842,7 +865,7 @@ sizing_stack.sp, s1           eg_lkmon_inv_s1_1    17         17          34
 sizing_stack.sp, s2           eg_lkmon_inv_1       11         11          22
 sizing_stack.sp, s3           eg_lkmon_inv_s3_1    16         16          32
 sizing_stack.sp, d2           eg_lkmon_inv_2       1          1           2
-sizing_stack.sp, lvt          eg_lkmon_inv_lvtpu_1 12         12          24
+sizing_stack.sp, lvt          eg_lkmon_inv_lvtpu_1 17         17          34
 sizing_enable.sp              eg_roen_nand2_1      12         25          0
 sizing_dlycfg.sp              eg_dlycfg_inv_1, _2  9          36          0
 ============================= ==================== ========== =========== =============

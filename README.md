@@ -26,7 +26,7 @@ wide).
 | eg_lkmon_inv_2 | as eg_lkmon_inv_1 | 2 | 2 | 9.20 x 2.72 | 20 | 25.024 | 3.754 |
 | eg_roen_nand2_1 | Y = !(A & B), B the ring enable | 1 | 1 | 4.14 x 2.72 | 9 | 11.261 | 3.754 |
 | eg_lkmon_inv_s1_1 | as eg_lkmon_inv_1 | 1 | 1 | 3.68 x 2.72 | 8 | 10.010 | 3.754 |
-| eg_lkmon_inv_lvtpu_1 | as eg_lkmon_inv_1, lvt pull-up | 2 | 1 | 4.60 x 2.72 | 10 | 12.512 | 3.754 |
+| eg_lkmon_inv_lvtpu_1 | Y = !A in modes 01 and 11, Y = 1 in mode 00, lvt pull-up | 2 | 1 | 4.60 x 2.72 | 10 | 12.512 | 3.754 |
 | eg_dlycfg_inv_1 | Y = !A, delay set by D1 D0 | n/a | 1 | 5.52 x 2.72 | 12 | 15.014 | 3.754 |
 | eg_dlycfg_inv_2 | as eg_dlycfg_inv_1 | n/a | 2 | 5.52 x 2.72 | 12 | 15.014 | 3.754 |
 
@@ -48,12 +48,17 @@ gap only round the C0 contact.
 
 eg_lkmon_inv_lvtpu_1 is a k = 2 monitor cell with its pull-up stack in
 pfet_01v8_lvt, two chains of two gates 0.42 um wide at L 0.35 um, while the
-header stays hvt. Its pull-down stack is 0.50 um wide, against 0.42 um in
-the hvt cells, to balance the lvt pull-up. The lvt gates sit at the foot of
-the p row and 0.74 um from the header gate, and HVTP is cut back 0.38 um
-from their LVTN, with its edges at the cell boundary those of the kit's
-inv_1. These spaces make the cell three sites wider than the same two-chain
-row in hvt.
+header stays hvt. Its n stack devices are 0.18 um long, 0.42 um wide at Y
+and 0.65 um wide beside the footer, so that the pull-down balances the lvt
+pull-up. Only the bottom device is widened, because widening the device
+at Y raises the off stack's leakage far more than its width, and at the
+width that the window needs the stack would outleak the header in mode 11
+at tt (Central cells schematic sizing, section 9). The generator draws a
+diffusion step 0.25 um before the bottom gate (cell table key
+nfet_bottom_w). The lvt gates sit at the foot of the p row and 0.74 um from
+the header gate, and HVTP is cut back 0.38 um from their LVTN, with its
+edges at the cell boundary those of the kit's inv_1. These spaces make the
+cell three sites wider than the same two-chain row in hvt.
 
 The delay-select inverters eg_dlycfg_inv_1 and _2 trim the ring period
 (stages S19 and S20). Each is an inverter with two extra legs, and each leg
@@ -93,8 +98,10 @@ enable bench within the specification's 10%.
 The standard-mode figures of the FO1 chain, as the standard bench prints
 them under `signoff run` on the extracted cells in the make check run of
 commit f99997f, are given below with the kit's inverters beside them. The
-bench steps at 4 ps at most. The specification asks for a tp ratio from 0.9
-to 1.1.
+row of eg_lkmon_inv_lvtpu_1 comes from `signoff sim signoff/egleakmon.toml
+standard` on the cells of commit b76c42b, in which every other cell reads
+as in that run. The bench steps at 4 ps at most. The specification asks for
+a tp ratio from 0.9 to 1.1.
 
 | cell | tp ratio tt_025C_1v80 | tp ratio ss_100C_1v60 | tpLH / tpHL at tt (ps) |
 |---|---|---|---|
@@ -103,7 +110,7 @@ to 1.1.
 | eg_lkmon_inv_2 | 1.046 | 0.960 | 379.0 / 362.4 |
 | eg_roen_nand2_1 (B high) | 1.022 | 0.969 | 215.5 / 211.0 |
 | eg_lkmon_inv_s1_1 | 1.080 | 0.987 | 166.4 / 154.0 |
-| eg_lkmon_inv_lvtpu_1 | 1.033 | 0.961 | 248.9 / 240.9 |
+| eg_lkmon_inv_lvtpu_1 | 1.013 | 0.939 | 247.2 / 244.0 |
 | eg_dlycfg_inv_1, worst code | 1.095 (code 11) | 0.873 (code 00) | 60.2 / 54.9 (code 11) |
 | eg_dlycfg_inv_2, worst code | 1.062 (code 11) | 0.900 (code 00) | 49.5 / 46.6 (code 11) |
 | sky130_fd_sc_hd__inv_1 | 1.447 | 1.337 | 44.6 / 30.8 |
@@ -129,11 +136,6 @@ Both benches hand their logs to char/trim.tcl (the bench's post script),
 which picks the worst ratio and the smallest step and fails on a missing,
 repeated or garbled line.
 
-eg_lkmon_inv_lvtpu_1 reaches the window through its pull-down width
-(Central cells schematic sizing, section 9). The wider n stack leaks more
-in the p sense, so its r_leak,p at tt falls below 1 (Leakage report,
-section 2.4).
-
 The leakage bench holds each monitor cell's output at VDD/2 and measures
 r_leak, the DUT's share of the current that moves the output, and t_leak
 with the ring's history, in both senses at both corners. t_leak ends where
@@ -147,6 +149,19 @@ the source whose node sits nearest 0 V. A point counts only as a DC value
 when its three references agree within 1 mV and its currents close KCL
 within 1%. Every figure uses the kit's libs.tech/combined models, which
 signoff loads. The figures are given in the report egleakmon leakage.
+
+eg_lkmon_inv_lvtpu_1 senses its hvt header in mode 11 with r_leak,p 1.61
+at tt and 1.79 at ss (egleakmon leakage, section 2.4). The lvtpu bench runs
+it as S11 in mode 11, between S10 (eg_lkmon_inv_s3_1) and S12
+(eg_lkmon_inv_2) and with the ring's history, and solves its output in
+modes 00 and 11 at DC against its Verilog model. The row
+tleak_p_eg_lkmon_inv_lvtpu_1 allows the specification's 10 s, and
+logic_sense_eg_lkmon_inv_lvtpu_1 allows no vector at which cell and model
+differ. Under `signoff sim signoff/egleakmon.toml lvtpu` on the cells of
+commit b76c42b, t_leak was 5.59 s at tt and 28.5 ms at ss, and Y in mode 11
+with A = 0 stood at 1.21 V (tt) and 1.56 V (ss). In mode 00 the off lvt
+pull-up outleaks the footer, so Y stays at VDD for either level of A, and
+the model gives Y = 1.
 
 The hot bench measures t_leak of the n sense at 125 C for
 eg_lkmon_inv_s1_1, eg_lkmon_inv_1 and eg_lkmon_inv_2 (S9, S1 and S12), each
