@@ -238,7 +238,8 @@ Liberty capacitance of its pin A. `make check` makes the same comparison on
 the tt log of signoff's own run of the bench, so the bench is not run twice.
 The check allows 10%, and a cell past it is printed as a miss without its
 Liberty delays. The results of the ratio step on the logs of the make check
-run of f99997f are given in Table 6.
+run of f99997f are given in Table 6, with the row of eg_lkmon_inv_lvtpu_1
+from `make ratio` on commit b85dacb, where every other row reads the same.
 
 Table 6. Standard bench against the tt Liberty
 
@@ -251,7 +252,7 @@ eg_lkmon_inv_s3_1    1.0395       0.8866       +17.2%       miss
 eg_lkmon_inv_2       1.0457       0.9318       +12.2%       miss
 eg_roen_nand2_1      1.0215       0.9611       +6.3%        204.2 / 212.5
 eg_lkmon_inv_s1_1    1.0805       0.9996       +8.1%        160.4 / 160.4
-eg_lkmon_inv_lvtpu_1 1.0335       1.0765       -4.0%        254.5 / 236.5
+eg_lkmon_inv_lvtpu_1 1.0133       1.0633       -4.7%        253.6 / 238.5
 ==================== ============ ============ ============ ============
 
 eg_lkmon_inv_1, eg_lkmon_inv_s3_1 and eg_lkmon_inv_2 miss the tolerance,
