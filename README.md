@@ -140,8 +140,9 @@ The leakage bench holds each monitor cell's output at VDD/2 and measures
 r_leak, the DUT's share of the current that moves the output, and t_leak
 with the ring's history, in both senses at both corners. t_leak ends where
 the next stage of the ring crosses VDD/2. The thermal bench repeats the
-held-output figures and t_leak from -40 C to 125 C, each t_leak within the
-block's count span of 400 s, and gives the range over which t_leak rises
+held-output figures and t_leak from -40 C to 125 C, each t_leak within a
+window of 400 s, longer than the block's count span (2^32 REF cycles,
+85.9 s at 50 MHz), and gives the range over which t_leak rises
 as the temperature falls. Both run at gmin 1e-22 S and print it. Both are
 command benches (char/bench.tcl): the held-output points run one cell to an
 ngspice session, apart from the t_leak chains, and each current is read at
