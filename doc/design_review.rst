@@ -718,9 +718,9 @@ finding and the test or run that shows it are given in Table 10.
        tt 0 C (0.001156%) against the rail-current change between 1e-22 S
        and 1e-25 S (0.001155%); tests held-8.1 to held-8.6
    * - 33
-     - The thermal bench's window is the block's span of 400 s, and the
-       range over which t_leak rises monotonically is printed for each
-       sense and corner.
+     - The thermal bench's window is 400 s, longer than the block's count
+       span (85.9 s at 50 MHz), and the range over which t_leak rises
+       monotonically is printed for each sense and corner.
      - thermal rows at both corners: every point crosses within 400 s but
        the n sense at -40 C, whose output settles above the load's
        threshold; the monotonic ranges are printed, and the study's tests
