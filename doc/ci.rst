@@ -445,6 +445,45 @@ times of its files the standard bench took 306 s at tt and 336 s at ss,
 the trim bench 207 s at each corner and the hot bench 67 s. The run leaves
 about 6 minutes of the budget.
 
+2.9 Run with the lvtpu bench
+----------------------------
+
+The same job on commit 3595552, which adds the lvtpu bench and redraws the
+n stack of eg_lkmon_inv_lvtpu_1, ended with SIGNOFF OPEN and exit 0 after
+2908 s. Its steps are given in Table 21 and its longest signoff checks in
+Table 22.
+
+Table 21. Steps with the lvtpu bench, two cores
+
+=================================== ========
+step                                seconds
+=================================== ========
+cells and views                     19
+sim                                 668
+unit tests beside verilog and block 296
+implant rules                       4
+signoff run                         1891
+ratio                               0
+second methods                      26
+=================================== ========
+
+Table 22. Longest signoff checks with the lvtpu bench, two cores
+
+=========== ========
+check       seconds
+=========== ========
+abutment    40
+routed      394
+logic       483
+faults      664
+arcs        1104
+spec        1225
+=========== ========
+
+By the times of its files the lvtpu bench took 5 s at tt and 4 s at ss.
+The run leaves about 11 minutes of the budget. The signoff step took 274 s
+less than in the run of Table 19, with the same checks and one more bench.
+
 3 Forecast for the first release
 ================================
 
