@@ -189,10 +189,8 @@ four orders more than its footer (r_leak,n 8.5e-5 at tt and 3.3e-3 at ss,
 egleakmon leakage, section 2.4). The ring then stops, and the read-out gives
 done = 0. This is the expected reading of that setting, and the cell's
 Verilog model gives Y = 1 in mode 00. In mode 11, S11 senses its hvt
-header, with r_leak,p 1.61 at tt and 1.79 at ss. Between S10 and S12 and
-with the ring's history, its t_leak is 5.59 s at tt and 28.5 ms at ss, within
-the specification's 10 s (lvtpu bench under `signoff sim`, cells of commit
-b76c42b).
+header, and between S10 and S12 its t_leak lies within the specification's
+10 s at both corners (egleakmon leakage, section 2.4, Table 5b).
 
 1.4 Prescaler and counter
 -------------------------

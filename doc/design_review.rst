@@ -750,8 +750,8 @@ finding and the test or run that shows it are given in Table 10.
 The fix of finding 31 must also keep the p sense of eg_lkmon_inv_lvtpu_1,
 which no limit of the specification covers. A uniform n stack wide enough
 for the window leaks more than the header at tt, so only the device beside
-the footer is widened. r_leak,p is then 1.61 at tt and 1.79 at ss (Leakage
-report, section 2.4, Table 5a). The rows tleak_p_eg_lkmon_inv_lvtpu_1 and
+the footer is widened, and r_leak,p then stays above 1 at both corners
+(Leakage report, section 2.4, Table 5a). The rows tleak_p_eg_lkmon_inv_lvtpu_1 and
 logic_sense_eg_lkmon_inv_lvtpu_1 of the lvtpu bench judge S11 in mode 11
 between its ring neighbours, and the cell's DC levels in modes 00 and 11
 against its Verilog model.

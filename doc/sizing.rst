@@ -685,25 +685,18 @@ The candidates come from the lvt decks of `make sizing`
 benches/sizing_stack.sp on subcircuit mon_lvt of benches/sizing_cells.sp.
 mon_lvt takes the width of the n device beside the footer as parameter nb,
 and a candidate whose nb differs from the stack width carries it in its
-name (_nb65). The candidates with a uniform n stack are given in Table 25.
+name (_nb65). The wider lvt fingers, over an n stack of 0.42 um, are given
+in Table 25, and the 0.42 um fingers in Table 26.
 
-Table 25. lvt pull-up with a uniform n stack, FO1 tp ratio
+Table 25. lvt finger width, n stack 0.42 / 0.18 um, FO1 tp ratio
 
 ==================== ===== ===== ======
 p / n (um)           tt    ss    margin
 ==================== ===== ===== ======
-0.42/0.35  0.42/0.18 0.916 0.808 -0.092
 0.50/0.35  0.42/0.18 0.863 0.756 -0.144
 0.60/0.35  0.42/0.18 0.812 0.710 -0.190
 0.80/0.35  0.42/0.18 0.737 0.638 -0.262
 1.00/0.35  0.42/0.18 0.684 0.589 -0.311
-0.42/0.35  0.44/0.18 0.938 0.832 -0.068
-0.42/0.35  0.46/0.18 0.961 0.857 -0.043
-0.42/0.35  0.48/0.18 0.984 0.883 -0.017
-0.42/0.35  0.50/0.18 1.007 0.909 0.009
-0.42/0.35  0.52/0.18 1.031 0.935 0.035
-0.42/0.35  0.55/0.18 1.067 0.975 0.033
-0.42/0.35  0.60/0.18 1.095 1.039 0.005
 ==================== ===== ===== ======
 
 The ratio falls as the fingers widen, because the lvt gates at L 0.35 um
@@ -720,22 +713,26 @@ with their r_leak,p in Table 26.
 
 Table 26. eg_lkmon_inv_lvtpu_1, n device at Y / beside the footer, L 0.18 um
 
-=========== ======== ======== =========== ===========
-n (um)      ratio tt ratio ss rleak p tt  rleak p ss
-=========== ======== ======== =========== ===========
-0.42 / 0.42 0.916    0.808    2.48        1.06
-0.44 / 0.44 0.938    0.832    1.64        1.03
-0.46 / 0.46 0.961    0.857    0.998       0.987
-0.48 / 0.48 0.984    0.883    0.599       0.934
-0.50 / 0.50 1.007    0.909    0.367       0.869
-0.42 / 0.50 0.953    0.851    1.43        1.06
-0.42 / 0.55 0.968    0.868    1.31        1.06
-0.42 / 0.60 0.979    0.880    1.34        1.06
-0.42 / 0.65 0.987    0.887    1.39        1.06
-0.44 / 0.65 1.004    0.903    0.798       1.03
-=========== ======== ======== =========== ===========
+=========== ======== ======== ====== =========== ===========
+n (um)      ratio tt ratio ss margin rleak p tt  rleak p ss
+=========== ======== ======== ====== =========== ===========
+0.42 / 0.42 0.916    0.808    -0.092 2.48        1.06
+0.44 / 0.44 0.938    0.832    -0.068 1.64        1.03
+0.46 / 0.46 0.961    0.857    -0.043 0.998       0.987
+0.48 / 0.48 0.984    0.883    -0.017 0.599       0.934
+0.50 / 0.50 1.007    0.909    0.009  0.367       0.869
+0.52 / 0.52 1.031    0.935    0.035  0.233       0.795
+0.55 / 0.55 1.067    0.975    0.033  0.127       0.675
+0.60 / 0.60 1.095    1.039    0.005  0.192       0.497
+0.42 / 0.50 0.953    0.851    -0.049 1.43        1.06
+0.42 / 0.55 0.968    0.868    -0.032 1.31        1.06
+0.42 / 0.60 0.979    0.880    -0.020 1.34        1.06
+0.42 / 0.65 0.987    0.887    -0.013 1.39        1.06
+0.44 / 0.65 1.004    0.903    0.003  0.798       1.03
+=========== ======== ======== ====== =========== ===========
 
-r_leak,n is 8.5e-5 at tt and 2.9e-3 to 3.2e-3 at ss for every candidate,
+r_leak,n is 8.5e-5 at tt and 2.9e-3 to 3.2e-3 at ss for every candidate of
+Table 26,
 because the lvt chains outleak the footer by orders of magnitude in mode 00
 (design review, finding 2). A uniform stack that keeps r_leak,p above 1 at
 tt (0.44 um or less) leaves the ss ratio at 0.832 or below. The template's

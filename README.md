@@ -151,18 +151,14 @@ when its three references agree within 1 mV and its currents close KCL
 within 1%. Every figure uses the kit's libs.tech/combined models, which
 signoff loads. The figures are given in the report egleakmon leakage.
 
-eg_lkmon_inv_lvtpu_1 senses its hvt header in mode 11 with r_leak,p 1.61
-at tt and 1.79 at ss (egleakmon leakage, section 2.4). The lvtpu bench runs
-it as S11 in mode 11, between S10 (eg_lkmon_inv_s3_1) and S12
-(eg_lkmon_inv_2) and with the ring's history, and solves its output in
-modes 00 and 11 at DC against its Verilog model. The row
-tleak_p_eg_lkmon_inv_lvtpu_1 allows the specification's 10 s, and
+The lvtpu bench runs eg_lkmon_inv_lvtpu_1 as S11 in mode 11, between S10
+(eg_lkmon_inv_s3_1) and S12 (eg_lkmon_inv_2) and with the ring's history,
+and solves its output in modes 00 and 11 at DC against its Verilog model.
+The row tleak_p_eg_lkmon_inv_lvtpu_1 allows the specification's 10 s, and
 logic_sense_eg_lkmon_inv_lvtpu_1 allows no vector at which cell and model
-differ. Under `signoff sim signoff/egleakmon.toml lvtpu` on the cells of
-commit b76c42b, t_leak was 5.59 s at tt and 28.5 ms at ss, and Y in mode 11
-with A = 0 stood at 1.21 V (tt) and 1.56 V (ss). In mode 00 the off lvt
-pull-up outleaks the footer, so Y stays at VDD for either level of A, and
-the model gives Y = 1.
+differ. In mode 00 the off lvt pull-up outleaks the footer, so Y stays at
+VDD for either level of A, and the model gives Y = 1. The figures are given
+in the report egleakmon leakage (section 2.4).
 
 The hot bench measures t_leak of the n sense at 125 C for
 eg_lkmon_inv_s1_1, eg_lkmon_inv_1 and eg_lkmon_inv_2 (S9, S1 and S12), each
